@@ -1,0 +1,74 @@
+// ----------------------------------------------------------------------
+// sequencer.sv  access sequencer for the 32x8 SRAM macro
+// ----------------------------------------------------------------------
+
+module sequencer (
+  input  logic       CLK,
+  input  logic       RST_N,
+  input  logic       CE,
+  input  logic       WE,
+  input  logic [4:0] A,
+  input  logic [7:0] D,
+  output logic       PRE_N,
+  output logic       WL_EN,
+  output logic       RD_EN,
+  output logic       WR_EN,
+  output logic [4:0] A_Q,
+  output logic [7:0] D_Q
+);
+
+  // Each strobe is set at the rising edge and cleared at the falling edge,
+  // so it is built as a toggle pair: a posedge flop that departs from its
+  // negedge copy to start an access, and the negedge copy that catches up
+  // to end it. Only one flop of a pair moves at any edge, so the XOR of the
+  // pair cannot glitch.
+  logic read_rise,  read_fall;
+  logic write_rise, write_fall;
+
+  // ----------------------------------------------------------------------
+  // Rising edge: latch address and data, start the access
+  // ----------------------------------------------------------------------
+
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      A_Q        <= '0;
+      D_Q        <= '0;
+      read_rise  <= 1'b0;
+      write_rise <= 1'b0;
+    end else if (CE) begin
+      A_Q        <= A;
+      D_Q        <= D;
+      read_rise  <= read_fall  ^ !WE;
+      write_rise <= write_fall ^ WE;
+    end
+  end
+
+  // ----------------------------------------------------------------------
+  // Falling edge: end the access
+  // ----------------------------------------------------------------------
+
+  always_ff @(negedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      read_fall  <= 1'b0;
+      write_fall <= 1'b0;
+    end else begin
+      read_fall  <= read_rise;
+      write_fall <= write_rise;
+    end
+  end
+
+  // ----------------------------------------------------------------------
+  // Strobes
+  // ----------------------------------------------------------------------
+
+  assign RD_EN = read_rise  ^ read_fall;
+  assign WR_EN = write_rise ^ write_fall;
+
+  // Word line and precharge are taken from both pairs rather than from a
+  // separate access flop and a registered WE, which would switch together
+  // when a write follows a read. Both strobes are low between accesses and
+  // at most one of them moves at any edge, so the OR is glitch-free.
+  assign WL_EN = RD_EN | WR_EN;
+  assign PRE_N = WL_EN;
+
+endmodule
