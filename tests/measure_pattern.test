@@ -1,0 +1,230 @@
+# ----------------------------------------------------------------------
+# measure_pattern.test  pattern measurement on synthetic waveforms
+# ----------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set measure [file join $root benches measure_pattern.tcl]
+set cases   [file join $root tests cases]
+
+# ----------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------
+
+# Returns the exit status, standard output and standard error of one run.
+# The input paths in the error text are replaced by "vectors" and
+# "waveform" so that the expected messages do not depend on the checkout.
+proc run {vectors waveform} {
+    global measure cases
+
+    set vectors  [file join $cases $vectors]
+    set waveform [file join $cases $waveform]
+
+    lassign [chan pipe] errorRead errorWrite
+    set failed [catch {
+        exec [info nameofexecutable] $measure $vectors $waveform 2>@ $errorWrite
+    } output options]
+    close $errorWrite
+    set message [string trimright [read $errorRead] \n]
+    close $errorRead
+
+    set status 0
+    if {$failed} {
+        set errorCode [dict get $options -errorcode]
+        if {[lindex $errorCode 0] ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        set status [lindex $errorCode 2]
+        set output [regsub {\n?child process exited abnormally$} $output ""]
+    }
+    set message [string map [list $vectors vectors $waveform waveform] $message]
+    return [list $status $output $message]
+}
+
+proc figures {vectors waveform} {
+    lassign [run $vectors $waveform] status output message
+    if {$status != 0} {
+        error "exit status $status: $message"
+    }
+    return $output
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        error "no $name in '$output'"
+    }
+    return $value
+}
+
+# The expected result is a value and a relative tolerance.
+proc withinTolerance {expected actual} {
+    lassign $expected value tolerance
+    expr {abs($actual - $value) <= $tolerance * abs($value)}
+}
+customMatch within withinTolerance
+
+# ----------------------------------------------------------------------
+# Bit errors
+# ----------------------------------------------------------------------
+
+test errors-1.1 {clean pattern} -body {
+    figures clean.vec clean.data
+} -result {bit_errors = 0
+split_mv = 150
+access_ns = 2.5
+energy_pj = 36
+bl_min_mv = 1500
+reads_timed = 2}
+
+test errors-1.2 {wrong bits on reads, one and then two} -body {
+    figure [figures wrong_read.vec wrong_read.data] bit_errors
+} -result 3
+
+test errors-1.3 {two output bits moving during a write} -body {
+    figure [figures write_disturb.vec write_disturb.data] bit_errors
+} -result 2
+
+test errors-1.4 {stray word lines in a write, a no-op and a read} -body {
+    figure [figures stray_wordline.vec stray_wordline.data] bit_errors
+} -result 4
+
+test errors-1.5 {selected word line not raised in a write and a read} -body {
+    figure [figures missing_wordline.vec missing_wordline.data] bit_errors
+} -result 2
+
+test errors-1.6 {faults in reset cycles are not counted} -body {
+    figure [figures reset_ignored.vec reset_ignored.data] bit_errors
+} -result 0
+
+test errors-1.7 {every kind of fault in one pattern} -body {
+    figures errors.vec errors.data
+} -result {bit_errors = 7
+reads_timed = 0}
+
+# ----------------------------------------------------------------------
+# Access time
+# ----------------------------------------------------------------------
+
+# CLK ramps over 0.4 ns and DOUT over 0.8 ns, both centred on their
+# VDD/2 crossings, so a measurement taken from the ramp starts would read
+# 0.2 ns long. The slowest bit crosses 3.1 ns after CLK.
+test access-2.1 {slowest output at a known delay} -body {
+    figure [figures delay.vec delay.data] access_ns
+} -match within -result {3.1 0.02}
+
+test access-2.2 {known delay at 1.62 V, all figures} -body {
+    figures delay.vec delay.data
+} -result {bit_errors = 0
+split_mv = 150
+access_ns = 3.1
+energy_pj = 32.4
+bl_min_mv = 1320
+reads_timed = 1}
+
+# ----------------------------------------------------------------------
+# Swapped edges and signs
+# ----------------------------------------------------------------------
+
+# Output bit 2 is inverted, so it rises on the timed read that expects it
+# to fall. Both reads count an error and the access time is left out.
+test swap-3.1 {output bit moving the wrong way} -body {
+    figures inverted_dout.vec inverted_dout.data
+} -result {bit_errors = 2
+split_mv = 150
+energy_pj = 36
+bl_min_mv = 1500
+reads_timed = 1}
+
+test swap-3.2 {data lines of bit 6 swapped} -body {
+    figures swapped_split.vec swapped_split.data
+} -result {bit_errors = 0
+split_mv = -150
+access_ns = 2.5
+energy_pj = 36
+bl_min_mv = 1500
+reads_timed = 1}
+
+test swap-3.3 {missing CLK rising edge} -body {
+    run missing_edge.vec missing_edge.data
+} -result {1 {} {measure_pattern: 2 rising clock edges for 3 cycles in the vector file}}
+
+test swap-3.4 {extra CLK rising edge} -body {
+    run extra_edge.vec extra_edge.data
+} -result {1 {} {measure_pattern: 4 rising clock edges for 3 cycles in the vector file}}
+
+# ----------------------------------------------------------------------
+# Worst case over reads
+# ----------------------------------------------------------------------
+
+# The slow read has the larger split, so both figures must come from
+# different reads.
+test worst-4.1 {slow read first} -body {
+    figures slow_first.vec slow_first.data
+} -result {bit_errors = 0
+split_mv = 120
+access_ns = 2.9
+energy_pj = 36
+bl_min_mv = 1500
+reads_timed = 2}
+
+test worst-4.2 {slow read last} -body {
+    figures slow_last.vec slow_last.data
+} -result {bit_errors = 0
+split_mv = 120
+access_ns = 2.9
+energy_pj = 36
+bl_min_mv = 1500
+reads_timed = 2}
+
+# ----------------------------------------------------------------------
+# Damaged waveforms
+# ----------------------------------------------------------------------
+
+test damaged-5.1 {missing column} -body {
+    run clean.vec missing_column.data
+} -result {1 {} {measure_pattern: waveform: column 'sae' is missing}}
+
+test damaged-5.2 {value that is not a number} -body {
+    run clean.vec not_a_number.data
+} -result {1 {} {measure_pattern: waveform:23: a value is not a number}}
+
+test damaged-5.3 {short row} -body {
+    run clean.vec short_row.data
+} -result {1 {} {measure_pattern: waveform:23: 76 values for 77 columns}}
+
+test damaged-5.4 {no header and no rows} -body {
+    run clean.vec empty.data
+} -result {1 {} {measure_pattern: waveform: empty waveform}}
+
+# Every generated file carries a comment line, so the zero-byte file is
+# made here.
+test damaged-5.5 {zero-byte file} -setup {
+    close [file tempfile emptyPath]
+} -body {
+    run clean.vec $emptyPath
+} -cleanup {
+    file delete $emptyPath
+} -result {1 {} {measure_pattern: waveform: empty waveform}}
+
+# ----------------------------------------------------------------------
+# Energy
+# ----------------------------------------------------------------------
+
+# A constant 3 mA from 1.8 V over a 12 ns period
+test energy-6.1 {constant supply power per timed read} -body {
+    figure [figures energy.vec energy.data] energy_pj
+} -match within -result [list [expr {3e-3 * 1.8 * 12e-9 * 1e12}] 0.01]
+
+test energy-6.2 {constant supply power, all figures} -body {
+    figures energy.vec energy.data
+} -result {bit_errors = 0
+split_mv = 150
+access_ns = 2.5
+energy_pj = 64.8
+bl_min_mv = 1500
+reads_timed = 2}
+
+cleanupTests
