@@ -32,10 +32,11 @@ $(COSIM): rtl/sequencer.sv rtl/sequencer_cosim.sv
 # ----------------------------------------------------------------------
 # Main job: both patterns at typical
 # ----------------------------------------------------------------------
+# --at temp=27 keeps the run at the typical corner's own temperature; the
+# access rows would otherwise add their -40 C and 85 C runs.
 
 patterns: $(COSIM)
-	signoff sim signoff/vasram.toml pattern_fast --corner tt
-	signoff sim signoff/vasram.toml pattern_lv --corner tt
+	signoff sim signoff/vasram.toml pattern_fast pattern_lv --corner tt --at temp=27
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

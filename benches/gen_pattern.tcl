@@ -89,6 +89,17 @@ proc gen::writeVectors {path period cycles} {
 # Stimulus
 # ----------------------------------------------------------------------
 
+# PWL points in ns, levels 0 and 1 written as 0 and the supply. Six
+# digits keep the 100 ps edge past 1 us.
+proc gen::pwl {points} {
+    set text {}
+    foreach {t level} $points {
+        append text [format " %.6gn %s" [expr {$t * 1e9}] \
+                         [expr {$level ? "{supply}" : "0"}]]
+    }
+    return $text
+}
+
 # Piecewise-linear levels of one input, as 0 or 1 a cycle, switched at the
 # start of each cycle (mid low phase) with 100 ps edges.
 proc gen::source {channel name levels period} {
@@ -106,12 +117,7 @@ proc gen::source {channel name levels period} {
         }
         incr index
     }
-    set text {}
-    foreach {t level} $points {
-        append text [format " %.4gn %s" [expr {$t * 1e9}] \
-                         [expr {$level ? "{supply}" : "0"}]]
-    }
-    puts $channel "v[string tolower $name] [string tolower $name]_src 0 pwl($text )"
+    puts $channel "v[string tolower $name] [string tolower $name]_src 0 pwl([pwl $points] )"
     puts $channel "r[string tolower $name] [string tolower $name]_src [string tolower $name] $drive"
 }
 
@@ -133,12 +139,7 @@ proc gen::writeStimulus {path mode period cycles} {
             lappend points $fall 1 [expr {$fall + $edge}] 0
         }
     }
-    set text {}
-    foreach {t level} $points {
-        append text [format " %.6gn %s" [expr {$t * 1e9}] \
-                         [expr {$level ? "{supply}" : "0"}]]
-    }
-    puts $channel "vclk clk_src 0 pwl($text )"
+    puts $channel "vclk clk_src 0 pwl([pwl $points] )"
     puts $channel "rclk clk_src clk 100"
 
     # control, address and data

@@ -12,12 +12,26 @@ The first sae_delay selected its tap through a three-level tree of minimum trans
 
 ## 3. Bitlines fully discharged in a read
 
-The cell reads with about 150 uA at tt, 1.80 V, about five times the 30 uA that the first budget assumed, so a half-selected bitline with 20 fF falls about 3 V/ns. With the first read-end path (three inverters after SAE, then the NOR, buffers, predecoder and row driver) the wordline stayed open 1.4 ns. Every bitline of the row reached 0 V, the split at SAE was 1.78 V and the read energy 4.9 pJ (short pattern, tt, schematic). Moving the tap and ending the row enable with NAND(WLS, SAE_N) shortened the pulse, and the split fell to 260 mV, but the bitlines of the open row still swing about 1.6 V. The read energy stays above its budget; see the README for the measured figure.
+The cell reads with about 150 uA at tt, 1.80 V, about five times the 30 uA that the first budget assumed, so a bitline of the open row falls about 3 V/ns. With the first read-end path (three inverters after SAE, then the NOR, buffers, predecoder and row driver) the wordline stayed open 1.4 ns. Every bitline of the row reached 0 V, the split at SAE was 1.78 V and the read energy 4.9 pJ (short pattern, tt, schematic). Moving the tap and ending the row enable with NAND(WLS, SAE_N) shortened the pulse, and the split fell to 224 mV, but the wordline still falls about 420 ps after SAE, six gates after SAE_N, and by then the bitlines of the open row are within 0.3 V of ground (pattern_fast, tt, schematic: bl_min_mv -2.5, energy_pj 4.84 against the limit of 4).
+
+Where the energy goes, from the supply current of the same run (cycles 34 to 37, reads of the complementing order): about 1.1 pJ from WL_EN to the wordline crossing half the supply (PRE_N rising on about 70 um of PMOS gate, the row enable, predecoders, column select and replica wordline), 0.2 pJ to SAE, 0.8 pJ from SAE to the wordline's fall (sense amplifiers, SAE and ISO nets, and 0.5 pJ more on the reads where DOUT rises), 0.4 pJ when SAE, the replica wordline and the chain fall, and 1.4 pJ when the precharge restores the bitlines and data lines. Not yet done, and kept open on signoff/pending under read_energy: a row-enable path with fewer gates after SAE_N (the predecoder's enable as a NOR on one predecoder only), precharge devices sized to the restore time rather than 1 um, and narrower mux legs.
 
 ## 4. SKY130 netlist set-up time
 
-Each sky130_fd_pr__nfet_01v8 and pfet_01v8 instance is a subcircuit holding its own model cards with instance parameters. ngspice 45 builds the macro's 2,700 devices in about 165 s, before the first time step, and the cost grows faster than linearly (300 devices 2.7 s, 1,200 devices 23 s, 2,400 devices 125 s, flat deck of one device type). It is a fixed cost of every whole-macro run and sits outside the design; it is recorded with the bench times in the README.
+Each sky130_fd_pr__nfet_01v8 and pfet_01v8 instance is a subcircuit holding its own model cards with instance parameters, and the set-up cost grows faster than linearly with the device count (flat deck of one device type: 300 devices 2.7 s, 1,200 devices 23 s, 2,400 devices 125 s). The macro's deck with KLU sets up in less: a pattern_fast run cut to 0.2 ns of transient took 39 s (tt, schematic, alone on the machine). It is a fixed cost of every whole-macro run and sits outside the design.
 
 ## 5. vlnggen and SystemVerilog file names
 
 vlnggen names the library after the first argument that ends in .v and ignores .sv files, so the first build wrote a library called `.so`. The Makefile copies the sources to .v names and passes -sv and the top module.
+
+## 6. Read energy, first attempt: shorter row-enable path
+
+The attempt was run on a scratch copy and not kept. The A predecoder took the row enable as a NOR input (the B predecoder ran without one), the row enable became NAND(WLS, SAE_N) with no driver after it, so the wordline fell four gates after SAE_N instead of six, the replica copied the new NOR with the load of a predecode line, and the precharge devices went to 0.42 um.
+
+Probing the kept design first (11-cycle pattern, tt, schematic) showed that its replica wordline crosses half the supply 156 ps before the selected wordline (1.635 against 1.791 ns after CLK), because its copy stages carry no predecode-line load. The sense window at code 0 is therefore about 170 ps from the wordline, not the 326 ps of the chain from RWL to SAE.
+
+With the replica matched, RWL followed the wordline by 35 ps and SAE came 370 ps after it. The split grew to 665 mV and the energy fell only to 4.70 pJ (pattern_fast, tt, schematic), while access rose to 2.39 ns at tt and 3.20 ns at ss, -40 C. At fs, 85 C the wordline of a write now opened before ISO turned the isolation devices off, and DOUT moved in the write cycles: 148 bit errors (pattern_fast, fs, schematic). The next attempt must keep the row closed in a write until ISO is off, and keep the replica's lead at code 0 while the cell reads with 150 uA.
+
+## 7. Input edges lost in the low-voltage pattern
+
+The pattern generator wrote the PWL times of the inputs with four significant digits, so past 1 us the 100 ps edge of pattern_lv vanished (1320n and 1320.1n both became 1320n) and those inputs switched as steps behind their 100 ohm. The clock had six digits and was right, and pattern_fast ends at 735 ns, so it was not touched. Every source now goes through one PWL writer with six digits, and pattern_lv.stim was generated again.
