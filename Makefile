@@ -50,7 +50,7 @@ test: $(COSIM)
 	    tail -n 40 $(BUILD)/$$(basename $$config .toml).log; \
 	    verdict=$$(tail -n 1 $(BUILD)/$$(basename $$config .toml).log); \
 	    case "$$verdict" in \
-	        "SIGNOFF PASS"|"SIGNOFF OPEN") ;; \
+	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
 	        *) status=1 ;; \
 	    esac; \
 	done; \
