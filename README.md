@@ -93,7 +93,7 @@ Each whole-macro bench builds about 2,700 SKY130 device instances, which costs n
 
 The budgets were 6 min for pattern_fast and 10 min for pattern_lv, and both are missed. The step check ran the 11-cycle pattern once with the maximum step of 0.5 ns and once with 10 ps (7 min 7 s, 11,702 time points): split 237.6 against 235.9 mV, access 2.2527 against 2.2506 ns, energy 4.818 against 4.815 pJ.
 
-The whole sign-off run took 40 min of wall time on 8 cores, about 260 core minutes in all (each ss pattern run is made twice, once for its corner and once for the -40 C end of access_fast). This misses the CI budget of 180 core minutes, so CI would not end within 120 minutes on 2 cores. `.ci/run` on a clean clone with an empty HOME took 36 min 10 s of wall time on this 8-core machine, with the measurement tests and the package step included.
+The whole sign-off run took 40 min of wall time on 8 cores, about 260 core minutes in all (each ss pattern run is made twice, once for its corner and once for the -40 C end of access_fast). This misses the CI budget of 180 core minutes, so CI would not end within 120 minutes on 2 cores. `.ci/run` on a clean clone with an empty HOME took 37 min 4 s of wall time on this 8-core machine, with the measurement tests and the package step included.
 
 ## 5. Open items
 
