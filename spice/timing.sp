@@ -25,9 +25,8 @@ XC1P  SELEN WLS_N VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.244 as=0.2
 * ----------------------------------------------------------------------
 * Read wordline end
 * ----------------------------------------------------------------------
-* The row enable drops two stages after SAE_N, as early as the latch
-* allows, because every bitline of the open row keeps discharging until
-* the wordline falls. The isolation devices turn off at the same time.
+* The row drivers close a read row on SAE_N themselves. The row enable
+* also drops on SAE_N, so the predecoders are idle before the read ends.
 
 XR1N  WLS   WLS_N VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XR1P  WLS   WLS_N VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -65,11 +64,20 @@ XE2P  WRE_N WE3   VDD  VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.18 ad=0.487 as=0.4
 XE3N  WRE   WRE_N VSS  VSS sky130_fd_pr__nfet_01v8 W=2.0  L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 XE3P  WRE   WRE_N VDD  VDD sky130_fd_pr__pfet_01v8 W=4.0  L=0.18 ad=1.16  as=1.16  pd=8.58 ps=8.58
 
-* ISO = SAE or WRE, one gate after the SAE driver's input
-XI1A  ISO   SAE_N VDD  VDD sky130_fd_pr__pfet_01v8 W=2.0  L=0.18 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XI1B  ISO   WRE_N VDD  VDD sky130_fd_pr__pfet_01v8 W=2.0  L=0.18 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XI1C  ISO   SAE_N I1   VSS sky130_fd_pr__nfet_01v8 W=2.0  L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XI1D  I1    WRE_N VSS  VSS sky130_fd_pr__nfet_01v8 W=2.0  L=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+* ISO = SAE or WRE, held until the precharge starts. A write ends while
+* its data line is still at 0 V and the precharge waits for the replica
+* wordline, so releasing ISO with WRE pulled a latch node to half supply.
+* ISO = NAND(SAE_N, WRE_N, HOLD_N), HOLD_N = NAND(ISO, PRE_N)
+XI1A  ISO   SAE_N  VDD  VDD sky130_fd_pr__pfet_01v8 W=2.0  L=0.18 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XI1B  ISO   WRE_N  VDD  VDD sky130_fd_pr__pfet_01v8 W=2.0  L=0.18 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XI1C  ISO   HOLD_N VDD  VDD sky130_fd_pr__pfet_01v8 W=2.0  L=0.18 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XI1D  ISO   SAE_N  I1   VSS sky130_fd_pr__nfet_01v8 W=3.0  L=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+XI1E  I1    WRE_N  I2   VSS sky130_fd_pr__nfet_01v8 W=3.0  L=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+XI1F  I2    HOLD_N VSS  VSS sky130_fd_pr__nfet_01v8 W=3.0  L=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+XH1A  HOLD_N ISO   VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XH1B  HOLD_N PRE_N VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XH1C  HOLD_N ISO   H1   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XH1D  H1    PRE_N  VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------
 * Precharge interlock

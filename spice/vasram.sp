@@ -42,22 +42,22 @@ XCOL AQ0 SELEN SEL0 SEL0_N SEL1 SEL1_N VDD VSS col_select
 XPDA AQ1 AQ2 WLE PA3 PA2 PA1 PA0 VDD VSS predecoder
 XPDB AQ3 AQ4 WLE PB3 PB2 PB1 PB0 VDD VSS predecoder
 
-XWL0  PA0 PB0 WL0  VDD VSS wl_driver
-XWL1  PA1 PB0 WL1  VDD VSS wl_driver
-XWL2  PA2 PB0 WL2  VDD VSS wl_driver
-XWL3  PA3 PB0 WL3  VDD VSS wl_driver
-XWL4  PA0 PB1 WL4  VDD VSS wl_driver
-XWL5  PA1 PB1 WL5  VDD VSS wl_driver
-XWL6  PA2 PB1 WL6  VDD VSS wl_driver
-XWL7  PA3 PB1 WL7  VDD VSS wl_driver
-XWL8  PA0 PB2 WL8  VDD VSS wl_driver
-XWL9  PA1 PB2 WL9  VDD VSS wl_driver
-XWL10 PA2 PB2 WL10 VDD VSS wl_driver
-XWL11 PA3 PB2 WL11 VDD VSS wl_driver
-XWL12 PA0 PB3 WL12 VDD VSS wl_driver
-XWL13 PA1 PB3 WL13 VDD VSS wl_driver
-XWL14 PA2 PB3 WL14 VDD VSS wl_driver
-XWL15 PA3 PB3 WL15 VDD VSS wl_driver
+XWL0  PA0 PB0 SAE_N WL0  VDD VSS wl_driver
+XWL1  PA1 PB0 SAE_N WL1  VDD VSS wl_driver
+XWL2  PA2 PB0 SAE_N WL2  VDD VSS wl_driver
+XWL3  PA3 PB0 SAE_N WL3  VDD VSS wl_driver
+XWL4  PA0 PB1 SAE_N WL4  VDD VSS wl_driver
+XWL5  PA1 PB1 SAE_N WL5  VDD VSS wl_driver
+XWL6  PA2 PB1 SAE_N WL6  VDD VSS wl_driver
+XWL7  PA3 PB1 SAE_N WL7  VDD VSS wl_driver
+XWL8  PA0 PB2 SAE_N WL8  VDD VSS wl_driver
+XWL9  PA1 PB2 SAE_N WL9  VDD VSS wl_driver
+XWL10 PA2 PB2 SAE_N WL10 VDD VSS wl_driver
+XWL11 PA3 PB2 SAE_N WL11 VDD VSS wl_driver
+XWL12 PA0 PB3 SAE_N WL12 VDD VSS wl_driver
+XWL13 PA1 PB3 SAE_N WL13 VDD VSS wl_driver
+XWL14 PA2 PB3 SAE_N WL14 VDD VSS wl_driver
+XWL15 PA3 PB3 SAE_N WL15 VDD VSS wl_driver
 
 * ----------------------------------------------------------------------
 * Array
