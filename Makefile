@@ -8,7 +8,7 @@ COSIM    := $(BUILD)/rtl/sequencer_cosim.so
 CONFIGS  := $(wildcard signoff/*.toml)
 LIMITS   := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all cosim patterns test signoff pending clean
+.PHONY: all cosim layout slice-png patterns test signoff pending clean
 
 all: cosim
 
@@ -30,6 +30,28 @@ $(COSIM): rtl/sequencer.sv rtl/sequencer_cosim.sv
 	test -f $@
 
 # ----------------------------------------------------------------------
+# Layout of the column slice
+# ----------------------------------------------------------------------
+# Magic draws the slice from the kit's device generators and writes the
+# GDS that signoff/slice.toml judges. It takes about a second, so it is
+# always redrawn. slice-png draws doc/slice_layout.png from that GDS.
+
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SLICE_GDS := $(BUILD)/layout/slice.gds
+PYTHON_EXE ?= python3
+
+layout:
+	mkdir -p $(BUILD)/layout
+	rm -f $(SLICE_GDS)
+	SLICE_GDS=$(SLICE_GDS) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    layout/slice.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	@grep '^SLICE ' $(BUILD)/layout/magic.log
+	test -f $(SLICE_GDS)
+
+slice-png: layout
+	$(PYTHON_EXE) layout/slice_png.py $(SLICE_GDS) doc/slice_layout.png
+
+# ----------------------------------------------------------------------
 # Main job: both patterns at typical
 # ----------------------------------------------------------------------
 # --at temp=27 keeps the run at the typical corner's own temperature; the
@@ -42,7 +64,7 @@ patterns: $(COSIM)
 # Tests and sign-off
 # ----------------------------------------------------------------------
 
-test: $(COSIM)
+test: $(COSIM) layout
 	tclsh tests/all.tcl
 	@status=0; \
 	for config in $(filter-out $(LIMITS),$(CONFIGS)); do \

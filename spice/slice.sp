@@ -2,8 +2,10 @@
 * slice.sp  one column with its sense and write path
 * ----------------------------------------------------------------------
 * The neighbouring column (A0 = 1) sits outside the slice and reaches it
-* on BLN/BLBN through the second mux leg. It is the same column subcircuit,
-* defined here with the slice that owns the drawn copy.
+* on BLN/BLBN through the second mux leg. It stays a schematic with its
+* estimated bitline wire, in spice/neighbour_column.sp. The slice is drawn
+* (layout/slice.tcl), so neither it nor its column holds a capacitor: the
+* wires come from the extraction.
 
 .subckt slice WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13
 + WL14 WL15 BL BLB BLN BLBN PRE_N SEL0 SEL0_N SEL1 SEL1_N SAE ISO WR_EN D
@@ -21,14 +23,10 @@ XDLPRE DL DLB PRE_N VDD precharge
 XSA    DL DLB SAE ISO PRE_N Q Q_N VDD VSS sense_amp
 XWD    DL DLB D WR_EN VDD VSS write_driver
 
-* data-line wire, until drawn
-CDL  DL  VSS 6f
-CDLB DLB VSS 6f
-
 .ends slice
 
 * ----------------------------------------------------------------------
-* Column
+* Column, as drawn in the slice
 * ----------------------------------------------------------------------
 
 .subckt column BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
@@ -52,9 +50,5 @@ XC14 BL BLB WL14 VDD VSS bitcell
 XC15 BL BLB WL15 VDD VSS bitcell
 
 XPRE BL BLB PRE_N VDD precharge
-
-* bitline wire, until drawn
-CBL  BL  VSS 15f
-CBLB BLB VSS 15f
 
 .ends column

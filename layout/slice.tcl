@@ -1,0 +1,292 @@
+# ----------------------------------------------------------------------
+# slice.tcl  the column slice of vasram (spice/slice.sp), drawn in Magic
+# ----------------------------------------------------------------------
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+#       layout/slice.tcl            (make layout; writes $SLICE_GDS)
+#
+# Every block is a row of the kit's generated devices, gates contacted
+# below the diffusion and sources and drains above it. Below each row runs
+# a channel of metal-1 tracks for its gate nets, above it one for its
+# source and drain nets; each terminal drops a metal-2 stub straight onto
+# its net's track. Nets shared between rows run as vertical metal-2 buses
+# at the left (bitlines, data lines, supplies, PRE_N, Q, Q_N), a net on
+# gates and diffusion of one row gets a metal-2 link at the row's right
+# end, and a port that is neither is labelled on its track, drawn out to
+# the slice's left edge. Every x and y follows from the sizes below.
+
+# ---- device sizes (um): width, length; from spice/*.sp --------------
+set bc_pd_w   1.26    ;# bitcell pull-down
+set bc_pd_l   0.18    ;# bitcell pull-down
+set bc_pg_w   0.42    ;# bitcell access
+set bc_pg_l   0.18    ;# bitcell access
+set bc_pu_w   0.42    ;# bitcell pull-up
+set bc_pu_l   0.18    ;# bitcell pull-up
+set pc_w      1.0     ;# precharge
+set pc_l      0.18    ;# precharge
+set pc_eq_w   0.5     ;# precharge equalize
+set pc_eq_l   0.18    ;# precharge equalize
+set mx_n_w    1.0     ;# mux leg NMOS
+set mx_n_l    0.15    ;# mux leg NMOS
+set mx_p_w    2.0     ;# mux leg PMOS
+set mx_p_l    0.18    ;# mux leg PMOS
+set sa_iso_w  1.0     ;# sense isolation
+set sa_iso_l  0.18    ;# sense isolation
+set sa_n_w    1.0     ;# sense latch NMOS (and dummies)
+set sa_n_l    0.30    ;# sense latch NMOS (and dummies)
+set sa_p_w    0.84    ;# sense restore PMOS
+set sa_p_l    0.18    ;# sense restore PMOS
+set sa_t_w    2.0     ;# sense tail
+set sa_t_l    0.15    ;# sense tail
+set sa_pc_w   0.42    ;# sense node precharge
+set sa_pc_l   0.18    ;# sense node precharge
+set wd_dn_w   0.42    ;# write data inverter NMOS
+set wd_dn_l   0.15    ;# write data inverter NMOS
+set wd_dp_w   0.84    ;# write data inverter PMOS
+set wd_dp_l   0.18    ;# write data inverter PMOS
+set wd_n_w    2.0     ;# write pull-down stacks
+set wd_n_l    0.15    ;# write pull-down stacks
+set wd_p_w    0.42    ;# write restore
+set wd_p_l    0.18    ;# write restore
+
+# ---- drawing rules of this script (um) -------------------------------
+set pitch  0.45   ;# metal-1 track and metal-2 bus pitch (0.26 wide)
+set gap    0.35   ;# diffusion to diffusion inside a row
+set nwgap  0.9    ;# NMOS diffusion to PMOS diffusion (nwell between)
+set buses  {BL VSS VDD BLB DL PRE_N DLB BLN BLBN Q Q_N}
+set ports  {WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14
+            WL15 BL BLB BLN BLBN PRE_N SEL0 SEL0_N SEL1 SEL1_N SAE ISO WR_EN D
+            Q Q_N VDD VSS}
+foreach net $buses { set busx($net) [expr {0.25 + [lsearch $buses $net] * $pitch}] }
+
+proc um {v} { format %.3fum $v }
+proc rect {layer x1 y1 x2 y2} { box [um $x1] [um $y1] [um $x2] [um $y2]; paint $layer }
+# a via1 (0.26 square); metal 2 and metal 1 around it are drawn by the caller
+proc via {x y} { lappend ::vias $x $y }
+proc vias {} {
+    foreach {x y} $::vias { rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}] }
+    set ::vias {}
+}
+set vias {}
+
+# One generated cell for each device size, placed by its origin.
+cellname create devlib
+proc device {type w l x ydiff} {
+    set key $type/$w/$l
+    if {![info exists ::devcell($key)]} {
+        load devlib
+        set old [cellname list children devlib]
+        set y [um [expr {[llength $old] * 5}]]
+        box 0um $y 0um $y
+        magic::gencell sky130::sky130_fd_pr__${type}_01v8 G[llength $old] \
+            w $w l $l nf 1 guard 0 topc 0 botc 1
+        foreach c [cellname list children devlib] { if {$c ni $old} { set ::devcell($key) $c } }
+        load $::cur
+    }
+    # The generator centres the diffusion 0.155 (nfet) or 0.18 (pfet) above the origin.
+    set off [expr {$type eq "nfet" ? 0.155 : 0.18}]
+    box 0um 0um 0um 0um
+    getcell $::devcell($key) child 0 0 parent [um $x] [um [expr {$ydiff - $off}]]
+}
+
+proc tap {kind x ytop} {
+    set ybot [expr {$ytop - 0.71}]; set yc [expr {$ytop - 0.5}]
+    rect [expr {$kind eq "ptap" ? "psd" : "nsd"}] [expr {$x-0.205}] $ybot [expr {$x+0.205}] $ytop
+    rect li   [expr {$x-0.085}] [expr {$yc-0.175}] [expr {$x+0.085}] [expr {$yc+0.175}]
+    rect [expr {$kind eq "ptap" ? "psc" : "nsc"}] [expr {$x-0.085}] [expr {$yc-0.085}] [expr {$x+0.085}] [expr {$yc+0.085}]
+    rect m1   [expr {$x-0.13}] $ybot [expr {$x+0.13}] $ytop
+    rect mcon [expr {$x-0.085}] [expr {$yc-0.085}] [expr {$x+0.085}] [expr {$yc+0.085}]
+}
+
+# row Y0 BUSES ITEMS: draw one row from Y0 up in the edit cell; return its top.
+# An item is {type w l left gate right} (type nfet or pfet) or {ptap} or {ntap}.
+# Records in ::rowinfo {y0 top nwell-left right-end} and the track of each net in ::track.
+proc row {y0 mybuses items} {
+    global pitch gap nwgap busx
+    set x [expr {[lindex $busx([lindex $mybuses end]) ] + 0.5}]
+    set placed {}; set prev ""; set nwl ""
+    set gnets {}; set snets {}; set hang 0.71; set edge $x
+    foreach it $items {
+        set kind [lindex $it 0]
+        set ptype [expr {$kind in {pfet ntap}}]
+        set half [expr {$kind in {ptap ntap} ? 0.205 : [lindex $it 2] / 2.0 + 0.29}]
+        if {$prev eq ""} {
+            set x [expr {$edge + $half}]
+            if {$ptype} { set nwl [expr {$edge - 0.3}] }
+        } elseif {$ptype && !$prev} {
+            set nwl [expr {$edge + 0.4}]
+            set x [expr {$edge + $nwgap + $half}]
+        } else { set x [expr {$edge + $gap + $half}] }
+        set edge [expr {$x + $half}]; set prev $ptype
+        lappend placed [list $x $it]
+        if {$kind in {ptap ntap}} {
+            lappend snets [expr {$kind eq "ptap" ? "VSS" : "VDD"}]
+        } else {
+            lassign $it kind w l d g s
+            lappend snets $d $s; lappend gnets $g
+            set hang [expr {max($hang, $w + ($kind eq "nfet" ? 0.275 : 0.32) + 0.16)}]
+        }
+    }
+    set gnets [lsort -unique $gnets]; set snets [lsort -unique $snets]
+    # gate channel, devices (diffusion tops aligned at ytop), source-drain channel
+    set gy0 [expr {$y0 + 0.25}]
+    set ytop [expr {$gy0 + ([llength $gnets] - 1) * $pitch + 0.27 + $hang + 0.02}]
+    set sy0 [expr {$ytop + 0.35}]
+    set top [expr {$sy0 + ([llength $snets] - 1) * $pitch + 0.25}]
+    foreach n $gnets { set gy($n) [expr {$gy0 + [lsearch $gnets $n] * $pitch}] }
+    foreach n $snets { set sy($n) [expr {$sy0 + [lsearch $snets $n] * $pitch}] }
+    # links: nets on both channels that no bus carries
+    set lx [expr {$edge + 0.5}]
+    foreach n $gnets {
+        if {$n in $snets && $n ni $mybuses} {
+            set link($n) $lx
+            rect m2 [expr {$lx-0.13}] [expr {$gy($n)-0.16}] [expr {$lx+0.13}] [expr {$sy($n)+0.16}]
+            lappend gx($n) $lx; lappend sx($n) $lx
+            via $lx $gy($n); via $lx $sy($n)
+            set lx [expr {$lx + $pitch}]
+        }
+    }
+    set right [expr {$lx + 0.3}]
+    # devices and their stubs
+    foreach p $placed {
+        lassign $p x it
+        set kind [lindex $it 0]
+        if {$kind in {ptap ntap}} {
+            tap $kind $x $ytop
+            set n [expr {$kind eq "ptap" ? "VSS" : "VDD"}]
+            set stubs [list $x $n]
+        } else {
+            lassign $it kind w l d g s
+            device $kind $w $l $x [expr {$ytop - $w / 2.0}]
+            set sd [expr {$l / 2.0 + 0.145}]
+            set stubs [list [expr {$x - $sd}] $d [expr {$x + $sd}] $s]
+            # gate: via under the generator's contact, stub down to the track
+            set yg [expr {$ytop - $w - ($kind eq "nfet" ? 0.275 : 0.32) - 0.03}]
+            rect m1 [expr {$x-0.16}] [expr {$yg-0.13}] [expr {$x+0.16}] [expr {$yg+0.13}]
+            rect m2 [expr {$x-0.13}] [expr {$gy($g)-0.16}] [expr {$x+0.13}] [expr {$yg+0.16}]
+            via $x $yg; via $x $gy($g); lappend gx($g) $x
+        }
+        foreach {xs n} $stubs {
+            rect m1 [expr {$xs-0.13}] [expr {$ytop-0.32}] [expr {$xs+0.13}] $ytop
+            rect m2 [expr {$xs-0.13}] [expr {$ytop-0.32}] [expr {$xs+0.13}] [expr {$sy($n)+0.16}]
+            via $xs [expr {$ytop-0.16}]; via $xs $sy($n); lappend sx($n) $xs
+        }
+    }
+    # tracks, out to their bus, link or (for a port) the left edge
+    foreach ch {g s} {
+        foreach n [set ${ch}nets] {
+            set xs [set ${ch}x($n)]; set y [set ${ch}y($n)]
+            if {$n in $mybuses} {
+                lappend xs $busx($n); via $busx($n) $y
+                lappend ::busy($n) $y
+            } elseif {$n in $::ports} {
+                lappend xs 0.16; lappend ::labels $n m1 0.2 $y
+            }
+            set xs [lsort -real $xs]
+            rect m1 [expr {[lindex $xs 0]-0.16}] [expr {$y-0.13}] [expr {[lindex $xs end]+0.16}] [expr {$y+0.13}]
+            set ::track($n) $y
+        }
+    }
+    if {$nwl ne ""} { rect nwell $nwl $y0 $right $top }
+    lappend ::rowinfo [list $y0 $top $nwl $right]
+    return $top
+}
+
+# ---- the bitcell, drawn once ------------------------------------------
+set cur bitcell; load bitcell
+set labels {}; set rowinfo {}
+set cellbuses {BL VSS VDD BLB}
+set bch [row 0 $cellbuses [list \
+    [list nfet $bc_pg_w $bc_pg_l BL  WL Q  ] \
+    [list nfet $bc_pg_w $bc_pg_l BLB WL QB ] \
+    [list nfet $bc_pd_w $bc_pd_l Q   QB VSS] \
+    [list nfet $bc_pd_w $bc_pd_l QB  Q  VSS] \
+    {ptap} {ntap} \
+    [list pfet $bc_pu_w $bc_pu_l Q   QB VDD] \
+    [list pfet $bc_pu_w $bc_pu_l QB  Q  VDD] ]]
+lassign [lindex $rowinfo 0] - - bcnwl bcw
+foreach n $cellbuses { rect m2 [expr {$busx($n)-0.13}] 0 [expr {$busx($n)+0.13}] $bch }
+vias
+set wly $track(WL)
+
+# ---- the slice: periphery rows from the bottom, then the column --------
+set cur slice; load slice
+set labels {}; set rowinfo {}; set y 0; array unset busy
+set y [row $y $buses [list \
+    [list nfet $wd_dn_w $wd_dn_l D_N D     VSS] \
+    [list nfet $wd_n_w  $wd_n_l  DL  WR_EN N1 ] \
+    [list nfet $wd_n_w  $wd_n_l  N1  D_N   VSS] \
+    [list nfet $wd_n_w  $wd_n_l  DLB WR_EN N2 ] \
+    [list nfet $wd_n_w  $wd_n_l  N2  D     VSS] \
+    {ptap} {ntap} \
+    [list pfet $wd_dp_w $wd_dp_l D_N D     VDD] \
+    [list pfet $wd_p_w  $wd_p_l  DL  DLB   VDD] \
+    [list pfet $wd_p_w  $wd_p_l  DLB DL    VDD] ]]
+# sense latch: dummy, A, B, B, A, dummy (common centroid), then the tail
+set dummy [list nfet $sa_n_w $sa_n_l VSS VSS VSS]
+set y [row $y $buses [list $dummy \
+    [list nfet $sa_n_w $sa_n_l Q   Q_N TAIL] \
+    [list nfet $sa_n_w $sa_n_l Q_N Q   TAIL] \
+    [list nfet $sa_n_w $sa_n_l Q_N Q   TAIL] \
+    [list nfet $sa_n_w $sa_n_l Q   Q_N TAIL] \
+    $dummy \
+    [list nfet $sa_t_w $sa_t_l TAIL SAE VSS] {ptap} ]]
+set y [row $y $buses [list {ntap} \
+    [list pfet $sa_iso_w $sa_iso_l DL  ISO   Q  ] \
+    [list pfet $sa_iso_w $sa_iso_l DLB ISO   Q_N] \
+    [list pfet $sa_p_w   $sa_p_l   Q   Q_N   VDD] \
+    [list pfet $sa_p_w   $sa_p_l   Q_N Q     VDD] \
+    [list pfet $sa_pc_w  $sa_pc_l  Q   PRE_N VDD] \
+    [list pfet $sa_pc_w  $sa_pc_l  Q_N PRE_N VDD] \
+    [list pfet $sa_pc_w  $sa_pc_l  Q   PRE_N Q_N] ]]
+proc precharge {y a b} {
+    global pc_w pc_l pc_eq_w pc_eq_l buses
+    row $y $buses [list {ntap} \
+        [list pfet $pc_w    $pc_l    $a PRE_N VDD] \
+        [list pfet $pc_w    $pc_l    $b PRE_N VDD] \
+        [list pfet $pc_eq_w $pc_eq_l $a PRE_N $b ] ]
+}
+set y [precharge $y DL DLB]
+set y [row $y $buses [list \
+    [list nfet $mx_n_w $mx_n_l BL   SEL0   DL ] \
+    [list nfet $mx_n_w $mx_n_l BLB  SEL0   DLB] \
+    [list nfet $mx_n_w $mx_n_l BLN  SEL1   DL ] \
+    [list nfet $mx_n_w $mx_n_l BLBN SEL1   DLB] \
+    {ptap} {ntap} \
+    [list pfet $mx_p_w $mx_p_l BL   SEL0_N DL ] \
+    [list pfet $mx_p_w $mx_p_l BLB  SEL0_N DLB] \
+    [list pfet $mx_p_w $mx_p_l BLN  SEL1_N DL ] \
+    [list pfet $mx_p_w $mx_p_l BLBN SEL1_N DLB] ]]
+set y [precharge $y BL BLB]
+set ycol $y
+set width [expr {max($bcw, [tcl::mathfunc::max {*}[lmap r $rowinfo {lindex $r 3}]])}]
+for {set i 0} {$i < 16} {incr i} {
+    set yi [expr {$ycol + $i * $bch}]
+    box 0um 0um 0um 0um
+    getcell bitcell child 0 0 parent 0um [um $yi]
+    # the wordline across the slice
+    rect m1 0 [expr {$yi+$wly-0.13}] $width [expr {$yi+$wly+0.13}]
+    lappend labels WL$i m1 0.2 [expr {$yi+$wly}]
+    lappend rowinfo [list $yi [expr {$yi+$bch}] $bcnwl $bcw]
+}
+set height [expr {$ycol + 16 * $bch}]
+# buses, the column's own carried on to the top; wells out to the right edge
+foreach n $buses {
+    set lo [tcl::mathfunc::min {*}$busy($n)]; set hi [tcl::mathfunc::max {*}$busy($n)]
+    if {$n in $cellbuses} { set hi [expr {$ycol + 0.16}] }
+    rect m2 [expr {$busx($n)-0.13}] [expr {$lo-0.16}] [expr {$busx($n)+0.13}] [expr {$hi+0.16}]
+    if {$n in $ports} { lappend labels $n m2 $busx($n) [expr {$lo + 0.145}] }
+}
+vias
+foreach r $rowinfo {
+    lassign $r y0 y1 nwl
+    if {$nwl ne ""} { rect nwell $nwl $y0 $width $y1 }
+}
+foreach {n layer x y} $labels {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $n c $layer
+}
+puts [format "SLICE %.3f x %.3f um (bitcell %.3f x %.3f um)" $width $height $bcw $bch]
+select top cell
+set out [expr {[info exists env(SLICE_GDS)] ? $env(SLICE_GDS) : "build/layout/slice.gds"}]
+gds write $out
+quit -noprompt

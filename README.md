@@ -76,6 +76,8 @@ Two commands do all the set-up on a fresh machine and run the work. Both build t
 |---|---|
 | `.ci/run` | installs the Debian packages that the build uses (make, tcl, g++, patch), then runs `make test`: the measurement tests (`tclsh tests/all.tcl`), `signoff run` on every configuration in signoff/, and a print of signoff/pending; it fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN |
 | `make patterns` | the main job: pattern_fast and pattern_lv at tt, 27 C, printing their figures |
+| `make layout` | draws the column slice in Magic (layout/slice.tcl) into build/layout/slice.gds, which signoff/slice.toml judges (DRC, LVS, extraction); about a second |
+| `make slice-png` | draws doc/slice_layout.png from that GDS through KLayout's Python module ($PYTHON_EXE) |
 
 The deliberate test bugs of the design review run one at a time, outside CI, with `tests/run_patch.sh PATCH BENCH CORNER`.
 
@@ -103,9 +105,10 @@ signoff/pending lists every row not yet met with its figure, and under keys with
 
 | Path | Contents |
 |---|---|
-| spice/ | one subcircuit a block; bit.sp, array.sp and vasram.sp are the levels above the slice |
+| spice/ | one subcircuit a block; bit.sp, array.sp and vasram.sp are the levels above the slice, and neighbour_column.sp the schematic column beside each slice |
+| layout/ | the Magic script of the slice and the script that draws its picture |
 | rtl/ | sequencer and its co-simulation wrapper |
 | benches/ | ngspice decks, the pattern generator and the pattern measurement |
 | signoff/ | configuration, the copy of the locked limits, and the pending list |
-| tests/ | measurement tests, their synthetic cases, and the deliberate test bugs with their runner |
+| tests/ | measurement tests, their synthetic cases, and the deliberate test bugs with their runner; tests/faults holds the planted layout fault of signoff/slice.toml |
 | doc/ | design review table and design failures |
