@@ -192,7 +192,7 @@ proc row {y0 mybuses items} {
 }
 
 # ---- the bitcell, drawn once ------------------------------------------
-set cur bitcell; load bitcell
+set cur bitcell; cellname create bitcell; load bitcell
 set labels {}; set rowinfo {}
 set cellbuses {BL VSS VDD BLB}
 set bch [row 0 $cellbuses [list \
@@ -209,7 +209,7 @@ vias
 set wly $track(WL)
 
 # ---- the slice: periphery rows from the bottom, then the column --------
-set cur slice; load slice
+set cur slice; cellname create slice; load slice
 set labels {}; set rowinfo {}; set y 0; array unset busy
 set y [row $y $buses [list \
     [list nfet $wd_dn_w $wd_dn_l D_N D     VSS] \
