@@ -175,12 +175,13 @@ proc gen::writeStates {path mode} {
     puts $channel ""
     for {set row 0} {$row < 16} {incr row} {
         for {set bit 0} {$bit < 8} {incr bit} {
-            foreach leg {0 1} block {xslice.xcol xnext} {
+            # the drawn column is simulated from its flat extraction
+            foreach leg {0 1} cell [list xslice.xcol_xc${row}_ xnext.xc$row.] {
                 set written [expr {[word $mode [expr {2 * $row + $leg}]] & 1}]
                 set start [expr {$written ? "0" : "{supply}"}]
                 set other [expr {$written ? "{supply}" : "0"}]
-                set cell "xmacro.xarr.xbit$bit.$block.xc$row"
-                puts $channel ".ic v($cell.q)=$start v($cell.qb)=$other"
+                set cell "xmacro.xarr.xbit$bit.$cell"
+                puts $channel ".ic v(${cell}q)=$start v(${cell}qb)=$other"
             }
         }
     }

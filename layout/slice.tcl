@@ -18,16 +18,16 @@
 set bc_pd_w   1.26    ;# bitcell pull-down
 set bc_pd_l   0.18    ;# bitcell pull-down
 set bc_pg_w   0.42    ;# bitcell access
-set bc_pg_l   0.18    ;# bitcell access
+set bc_pg_l   0.85    ;# bitcell access
 set bc_pu_w   0.42    ;# bitcell pull-up
-set bc_pu_l   0.18    ;# bitcell pull-up
-set pc_w      1.0     ;# precharge
+set bc_pu_l   0.30    ;# bitcell pull-up
+set pc_w      0.5     ;# precharge
 set pc_l      0.18    ;# precharge
-set pc_eq_w   0.5     ;# precharge equalize
+set pc_eq_w   0.42    ;# precharge equalize
 set pc_eq_l   0.18    ;# precharge equalize
-set mx_n_w    1.0     ;# mux leg NMOS
+set mx_n_w    0.5     ;# mux leg NMOS
 set mx_n_l    0.15    ;# mux leg NMOS
-set mx_p_w    2.0     ;# mux leg PMOS
+set mx_p_w    1.0     ;# mux leg PMOS
 set mx_p_l    0.18    ;# mux leg PMOS
 set sa_iso_w  1.0     ;# sense isolation
 set sa_iso_l  0.18    ;# sense isolation

@@ -27,8 +27,9 @@ XC15 BL BLB WL15 VDD VSS bitcell
 
 XPRE BL BLB PRE_N VDD precharge
 
-* bitline wire, an estimate until it is set from the drawn column's extraction
-CBL  BL  VSS 15f
-CBLB BLB VSS 15f
+* bitline wire, from the drawn column's extraction less the mux-row stretch
+* that the slice itself carries (BL 32.6 and BLB 39.7 fF in all)
+CBL  BL  VSS 28f
+CBLB BLB VSS 35f
 
 .ends neighbour_column

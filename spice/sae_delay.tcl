@@ -21,7 +21,7 @@ puts "* ----------------------------------------------------------------------"
 puts "* sae_delay.sp  trimmed sense-enable delay chain"
 puts "* ----------------------------------------------------------------------"
 puts ""
-puts ".subckt sae_delay RWL TRIM2 TRIM1 TRIM0 RD_EN SAE SAE_N VDD VSS"
+puts ".subckt sae_delay RWL TRIM2 TRIM1 TRIM0 RD_EN SAE SAE_N FIRE_N VDD VSS"
 
 puts ""
 puts "* ----------------------------------------------------------------------"
@@ -90,6 +90,8 @@ puts "* FIRE_N is a footed domino node: precharged while RD_EN is low, pulled"
 puts "* down by the selected leg when its tap rises. A static merge of eight"
 puts "* taps took four gates and 300 ps at tt. The select device sits above"
 puts "* the tap device, so unselected legs cannot share charge with FIRE_N."
+puts "* FIRE_N also sets ISO in the timing block, so the isolation devices are"
+puts "* off by the time SAE starts the latch."
 puts ""
 device XPRE FIRE_N RD_EN VDD VDD p 1.0 0.18
 device XKEEP FIRE_N SAE VDD VDD p 0.42 0.5
@@ -117,7 +119,7 @@ puts "* the timing block. It falls one gate after SAE and is held low until the"
 puts "* replica wordline falls, because SAE ends with RD_EN while the row enable"
 puts "* is still up, and releasing the drivers then reopened the row."
 puts "* SAE_N = NOT(SAE + HELD RWL), HELD = NOT(SAE_N)"
-device XRN1 SAE_N SAE  VSS  VSS n 3.0  0.15
+device XRN1 SAE_N SAE  VSS  VSS n 6.0  0.15
 device XRN2 SAE_N HELD RH   VSS n 0.42 0.15
 device XRN3 RH    RWL  VSS  VSS n 0.42 0.15
 device XRP1 RP    SAE  VDD  VDD p 1.0  0.18

@@ -2,7 +2,7 @@
 * timing.sp  wordline, precharge, isolation and write timing
 * ----------------------------------------------------------------------
 
-.subckt timing WL_EN WR_EN PRE_REQ_N SAE_N RWL WLE REN SELEN WRE ISO PRE_N
+.subckt timing WL_EN WR_EN PRE_REQ_N SAE_N FIRE_N RWL WLE REN SELEN WRE ISO PRE_N
 + VDD VSS
 
 * ----------------------------------------------------------------------
@@ -67,11 +67,14 @@ XE3P  WRE   WRE_N VDD  VDD sky130_fd_pr__pfet_01v8 W=4.0  L=0.18 ad=1.16  as=1.1
 * ISO = SAE or WRE, held until the precharge starts. A write ends while
 * its data line is still at 0 V and the precharge waits for the replica
 * wordline, so releasing ISO with WRE pulled a latch node to half supply.
-* ISO = NAND(SAE_N, WRE_N, HOLD_N), HOLD_N = NAND(ISO, PRE_N)
-XI1A  ISO   SAE_N  VDD  VDD sky130_fd_pr__pfet_01v8 W=2.0  L=0.18 ad=0.58  as=0.58  pd=4.58 ps=4.58
+* The read term is FIRE_N, the sense enable's own domino node, because
+* taking it after the SAE driver left the isolation on while the latch
+* resolved, and the latch then pulled its data line and bitline down.
+* ISO = NAND(FIRE_N, WRE_N, HOLD_N), HOLD_N = NAND(ISO, PRE_N)
+XI1A  ISO   FIRE_N VDD  VDD sky130_fd_pr__pfet_01v8 W=2.0  L=0.18 ad=0.58  as=0.58  pd=4.58 ps=4.58
 XI1B  ISO   WRE_N  VDD  VDD sky130_fd_pr__pfet_01v8 W=2.0  L=0.18 ad=0.58  as=0.58  pd=4.58 ps=4.58
 XI1C  ISO   HOLD_N VDD  VDD sky130_fd_pr__pfet_01v8 W=2.0  L=0.18 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XI1D  ISO   SAE_N  I1   VSS sky130_fd_pr__nfet_01v8 W=3.0  L=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+XI1D  ISO   FIRE_N I1   VSS sky130_fd_pr__nfet_01v8 W=3.0  L=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
 XI1E  I1    WRE_N  I2   VSS sky130_fd_pr__nfet_01v8 W=3.0  L=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
 XI1F  I2    HOLD_N VSS  VSS sky130_fd_pr__nfet_01v8 W=3.0  L=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
 XH1A  HOLD_N ISO   VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -29,10 +29,11 @@ XSEQ CLK_I RST_N_I CE_I WE_I A4_I A3_I A2_I A1_I A0_I D7_I D6_I D5_I D4_I
 * Timing
 * ----------------------------------------------------------------------
 
-XTIM WL_EN_Q WR_EN_Q PRE_N_Q SAE_N RWL WLE REN SELEN WRE ISO PRE_N VDD VSS
+XTIM WL_EN_Q WR_EN_Q PRE_N_Q SAE_N FIRE_N RWL WLE REN SELEN WRE ISO PRE_N
++    VDD VSS
 +    timing
 XRWL REN RWL VDD VSS replica_wl
-XSAE RWL TRIM2 TRIM1 TRIM0 RD_EN_Q SAE SAE_N VDD VSS sae_delay
+XSAE RWL TRIM2 TRIM1 TRIM0 RD_EN_Q SAE SAE_N FIRE_N VDD VSS sae_delay
 XCOL AQ0 SELEN SEL0 SEL0_N SEL1 SEL1_N VDD VSS col_select
 
 * ----------------------------------------------------------------------
