@@ -6,9 +6,10 @@ VLNGGEN  := /usr/local/share/ngspice/scripts/vlnggen
 BUILD    := build
 COSIM    := $(BUILD)/rtl/sequencer_cosim.so
 CONFIGS  := $(wildcard signoff/*.toml)
+comma    := ,
 LIMITS   := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all cosim patterns test signoff pending clean
+.PHONY: all cosim patterns test signoff pending clean trim-sweep crossings
 
 all: cosim
 
@@ -37,6 +38,42 @@ $(COSIM): rtl/sequencer.sv rtl/sequencer_cosim.sv
 
 patterns: $(COSIM)
 	signoff sim signoff/vasram.toml pattern_fast pattern_lv --corner tt --at temp=27
+
+# ----------------------------------------------------------------------
+# Short benches outside CI
+# ----------------------------------------------------------------------
+# JOBS is the number of ngspice runs at once.
+#
+# trim-sweep: slice_read over the eight TRIM codes at ss, -40 C and 85 C,
+# in fast mode (1.62 V, 10 ns period) and in the low-voltage mode (1.40 V,
+# 40 ns period); table in build/trim_sweep.md.
+#
+# crossings: each block's shortest bench once at each corner crossing
+# (benches/crossings.py); figures in build/crossings.md. SHORT_PATTERNS
+# names the short pattern benches, once they have a [[bench]] entry, and
+# CROSSING_BENCHES and CROSSINGS narrow the run, e.g.
+#   make crossings CROSSING_BENCHES=trim_step CROSSINGS=ss_cold_1v40
+
+JOBS             ?= 2
+SHORT_PATTERNS   ?=
+CROSSING_BENCHES ?= snm,offset,trim_step,slice_read,standby
+CROSSINGS        ?= ss_cold_1v62,ss_cold_1v40,ff_hot_1v40,fs_hot_1v40,sf_cold_1v98,ss_rclow,ff_rchigh
+TRIM_CODES       := 0,1,2,3,4,5,6,7
+
+trim-sweep:
+	mkdir -p $(BUILD)/trim_sweep
+	signoff sim signoff/vasram.toml slice_read --corner ss -j $(JOBS) \
+	    --at trim=$(TRIM_CODES) --at temp=-40,85 --at vdd=1.62 \
+	    --out $(BUILD)/trim_sweep/fast > $(BUILD)/trim_sweep/fast.log 2>&1
+	signoff sim signoff/vasram.toml slice_read --corner ss -j $(JOBS) \
+	    --at trim=$(TRIM_CODES) --at temp=-40,85 --at vdd=1.40 --at t_period=40e-9 \
+	    --out $(BUILD)/trim_sweep/lv > $(BUILD)/trim_sweep/lv.log 2>&1
+	python3 benches/trim_sweep.py $(BUILD)/trim_sweep.md \
+	    $(BUILD)/trim_sweep/fast.log $(BUILD)/trim_sweep/lv.log
+
+crossings: $(COSIM)
+	python3 benches/crossings.py --jobs $(JOBS) --benches $(CROSSING_BENCHES) \
+	    --crossings $(CROSSINGS) --extra-benches "$(subst $(eval) ,$(comma),$(strip $(SHORT_PATTERNS)))"
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

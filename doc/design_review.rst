@@ -57,8 +57,8 @@ The plan of the macro was reviewed against the specification before any circuit 
      - A TRIM change while the chain is still high can raise SAE outside a read.
      - medium
      - RD_EN is an input of every tap gate (a NAND3 of tap, select and RD_EN), so SAE cannot rise unless a read is in progress.
-     - a TRIM step bench on sae_delay at ss, 1.40 V, -40 C, built with the corner runs
-     - fix in place; the bench is on signoff/pending
+     - benches/trim_step.sp: a low-voltage read ends at CLK fall through the timing block, replica_wl and sae_delay, and TRIM steps from 2 to 7 through 10 kohm at CLK fall plus 2.2 ns, and at 2.8 to 4.6 ns, where the chain walks; row trim_step_sae (at most 10% of the supply) at ss, -40 C, vdd_lv 1.40 V. With RD_EN tied high at the chain (not committed) the same bench gives 104% with the step at 3.4 ns, and 0% at 2.2 ns, before the replica wordline has fallen
+     - met: at most 0.0006% at ss, 1.40 V, -40 C, over the five step times (first-cut netlists)
    * - R8
      - A read SNM budgeted at typical leaves the worst mismatch sample near the limit at fs, 85 C, 1.40 V.
      - medium

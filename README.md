@@ -45,7 +45,8 @@ The table gives, for each row of the specification that has a bench, the worst f
 | split_lv | at least 100 mV | 123.6 mV | pattern_lv | fs (1.40 V, 85 C) |
 | access_fast | at most 5 ns | 2.971 ns | pattern_fast | ss (1.62 V, -40 C); 2.929 ns at 85 C |
 | access_lv_stretch | at most 15 ns | 4.374 ns | pattern_lv | ss (1.40 V, -40 C); 3.765 ns at 85 C |
-| offset_sigma | at most 15 mV | 9.69 mV, sigma of 30 samples | offset | ss, 1.98 V |
+| offset_sigma | at most 15 mV | 8.98 mV, sigma of 30 samples (mean +5.9 to +9.9 mV); 9.69 mV with the earlier ideal-source bench | offset, driven through gates, output latch on Q/Q_N | ss, 1.40 V |
+| trim_step_sae | at most 10% | 0.0006% | trim_step | ss (1.40 V, -40 C), TRIM 2 to 7 at CLK fall plus 2.2 to 4.6 ns |
 | snm_fast | at least 100 mV | 358.1 mV, worst of 30 samples | snm | sf, 1.62 V |
 | snm_lv | at least 100 mV | 291.2 mV, worst of 30 samples | snm | sf, 1.40 V |
 | read_energy | at most 4 pJ | 4.84 pJ (missed) | pattern_fast | tt (1.80 V, 27 C) |
@@ -76,6 +77,14 @@ Two commands do all the set-up on a fresh machine and run the work. Both build t
 |---|---|
 | `.ci/run` | installs the Debian packages that the build uses (make, tcl, g++, patch), then runs `make test`: the measurement tests (`tclsh tests/all.tcl`), `signoff run` on every configuration in signoff/, and a print of signoff/pending; it fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN |
 | `make patterns` | the main job: pattern_fast and pattern_lv at tt, 27 C, printing their figures |
+
+Outside CI, with `JOBS` ngspice runs at once (default 2):
+
+| Command | What it does |
+|---|---|
+| `signoff sim signoff/vasram.toml slice_read --corner tt [--at trim=3]` | the slice read bench: a 0 and a 1 through each mux leg, with the macro's periphery; prints split_mv and each read's split, sae_ns, access_ns, read_errors (14 s at tt) |
+| `make trim-sweep` | slice_read over the eight TRIM codes at ss, -40 C and 85 C, at 1.62 V (10 ns period) and 1.40 V (40 ns period); table in build/trim_sweep.md (7 min on 2 cores) |
+| `make crossings` | each block's shortest bench (snm, offset, trim_step, slice_read, standby) once at each corner crossing, by benches/crossings.py; figures in build/crossings.md. `SHORT_PATTERNS="..."` adds the short pattern benches, and `CROSSING_BENCHES`, `CROSSINGS` narrow the run |
 
 The deliberate test bugs of the design review run one at a time, outside CI, with `tests/run_patch.sh PATCH BENCH CORNER`.
 
