@@ -98,10 +98,15 @@ cdlb       dlb 0 12f
 xprecharge dl dlb pre_n vdd precharge
 xsense     dl dlb sae iso pre_n q q_n vdd 0 sense_amp
 
-* the output latch holds DOUT low from the last read
+* The output latch holds DOUT from the last read: low with dout_held = 0,
+* high with 1. Its feedback loads Q and Q_N unequally, and the nominal offset
+* moves with the held value (first cut, tt, 1.80 V: +6.3 mV with DOUT low,
+* -21.4 mV with DOUT high; each leans toward keeping the held value).
+.param dout_held = 0
+.param held      = {dout_held}
 xout       q q_n vdd dout vdd 0 dout_latch
 cdout      dout 0 20f
-.ic v(xout.x)=0 v(xout.y)={vdd}
+.ic v(xout.x)={held * vdd} v(xout.y)={(1 - held) * vdd}
 
 * ----------------------------------------------------------------------
 * Cell read current
