@@ -131,40 +131,43 @@ rwr_en  wr_en_q 0 1
 * Timing, replica wordline, sense-enable chain, column select, decoder
 * ----------------------------------------------------------------------
 
-xtim wl_en_q wr_en_q pre_n_q sae_n rwl wle ren selen wre iso pre_n vdd 0 timing
+xtim wl_en_q wr_en_q pre_n_q sae_n fire_n rwl wle ren selen wre iso pre_n vdd 0 timing
 xrwl ren rwl vdd 0 replica_wl
-xsae rwl trim2 trim1 trim0 rd_en_q sae sae_n vdd 0 sae_delay
+xsae rwl trim2 trim1 trim0 rd_en_q sae sae_n fire_n vdd 0 sae_delay
 xcol aq0 selen sel0 sel0_n sel1 sel1_n vdd 0 col_select
 
 xpda aq1 aq2 wle pa3 pa2 pa1 pa0 vdd 0 predecoder
 xpdb aq3 aq4 wle pb3 pb2 pb1 pb0 vdd 0 predecoder
 
-xwl0   pa0 pb0 wl0 vdd 0 wl_driver
-xwl1   pa1 pb0 wl1 vdd 0 wl_driver
-xwl2   pa2 pb0 wl2 vdd 0 wl_driver
-xwl3   pa3 pb0 wl3 vdd 0 wl_driver
-xwl4   pa0 pb1 wl4 vdd 0 wl_driver
-xwl5   pa1 pb1 wl5 vdd 0 wl_driver
-xwl6   pa2 pb1 wl6 vdd 0 wl_driver
-xwl7   pa3 pb1 wl7 vdd 0 wl_driver
-xwl8   pa0 pb2 wl8 vdd 0 wl_driver
-xwl9   pa1 pb2 wl9 vdd 0 wl_driver
-xwl10  pa2 pb2 wl10 vdd 0 wl_driver
-xwl11  pa3 pb2 wl11 vdd 0 wl_driver
-xwl12  pa0 pb3 wl12 vdd 0 wl_driver
-xwl13  pa1 pb3 wl13 vdd 0 wl_driver
-xwl14  pa2 pb3 wl14 vdd 0 wl_driver
-xwl15  pa3 pb3 wl15 vdd 0 wl_driver
+xwl0   pa0 pb0 sae_n wl0 vdd 0 wl_driver
+xwl1   pa1 pb0 sae_n wl1 vdd 0 wl_driver
+xwl2   pa2 pb0 sae_n wl2 vdd 0 wl_driver
+xwl3   pa3 pb0 sae_n wl3 vdd 0 wl_driver
+xwl4   pa0 pb1 sae_n wl4 vdd 0 wl_driver
+xwl5   pa1 pb1 sae_n wl5 vdd 0 wl_driver
+xwl6   pa2 pb1 sae_n wl6 vdd 0 wl_driver
+xwl7   pa3 pb1 sae_n wl7 vdd 0 wl_driver
+xwl8   pa0 pb2 sae_n wl8 vdd 0 wl_driver
+xwl9   pa1 pb2 sae_n wl9 vdd 0 wl_driver
+xwl10  pa2 pb2 sae_n wl10 vdd 0 wl_driver
+xwl11  pa3 pb2 sae_n wl11 vdd 0 wl_driver
+xwl12  pa0 pb3 sae_n wl12 vdd 0 wl_driver
+xwl13  pa1 pb3 sae_n wl13 vdd 0 wl_driver
+xwl14  pa2 pb3 sae_n wl14 vdd 0 wl_driver
+xwl15  pa3 pb3 sae_n wl15 vdd 0 wl_driver
 
 * ----------------------------------------------------------------------
 * Slice, neighbouring column and output latch
 * ----------------------------------------------------------------------
 
+* the neighbouring column is no listed cell, so its file is included here
+.include "$ROOT/spice/neighbour_column.sp"
+
 xslice wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 +      bl blb bln blbn pre_n sel0 sel0_n sel1 sel1_n sae iso wre low q q_n
 +      vdd 0 slice
 xnext  bln blbn wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
-+      wl14 wl15 pre_n vdd 0 column
++      wl14 wl15 pre_n vdd 0 neighbour_column
 
 xout   q q_n vdd dout vdd 0 dout_latch
 cdout  dout 0 20f
@@ -256,22 +259,22 @@ xlwre     0 wre 0 0 sky130_fd_pr__nfet_01v8 W=28 L=0.15 ad=8.12 as=8.12 pd=56.58
 * 1, row 1 holds 0. The other cells of column 0 hold 1 and those of column
 * 1 hold 0. The load cells hold 0. DOUT starts at 1.
 
-.ic v(xslice.xcol.xc0.q)=0 v(xslice.xcol.xc0.qb)={supply}
-.ic v(xslice.xcol.xc1.q)={supply} v(xslice.xcol.xc1.qb)=0
-.ic v(xslice.xcol.xc2.q)={supply} v(xslice.xcol.xc2.qb)=0
-.ic v(xslice.xcol.xc3.q)={supply} v(xslice.xcol.xc3.qb)=0
-.ic v(xslice.xcol.xc4.q)={supply} v(xslice.xcol.xc4.qb)=0
-.ic v(xslice.xcol.xc5.q)={supply} v(xslice.xcol.xc5.qb)=0
-.ic v(xslice.xcol.xc6.q)={supply} v(xslice.xcol.xc6.qb)=0
-.ic v(xslice.xcol.xc7.q)={supply} v(xslice.xcol.xc7.qb)=0
-.ic v(xslice.xcol.xc8.q)={supply} v(xslice.xcol.xc8.qb)=0
-.ic v(xslice.xcol.xc9.q)={supply} v(xslice.xcol.xc9.qb)=0
-.ic v(xslice.xcol.xc10.q)={supply} v(xslice.xcol.xc10.qb)=0
-.ic v(xslice.xcol.xc11.q)={supply} v(xslice.xcol.xc11.qb)=0
-.ic v(xslice.xcol.xc12.q)={supply} v(xslice.xcol.xc12.qb)=0
-.ic v(xslice.xcol.xc13.q)={supply} v(xslice.xcol.xc13.qb)=0
-.ic v(xslice.xcol.xc14.q)={supply} v(xslice.xcol.xc14.qb)=0
-.ic v(xslice.xcol.xc15.q)={supply} v(xslice.xcol.xc15.qb)=0
+.ic v(xslice.xcol_xc0_q)=0 v(xslice.xcol_xc0_qb)={supply}
+.ic v(xslice.xcol_xc1_q)={supply} v(xslice.xcol_xc1_qb)=0
+.ic v(xslice.xcol_xc2_q)={supply} v(xslice.xcol_xc2_qb)=0
+.ic v(xslice.xcol_xc3_q)={supply} v(xslice.xcol_xc3_qb)=0
+.ic v(xslice.xcol_xc4_q)={supply} v(xslice.xcol_xc4_qb)=0
+.ic v(xslice.xcol_xc5_q)={supply} v(xslice.xcol_xc5_qb)=0
+.ic v(xslice.xcol_xc6_q)={supply} v(xslice.xcol_xc6_qb)=0
+.ic v(xslice.xcol_xc7_q)={supply} v(xslice.xcol_xc7_qb)=0
+.ic v(xslice.xcol_xc8_q)={supply} v(xslice.xcol_xc8_qb)=0
+.ic v(xslice.xcol_xc9_q)={supply} v(xslice.xcol_xc9_qb)=0
+.ic v(xslice.xcol_xc10_q)={supply} v(xslice.xcol_xc10_qb)=0
+.ic v(xslice.xcol_xc11_q)={supply} v(xslice.xcol_xc11_qb)=0
+.ic v(xslice.xcol_xc12_q)={supply} v(xslice.xcol_xc12_qb)=0
+.ic v(xslice.xcol_xc13_q)={supply} v(xslice.xcol_xc13_qb)=0
+.ic v(xslice.xcol_xc14_q)={supply} v(xslice.xcol_xc14_qb)=0
+.ic v(xslice.xcol_xc15_q)={supply} v(xslice.xcol_xc15_qb)=0
 .ic v(xnext.xc0.q)={supply} v(xnext.xc0.qb)=0
 .ic v(xnext.xc1.q)=0 v(xnext.xc1.qb)={supply}
 .ic v(xnext.xc2.q)=0 v(xnext.xc2.qb)={supply}

@@ -80,9 +80,9 @@ rtrim0 trim0_rail trim0 10k
 * Timing block, replica wordline and the chain
 * ----------------------------------------------------------------------
 
-xtim wl_en_q wr_en_q pre_n_q sae_n rwl wle ren selen wre iso pre_n vdd 0 timing
+xtim wl_en_q wr_en_q pre_n_q sae_n fire_n rwl wle ren selen wre iso pre_n vdd 0 timing
 xrwl ren rwl vdd 0 replica_wl
-xsae rwl trim2 trim1 trim0 rd_en_q sae sae_n vdd 0 sae_delay
+xsae rwl trim2 trim1 trim0 rd_en_q sae sae_n fire_n vdd 0 sae_delay
 
 * ----------------------------------------------------------------------
 * Loads of the eight bits and the decoder, as gate area
@@ -164,6 +164,10 @@ print sae_read_pct
 print rd_en_fall_ns
 print rwl_fall_ns
 print sae_fall_ns
+
+* SAE must end with the read strobe, ahead of the replica wordline
+let sae_release_ns = rwl_fall_ns - sae_fall_ns
+print sae_release_ns
 .endc
 
 .end

@@ -37,9 +37,10 @@ module sequencer (
       write_rise <= 1'b0;
     end else if (CE) begin
       A_Q        <= A;
-      D_Q        <= D;
       read_rise  <= read_fall  ^ !WE;
       write_rise <= write_fall ^ WE;
+      // data is loaded only for a write, so the data nets stay quiet in reads
+      if (WE) D_Q <= D;
     end
   end
 

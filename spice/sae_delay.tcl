@@ -94,7 +94,7 @@ puts "* FIRE_N also sets ISO in the timing block, so the isolation devices are"
 puts "* off by the time SAE starts the latch."
 puts ""
 device XPRE FIRE_N RD_EN VDD VDD p 1.0 0.18
-device XKEEP FIRE_N SAE VDD VDD p 0.42 0.5
+device XKEEP FIRE_N FIRE VDD VDD p 0.42 0.5
 device XFOOT FOOT RD_EN VSS VSS n 4.0 0.15
 for {set code 0} {$code < $taps} {incr code} {
     set chain [expr {$code % 2 ? "B" : "A"}]
@@ -114,15 +114,19 @@ device XDN SAE FIRE_N VSS VSS n 2.0 0.15
 device XDP SAE FIRE_N VDD VDD p 5.0 0.18
 puts "CW     SAE   VSS   12f"
 puts ""
+puts "* FIRE, a light copy of SAE for the keeper and the read end"
+device XFN FIRE FIRE_N VSS VSS n 1.0 0.15
+device XFP FIRE FIRE_N VDD VDD p 2.0 0.18
+puts ""
 puts "* SAE_N closes the row in all 16 wordline drivers and ends the read in"
-puts "* the timing block. It falls one gate after SAE and is held low until the"
-puts "* replica wordline falls, because SAE ends with RD_EN while the row enable"
-puts "* is still up, and releasing the drivers then reopened the row."
-puts "* SAE_N = NOT(SAE + HELD RWL), HELD = NOT(SAE_N)"
-device XRN1 SAE_N SAE  VSS  VSS n 6.0  0.15
+puts "* the timing block. It falls two gates after FIRE_N and is held low until"
+puts "* the replica wordline falls, because SAE ends with RD_EN while the row"
+puts "* enable is still up, and releasing the drivers then reopened the row."
+puts "* SAE_N = NOT(FIRE + HELD RWL), HELD = NOT(SAE_N)"
+device XRN1 SAE_N FIRE VSS  VSS n 6.0  0.15
 device XRN2 SAE_N HELD RH   VSS n 0.42 0.15
 device XRN3 RH    RWL  VSS  VSS n 0.42 0.15
-device XRP1 RP    SAE  VDD  VDD p 1.0  0.18
+device XRP1 RP    FIRE VDD  VDD p 1.0  0.18
 device XRP2 SAE_N HELD RP   VDD p 1.0  0.18
 device XRP3 SAE_N RWL  RP   VDD p 1.0  0.18
 device XHN  HELD  SAE_N VSS VSS n 0.42 0.15

@@ -71,7 +71,7 @@ XE3P  WRE   WRE_N VDD  VDD sky130_fd_pr__pfet_01v8 W=4.0  L=0.18 ad=1.16  as=1.1
 * taking it after the SAE driver left the isolation on while the latch
 * resolved, and the latch then pulled its data line and bitline down.
 * ISO = NAND(FIRE_N, WRE_N, HOLD_N), HOLD_N = NAND(ISO, PRE_N)
-XI1A  ISO   FIRE_N VDD  VDD sky130_fd_pr__pfet_01v8 W=2.0  L=0.18 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XI1A  ISO   FIRE_N VDD  VDD sky130_fd_pr__pfet_01v8 W=4.0  L=0.18 ad=1.16  as=1.16  pd=8.58 ps=8.58
 XI1B  ISO   WRE_N  VDD  VDD sky130_fd_pr__pfet_01v8 W=2.0  L=0.18 ad=0.58  as=0.58  pd=4.58 ps=4.58
 XI1C  ISO   HOLD_N VDD  VDD sky130_fd_pr__pfet_01v8 W=2.0  L=0.18 ad=0.58  as=0.58  pd=4.58 ps=4.58
 XI1D  ISO   FIRE_N I1   VSS sky130_fd_pr__nfet_01v8 W=3.0  L=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
