@@ -56,10 +56,10 @@ set buses  {BL VSS VDD BLB DL PRE_N DLB BLN BLBN Q Q_N}
 set ports  {WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14
             WL15 BL BLB BLN BLBN PRE_N SEL0 SEL0_N SEL1 SEL1_N SAE ISO WR_EN D
             Q Q_N VDD VSS}
-foreach net $buses { set busx($net) [expr {0.25 + [lsearch $buses $net] * $pitch}] }
 
 proc um {v} { format %.3fum $v }
 proc rect {layer x1 y1 x2 y2} { box [um $x1] [um $y1] [um $x2] [um $y2]; paint $layer }
+proc square {layer x y half} { rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}] }
 # a via1 (0.26 square); metal 2 and metal 1 around it are drawn by the caller
 proc via {x y} { lappend ::vias $x $y }
 proc vias {} {
@@ -102,7 +102,7 @@ proc tap {kind x ytop} {
 # Records in ::rowinfo {y0 top nwell-left right-end} and the track of each net in ::track.
 proc row {y0 mybuses items} {
     global pitch gap nwgap busx
-    set x [expr {[lindex $busx([lindex $mybuses end]) ] + 0.5}]
+    set x [expr {[tcl::mathfunc::max {*}[lmap n $mybuses {set busx($n)}]] + 0.5}]
     set placed {}; set prev ""; set nwl ""
     set gnets {}; set snets {}; set hang 0.71; set edge $x
     foreach it $items {
@@ -191,22 +191,113 @@ proc row {y0 mybuses items} {
     return $top
 }
 
-# ---- the bitcell, drawn once ------------------------------------------
-set cur bitcell; cellname create bitcell; load bitcell
-set labels {}; set rowinfo {}
+# ---- the bitcell, drawn once -------------------------------------------
+# Drawn directly in diffusion and poly: the access devices, pull-downs and
+# pull-ups in three columns mirrored about the supply contacts, storage
+# nodes and their cross-coupling in local interconnect, bitlines and
+# supplies on metal 2 and the wordline on metal 1. Odd rows are flipped so
+# that neighbours share the substrate and well taps on their common edge.
+set cur bitcell
+cellname create bitcell; load bitcell
+set lc  0.085
+set yn0 0.24
+set yn1 [expr {$yn0 + $bc_pd_w}]
+set ycn [expr {$yn1 - $bc_pg_w / 2.0}]
+set ywl [expr {$yn1 - $bc_pg_w - 0.19 - $lc}]
+set ya  [expr {$yn1 + 0.19 + $lc}]
+set yb  [expr {$ya + 0.42}]
+set yp0 [expr {$yb + $lc + 0.235}]
+set yp1 [expr {$yp0 + $bc_pu_w}]
+set ycp [expr {($yp0 + $yp1) / 2.0}]
+set bch [expr {$yp1 + 0.13 + 0.105}]
+set lmax [expr {max($bc_pd_l, $bc_pu_l)}]
+set xg  0.35
+set xq  [expr {$xg + $lmax / 2.0 + 0.055 + $lc}]
+set xa1 [expr {$xq + $lc + 0.055}]
+set xa2 [expr {$xa1 + $bc_pg_l}]
+set xw  [expr {($xa1 + $xa2) / 2.0}]
+set xbl [expr {$xa2 + 0.055 + $lc}]
+set xd  [expr {$xbl + $lc + 0.06}]
+set xe  0.28
+set xc  [expr {$xd + 0.135}]
+set bcw [expr {2 * $xc}]
+set xsup 0.225
+set xpt [expr {$xa1 - 0.075 + 0.27 + 0.205}]
+set xnt [expr {$xq + $lc + 0.06 + 0.27 + 0.205}]
+foreach side {-1 1} {
+    proc X {x} [list expr "\$::xc + $side * \$x"]
+    # diffusion
+    rect ndiff [X 0] [expr {$yn1 - $bc_pg_w}] [X $xd] $yn1
+    rect ndiff [X 0] $yn0 [X [expr {$xa1 - 0.075}]] $yn1
+    rect pdiff [X 0] $yp0 [X [expr {$xq + $lc + 0.06}]] $yp1
+    # gates
+    rect poly [X $xa1] [expr {$ywl - $lc - 0.05}] [X $xa2] [expr {$yn1 + 0.13}]
+    rect poly [X [expr {$xg - $bc_pd_l / 2.0}]] [expr {$yn0 - 0.13}] [X [expr {$xg + $bc_pd_l / 2.0}]] [expr {$yp0 - 0.13}]
+    rect poly [X [expr {$xg - $bc_pu_l / 2.0}]] [expr {$yp0 - 0.13}] [X [expr {$xg + $bc_pu_l / 2.0}]] [expr {$yp1 + 0.13}]
+    if {$side < 0} {
+        set yg $yb; set yo $ya
+        rect poly [X [expr {$xe - $lc - 0.08}]] [expr {$yb - $lc - 0.05}] [X [expr {$xg + $bc_pd_l / 2.0}]] [expr {$yp0 - 0.13}]
+    } else {
+        set yg $ya; set yo $yb
+        rect poly [X [expr {$xe - $lc - 0.08}]] [expr {$ya - $lc - 0.05}] [X [expr {$xg + $bc_pd_l / 2.0}]] [expr {$ya + $lc + 0.05}]
+    }
+    square pc [X $xe] $yg $lc
+    square pc [X $xw] $ywl $lc
+    # contacts
+    foreach x [list $xbl $xq] { square ndc [X $x] $ycn $lc }
+    square pdc [X $xq] $ycp $lc
+    # storage node and its cross-coupling
+    rect li [X [expr {$xq - $lc}]] [expr {$ycn - $lc - 0.08}] [X [expr {$xq + $lc}]] [expr {$ycp + $lc + 0.08}]
+    rect li [X $xq] [expr {$yo - $lc}] [X [expr {-$xe}]] [expr {$yo + $lc}]
+    rect li [X [expr {$xe - $lc}]] [expr {$yg - $lc - 0.08}] [X [expr {$xe + $lc}]] [expr {$yg + $lc + 0.08}]
+    # bitline and wordline contacts
+    rect li [X [expr {$xbl - $lc}]] [expr {$ycn - 0.17}] [X [expr {$xbl + $lc}]] [expr {$ycn + 0.17}]
+    rect li [X [expr {$xw - 0.17}]] [expr {$ywl - $lc}] [X [expr {$xw + 0.17}]] [expr {$ywl + $lc}]
+    square mcon [X $xw] $ywl $lc
+    square mcon [X $xbl] $ycn $lc
+    square m1 [X $xbl] $ycn 0.16
+    square via1 [X $xbl] $ycn 0.13
+    rect m2 [expr {[X $xbl] - 0.13}] 0 [expr {[X $xbl] + 0.13}] $bch
+    # taps
+    rect psd [expr {[X $xpt] - 0.205}] -0.205 [expr {[X $xpt] + 0.205}] 0.205
+    square psc [X $xpt] 0 $lc
+    rect nsd [expr {[X $xnt] - 0.205}] [expr {$bch - 0.205}] [expr {[X $xnt] + 0.205}] [expr {$bch + 0.205}]
+    square nsc [X $xnt] $bch $lc
+    rect li [X 0] [expr {-$lc}] [X [expr {$xpt + 0.165}]] $lc
+    rect li [X 0] [expr {$bch - $lc}] [X [expr {$xnt + 0.165}]] [expr {$bch + $lc}]
+}
+# supplies down the middle
+square ndc $xc [expr {$ycn - 0.2}] $lc
+square pdc $xc $ycp $lc
+rect li [expr {$xc - $lc}] [expr {-$lc}] [expr {$xc + $lc}] [expr {$ycn + $lc}]
+rect li [expr {$xc - $lc}] [expr {$ycp - $lc - 0.08}] [expr {$xc + $lc}] [expr {$bch + $lc}]
+rect nwell [expr {$xc - $xnt - 0.205 - 0.18}] [expr {$yp0 - 0.18}] [expr {$xc + $xnt + 0.205 + 0.18}] [expr {2 * $bch - $yp0 + 0.18}]
+foreach {s y} [list -1 $ycn 1 $ycp] {
+    square mcon $xc $y $lc
+    rect m1 [expr {$xc + ($s < 0 ? -$xsup - 0.16 : -$lc - 0.06)}] [expr {$y - 0.16}] [expr {$xc + ($s < 0 ? $lc + 0.06 : $xsup + 0.16)}] [expr {$y + 0.16}]
+    square via1 [expr {$xc + $s * $xsup}] $y 0.13
+    rect m2 [expr {$xc + $s * $xsup - 0.13}] 0 [expr {$xc + $s * $xsup + 0.13}] $bch
+}
+rect m1 0 [expr {$ywl - 0.115}] $bcw [expr {$ywl + 0.115}]
 set cellbuses {BL VSS VDD BLB}
-set bch [row 0 $cellbuses [list \
-    [list nfet $bc_pg_w $bc_pg_l BL  WL Q  ] \
-    [list nfet $bc_pg_w $bc_pg_l BLB WL QB ] \
-    [list nfet $bc_pd_w $bc_pd_l Q   QB VSS] \
-    [list nfet $bc_pd_w $bc_pd_l QB  Q  VSS] \
-    {ptap} {ntap} \
-    [list pfet $bc_pu_w $bc_pu_l Q   QB VDD] \
-    [list pfet $bc_pu_w $bc_pu_l QB  Q  VDD] ]]
-lassign [lindex $rowinfo 0] - - bcnwl bcw
-foreach n $cellbuses { rect m2 [expr {$busx($n)-0.13}] 0 [expr {$busx($n)+0.13}] $bch }
-vias
-set wly $track(WL)
+set busx(BL)  [expr {$xc - $xbl}]
+set busx(VSS) [expr {$xc - $xsup}]
+set busx(VDD) [expr {$xc + $xsup}]
+set busx(BLB) [expr {$xc + $xbl}]
+
+# The periphery's own buses take the free places between and beyond them.
+proc taken {x} {
+    foreach n [array names ::busx] {
+        if {abs($::busx($n) - $x) < $::pitch - 0.001} { return 1 }
+    }
+    return 0
+}
+set x [expr {$busx(BL) + $pitch}]
+foreach n $buses {
+    if {$n in $cellbuses} continue
+    while {[taken $x]} { set x [expr {$x + $pitch}] }
+    set busx($n) $x
+}
 
 # ---- the slice: periphery rows from the bottom, then the column --------
 set cur slice; cellname create slice; load slice
@@ -257,16 +348,20 @@ set y [row $y $buses [list \
     [list pfet $mx_p_w $mx_p_l BLN  SEL1_N DL ] \
     [list pfet $mx_p_w $mx_p_l BLBN SEL1_N DLB] ]]
 set y [precharge $y BL BLB]
-set ycol $y
+set ycol [expr {$y + 0.3}]
 set width [expr {max($bcw, [tcl::mathfunc::max {*}[lmap r $rowinfo {lindex $r 3}]])}]
 for {set i 0} {$i < 16} {incr i} {
     set yi [expr {$ycol + $i * $bch}]
     box 0um 0um 0um 0um
-    getcell bitcell child 0 0 parent 0um [um $yi]
-    # the wordline across the slice
-    rect m1 0 [expr {$yi+$wly-0.13}] $width [expr {$yi+$wly+0.13}]
-    lappend labels WL$i m1 0.2 [expr {$yi+$wly}]
-    lappend rowinfo [list $yi [expr {$yi+$bch}] $bcnwl $bcw]
+    if {$i % 2} {
+        getcell bitcell v child 0 0 parent 0um [um [expr {$yi + $bch}]]
+        set yw [expr {$yi + $bch - $ywl}]
+    } else {
+        getcell bitcell child 0 0 parent 0um [um $yi]
+        set yw [expr {$yi + $ywl}]
+    }
+    rect m1 0 [expr {$yw - 0.115}] 0.5 [expr {$yw + 0.115}]
+    lappend labels WL$i m1 0.2 $yw
 }
 set height [expr {$ycol + 16 * $bch}]
 # buses, the column's own carried on to the top; wells out to the right edge
