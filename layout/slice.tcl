@@ -49,10 +49,11 @@ set wd_p_w    0.42    ;# write restore
 set wd_p_l    0.18    ;# write restore
 
 # ---- drawing rules of this script (um) -------------------------------
-set pitch  0.45   ;# metal-1 track and metal-2 bus pitch (0.26 wide)
+set pitch  0.45   ;# metal-1 track and metal-2 bus pitch
+set wire   0.085  ;# half width of tracks, buses and stubs, widened at vias
 set gap    0.35   ;# diffusion to diffusion inside a row
 set nwgap  0.9    ;# NMOS diffusion to PMOS diffusion (nwell between)
-set buses  {BL VSS VDD BLB DL PRE_N DLB BLN BLBN Q Q_N}
+set buses  {BL VSS VDD BLB BLBN BLN Q Q_N PRE_N DL DLB}
 set ports  {WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14
             WL15 BL BLB BLN BLBN PRE_N SEL0 SEL0_N SEL1 SEL1_N SAE ISO WR_EN D
             Q Q_N VDD VSS}
@@ -60,13 +61,22 @@ set ports  {WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14
 proc um {v} { format %.3fum $v }
 proc rect {layer x1 y1 x2 y2} { box [um $x1] [um $y1] [um $x2] [um $y2]; paint $layer }
 proc square {layer x y half} { rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}] }
-# a via1 (0.26 square); metal 2 and metal 1 around it are drawn by the caller
+# a via1 (0.26 square) with its metal-2 pad; metal 1 is drawn by the caller
 proc via {x y} { lappend ::vias $x $y }
 proc vias {} {
-    foreach {x y} $::vias { rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}] }
+    foreach {x y} $::vias {
+        rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+        rect m2   [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    }
     set ::vias {}
 }
 set vias {}
+
+# a metal-2 stub between two vias, narrow unless its pads would leave a notch
+proc stub {x y1 y2} {
+    set h [expr {abs($y2 - $y1) < 0.5 ? 0.13 : $::wire}]
+    rect m2 [expr {$x-$h}] [expr {min($y1, $y2)-0.16}] [expr {$x+$h}] [expr {max($y1, $y2)+0.16}]
+}
 
 # One generated cell for each device size, placed by its origin.
 cellname create devlib
@@ -97,11 +107,20 @@ proc tap {kind x ytop} {
     rect mcon [expr {$x-0.085}] [expr {$yc-0.085}] [expr {$x+0.085}] [expr {$yc+0.085}]
 }
 
+# Tracks in a channel follow the buses from left to right, so that the
+# true and complement nets of a pair are kept apart.
+proc track_order {a b} {
+    set ka [expr {[info exists ::busx($a)] ? $::busx($a) : 1e3}]
+    set kb [expr {[info exists ::busx($b)] ? $::busx($b) : 1e3}]
+    if {$ka != $kb} { return [expr {$ka < $kb ? -1 : 1}] }
+    string compare $a $b
+}
+
 # row Y0 BUSES ITEMS: draw one row from Y0 up in the edit cell; return its top.
 # An item is {type w l left gate right} (type nfet or pfet) or {ptap} or {ntap}.
 # Records in ::rowinfo {y0 top nwell-left right-end} and the track of each net in ::track.
 proc row {y0 mybuses items} {
-    global pitch gap nwgap busx
+    global pitch gap nwgap busx wire
     set x [expr {[tcl::mathfunc::max {*}[lmap n $mybuses {set busx($n)}]] + 0.5}]
     set placed {}; set prev ""; set nwl ""
     set gnets {}; set snets {}; set hang 0.71; set edge $x
@@ -126,7 +145,8 @@ proc row {y0 mybuses items} {
             set hang [expr {max($hang, $w + ($kind eq "nfet" ? 0.275 : 0.32) + 0.16)}]
         }
     }
-    set gnets [lsort -unique $gnets]; set snets [lsort -unique $snets]
+    set gnets [lsort -unique -command track_order $gnets]
+    set snets [lsort -unique -command track_order $snets]
     # gate channel, devices (diffusion tops aligned at ytop), source-drain channel
     set gy0 [expr {$y0 + 0.25}]
     set ytop [expr {$gy0 + ([llength $gnets] - 1) * $pitch + 0.27 + $hang + 0.02}]
@@ -139,7 +159,7 @@ proc row {y0 mybuses items} {
     foreach n $gnets {
         if {$n in $snets && $n ni $mybuses} {
             set link($n) $lx
-            rect m2 [expr {$lx-0.13}] [expr {$gy($n)-0.16}] [expr {$lx+0.13}] [expr {$sy($n)+0.16}]
+            stub $lx $gy($n) $sy($n)
             lappend gx($n) $lx; lappend sx($n) $lx
             via $lx $gy($n); via $lx $sy($n)
             set lx [expr {$lx + $pitch}]
@@ -162,12 +182,12 @@ proc row {y0 mybuses items} {
             # gate: via under the generator's contact, stub down to the track
             set yg [expr {$ytop - $w - ($kind eq "nfet" ? 0.275 : 0.32) - 0.03}]
             rect m1 [expr {$x-0.16}] [expr {$yg-0.13}] [expr {$x+0.16}] [expr {$yg+0.13}]
-            rect m2 [expr {$x-0.13}] [expr {$gy($g)-0.16}] [expr {$x+0.13}] [expr {$yg+0.16}]
+            stub $x $gy($g) $yg
             via $x $yg; via $x $gy($g); lappend gx($g) $x
         }
         foreach {xs n} $stubs {
             rect m1 [expr {$xs-0.13}] [expr {$ytop-0.32}] [expr {$xs+0.13}] $ytop
-            rect m2 [expr {$xs-0.13}] [expr {$ytop-0.32}] [expr {$xs+0.13}] [expr {$sy($n)+0.16}]
+            stub $xs [expr {$ytop-0.16}] $sy($n)
             via $xs [expr {$ytop-0.16}]; via $xs $sy($n); lappend sx($n) $xs
         }
     }
@@ -182,7 +202,8 @@ proc row {y0 mybuses items} {
                 lappend xs 0.16; lappend ::labels $n m1 0.2 $y
             }
             set xs [lsort -real $xs]
-            rect m1 [expr {[lindex $xs 0]-0.16}] [expr {$y-0.13}] [expr {[lindex $xs end]+0.16}] [expr {$y+0.13}]
+            rect m1 [expr {[lindex $xs 0]-0.16}] [expr {$y-$wire}] [expr {[lindex $xs end]+0.16}] [expr {$y+$wire}]
+            foreach x $xs { rect m1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}] }
             set ::track($n) $y
         }
     }
@@ -257,7 +278,8 @@ foreach side {-1 1} {
     square mcon [X $xbl] $ycn $lc
     square m1 [X $xbl] $ycn 0.16
     square via1 [X $xbl] $ycn 0.13
-    rect m2 [expr {[X $xbl] - 0.13}] 0 [expr {[X $xbl] + 0.13}] $bch
+    rect m2 [expr {[X $xbl] - 0.13}] [expr {$ycn - 0.16}] [expr {[X $xbl] + 0.13}] [expr {$ycn + 0.16}]
+    rect m2 [expr {[X $xbl] - $wire}] 0 [expr {[X $xbl] + $wire}] $bch
     # taps
     rect psd [expr {[X $xpt] - 0.205}] -0.205 [expr {[X $xpt] + 0.205}] 0.205
     square psc [X $xpt] 0 $lc
@@ -276,7 +298,8 @@ foreach {s y} [list -1 $ycn 1 $ycp] {
     square mcon $xc $y $lc
     rect m1 [expr {$xc + ($s < 0 ? -$xsup - 0.16 : -$lc - 0.06)}] [expr {$y - 0.16}] [expr {$xc + ($s < 0 ? $lc + 0.06 : $xsup + 0.16)}] [expr {$y + 0.16}]
     square via1 [expr {$xc + $s * $xsup}] $y 0.13
-    rect m2 [expr {$xc + $s * $xsup - 0.13}] 0 [expr {$xc + $s * $xsup + 0.13}] $bch
+    rect m2 [expr {$xc + $s * $xsup - 0.13}] [expr {$y - 0.16}] [expr {$xc + $s * $xsup + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$xc + $s * $xsup - $wire}] 0 [expr {$xc + $s * $xsup + $wire}] $bch
 }
 rect m1 0 [expr {$ywl - 0.115}] $bcw [expr {$ywl + 0.115}]
 set cellbuses {BL VSS VDD BLB}
@@ -302,16 +325,6 @@ foreach n $buses {
 # ---- the slice: periphery rows from the bottom, then the column --------
 set cur slice; cellname create slice; load slice
 set labels {}; set rowinfo {}; set y 0; array unset busy
-set y [row $y $buses [list \
-    [list nfet $wd_dn_w $wd_dn_l D_N D     VSS] \
-    [list nfet $wd_n_w  $wd_n_l  DL  WR_EN N1 ] \
-    [list nfet $wd_n_w  $wd_n_l  N1  D_N   VSS] \
-    [list nfet $wd_n_w  $wd_n_l  DLB WR_EN N2 ] \
-    [list nfet $wd_n_w  $wd_n_l  N2  D     VSS] \
-    {ptap} {ntap} \
-    [list pfet $wd_dp_w $wd_dp_l D_N D     VDD] \
-    [list pfet $wd_p_w  $wd_p_l  DL  DLB   VDD] \
-    [list pfet $wd_p_w  $wd_p_l  DLB DL    VDD] ]]
 # sense latch: dummy, A, B, B, A, dummy (common centroid), then the tail
 set dummy [list nfet $sa_n_w $sa_n_l VSS VSS VSS]
 set y [row $y $buses [list $dummy \
@@ -329,14 +342,26 @@ set y [row $y $buses [list {ntap} \
     [list pfet $sa_pc_w  $sa_pc_l  Q   PRE_N VDD] \
     [list pfet $sa_pc_w  $sa_pc_l  Q_N PRE_N VDD] \
     [list pfet $sa_pc_w  $sa_pc_l  Q   PRE_N Q_N] ]]
-proc precharge {y a b} {
+# write driver, its data-line stacks first; its restore pair sits with
+# the data-line precharge, which keeps the data lines short
+set y [row $y $buses [list \
+    [list nfet $wd_n_w  $wd_n_l  DL  WR_EN N1 ] \
+    [list nfet $wd_n_w  $wd_n_l  DLB WR_EN N2 ] \
+    [list nfet $wd_n_w  $wd_n_l  N1  D_N   VSS] \
+    [list nfet $wd_n_w  $wd_n_l  N2  D     VSS] \
+    [list nfet $wd_dn_w $wd_dn_l D_N D     VSS] \
+    {ptap} {ntap} \
+    [list pfet $wd_dp_w $wd_dp_l D_N D     VDD] ]]
+proc precharge {y a b {more {}}} {
     global pc_w pc_l pc_eq_w pc_eq_l buses
     row $y $buses [list {ntap} \
         [list pfet $pc_w    $pc_l    $a PRE_N VDD] \
         [list pfet $pc_w    $pc_l    $b PRE_N VDD] \
-        [list pfet $pc_eq_w $pc_eq_l $a PRE_N $b ] ]
+        [list pfet $pc_eq_w $pc_eq_l $a PRE_N $b ] {*}$more]
 }
-set y [precharge $y DL DLB]
+set y [precharge $y DL DLB [list \
+    [list pfet $wd_p_w $wd_p_l DL  DLB VDD] \
+    [list pfet $wd_p_w $wd_p_l DLB DL  VDD] ]]
 set y [row $y $buses [list \
     [list nfet $mx_n_w $mx_n_l BL   SEL0   DL ] \
     [list nfet $mx_n_w $mx_n_l BLB  SEL0   DLB] \
@@ -368,7 +393,7 @@ set height [expr {$ycol + 16 * $bch}]
 foreach n $buses {
     set lo [tcl::mathfunc::min {*}$busy($n)]; set hi [tcl::mathfunc::max {*}$busy($n)]
     if {$n in $cellbuses} { set hi [expr {$ycol + 0.16}] }
-    rect m2 [expr {$busx($n)-0.13}] [expr {$lo-0.16}] [expr {$busx($n)+0.13}] [expr {$hi+0.16}]
+    rect m2 [expr {$busx($n)-$wire}] [expr {$lo-0.16}] [expr {$busx($n)+$wire}] [expr {$hi+0.16}]
     if {$n in $ports} { lappend labels $n m2 $busx($n) [expr {$lo + 0.145}] }
 }
 vias
