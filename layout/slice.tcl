@@ -226,20 +226,20 @@ set yn1 [expr {$yn0 + $bc_pd_w}]
 set ycn [expr {$yn1 - $bc_pg_w / 2.0}]
 set ywl [expr {$yn1 - $bc_pg_w - 0.19 - $lc}]
 set ya  [expr {$yn1 + 0.19 + $lc}]
-set yb  [expr {$ya + 0.42}]
+set yb  [expr {$ya + 0.34}]
 set yp0 [expr {$yb + $lc + 0.235}]
 set yp1 [expr {$yp0 + $bc_pu_w}]
 set ycp [expr {($yp0 + $yp1) / 2.0}]
 set bch [expr {$yp1 + 0.13 + 0.105}]
 set lmax [expr {max($bc_pd_l, $bc_pu_l)}]
 set xg  0.35
-set xq  [expr {$xg + $lmax / 2.0 + 0.055 + $lc}]
+set xe  0.28
+set xq  [expr {max($xg + $lmax / 2.0 + 0.055, $xe + $lc + 0.08 + 0.17) + $lc}]
 set xa1 [expr {$xq + $lc + 0.055}]
 set xa2 [expr {$xa1 + $bc_pg_l}]
 set xw  [expr {($xa1 + $xa2) / 2.0}]
 set xbl [expr {$xa2 + 0.055 + $lc}]
 set xd  [expr {$xbl + $lc + 0.06}]
-set xe  0.28
 set xc  [expr {$xd + 0.135}]
 set bcw [expr {2 * $xc}]
 set xsup 0.225
@@ -270,7 +270,7 @@ foreach side {-1 1} {
     # storage node and its cross-coupling
     rect li [X [expr {$xq - $lc}]] [expr {$ycn - $lc - 0.08}] [X [expr {$xq + $lc}]] [expr {$ycp + $lc + 0.08}]
     rect li [X $xq] [expr {$yo - $lc}] [X [expr {-$xe}]] [expr {$yo + $lc}]
-    rect li [X [expr {$xe - $lc}]] [expr {$yg - $lc - 0.08}] [X [expr {$xe + $lc}]] [expr {$yg + $lc + 0.08}]
+    rect li [X [expr {$xe - $lc - 0.08}]] [expr {$yg - $lc}] [X [expr {$xe + $lc + 0.08}]] [expr {$yg + $lc}]
     # bitline and wordline contacts
     rect li [X [expr {$xbl - $lc}]] [expr {$ycn - 0.17}] [X [expr {$xbl + $lc}]] [expr {$ycn + 0.17}]
     rect li [X [expr {$xw - 0.17}]] [expr {$ywl - $lc}] [X [expr {$xw + 0.17}]] [expr {$ywl + $lc}]
