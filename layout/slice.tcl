@@ -4,15 +4,19 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 #       layout/slice.tcl            (make layout; writes $SLICE_GDS)
 #
-# Every block is a row of the kit's generated devices, gates contacted
-# below the diffusion and sources and drains above it. Below each row runs
-# a channel of metal-1 tracks for its gate nets, above it one for its
-# source and drain nets; each terminal drops a metal-2 stub straight onto
-# its net's track. Nets shared between rows run as vertical metal-2 buses
-# at the left (bitlines, data lines, supplies, PRE_N, Q, Q_N), a net on
-# gates and diffusion of one row gets a metal-2 link at the row's right
-# end, and a port that is neither is labelled on its track, drawn out to
-# the slice's left edge. Every x and y follows from the sizes below.
+# The bitcell is drawn directly in diffusion, poly and local interconnect
+# and placed sixteen times, every other one flipped. Every periphery block
+# is a row of the kit's generated devices, gates contacted below the
+# diffusion and sources and drains above it. Below each row runs a channel
+# of metal-1 tracks for its gate nets, above it one for its source and
+# drain nets; each terminal drops a metal-2 stub straight onto its net's
+# track. Nets shared between rows run as vertical metal-2 buses at the left
+# (bitlines, data lines, supplies, PRE_N, Q, Q_N), the bitlines and
+# supplies where the bitcell has them and the rest in the places left
+# between and beyond. A net on gates and diffusion of one row gets a
+# metal-2 link at the row's right end, and a port that is neither is
+# labelled on its track, drawn out to the slice's left edge. Every x and y
+# follows from the sizes below.
 
 # ---- device sizes (um): width, length; from spice/*.sp --------------
 set bc_pd_w   1.26    ;# bitcell pull-down
@@ -53,7 +57,7 @@ set pitch  0.45   ;# metal-1 track and metal-2 bus pitch
 set wire   0.085  ;# half width of tracks, buses and stubs, widened at vias
 set gap    0.35   ;# diffusion to diffusion inside a row
 set nwgap  0.9    ;# NMOS diffusion to PMOS diffusion (nwell between)
-set buses  {BL VSS VDD BLB BLBN BLN Q Q_N PRE_N DL DLB}
+set buses  {BL VSS VDD BLB DL Q Q_N DLB BLN BLBN PRE_N}
 set ports  {WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14
             WL15 BL BLB BLN BLBN PRE_N SEL0 SEL0_N SEL1 SEL1_N SAE ISO WR_EN D
             Q Q_N VDD VSS}
@@ -213,102 +217,130 @@ proc row {y0 mybuses items} {
 }
 
 # ---- the bitcell, drawn once -------------------------------------------
-# Drawn directly in diffusion and poly: the access devices, pull-downs and
-# pull-ups in three columns mirrored about the supply contacts, storage
-# nodes and their cross-coupling in local interconnect, bitlines and
-# supplies on metal 2 and the wordline on metal 1. Odd rows are flipped so
-# that neighbours share the substrate and well taps on their common edge.
+# Drawn directly in diffusion and poly, mirrored about the supply contacts
+# in the middle: access, pull-down and pull-up columns with the pull-ups
+# above, storage nodes and their cross-coupling in local interconnect,
+# bitlines and supplies on metal 2, the wordline on metal 1. Odd rows are
+# flipped, so neighbours share the taps on their common edge. Heights are
+# measured up from the cell's bottom edge, widths out from its middle.
 set cur bitcell
 cellname create bitcell; load bitcell
-set lc  0.085
-set yn0 0.24
-set yn1 [expr {$yn0 + $bc_pd_w}]
-set ycn [expr {$yn1 - $bc_pg_w / 2.0}]
-set ywl [expr {$yn1 - $bc_pg_w - 0.19 - $lc}]
-set ya  [expr {$yn1 + 0.19 + $lc}]
-set yb  [expr {$ya + 0.34}]
-set yp0 [expr {$yb + $lc + 0.235}]
-set yp1 [expr {$yp0 + $bc_pu_w}]
-set ycp [expr {($yp0 + $yp1) / 2.0}]
-set bch [expr {$yp1 + 0.13 + 0.105}]
-set lmax [expr {max($bc_pd_l, $bc_pu_l)}]
-set xg  0.35
-set xe  0.28
-set xq  [expr {max($xg + $lmax / 2.0 + 0.055, $xe + $lc + 0.08 + 0.17) + $lc}]
-set xa1 [expr {$xq + $lc + 0.055}]
-set xa2 [expr {$xa1 + $bc_pg_l}]
-set xw  [expr {($xa1 + $xa2) / 2.0}]
-set xbl [expr {$xa2 + 0.055 + $lc}]
-set xd  [expr {$xbl + $lc + 0.06}]
-set xc  [expr {$xd + 0.135}]
-set bcw [expr {2 * $xc}]
-set xsup 0.225
-set xpt [expr {$xa1 - 0.075 + 0.27 + 0.205}]
-set xnt [expr {$xq + $lc + 0.06 + 0.27 + 0.205}]
-foreach side {-1 1} {
-    proc X {x} [list expr "\$::xc + $side * \$x"]
-    # diffusion
-    rect ndiff [X 0] [expr {$yn1 - $bc_pg_w}] [X $xd] $yn1
-    rect ndiff [X 0] $yn0 [X [expr {$xa1 - 0.075}]] $yn1
-    rect pdiff [X 0] $yp0 [X [expr {$xq + $lc + 0.06}]] $yp1
-    # gates
-    rect poly [X $xa1] [expr {$ywl - $lc - 0.05}] [X $xa2] [expr {$yn1 + 0.13}]
-    rect poly [X [expr {$xg - $bc_pd_l / 2.0}]] [expr {$yn0 - 0.13}] [X [expr {$xg + $bc_pd_l / 2.0}]] [expr {$yp0 - 0.13}]
-    rect poly [X [expr {$xg - $bc_pu_l / 2.0}]] [expr {$yp0 - 0.13}] [X [expr {$xg + $bc_pu_l / 2.0}]] [expr {$yp1 + 0.13}]
-    if {$side < 0} {
-        set yg $yb; set yo $ya
-        rect poly [X [expr {$xe - $lc - 0.08}]] [expr {$yb - $lc - 0.05}] [X [expr {$xg + $bc_pd_l / 2.0}]] [expr {$yp0 - 0.13}]
-    } else {
-        set yg $ya; set yo $yb
-        rect poly [X [expr {$xe - $lc - 0.08}]] [expr {$ya - $lc - 0.05}] [X [expr {$xg + $bc_pd_l / 2.0}]] [expr {$ya + $lc + 0.05}]
-    }
-    square pc [X $xe] $yg $lc
-    square pc [X $xw] $ywl $lc
-    # contacts
-    foreach x [list $xbl $xq] { square ndc [X $x] $ycn $lc }
-    square pdc [X $xq] $ycp $lc
-    # storage node and its cross-coupling
-    rect li [X [expr {$xq - $lc}]] [expr {$ycn - $lc - 0.08}] [X [expr {$xq + $lc}]] [expr {$ycp + $lc + 0.08}]
-    rect li [X $xq] [expr {$yo - $lc}] [X [expr {-$xe}]] [expr {$yo + $lc}]
-    rect li [X [expr {$xe - $lc - 0.08}]] [expr {$yg - $lc}] [X [expr {$xe + $lc + 0.08}]] [expr {$yg + $lc}]
-    # bitline and wordline contacts
-    rect li [X [expr {$xbl - $lc}]] [expr {$ycn - 0.17}] [X [expr {$xbl + $lc}]] [expr {$ycn + 0.17}]
-    rect li [X [expr {$xw - 0.17}]] [expr {$ywl - $lc}] [X [expr {$xw + 0.17}]] [expr {$ywl + $lc}]
-    square mcon [X $xw] $ywl $lc
-    square mcon [X $xbl] $ycn $lc
-    square m1 [X $xbl] $ycn 0.16
-    square via1 [X $xbl] $ycn 0.13
-    rect m2 [expr {[X $xbl] - 0.13}] [expr {$ycn - 0.16}] [expr {[X $xbl] + 0.13}] [expr {$ycn + 0.16}]
-    rect m2 [expr {[X $xbl] - $wire}] 0 [expr {[X $xbl] + $wire}] $bch
-    # taps
-    rect psd [expr {[X $xpt] - 0.205}] -0.205 [expr {[X $xpt] + 0.205}] 0.205
-    square psc [X $xpt] 0 $lc
-    rect nsd [expr {[X $xnt] - 0.205}] [expr {$bch - 0.205}] [expr {[X $xnt] + 0.205}] [expr {$bch + 0.205}]
-    square nsc [X $xnt] $bch $lc
-    rect li [X 0] [expr {-$lc}] [X [expr {$xpt + 0.165}]] $lc
-    rect li [X 0] [expr {$bch - $lc}] [X [expr {$xnt + 0.165}]] [expr {$bch + $lc}]
-}
-# supplies down the middle
-square ndc $xc [expr {$ycn - 0.2}] $lc
-square pdc $xc $ycp $lc
-rect li [expr {$xc - $lc}] [expr {-$lc}] [expr {$xc + $lc}] [expr {$ycn + $lc}]
-rect li [expr {$xc - $lc}] [expr {$ycp - $lc - 0.08}] [expr {$xc + $lc}] [expr {$bch + $lc}]
-rect nwell [expr {$xc - $xnt - 0.205 - 0.18}] [expr {$yp0 - 0.18}] [expr {$xc + $xnt + 0.205 + 0.18}] [expr {2 * $bch - $yp0 + 0.18}]
-foreach {s y} [list -1 $ycn 1 $ycp] {
-    square mcon $xc $y $lc
-    rect m1 [expr {$xc + ($s < 0 ? -$xsup - 0.16 : -$lc - 0.06)}] [expr {$y - 0.16}] [expr {$xc + ($s < 0 ? $lc + 0.06 : $xsup + 0.16)}] [expr {$y + 0.16}]
-    square via1 [expr {$xc + $s * $xsup}] $y 0.13
-    rect m2 [expr {$xc + $s * $xsup - 0.13}] [expr {$y - 0.16}] [expr {$xc + $s * $xsup + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$xc + $s * $xsup - $wire}] 0 [expr {$xc + $s * $xsup + $wire}] $bch
-}
-rect m1 0 [expr {$ywl - 0.115}] $bcw [expr {$ywl + 0.115}]
-set cellbuses {BL VSS VDD BLB}
-set busx(BL)  [expr {$xc - $xbl}]
-set busx(VSS) [expr {$xc - $xsup}]
-set busx(VDD) [expr {$xc + $xsup}]
-set busx(BLB) [expr {$xc + $xbl}]
 
-# The periphery's own buses take the free places between and beyond them.
+# heights
+set cut         0.085   ;# half a contact
+set ndiff_bot   0.24
+set ndiff_top   [expr {$ndiff_bot + $bc_pd_w}]
+set ncontact_y  [expr {$ndiff_top - $bc_pg_w / 2.0}]
+set wordline_y  [expr {$ndiff_top - $bc_pg_w - 0.19 - $cut}]
+set cross_lo_y  [expr {$ndiff_top + 0.19 + $cut}]
+set cross_hi_y  [expr {$cross_lo_y + 0.34}]
+set pdiff_bot   [expr {$cross_hi_y + $cut + 0.235}]
+set pdiff_top   [expr {$pdiff_bot + $bc_pu_w}]
+set pcontact_y  [expr {($pdiff_bot + $pdiff_top) / 2.0}]
+set bch         [expr {$pdiff_top + 0.13 + 0.105}]
+
+# widths
+set gate_x      0.35
+set cross_x     0.28
+set gate_l      [expr {max($bc_pd_l, $bc_pu_l)}]
+set node_x      [expr {max($gate_x + $gate_l / 2.0 + 0.055, $cross_x + $cut + 0.25) + $cut}]
+set access_in   [expr {$node_x + $cut + 0.055}]
+set access_out  [expr {$access_in + $bc_pg_l}]
+set access_x    [expr {($access_in + $access_out) / 2.0}]
+set bitline_x   [expr {$access_out + 0.055 + $cut}]
+set diff_x      [expr {$bitline_x + $cut + 0.06}]
+set middle      [expr {$diff_x + 0.135}]
+set bcw         [expr {2 * $middle}]
+set supply_x    0.225
+set ptap_x      [expr {$access_in + 0.4}]
+set ntap_x      [expr {$node_x + $cut + 0.535}]
+
+foreach side {-1 1} {
+    proc at {x} [list expr "\$::middle + $side * \$x"]
+
+    # diffusion
+    rect ndiff [at 0] [expr {$ndiff_top - $bc_pg_w}] [at $diff_x] $ndiff_top
+    rect ndiff [at 0] $ndiff_bot [at [expr {$access_in - 0.075}]] $ndiff_top
+    rect pdiff [at 0] $pdiff_bot [at [expr {$node_x + $cut + 0.06}]] $pdiff_top
+
+    # gates
+    rect poly [at $access_in] [expr {$wordline_y - $cut - 0.05}] [at $access_out] [expr {$ndiff_top + 0.13}]
+    rect poly [at [expr {$gate_x - $bc_pd_l / 2.0}]] [expr {$ndiff_bot - 0.13}] \
+              [at [expr {$gate_x + $bc_pd_l / 2.0}]] [expr {$pdiff_bot - 0.13}]
+    rect poly [at [expr {$gate_x - $bc_pu_l / 2.0}]] [expr {$pdiff_bot - 0.13}] \
+              [at [expr {$gate_x + $bc_pu_l / 2.0}]] [expr {$pdiff_top + 0.13}]
+    if {$side < 0} {
+        set gate_y $cross_hi_y; set node_y $cross_lo_y
+        set top [expr {$pdiff_bot - 0.13}]
+    } else {
+        set gate_y $cross_lo_y; set node_y $cross_hi_y
+        set top [expr {$cross_lo_y + $cut + 0.05}]
+    }
+    rect poly [at [expr {$cross_x - $cut - 0.08}]] [expr {$gate_y - $cut - 0.05}] \
+              [at [expr {$gate_x + $bc_pd_l / 2.0}]] $top
+    square pc [at $cross_x] $gate_y $cut
+    square pc [at $access_x] $wordline_y $cut
+
+    # contacts
+    square ndc [at $bitline_x] $ncontact_y $cut
+    square ndc [at $node_x] $ncontact_y $cut
+    square pdc [at $node_x] $pcontact_y $cut
+
+    # storage node, on to the opposite gate
+    rect li [at [expr {$node_x - $cut}]] [expr {$ncontact_y - $cut - 0.08}] \
+            [at [expr {$node_x + $cut}]] [expr {$pcontact_y + $cut + 0.08}]
+    rect li [at $node_x] [expr {$node_y - $cut}] [at [expr {-$cross_x}]] [expr {$node_y + $cut}]
+    rect li [at [expr {$cross_x - $cut - 0.08}]] [expr {$gate_y - $cut}] \
+            [at [expr {$cross_x + $cut + 0.08}]] [expr {$gate_y + $cut}]
+
+    # bitline and wordline
+    rect li [at [expr {$bitline_x - $cut}]] [expr {$ncontact_y - 0.17}] \
+            [at [expr {$bitline_x + $cut}]] [expr {$ncontact_y + 0.17}]
+    rect li [at [expr {$access_x - 0.17}]] [expr {$wordline_y - $cut}] \
+            [at [expr {$access_x + 0.17}]] [expr {$wordline_y + $cut}]
+    square mcon [at $access_x] $wordline_y $cut
+    square mcon [at $bitline_x] $ncontact_y $cut
+    square m1   [at $bitline_x] $ncontact_y 0.16
+    square via1 [at $bitline_x] $ncontact_y 0.13
+    rect m2 [expr {[at $bitline_x] - 0.13}] [expr {$ncontact_y - 0.16}] \
+            [expr {[at $bitline_x] + 0.13}] [expr {$ncontact_y + 0.16}]
+    rect m2 [expr {[at $bitline_x] - $wire}] 0 [expr {[at $bitline_x] + $wire}] $bch
+
+    # taps, centred on the cell's edges
+    rect psd [expr {[at $ptap_x] - 0.205}] -0.205 [expr {[at $ptap_x] + 0.205}] 0.205
+    square psc [at $ptap_x] 0 $cut
+    rect nsd [expr {[at $ntap_x] - 0.205}] [expr {$bch - 0.205}] \
+             [expr {[at $ntap_x] + 0.205}] [expr {$bch + 0.205}]
+    square nsc [at $ntap_x] $bch $cut
+    rect li [at 0] [expr {-$cut}] [at [expr {$ptap_x + 0.165}]] $cut
+    rect li [at 0] [expr {$bch - $cut}] [at [expr {$ntap_x + 0.165}]] [expr {$bch + $cut}]
+}
+
+# supplies down the middle
+square ndc $middle [expr {$ncontact_y - 0.2}] $cut
+square pdc $middle $pcontact_y $cut
+rect li [expr {$middle - $cut}] [expr {-$cut}] [expr {$middle + $cut}] [expr {$ncontact_y + $cut}]
+rect li [expr {$middle - $cut}] [expr {$pcontact_y - $cut - 0.08}] [expr {$middle + $cut}] [expr {$bch + $cut}]
+rect nwell [expr {$middle - $ntap_x - 0.385}] [expr {$pdiff_bot - 0.18}] \
+           [expr {$middle + $ntap_x + 0.385}] [expr {2 * $bch - $pdiff_bot + 0.18}]
+foreach {side y} [list -1 $ncontact_y 1 $pcontact_y] {
+    set x [expr {$middle + $side * $supply_x}]
+    square mcon $middle $y $cut
+    rect m1 [expr {min($x - 0.16, $middle - 0.145)}] [expr {$y - 0.16}] \
+            [expr {max($x + 0.16, $middle + 0.145)}] [expr {$y + 0.16}]
+    square via1 $x $y 0.13
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - $wire}] 0 [expr {$x + $wire}] $bch
+}
+rect m1 0 [expr {$wordline_y - 0.115}] $bcw [expr {$wordline_y + 0.115}]
+
+set cellbuses {BL VSS VDD BLB}
+set busx(BL)  [expr {$middle - $bitline_x}]
+set busx(VSS) [expr {$middle - $supply_x}]
+set busx(VDD) [expr {$middle + $supply_x}]
+set busx(BLB) [expr {$middle + $bitline_x}]
+
+# the periphery's own buses
 proc taken {x} {
     foreach n [array names ::busx] {
         if {abs($::busx($n) - $x) < $::pitch - 0.001} { return 1 }
@@ -380,16 +412,17 @@ for {set i 0} {$i < 16} {incr i} {
     box 0um 0um 0um 0um
     if {$i % 2} {
         getcell bitcell v child 0 0 parent 0um [um [expr {$yi + $bch}]]
-        set yw [expr {$yi + $bch - $ywl}]
+        set yw [expr {$yi + $bch - $wordline_y}]
     } else {
         getcell bitcell child 0 0 parent 0um [um $yi]
-        set yw [expr {$yi + $ywl}]
+        set yw [expr {$yi + $wordline_y}]
     }
+    # the port label needs metal 1 of the top cell under it
     rect m1 0 [expr {$yw - 0.115}] 0.5 [expr {$yw + 0.115}]
     lappend labels WL$i m1 0.2 $yw
 }
 set height [expr {$ycol + 16 * $bch}]
-# buses, the column's own carried on to the top; wells out to the right edge
+# buses, the column's own up to its first cell; wells out to the right edge
 foreach n $buses {
     set lo [tcl::mathfunc::min {*}$busy($n)]; set hi [tcl::mathfunc::max {*}$busy($n)]
     if {$n in $cellbuses} { set hi [expr {$ycol + 0.16}] }
