@@ -28,8 +28,8 @@ XC15 BL BLB WL15 VDD VSS bitcell
 XPRE BL BLB PRE_N VDD precharge
 
 * bitline wire, from the drawn column's extraction less the mux-row stretch
-* that the slice itself carries (BL 32.6 and BLB 39.7 fF in all)
-CBL  BL  VSS 28f
-CBLB BLB VSS 35f
+* that the slice itself carries (12.2 fF a bitline in all)
+CBL  BL  VSS 9f
+CBLB BLB VSS 9f
 
 .ends neighbour_column

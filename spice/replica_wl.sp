@@ -56,8 +56,8 @@ XDP  RWL RN  VDD VDD sky130_fd_pr__pfet_01v8 W=3.0  L=0.18 ad=0.87  as=0.87  pd=
 XGL  VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 W=3.36 L=0.85 ad=0.97 as=0.97 pd=7.3 ps=7.3
 XGH  VDD RWL VDD VSS sky130_fd_pr__nfet_01v8 W=3.36 L=0.85 ad=0.97 as=0.97 pd=7.3 ps=7.3
 
-* half the wordline wire, 56 fF across 16 columns at 3.5 fF a column as
+* half the wordline wire, 20 fF across 16 columns at 1.2 fF a column as
 * extracted
-CW   RWL VSS 28f
+CW   RWL VSS 10f
 
 .ends replica_wl

@@ -13,12 +13,12 @@ XNA WL_N PA    S1  VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 p
 XNB S1   PB    S2  VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1
 XNR S2   RDE_N VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1
 
-* driver for 32 access gates of 0.42/0.85 and the wire, about 115 fF
+* driver for 32 access gates of 0.42/0.85 and the wire, about 125 fF
 XDN WL WL_N VSS VSS sky130_fd_pr__nfet_01v8 W=3.0 L=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58
 XDP WL WL_N VDD VDD sky130_fd_pr__pfet_01v8 W=6.0 L=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * wordline wire over the eight neighbour columns; the drawn slices carry
-* their own 3.5 fF each in their extraction
-CW WL VSS 28f
+* their own 1.2 fF each in their extraction
+CW WL VSS 10f
 
 .ends wl_driver

@@ -24,5 +24,5 @@ cd "$root"
 git ls-files -z | xargs -0 cp --parents -t "$copy"
 cd "$copy"
 patch -p1 --no-backup-if-mismatch < "$patch_file"
-make cosim > build.log 2>&1
+make cosim layout > build.log 2>&1
 signoff sim signoff/vasram.toml "$bench" --corner "$corner" "$@"
