@@ -8,9 +8,9 @@ namespace eval pattern {
     variable bits   8
     variable rows   16
 
-    variable required {time clk sae idd vdd}
+    variable required {time clk sae idd vdd rwl}
     for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend required dout$bit dl$bit dlb$bit
+        lappend required dout$bit dl$bit dlb$bit q$bit qn$bit
     }
     for {set row 0} {$row < $rows} {incr row} {
         lappend required wl$row bl$row blb$row
@@ -230,6 +230,53 @@ proc pattern::firstCrossing {name cycle direction} {
     return ""
 }
 
+# First crossing at or after time t, anywhere up to the end of the
+# waveform, searched from point index on. Returns an empty string if none.
+proc pattern::crossingAfter {name index t direction} {
+    variable time
+
+    foreach {tc at} [crossings $name $index [expr {[llength $time] - 1}] $direction] {
+        if {$tc >= $t} {
+            return $tc
+        }
+    }
+    return ""
+}
+
+# Index of the first point at or after time t.
+proc pattern::indexAt {t} {
+    variable time
+
+    set index [lsearch -sorted -increasing -real -bisect $time $t]
+    if {$index < 0} {
+        return 0
+    }
+    if {[lindex $time $index] < $t} {
+        incr index
+    }
+    return $index
+}
+
+# Lowest value of a column over the points of a cycle, as a share of the
+# supply at the same point.
+proc pattern::lowestShare {name cycle} {
+    variable column
+
+    dict with cycle {}
+    set lowest ""
+    foreach v [lrange $column($name) $first $last] \
+            supply [lrange $column(vdd) $first $last] {
+        if {$supply <= 0} {
+            error "supply column vdd is $supply V in a write"
+        }
+        set share [expr {$v / $supply}]
+        if {$lowest eq "" || $share < $lowest} {
+            set lowest $share
+        }
+    }
+    return $lowest
+}
+
 proc pattern::isHigh {name cycle} {
     variable column
     variable threshold
@@ -318,6 +365,12 @@ proc pattern::measure {vectors} {
     set accesses {}
     set energies {}
     set lowest   {}
+    set latches  {}
+    set opens    {}
+    set leads    {}
+    set reads    0
+    set openKnown 1
+    set leadKnown 1
 
     foreach vector $vectors cycle [cycleWindows [llength $vectors]] {
         dict with vector {}
@@ -354,10 +407,54 @@ proc pattern::measure {vectors} {
             }
         }
 
+        # bitline low point in every read
+        set first [dict get $cycle first]
+        if {$op eq "R"} {
+            incr reads
+            for {set row 0} {$row < $rows} {incr row} {
+                foreach name [list bl$row blb$row] {
+                    lappend lowest [tcl::mathfunc::min {*}[lrange $column($name) $first $last]]
+                }
+            }
+        }
+
+        # sense-amplifier latch nodes through every write
+        if {$op eq "W"} {
+            for {set bit 0} {$bit < $bits} {incr bit} {
+                foreach name [list q$bit qn$bit] {
+                    set share [lowestShare $name $cycle]
+                    if {$share ne ""} {
+                        lappend latches $share
+                    }
+                }
+            }
+        }
+
         if {!$timed} {
             continue
         }
         incr timedReads
+
+        # selected wordline: time above half supply, and the replica
+        # wordline's lead on it at the rising crossing
+        set rise [firstCrossing wl$selected $cycle rise]
+        if {$rise eq ""} {
+            set openKnown 0
+            set leadKnown 0
+        } else {
+            set fall [crossingAfter wl$selected [indexAt $rise] $rise fall]
+            if {$fall eq ""} {
+                set openKnown 0
+            } else {
+                lappend opens [expr {$fall - $rise}]
+            }
+            set replica [firstCrossing rwl $cycle rise]
+            if {$replica eq ""} {
+                set leadKnown 0
+            } else {
+                lappend leads [expr {$rise - $replica}]
+            }
+        }
 
         # access
         for {set bit 0} {$bit < $bits} {incr bit} {
@@ -384,14 +481,8 @@ proc pattern::measure {vectors} {
             }
         }
 
-        # energy and bitline low point
+        # energy
         lappend energies [energy $cycle]
-        set first [dict get $cycle first]
-        for {set row 0} {$row < $rows} {incr row} {
-            foreach name [list bl$row blb$row] {
-                lappend lowest [tcl::mathfunc::min {*}[lrange $column($name) $first $last]]
-            }
-        }
     }
 
     set figures [list "bit_errors = $errors"]
@@ -406,8 +497,24 @@ proc pattern::measure {vectors} {
         }
         set total [tcl::mathop::+ {*}$energies]
         lappend figures [format "energy_pj = %.6g" [expr {1e12 * $total / $timedReads}]]
+    }
+    if {$reads > 0} {
         lappend figures [format "bl_min_mv = %.6g" \
                              [expr {1e3 * [tcl::mathfunc::min {*}$lowest]}]]
+    }
+    if {$timedReads > 0} {
+        if {$openKnown} {
+            lappend figures [format "wl_open_ns = %.6g" \
+                                 [expr {1e9 * [tcl::mathfunc::max {*}$opens]}]]
+        }
+        if {$leadKnown} {
+            lappend figures [format "rwl_lead_ps = %.6g" \
+                                 [expr {1e12 * [tcl::mathfunc::max {*}$leads]}]]
+        }
+    }
+    if {[llength $latches] > 0} {
+        lappend figures [format "latch_min_pct = %.6g" \
+                             [expr {100 * [tcl::mathfunc::min {*}$latches]}]]
     }
     lappend figures "reads_timed = $timedReads"
     return $figures

@@ -28,13 +28,16 @@ namespace eval cases {
         noWl       0
         swapDl     {}
         clock      normal
+        wlOpen     {}
+        rwlLead    0.15
+        latchDip   {}
     }
 
-    variable names {time clk sae idd vdd}
+    variable names {time clk sae idd vdd rwl}
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend names dout$bit
     }
-    foreach prefix {dl dlb} {
+    foreach prefix {dl dlb q qn} {
         for {set bit 0} {$bit < $bits} {incr bit} {
             lappend names $prefix$bit
         }
@@ -132,6 +135,13 @@ proc cases::sample {end} {
 # ----------------------------------------------------------------------
 # One clock cycle of a well-behaved macro, with optional faults
 # ----------------------------------------------------------------------
+# The word line crosses VDD/2 at 0.4 ns after the CLK edge and again at
+# 0.2 ns past the middle of the period, or wlOpen ns after it rose. In a
+# read the replica word line crosses rwlLead ns before the word line (a
+# negative lead is a lag) and falls with it; one sense-amplifier latch
+# node a bit falls to 0 after SAE and both are back at VDD by the end of
+# the cycle. latchDip {bit node level ...} pulls latch nodes (q or qn) of
+# a write cycle down to the level in V for 0.5 ns.
 
 proc cases::cycle {edge op addr data setting} {
     variable bits
@@ -154,8 +164,13 @@ proc cases::cycle {edge op addr data setting} {
     if {$op ne "N" && !$noWl} {
         lappend raised $selected
     }
+    set wlRise [expr {$edge + 0.4}]
+    set wlFall [expr {$wlOpen eq "" ? $half + 0.2 : $wlRise + $wlOpen}]
     foreach row [lsort -integer $raised] {
-        pulse wl$row [expr {$edge + 0.4}] [expr {$half + 0.2}] $vdd 0.1
+        pulse wl$row $wlRise $wlFall $vdd 0.1
+    }
+    if {$op eq "R"} {
+        pulse rwl [expr {$wlRise - $rwlLead}] $wlFall $vdd 0.1
     }
 
     switch -- $op {
@@ -176,6 +191,13 @@ proc cases::cycle {edge op addr data setting} {
                 point $low [expr {$half + 0.3}]          0
                 point $low [expr {$half + 0.5}]          $vdd
 
+                # latch nodes, resolved after SAE
+                set low [expr {$value ? "qn$bit" : "q$bit"}]
+                point $low [expr {$edge + $sense}]       $vdd
+                point $low [expr {$edge + $sense + 0.2}] 0
+                point $low [expr {$half + 0.3}]          0
+                point $low [expr {$half + 0.5}]          $vdd
+
                 # bit lines
                 set column [expr {2 * $bit + ($addr & 1)}]
                 set low [expr {$value ? "blb$column" : "bl$column"}]
@@ -190,6 +212,12 @@ proc cases::cycle {edge op addr data setting} {
             }
         }
         W {
+            foreach {bit node dip} $latchDip {
+                point $node$bit [expr {$edge + 1.0}] $vdd
+                point $node$bit [expr {$edge + 1.2}] $dip
+                point $node$bit [expr {$edge + 1.7}] $dip
+                point $node$bit [expr {$edge + 1.9}] $vdd
+            }
             for {set bit 0} {$bit < $bits} {incr bit} {
                 set value [expr {($data >> $bit) & 1}]
 
@@ -253,6 +281,7 @@ proc cases::build {name settings vectors} {
             idd     {set initial [dict get $setting idd]}
             vdd     -
             dl*     -
+            q*      -
             bl*     {set initial $vdd}
             default {set initial 0}
         }
@@ -377,6 +406,67 @@ cases::build slow_last {} {
     {R  4 0x55 timed {access 2.9 split 0.18}}
 }
 
+# word-line open time, unequal in both orders, the long one 6.3 ns
+cases::build wl_long_first {} {
+    {R  0 0x55 -     {}}
+    {R  2 0xAA timed {wlOpen 6.3}}
+    {R  4 0x55 timed {wlOpen 3.1}}
+}
+cases::build wl_long_last {} {
+    {R  0 0x55 -     {}}
+    {R  2 0xAA timed {wlOpen 3.1}}
+    {R  4 0x55 timed {wlOpen 6.3}}
+}
+
+# the longest opening in an untimed read does not count
+cases::build wl_untimed {} {
+    {R  0 0x55 -     {wlOpen 7.5}}
+    {R  2 0xAA timed {wlOpen 2.6}}
+}
+
+# bitline low point: deepest in an untimed read, both orders, and a
+# write, whose bitline goes to 0, after them
+cases::build bl_deep_first {} {
+    {R  0 0x55 -     {swing 0.62}}
+    {R  2 0xAA timed {swing 0.31}}
+    {W  4 0x0F -     {}}
+}
+cases::build bl_deep_last {} {
+    {R  0 0x55 -     {}}
+    {R  2 0xAA timed {swing 0.31}}
+    {R  0 0x55 -     {swing 0.62}}
+    {W  4 0x0F -     {}}
+}
+
+# latch nodes in writes at 1.62 V: 1.2 V on Q_N of bit 3 and 1.5 V on
+# Q of bit 6, in both orders; the reads' resolved nodes do not count
+cases::build latch_low_first {vdd 1.62} {
+    {W  0 0x55 -     {latchDip {3 qn 1.2}}}
+    {W  2 0xAA -     {latchDip {6 q 1.5}}}
+    {R  0 0x55 timed {}}
+}
+cases::build latch_low_last {vdd 1.62} {
+    {W  0 0x55 -     {latchDip {6 q 1.5}}}
+    {R  0 0x55 timed {}}
+    {W  2 0xAA -     {latchDip {3 qn 1.2}}}
+}
+
+# replica word-line lead: 320 ps and 90 ps in both orders, and a lag
+cases::build rwl_lead_first {} {
+    {R  0 0x55 -     {}}
+    {R  2 0xAA timed {rwlLead 0.32}}
+    {R  4 0x55 timed {rwlLead 0.09}}
+}
+cases::build rwl_lead_last {} {
+    {R  0 0x55 -     {}}
+    {R  2 0xAA timed {rwlLead 0.09}}
+    {R  4 0x55 timed {rwlLead 0.32}}
+}
+cases::build rwl_lag {} {
+    {R  0 0x55 -     {rwlLead 0.5}}
+    {R  2 0xAA timed {rwlLead -0.25}}
+}
+
 # constant supply power
 cases::build energy {period 12.0 idd 3e-3} {
     {R  0 0x55 -     {}}
@@ -388,6 +478,16 @@ cases::build energy {period 12.0 idd 3e-3} {
 set drop [lsearch -exact $cases::names sae]
 cases::writeWaveform missing_column.data [lreplace $cases::names $drop $drop] \
     [lmap row $clean {lreplace $row $drop $drop}]
+
+foreach {file drop} {missing_rwl.data rwl missing_latch.data qn5} {
+    set drop [lsearch -exact $cases::names $drop]
+    cases::writeWaveform $file [lreplace $cases::names $drop $drop] \
+        [lmap row $clean {lreplace $row $drop $drop}]
+}
+
+set damaged $clean
+lset damaged 20 [lsearch -exact $cases::names q4] 1..2
+cases::writeWaveform garbled_latch.data $cases::names $damaged
 
 set damaged $clean
 lset damaged 20 [lsearch -exact $cases::names dout3] nan

@@ -77,6 +77,9 @@ split_mv = 150
 access_ns = 2.5
 energy_pj = 36
 bl_min_mv = 1500
+wl_open_ns = 4.8
+rwl_lead_ps = 150
+latch_min_pct = 100
 reads_timed = 2}
 
 test errors-1.2 {wrong bits on reads, one and then two} -body {
@@ -102,6 +105,8 @@ test errors-1.6 {faults in reset cycles are not counted} -body {
 test errors-1.7 {every kind of fault in one pattern} -body {
     figures errors.vec errors.data
 } -result {bit_errors = 7
+bl_min_mv = 1500
+latch_min_pct = 100
 reads_timed = 0}
 
 # ----------------------------------------------------------------------
@@ -122,6 +127,8 @@ split_mv = 150
 access_ns = 3.1
 energy_pj = 32.4
 bl_min_mv = 1320
+wl_open_ns = 4.8
+rwl_lead_ps = 150
 reads_timed = 1}
 
 # ----------------------------------------------------------------------
@@ -136,6 +143,8 @@ test swap-3.1 {output bit moving the wrong way} -body {
 split_mv = 150
 energy_pj = 36
 bl_min_mv = 1500
+wl_open_ns = 4.8
+rwl_lead_ps = 150
 reads_timed = 1}
 
 test swap-3.2 {data lines of bit 6 swapped} -body {
@@ -145,6 +154,8 @@ split_mv = -150
 access_ns = 2.5
 energy_pj = 36
 bl_min_mv = 1500
+wl_open_ns = 4.8
+rwl_lead_ps = 150
 reads_timed = 1}
 
 test swap-3.3 {missing CLK rising edge} -body {
@@ -168,6 +179,8 @@ split_mv = 120
 access_ns = 2.9
 energy_pj = 36
 bl_min_mv = 1500
+wl_open_ns = 4.8
+rwl_lead_ps = 150
 reads_timed = 2}
 
 test worst-4.2 {slow read last} -body {
@@ -177,6 +190,8 @@ split_mv = 120
 access_ns = 2.9
 energy_pj = 36
 bl_min_mv = 1500
+wl_open_ns = 4.8
+rwl_lead_ps = 150
 reads_timed = 2}
 
 # ----------------------------------------------------------------------
@@ -193,7 +208,19 @@ test damaged-5.2 {value that is not a number} -body {
 
 test damaged-5.3 {short row} -body {
     run clean.vec short_row.data
-} -result {1 {} {measure_pattern: waveform:23: 76 values for 77 columns}}
+} -result {1 {} {measure_pattern: waveform:23: 93 values for 94 columns}}
+
+test damaged-5.6 {missing replica word line column} -body {
+    run clean.vec missing_rwl.data
+} -result {1 {} {measure_pattern: waveform: column 'rwl' is missing}}
+
+test damaged-5.7 {missing latch node column} -body {
+    run clean.vec missing_latch.data
+} -result {1 {} {measure_pattern: waveform: column 'qn5' is missing}}
+
+test damaged-5.8 {latch node value that is not a number} -body {
+    run clean.vec garbled_latch.data
+} -result {1 {} {measure_pattern: waveform:23: a value is not a number}}
 
 test damaged-5.4 {no header and no rows} -body {
     run clean.vec empty.data
@@ -225,6 +252,89 @@ split_mv = 150
 access_ns = 2.5
 energy_pj = 64.8
 bl_min_mv = 1500
+wl_open_ns = 5.8
+rwl_lead_ps = 150
 reads_timed = 2}
+
+# ----------------------------------------------------------------------
+# Word-line open time
+# ----------------------------------------------------------------------
+
+# The selected word line crosses VDD/2 0.4 ns after CLK and falls 6.3 ns
+# later in one timed read, 3.1 ns in the other.
+test wlopen-7.1 {longest opening first} -body {
+    figure [figures wl_long_first.vec wl_long_first.data] wl_open_ns
+} -match within -result {6.3 0.005}
+
+test wlopen-7.2 {longest opening last} -body {
+    figure [figures wl_long_last.vec wl_long_last.data] wl_open_ns
+} -match within -result {6.3 0.005}
+
+test wlopen-7.3 {an untimed read's opening does not count} -body {
+    figure [figures wl_untimed.vec wl_untimed.data] wl_open_ns
+} -match within -result {2.6 0.005}
+
+# 10 ns period: 0.4 ns after CLK to 0.2 ns past the middle
+test wlopen-7.4 {clean pattern} -body {
+    figure [figures clean.vec clean.data] wl_open_ns
+} -match within -result {4.8 0.005}
+
+# ----------------------------------------------------------------------
+# Bitline low point
+# ----------------------------------------------------------------------
+
+# The deepest bitline, 1.8 - 0.62 V, is in an untimed read, before or
+# after the timed one (1.8 - 0.31 V); a write after them drives its
+# bitlines to 0 and does not count.
+test blmin-8.1 {deepest bitline in an untimed read, first} -body {
+    figure [figures bl_deep_first.vec bl_deep_first.data] bl_min_mv
+} -match within -result {1180 0.001}
+
+test blmin-8.2 {deepest bitline in an untimed read, last} -body {
+    figure [figures bl_deep_last.vec bl_deep_last.data] bl_min_mv
+} -match within -result {1180 0.001}
+
+# ----------------------------------------------------------------------
+# Sense-amplifier latch nodes in writes
+# ----------------------------------------------------------------------
+
+# At 1.62 V, Q_N of bit 3 dips to 1.2 V in one write and Q of bit 6 to
+# 1.5 V in another: 1.2 / 1.62 = 74.07 %. The reads in between resolve
+# a latch node of every bit to 0, which does not count.
+test latch-9.1 {lowest latch node in the first write} -body {
+    figure [figures latch_low_first.vec latch_low_first.data] latch_min_pct
+} -match within -result [list [expr {100 * 1.2 / 1.62}] 0.001]
+
+test latch-9.2 {lowest latch node in the last write} -body {
+    figure [figures latch_low_last.vec latch_low_last.data] latch_min_pct
+} -match within -result [list [expr {100 * 1.2 / 1.62}] 0.001]
+
+test latch-9.3 {latch nodes held at the supply} -body {
+    figure [figures clean.vec clean.data] latch_min_pct
+} -result 100
+
+test latch-9.4 {no write, no figure} -body {
+    regexp {latch_min_pct} [figures delay.vec delay.data]
+} -result 0
+
+# ----------------------------------------------------------------------
+# Replica word-line lead
+# ----------------------------------------------------------------------
+
+# The replica word line crosses VDD/2 320 ps before the word line in one
+# timed read and 90 ps in the other.
+test rwl-10.1 {largest lead first} -body {
+    figure [figures rwl_lead_first.vec rwl_lead_first.data] rwl_lead_ps
+} -match within -result {320 0.005}
+
+test rwl-10.2 {largest lead last} -body {
+    figure [figures rwl_lead_last.vec rwl_lead_last.data] rwl_lead_ps
+} -match within -result {320 0.005}
+
+# The timed read's replica lags by 250 ps; the untimed read's 500 ps lead
+# does not count.
+test rwl-10.3 {replica lagging reads negative} -body {
+    figure [figures rwl_lag.vec rwl_lag.data] rwl_lead_ps
+} -match within -result {-250 0.005}
 
 cleanupTests
