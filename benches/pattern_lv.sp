@@ -44,7 +44,7 @@ cdout0 dout0 0 20f
 .include "$ROOT/benches/pattern_lv.stim"
 .include "$ROOT/benches/pattern_lv.ic"
 
-.tran 10p 2940n 0 0.5n
+.tran 10p 2940n 0 2n
 
 .include "$ROOT/benches/pattern_probe.inc"
 

@@ -38,15 +38,15 @@ The plan of the macro was reviewed against the specification before any circuit 
    * - R4
      - A wordline open for the whole phase discharges every bitline of the row, and the switching nets were left out of the energy budget.
      - high
-     - The row enable drops two gates after SAE_N. pattern_fast prints energy_pj and bl_min_mv, the lowest bitline voltage of any timed read.
+     - The row enable drops two gates after SAE_N. pattern_fast prints energy_pj and bl_min_mv, the lowest bitline voltage of any read, and wl_open_ns, the longest time the selected wordline stays above half the supply in a timed read.
      - pattern_fast at tt
-     - open: energy_pj 4.84 and bl_min_mv -2.5 at tt. The cell reads with about 150 uA, five times the plan, so the bitlines of the open row still reach ground before the wordline falls. read_energy is on signoff/pending.
+     - open: energy_pj 4.84 and bl_min_mv -2.5 at tt (with the present simulator settings 4.8355 pJ, -2.04 mV, and the wordline open 0.593 ns). The cell reads with about 150 uA, five times the plan, so the bitlines of the open row still reach ground before the wordline falls. read_energy is on signoff/pending.
    * - R5
      - A small uncapped step makes the low-voltage pattern very long, and the CPU table left out several checks.
      - high
-     - Maximum step 0.5 ns in both pattern benches, checked against 10 ps.
-     - measured times and time points in the README; the step check on an 11-cycle pattern at tt
-     - step check met: 0.5 ns against 10 ps moves the split by 0.7%, access and energy by 0.1%. Run times of 17 and 19 min miss the budgets of 6 and 10 min and are on signoff/pending.
+     - Maximum step 2 ns in both pattern benches, with bypass=1 and chgtol 3e-15 for every simulation, checked against 10 ps on the 11-cycle cut that gen_pattern.tcl -short writes.
+     - measured times and time points in the README, section 4; the step check on the 11-cycle cut at tt
+     - step check met: split +0.47%, access -0.38%, energy +0.02% against 10 ps (the former 0.5 ns and chgtol 1e-14 read the split 1.7% high on this cut). pattern_fast takes 11 min 46 s of CPU at tt, still over the budget of 6 min, and stays on signoff/pending with pattern_lv.
    * - R6
      - Benches that start from the operating point leave cells at the written value, so a write path too weak to flip a full-rail cell still passes.
      - medium

@@ -35,3 +35,11 @@ With the replica matched, RWL followed the wordline by 35 ps and SAE came 370 ps
 ## 7. Input edges lost in the low-voltage pattern
 
 The pattern generator wrote the PWL times of the inputs with four significant digits, so past 1 us the 100 ps edge of pattern_lv vanished (1320n and 1320.1n both became 1320n) and those inputs switched as steps behind their 100 ohm. The clock had six digits and was right, and pattern_fast ends at 735 ns, so it was not touched. Every source now goes through one PWL writer with six digits, and pattern_lv.stim was generated again.
+
+## 8. Sense-amplifier latch node pulled down in a write
+
+latch_min_pct, the lowest of Q and Q_N of the eight sense amplifiers through the write cycles as a share of the running supply, reads about 52% at tt (51.9% on the 11-cycle cut of pattern_fast, 52.1% on that of pattern_lv, schematic), against the project row of at least 80%. In each write the data line that the write driver holds at 0 V reaches the latch through its isolation device: from about 1.3 ns after CLK falls (6.3 ns after the rising edge in pattern_fast) Q_N or Q of every bit follows that data line down to about 0.95 V, and it recovers only when the precharge pulls the data lines up again about 0.85 ns later. SAE is low, so the latch does not flip and no bit error is counted; the row is there so that a weaker latch or a longer overlap fails before it costs a bit. Until ISO stays high for the whole write, both rows stand on signoff/pending.
+
+## 9. Split at SAE and the step of the pattern benches
+
+The split is sampled at the 50% crossing of SAE while the falling data line moves about 2 mV/ps, so one picosecond of error in the wordline-to-SAE delay moves split_mv by about 0.8%. With the default charge tolerance (chgtol 1e-14 C) the truncation-error check leaves the small nodes of the replica wordline and the SAE chain nearly unchecked, because their whole charge is of that order. On the 11-cycle cut of pattern_fast at tt the bench's former settings (maximum step 0.5 ns, reltol 1e-3, chgtol 1e-14) read the split 1.7% above a 10 ps maximum-step run (239.9 against 235.9 mV; the SAE fired 2 ps late on the wordline), outside the 1% that the step check allows, although access and energy were within 0.1%. chgtol 3e-15 brings the split within 0.5%, and bypass and a 2 ns maximum step pay for most of the extra time points (README, section 4). XSPICE sets trtol to 1 for the co-simulated sequencer; `set xtrtol` could restore it, but trtol 3 already moves the split by 7%.
