@@ -38,8 +38,8 @@ The pattern generator wrote the PWL times of the inputs with four significant di
 
 ## 8. Sense-amplifier latch node pulled down in a write
 
-latch_min_pct, the lowest of Q and Q_N of the eight sense amplifiers through the write cycles as a share of the running supply, reads about 52% at tt (51.9% on the 11-cycle cut of pattern_fast, 52.1% on that of pattern_lv, schematic), against the project row of at least 80%. In each write the data line that the write driver holds at 0 V reaches the latch through its isolation device: from about 1.3 ns after CLK falls (6.3 ns after the rising edge in pattern_fast) Q_N or Q of every bit follows that data line down to about 0.95 V, and it recovers only when the precharge pulls the data lines up again about 0.85 ns later. SAE is low, so the latch does not flip and no bit error is counted; the row is there so that a weaker latch or a longer overlap fails before it costs a bit. Until ISO stays high for the whole write, both rows stand on signoff/pending.
+latch_min_pct, the lowest of Q and Q_N of the eight sense amplifiers through the write cycles as a share of the running supply, reads about 52% at tt (51.77% in pattern_fast, 51.87% in pattern_lv, schematic), against the project row of at least 80%. In each write the data line that the write driver holds at 0 V reaches the latch through its isolation device: from about 1.3 ns after CLK falls (6.3 ns after the rising edge in pattern_fast) Q_N or Q of every bit follows that data line down to about 0.95 V, and it recovers only when the precharge pulls the data lines up again about 0.85 ns later. SAE is low, so the latch does not flip and no bit error is counted; the row is there so that a weaker latch or a longer overlap fails before it costs a bit. Until ISO stays high for the whole write, both rows stand on signoff/pending.
 
 ## 9. Split at SAE and the step of the pattern benches
 
-The split is sampled at the 50% crossing of SAE while the falling data line moves about 2 mV/ps, so one picosecond of error in the wordline-to-SAE delay moves split_mv by about 0.8%. With the default charge tolerance (chgtol 1e-14 C) the truncation-error check leaves the small nodes of the replica wordline and the SAE chain nearly unchecked, because their whole charge is of that order. On the 11-cycle cut of pattern_fast at tt the bench's former settings (maximum step 0.5 ns, reltol 1e-3, chgtol 1e-14) read the split 1.7% above a 10 ps maximum-step run (239.9 against 235.9 mV; the SAE fired 2 ps late on the wordline), outside the 1% that the step check allows, although access and energy were within 0.1%. chgtol 3e-15 brings the split within 0.5%, and bypass and a 2 ns maximum step pay for most of the extra time points (README, section 4). XSPICE sets trtol to 1 for the co-simulated sequencer; `set xtrtol` could restore it, but trtol 3 already moves the split by 7%.
+The split is sampled at the 50% crossing of SAE while the falling data line moves about 2 mV/ps, so one picosecond of error in the wordline-to-SAE delay moves split_mv by about 0.8%. With the default charge tolerance (chgtol 1e-14 C) the truncation-error check leaves the small nodes of the replica wordline and the SAE chain nearly unchecked, because their whole charge is of that order. On the 11-cycle cut of pattern_fast at tt the bench's former settings (maximum step 0.5 ns, reltol 1e-3, chgtol 1e-14) read the split 1.7% above a 10 ps maximum-step run (239.9 against 235.9 mV; the SAE fired 2 ps late on the wordline), outside the 1% that the step check allows, although access and energy were within 0.1%. chgtol 3e-15 brings the split within 0.5% at 47% more time points; bypass and a 2 ns maximum step pay for most of them, and the 11-cycle cut costs 1.07 times its former CPU time (README, section 4). XSPICE sets trtol to 1 for the co-simulated sequencer; `set xtrtol` could restore it, but trtol 3 already moves the split by 7%.
