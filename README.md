@@ -94,8 +94,10 @@ Each whole-macro bench builds about 2,700 SKY130 device instances, which costs n
 | pattern_lv | ss, -40 C | before | 19 min 35 s (wall) | 19,879 | |
 | pattern_fast | tt | now | 11 min 46 s | 22,725 | split 224.78 mV, access 2.2426 ns, energy 4.8355 pJ, bl_min -2.04 mV, wl_open 0.593 ns, rwl_lead 161.7 ps, latch_min 51.77% |
 | pattern_lv | tt | now | 13 min 18 s | 23,899 | split 224.44 mV, access 2.2443 ns, energy 4.8367 pJ, bl_min -1.93 mV, wl_open 0.592 ns, rwl_lead 161.8 ps, latch_min 51.87% |
+| pattern_fast | ss, -40 C | now | about 16 min 35 s (six runs on 8 cores) | 25,465 | split 222.28 mV, access 2.9686 ns, energy 3.8819 pJ, bl_min -19.0 mV, wl_open 0.906 ns, rwl_lead 252.8 ps, latch_min 60.96% |
+| pattern_fast | ss, 85 C | now | about 15 min 5 s (same) | 22,170 | split 184.68 mV, access 2.912 ns, energy 3.89 pJ, bl_min 26.4 mV, wl_open 0.861 ns, rwl_lead 240.1 ps, latch_min 51.40% |
 
-The budgets of the plan were 6 min for pattern_fast and 10 min for pattern_lv, and both are still missed. All figures of both runs are within 1.4% of the former runs of section 2, and the bit errors are 0.
+The budgets of the plan were 6 min for pattern_fast and 10 min for pattern_lv, and both are still missed. The figures of the two tt runs are within 1.4% of the former runs of section 2, and every bit_errors is 0. The former and present times of the whole runs are not like for like (the former were wall times on a fuller machine); the side-by-side ratio on the short cut below, 1.07, is the one to trust.
 
 ### The short cut and the step check
 
@@ -120,13 +122,13 @@ The budgets of the plan were 6 min for pattern_fast and 10 min for pattern_lv, a
 | bypass, chgtol 5e-15, 2 ns | 2,754 | 128 | 238.778 (+1.22%) | 2.24195 (-0.38%) | 4.81908 (+0.05%) | split out |
 | bypass, chgtol 3e-15, reltol 2e-3, 2 ns | 2,496 | 151 | 239.034 (+1.33%) | 2.24478 (-0.26%) | 4.82038 (+0.08%) | split out |
 
-Run side by side at the same load, bypass alone takes 129 against 148 s of CPU (0.87, 17% off the transient after the 39 s of set-up) for the same figures, and the kept settings take 156 against 146 s (1.07): the charge tolerance that the split needs costs a little more than bypass and the longer step give back, so the cost per cycle is about what it was, and these are the first settings that hold the split within 1%: the split is sampled while the data line falls about 2 mV/ps, and with chgtol 1e-14 the small nodes of the replica wordline and SAE chain were left almost unchecked (doc/failures.md, section 9). The low-voltage cut (11 cycles of 40 ns) took 2,873 time points and 173 s before, 3,400 points and 139 s now. XSPICE lowers trtol to 1 because of the sequencer; `set xtrtol` would lift it, but not within the 1%. abstol and vntol change nothing. The inputs already switch on the clock's falling edge, so every input edge shares the clock's breakpoints and there were none to save; only the sequencer's own output events add steps. Only the nodes that measure_pattern.tcl reads are saved.
+Run side by side at the same load, bypass alone takes 129 against 148 s of CPU (0.87, 17% off the transient after the 39 s of set-up) for the same figures, and the kept settings take 156 against 146 s (1.07): the charge tolerance that the split needs costs a little more than bypass and the longer step give back, so the cost per cycle is about what it was, and these are the first settings that hold the split within 1%: the split is sampled while the data line falls about 2 mV/ps, and with chgtol 1e-14 the small nodes of the replica wordline and SAE chain were left almost unchecked (doc/failures.md, section 9). The low-voltage cut (11 cycles of 40 ns, `gen_pattern.tcl lv -short`) took 2,873 time points and 173 s before, 3,400 points and 139 s now; against its own 10 ps run (46,201 time points, 1,330 s: split 234.347 mV, access 2.25237 ns, energy 4.82285 pJ) the kept settings read +0.64%, -0.38% and +0.02%, and the former ones +0.26%, +0.05% and +0.06%. XSPICE lowers trtol to 1 because of the sequencer; `set xtrtol` would lift it, but not within the 1%. abstol and vntol change nothing. The inputs already switch on the clock's falling edge, so every input edge shares the clock's breakpoints and there were none to save; only the sequencer's own output events add steps. Only the nodes that measure_pattern.tcl reads are saved.
 
 Fewer device instances: the replica wordline's 32 access-gate loads as one instance with m=32 (same W, L and junctions, scratch copy, former settings) gave the same figures to the last digit and the same 2,191 time points, 24 MB less memory and 134 against 147 s of CPU, within the spread of the machine. As four devices of W=3.36 um with the same gate area and junctions the figures moved (split 243.8 mV, rwl_lead 153.0 against 154.7 ps), since narrow-width effects no longer match; m=32 is the form to use when spice/ is next changed.
 
 ### Whole sign-off
 
-The projection counts twelve pattern runs (five corners and ss at 85 C, in each mode), each at the tt CPU time above, and the 600 mismatch samples of snm and offset at about 2 s: 6 x 11.8 + 6 x 13.3 + 20 = about 171 core minutes, with standby and bridges on top (seconds each). That is under the CI budget of 180 core minutes by less than a tenth; the slow corners took about 5% more time points than tt before, and repeated runs of one deck spread by up to a quarter with the machine's load, so the budget is not yet safe, and budget_ci_time stays on signoff/pending until a whole run measures it. The per-cycle cost is today's: the circuit is still changing (the cell read current is to drop to about 50 uA and the wordline pulse to shorten), and a slower bitline moves less per picosecond, so the step check must be run again on the new circuit before these settings are trusted.
+The projection counts twelve pattern runs (five corners and ss at 85 C, in each mode) and the 600 mismatch samples of snm and offset at about 2 s (20 min), with standby and bridges on top (seconds each). At the tt run's 31 ms of CPU a time point, with the ss point counts above for ss and the tt counts for ff, sf and fs, the pattern runs come to about 72 min in fast mode and 75 min in low-voltage mode (5% more points a run), about 167 core minutes in all. Taken at the CPU times as measured (the ss runs shared the machine with more runs than the tt runs, and the low-voltage runs are scaled from the fast ones corner by corner), they come to about 188. The CI budget of 180 core minutes is therefore not yet safely met, and budget_ci_time stays on signoff/pending until a whole run measures it. The per-cycle cost is today's: the circuit is still changing (the cell read current is to drop to about 50 uA and the wordline pulse to shorten), and a slower bitline moves less per picosecond, so the step check must be run again on the new circuit before these settings are trusted.
 
 Before these settings, the whole sign-off run took 40 min of wall time on 8 cores, about 260 core minutes in all (each ss pattern run is made twice, once for its corner and once for the -40 C end of access_fast). `.ci/run` on a clean clone with an empty HOME took 37 min 4 s of wall time on this 8-core machine, with the measurement tests and the package step included.
 
