@@ -141,7 +141,7 @@ def main():
     with open(args.table, "w") as f:
         f.write("# Crossing runs\n\n")
         f.write("Written by `make crossings` (benches/crossings.py) on %s. "
-                "Each bench once at each crossing, schematic; snm and offset "
+                "Each bench once at each crossing; the slice is simulated from its extraction, every other block from its schematic; snm and offset "
                 "with %s mismatch samples (their rows' statistic).\n\n"
                 % (time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), args.samples))
         f.write("| Crossing | Bench | Run time (s) | Figures and rows |\n")

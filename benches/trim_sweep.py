@@ -50,7 +50,7 @@ def main():
     rows.sort(key=lambda r: r[1])
     with open(out, "w") as f:
         f.write("# TRIM sweep of slice_read\n\n")
-        f.write("Written by `make trim-sweep` on %s: slice_read (schematic) at ss, "
+        f.write("Written by `make trim-sweep` on %s: slice_read (the drawn slice from its extraction, as signoff/vasram.toml gives it) at ss, "
                 "each code at -40 C and 85 C, at 1.62 V (10 ns period) and 1.40 V "
                 "(40 ns period). The split is the smallest of the four reads, each "
                 "at SAE's half-supply crossing; SAE and DOUT are the latest of the "

@@ -14,7 +14,7 @@ The first sae_delay selected its tap through a three-level tree of minimum trans
 
 The cell reads with about 150 uA at tt, 1.80 V, about five times the 30 uA that the first budget assumed, so a bitline of the open row falls about 3 V/ns. With the first read-end path (three inverters after SAE, then the NOR, buffers, predecoder and row driver) the wordline stayed open 1.4 ns. Every bitline of the row reached 0 V, the split at SAE was 1.78 V and the read energy 4.9 pJ (short pattern, tt, schematic). Moving the tap and ending the row enable with NAND(WLS, SAE_N) shortened the pulse, and the split fell to 224 mV, but the wordline still falls about 420 ps after SAE, six gates after SAE_N, and by then the bitlines of the open row are within 0.3 V of ground (pattern_fast, tt, schematic: bl_min_mv -2.5, energy_pj 4.84 against the limit of 4).
 
-Where the energy goes, from the supply current of the same run (cycles 34 to 37, reads of the complementing order): about 1.1 pJ from WL_EN to the wordline crossing half the supply (PRE_N rising on about 70 um of PMOS gate, the row enable, predecoders, column select and replica wordline), 0.2 pJ to SAE, 0.8 pJ from SAE to the wordline's fall (sense amplifiers, SAE and ISO nets, and 0.5 pJ more on the reads where DOUT rises), 0.4 pJ when SAE, the replica wordline and the chain fall, and 1.4 pJ when the precharge restores the bitlines and data lines. Not yet done, and kept open on signoff/pending under read_energy: a row-enable path with fewer gates after SAE_N (the predecoder's enable as a NOR on one predecoder only), precharge devices sized to the restore time rather than 1 um, and narrower mux legs.
+Where the energy goes, from the supply current of the same run (cycles 34 to 37, reads of the complementing order): about 1.1 pJ from WL_EN to the wordline crossing half the supply (PRE_N rising on about 70 um of PMOS gate, the row enable, predecoders, column select and replica wordline), 0.2 pJ to SAE, 0.8 pJ from SAE to the wordline's fall (sense amplifiers, SAE and ISO nets, and 0.5 pJ more on the reads where DOUT rises), 0.4 pJ when SAE, the replica wordline and the chain fall, and 1.4 pJ when the precharge restores the bitlines and data lines. Not yet done, and kept open on signoff/pending under read_energy: a row-enable path with fewer gates after SAE_N (the predecoder's enable as a NOR on one predecoder only), precharge devices sized to the restore time rather than 1 um, and narrower mux legs. The repair is in sections 10 to 14.
 
 ## 4. SKY130 netlist set-up time
 
@@ -38,8 +38,29 @@ The pattern generator wrote the PWL times of the inputs with four significant di
 
 ## 8. Sense-amplifier latch node pulled down in a write
 
-latch_min_pct, the lowest of Q and Q_N of the eight sense amplifiers through the write cycles as a share of the running supply, reads about 52% at tt (51.77% in pattern_fast, 51.87% in pattern_lv, schematic), against the project row of at least 80%. In each write the data line that the write driver holds at 0 V reaches the latch through its isolation device: from about 1.3 ns after CLK falls (6.3 ns after the rising edge in pattern_fast) Q_N or Q of every bit follows that data line down to about 0.95 V, and it recovers only when the precharge pulls the data lines up again about 0.85 ns later. SAE is low, so the latch does not flip and no bit error is counted; the row is there so that a weaker latch or a longer overlap fails before it costs a bit. Until ISO stays high for the whole write, both rows stand on signoff/pending.
+latch_min_pct, the lowest of Q and Q_N of the eight sense amplifiers through the write cycles as a share of the running supply, reads about 52% at tt (51.77% in pattern_fast, 51.87% in pattern_lv, schematic), against the project row of at least 80%. In each write the data line that the write driver holds at 0 V reaches the latch through its isolation device: from about 1.3 ns after CLK falls (6.3 ns after the rising edge in pattern_fast) Q_N or Q of every bit follows that data line down to about 0.95 V, and it recovers only when the precharge pulls the data lines up again about 0.85 ns later. SAE is low, so the latch does not flip and no bit error is counted; the row is there so that a weaker latch or a longer overlap fails before it costs a bit. The fix holds ISO high from the start of a write until the precharge has started (section 12).
 
 ## 9. Split at SAE and the step of the pattern benches
 
 The split is sampled at the 50% crossing of SAE while the falling data line moves about 2 mV/ps, so one picosecond of error in the wordline-to-SAE delay moves split_mv by about 0.8%. With the default charge tolerance (chgtol 1e-14 C) the truncation-error check leaves the small nodes of the replica wordline and the SAE chain nearly unchecked, because their whole charge is of that order. On the 11-cycle cut of pattern_fast at tt the bench's former settings (maximum step 0.5 ns, reltol 1e-3, chgtol 1e-14) read the split 1.7% above a 10 ps maximum-step run (239.9 against 235.9 mV; the SAE fired 2 ps late on the wordline), outside the 1% that the step check allows, although access and energy were within 0.1%. chgtol 3e-15 brings the split within 0.5% at 47% more time points; bypass and a 2 ns maximum step pay for most of them, and the 11-cycle cut costs 1.07 times its former CPU time (README, section 4). XSPICE sets trtol to 1 for the co-simulated sequencer; `set xtrtol` could restore it, but trtol 3 already moves the split by 7%.
+
+## 10. Access device lengthened, write lost at fs
+
+The cell's read current was brought down by lengthening the access devices at the minimum width of 0.42 um. On the cell alone (DC operating point, bitline at the supply, wordline on) the current is 138 uA at L = 0.18, 61 uA at 0.8 and 53 uA at 1.0 (tt, 1.80 V, 27 C); L = 0.85 gives 58.9 uA, with 49.9 uA at ss, 1.62 V, -40 C, 32.9 uA at ss, 1.62 V, 85 C and 22.2 uA at ss, 1.40 V, 85 C. With the pull-ups left at 0.42/0.18 a write through the long access device did not finish at fs, 85 C, 1.40 V: with the bitline at 0 V and the wordline on for 3 ns, the storage nodes stayed at 0.51 and 0.49 V (cell transient from a stored 1). The pull-ups went to L = 0.30, where the same write flips the cell in 0.16 to 0.45 ns at tt, ss, ff, sf and fs at the corner supplies and at 1.40 V. The read SNM rose with the weaker access device, to 440.7 mV worst of 30 samples at fs, 1.40 V and 354.7 mV at sf, 1.40 V (snm, schematic).
+
+## 11. Static tap merge too slow for the sense window
+
+The chain's first cut merged its eight taps in static logic (NAND3 of tap, select and RD_EN, two NAND4, a NOR2 and the SAE driver). On a bench of sae_delay alone, driven by a replica-like edge and loaded like the macro, code 0 took 320 ps from the replica wordline to SAE at tt, 1.80 V and 490 ps at ss, 1.62 V, -40 C, and each code added about 90 ps at tt, because a code was two inverters. With the cell at 59 uA, code 0 alone would have given more than 130 mV at every corner. The merge is now a footed domino node (FIRE_N, precharged while RD_EN is low, pulled down by the selected leg), with the select device above the tap device so that unselected legs cannot share charge with it. The taps come from two chains of non-inverting pairs, the second behind a buffer worth about half a pair, so a code is about one stage: code 0 is 243 ps and the step 25 to 52 ps at tt on the same bench.
+
+## 12. Isolation released before the precharge, and set late in a read
+
+In the first cut ISO followed WRE, so the isolation devices turned on at the end of a write while the written data line was still at 0 V, and a latch node fell to about 52% of the supply (section 8). ISO is now NAND(FIRE_N, WRE_N, HOLD_N) with HOLD_N = NAND(ISO, PRE_N), which keeps the isolation off until the precharge starts: latch_min_pct went from 52% to 91 to 94% (11-cycle cut of pattern_fast, tt, schematic). The first version took the read term from SAE_N after the SAE driver, and ISO then rose 265 ps after SAE, so the resolving latch pulled its data line and bitline down through the isolation device and the read cost more (6.38 pJ on the first drawn slice, 11-cycle cut, tt, code 0). Taking it from FIRE_N brought ISO to 45 ps after SAE.
+
+## 13. Row closed late, and the row reopening hazard
+
+With the read end taken through the row enable and the predecoders, the wordline still fell about 400 ps after SAE with the longer access device (11-cycle cut of pattern_fast, tt, schematic). Each wordline driver is now a NAND3 whose third input is SAE_N, so the row closes two gates after the sense enable fires (195 ps after SAE at tt on the extracted slice, code 2). SAE itself ends with RD_EN, while the row enable is still up for the settle delay. A plain SAE_N would then release the drivers and reopen the row, so SAE_N is held low by its own feedback until the replica wordline has fallen. This case was seen in the netlist, not in a run.
+
+## 14. First drawn slice: bitlines too heavy
+
+The first layout of the slice placed each of the bitcell's devices as its own generated instance, which gave a cell of 13.76 x 5.985 um and bitlines of 96 um. The extraction gave BL 32.6 fF and BLB 39.7 fF of wiring and the data lines 21 fF each, and with trim code 0 the split fell to 37 mV and the read energy rose to 6.38 pJ (11-cycle cut of pattern_fast, tt, extracted). The bitcell is now drawn directly in diffusion, poly and local interconnect, 4.22 x 3.09 um, mirrored so that neighbours share their taps, and the bitlines extract at 12.2 fF each and the data lines at 14.3 and 15.3 fF. The neighbouring column's and the wordline's wire estimates were set from this extraction.
+
