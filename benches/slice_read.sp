@@ -29,14 +29,19 @@ Slice read through both mux legs
 * The sequencer is not simulated: its registered outputs are ideal edges
 * of 100 ps (the bridges' edge) at each clock edge plus t_seq (the d_cosim
 * delay of 0.8 ns and the clock receiver), each through a copy of seq_io's
-* two-inverter buffer. t_period is the clock period (10 ns fast mode; the
-* low-voltage mode's 40 ns through --at t_period=40e-9). trim is the TRIM
-* code.
+* two-inverter buffer. lv selects the mode: 0 runs from vdd with a 10 ns
+* clock period (fast mode), 1 from vdd_lv with 40 ns (low-voltage mode).
+* --at vdd=... --at t_period=... set supply and period directly with lv = 0.
+* trim is the TRIM code, by default 2, the code that both pattern benches
+* use (the lowest that the sweep of this bench found in either mode).
 
-.param supply   = {vdd}
-.param trim     = 0
+.param lv       = 0
+.param v_fast   = {vdd}
+.param v_lv     = {vdd_lv}
+.param supply   = {lv > 0.5 ? v_lv : v_fast}
+.param trim     = 2
 .param code     = {trim}
-.param t_period = 10n
+.param t_period = {lv > 0.5 ? 40n : 10n}
 .param cycle    = {t_period}
 .param t_seq    = 0.85n
 .param t_edge   = 100p
