@@ -69,16 +69,18 @@ patterns: $(COSIM)
 #
 # trim-sweep: slice_read over the eight TRIM codes at ss, -40 C and 85 C,
 # in fast mode (1.62 V, 10 ns period) and in the low-voltage mode (1.40 V,
-# 40 ns period); table in build/trim_sweep.md.
+# 40 ns period), and at tt, 27 C, 1.80 V; table and the fit of split
+# against SAE time in build/trim_sweep.md.
 #
 # crossings: each block's shortest bench once at each corner crossing
-# (benches/crossings.py); figures in build/crossings.md. SHORT_PATTERNS
-# names the short pattern benches, once they have a [[bench]] entry, and
-# CROSSING_BENCHES and CROSSINGS narrow the run, e.g.
+# (benches/crossings.py), with the 11-cycle cuts of both pattern benches
+# (SHORT_PATTERNS, from gen_pattern.tcl -short in build/short); figures in
+# build/crossings.md. CROSSING_BENCHES, SHORT_PATTERNS and CROSSINGS narrow
+# the run, e.g.
 #   make crossings CROSSING_BENCHES=trim_step CROSSINGS=ss_cold_1v40
 
 JOBS             ?= 2
-SHORT_PATTERNS   ?=
+SHORT_PATTERNS   ?= pattern_fast pattern_lv
 CROSSING_BENCHES ?= snm,offset,trim_step,slice_read,standby
 CROSSINGS        ?= ss_cold_1v62,ss_cold_1v40,ff_hot_1v40,fs_hot_1v40,sf_cold_1v98,ss_rclow,ff_rchigh
 TRIM_CODES       := 0,1,2,3,4,5,6,7
@@ -91,10 +93,16 @@ trim-sweep:
 	signoff sim signoff/vasram.toml slice_read --corner ss -j $(JOBS) \
 	    --at trim=$(TRIM_CODES) --at temp=-40,85 --at vdd=1.40 --at t_period=40e-9 \
 	    --out $(BUILD)/trim_sweep/lv > $(BUILD)/trim_sweep/lv.log 2>&1
+	signoff sim signoff/vasram.toml slice_read --corner tt -j $(JOBS) \
+	    --at trim=$(TRIM_CODES) --at temp=27 --at vdd=1.80 \
+	    --out $(BUILD)/trim_sweep/tt > $(BUILD)/trim_sweep/tt.log 2>&1
 	python3 benches/trim_sweep.py $(BUILD)/trim_sweep.md \
-	    $(BUILD)/trim_sweep/fast.log $(BUILD)/trim_sweep/lv.log
+	    $(BUILD)/trim_sweep/fast.log $(BUILD)/trim_sweep/lv.log \
+	    $(BUILD)/trim_sweep/tt.log
 
 crossings: $(COSIM)
+	tclsh benches/gen_pattern.tcl fast -short
+	tclsh benches/gen_pattern.tcl lv -short
 	python3 benches/crossings.py --jobs $(JOBS) --benches $(CROSSING_BENCHES) \
 	    --crossings $(CROSSINGS) --extra-benches "$(subst $(eval) ,$(comma),$(strip $(SHORT_PATTERNS)))"
 

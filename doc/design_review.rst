@@ -5,7 +5,7 @@ vasram design review
 1. Findings
 ===========
 
-The plan of the macro was reviewed against the specification before any circuit existed, and the findings R1 to R9 were folded into it. A second reading added the case C1. The table below gives, for each finding, the case that fails, its severity, the fix that the design carries, the run or test that covers it, and its state. Every figure comes from the schematic view, since no block is drawn yet.
+The plan of the macro was reviewed against the specification before any circuit existed, and the findings R1 to R9 were folded into it. A second reading added the case C1, and a second round on the first cut's netlists and waveforms gave R10 to R18. The table below gives, for each finding, the case that fails, its severity, the fix that the design carries, the run or test that covers it, and its state. Unless a row names another run, its figures come from the sign-off run of section 2, in which the column slice is simulated from its extraction in all eight bits and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -20,65 +20,119 @@ The plan of the macro was reviewed against the specification before any circuit 
    * - R1
      - With SAE as the only control, the latch-node precharge and the isolation devices are on while the split develops, so the latch sees half of it, and in a write the pulled-down data line drags Q low enough to set the SR latch.
      - high
-     - Latch nodes precharged by PRE_N alone. ISO is NAND(SAE_N, WRE_N), so the isolation devices are off from SAE to the end of the read and for the whole write.
+     - Latch nodes precharged by PRE_N alone. ISO is NAND3(FIRE_N, WRE_N, HOLD_N), so the isolation devices are off from the sense enable to the end of the read and from the start of a write until the precharge has begun (R12).
      - bit_errors counts every DOUT bit that moves in a write cycle, and the last two cycles of both pattern benches write the complement of the word on DOUT and read it back. The offset bench includes the precharge and isolation devices.
-     - met: no bit error at tt in either bench, nor at any other corner
+     - met: no bit error in either pattern bench at any corner
    * - R2
      - Reading 0, 1, 2, ... moves DOUT only on leg-1 reads, so a fault that blocks SAE for A[0] = 0 scores no error and leg 0 is never timed.
      - high
      - Reads in complementing order (fast 1, 0, 2, 3, 5, 4, ...; low-voltage 0, 1, 3, 2, ...), so every read moves all eight outputs.
-     - tests/patches/r2_sae_leg0.patch on pattern_fast at tt, run once with tests/run_patch.sh
-     - caught: 76 bit errors and no access figure (pattern_fast, tt). The other 52 leg-0 bits still read right, because with SAE blocked ISO stays low and the discharged data line pulls its latch node down far enough to set the SR latch.
+     - tests/patches/r2_sae_leg0.patch on pattern_fast at tt, 27 C, run once with tests/run_patch.sh after the read-path repair
+     - caught: 76 bit errors and no split or access figure. The 128 of a leg-0 read that fails in every bit is not reached, because the row now closes on SAE_N: with SAE blocked the wordline stays open for the whole phase (wl_open_ns 5.10), the data line falls to ground (bl_min_mv -119) and, with ISO low, pulls its latch node far enough to set the output latch, so 52 of the 128 leg-0 bits still read right.
    * - R3
      - A chain and a wordline that both start at WL_EN leave a window that is their difference, which collapses at fs.
      - high
-     - The chain starts at the far end of the replica wordline (a seventeenth driver with 32 access-gate loads), so the window is the tap delay alone.
+     - The chain starts at the far end of the replica wordline (a seventeenth, half-scale driver with the row's gate load), so the window is the tap delay alone.
      - split_fast and split_lv at fs and sf, run with the corners in CI
-     - met: split 149.7 mV (fast) and 123.6 mV (low-voltage) at fs, 267.8 and 211.3 mV at sf. The replica wordline still leads the selected one by 156 ps at tt, because its copy stages carry no predecode-line load (vasram design failures, section 6, "Read energy, first attempt").
+     - met: split 141.8 mV (fast) and 146.8 mV (low-voltage) at fs, 210.1 and 179.2 mV at sf, with trim code 2
    * - R4
      - A wordline open for the whole phase discharges every bitline of the row, and the switching nets were left out of the energy budget.
      - high
-     - The row enable drops two gates after SAE_N. pattern_fast prints energy_pj and bl_min_mv, the lowest bitline voltage of any read, and wl_open_ns, the longest time the selected wordline stays above half the supply in a timed read.
+     - Every wordline driver is a NAND3 whose third input is SAE_N, so the row closes two gates after the sense enable. pattern_fast prints energy_pj, bl_min_mv and wl_open_ns.
      - pattern_fast at tt
-     - open: energy_pj 4.84 and bl_min_mv -2.5 at tt (with the present simulator settings 4.8355 pJ, -2.04 mV, and the wordline open 0.593 ns). The cell reads with about 150 uA, five times the plan, so the bitlines of the open row still reach ground before the wordline falls. read_energy is on signoff/pending.
+     - partly met: the wordline is open 0.580 ns and the lowest bitline of a read is 396 mV at tt, but the read costs 5.45 pJ against 4 (R10, R16)
    * - R5
      - A small uncapped step makes the low-voltage pattern very long, and the CPU table left out several checks.
      - high
      - Maximum step 2 ns in both pattern benches, with bypass=1 and chgtol 3e-15 for every simulation, checked against 10 ps on the 11-cycle cut that gen_pattern.tcl -short writes.
      - measured times and time points in the README, section 4; the step check on the 11-cycle cut at tt
-     - step check met: split +0.47%, access -0.38%, energy +0.02% against 10 ps (the former 0.5 ns and chgtol 1e-14 read the split 1.7% high on this cut). pattern_fast takes 11 min 46 s of CPU at tt, still over the budget of 6 min, and stays on signoff/pending with pattern_lv.
+     - step check: see the README, section 4. The pattern runs take 21 to 29 min each and stay on signoff/pending (R14).
    * - R6
      - Benches that start from the operating point leave cells at the written value, so a write path too weak to flip a full-rail cell still passes.
      - medium
      - Every cell starts by .ic at the complement of what its bench writes (benches/pattern_fast.ic, benches/pattern_lv.ic).
-     - tests/patches/r6_weak_write.patch on pattern_lv at sf, run once with tests/run_patch.sh
-     - caught: 144 bit errors (pattern_lv, sf, -40 C)
+     - tests/patches/r6_weak_write.patch on pattern_lv at sf, -40 C, 1.40 V, run once with tests/run_patch.sh; it narrows the schematic's write driver and the drawn one alike
+     - caught: 144 bit errors after the read-path repair
    * - R7
      - A TRIM change while the chain is still high can raise SAE outside a read.
      - medium
-     - RD_EN is an input of every tap gate (a NAND3 of tap, select and RD_EN), so SAE cannot rise unless a read is in progress.
-     - benches/trim_step.sp: a low-voltage read ends at CLK fall through the timing block, replica_wl and sae_delay, and TRIM steps from 2 to 7 through 10 kohm at CLK fall plus 2.2 ns, and at 2.8 to 4.6 ns, where the chain walks; row trim_step_sae (at most 10% of the supply) at ss, -40 C, vdd_lv 1.40 V. With RD_EN tied high at the chain (not committed) the same bench gives 104% with the step at 3.4 ns, and 0% at 2.2 ns, before the replica wordline has fallen
-     - met: at most 0.0006% at ss, 1.40 V, -40 C, over the five step times (first-cut netlists)
+     - RD_EN is the foot of the domino node FIRE_N that merges the taps, and its precharge, so no tap can fire SAE once a read has ended.
+     - benches/trim_step.sp: a low-voltage read ends at CLK fall, and TRIM steps from 2 to 7 through 10 kohm at CLK fall plus 2.2 to 4.6 ns; row trim_step_sae (at most 10% of the supply) and row sae_release (SAE falls before the replica wordline) at ss, -40 C, 1.40 V. The planted fault tests/faults/sae_foot_tied_on.patch ties the foot on and must fail sae_release.
+     - met: peak 0.055% over the five step times, SAE released 0.52 ns before the replica wordline; the fault is caught by the sign-off
    * - R8
      - A read SNM budgeted at typical leaves the worst mismatch sample near the limit at fs, 85 C, 1.40 V.
      - medium
-     - Cell ratio 3 (PD 1.26/0.18 against PG 0.42/0.18).
+     - Cell ratio 3 (PD 1.26/0.18 against PG 0.42/0.85).
      - snm at all five corners, at 1.40 and 1.62 V, with 30 samples each, run with the corners in CI
-     - met: worst of 30 samples 291.2 mV (sf, 1.40 V) and 376.0 mV at fs, 1.40 V; nominal 414 mV at fs, 1.40 V
+     - met: worst of 30 samples @SNM_LV@ and @SNM_FAST@
    * - R9
      - Bridge levels set for 1.8 V overdrive or underdrive the gates at 1.40 and 1.98 V.
      - medium
      - The bridges take their output level from the running supply and their thresholds at 40% and 60% of it.
      - standby prints seq_io_ua apart from the total; bridges.sp checks the thresholds and the high level at 1.40 and 1.98 V, as project rows at every corner
-     - met: seq_io_ua 0.051 of 0.321 uA at ff; thresholds 60.26% and 39.75% and high-level error 0 mV at every corner, at 1.40 and 1.98 V
+     - met: @STANDBY@; thresholds within their rows and high-level error 0 mV at every corner, at 1.40 and 1.98 V
    * - C1
      - With the checkerboard, every word is 0x00 or 0xFF and depends only on A[1] xor A[0], so a row decoder that ignores A[4:2], two rows selected together, or swapped data bits all pass.
      - high
      - The measurement counts a bit error for every wordline other than WL[A[4:1]] that rises in a cycle, and for the selected one that does not. Both benches also write and read back 0x0F (address 5), 0x33 (address 22) and 0x55 (address 12), for bit_errors only.
-     - tests/patches/row_decoder_alias.patch on pattern_fast at tt, run once; measurement tests errors-1.4 and errors-1.5 on synthetic waveforms
-     - caught: 128 bit errors (pattern_fast, tt); the measurement tests pass
+     - tests/patches/row_decoder_alias.patch on pattern_fast at tt, run once on the first cut; measurement tests errors-1.4 and errors-1.5 on synthetic waveforms
+     - caught: 128 bit errors (pattern_fast, tt, first cut; not run again after the repair); the measurement tests pass
+   * - R10
+     - The cell (PG 0.42/0.18) reads with about 150 uA at tt, every bitline of the open row falls to 0 to 0.26 V, and a read costs 4.84 pJ.
+     - high
+     - PG lengthened to 0.85 um (58.9 uA at tt, 1.80 V), the row closed by SAE_N in each wordline driver, the precharge, equalizer and mux legs halved.
+     - pattern_fast at tt: energy_pj, bl_min_mv, wl_open_ns; row read_energy
+     - open: 5.45 pJ against 4, bl_min_mv 396, wl_open_ns 0.580. read_energy stays on signoff/pending with the breakdown and three attempts (vasram design failures, section 15).
+   * - R11
+     - With the window already about 170 ps at code 0, code 0 gives 150 to 268 mV everywhere, so the trim has nothing to do.
+     - high
+     - The tap merge is a footed domino node on two chains of non-inverting pairs, so a code is about one stage.
+     - make trim-sweep: slice_read over the eight codes at ss, -40 C and 85 C, at 1.62 and 1.40 V, and at tt (README, section 2)
+     - met: code 0 falls short of 130 mV at ss, 85 C in both modes (95.0 mV at 1.62 V, 101.9 mV at 1.40 V), and code 2 is the lowest that reaches it
+   * - R12
+     - At the end of a write the isolation devices open while the written data line is still at 0 V, and a latch node falls to 52% of the supply.
+     - high
+     - HOLD_N = NAND(ISO, PRE_N) keeps ISO high from the start of a write until the precharge has started.
+     - both pattern benches print latch_min_pct; rows latch_min_fast and latch_min_lv (at least 80%) at every corner
+     - met: lowest 90.4% (pattern_fast, ff) and 90.5% (pattern_lv, ff)
+   * - R13
+     - The replica wordline leads the selected one by 156 ps at tt, because its copy stages carry no predecode-line load.
+     - medium
+     - The replica's enable and predecoder copies carry the predecode lines' load, and its row driver is a half-scale copy with half the row's gate load.
+     - both pattern benches print rwl_lead_ps at every corner
+     - met: 41.8 ps at tt (at most 50); 37 to 98 ps over the corners, the most at fs, 85 C, 1.40 V
+   * - R14
+     - The whole sign-off takes about 260 core minutes, so CI would take about 130 min on 2 cores.
+     - high
+     - The access rows take their cold end from the ss corner's own run; bypass=1, a 2 ns maximum step and only the probed nodes saved.
+     - the README records the core minutes of the whole sign-off with the extracted slice
+     - open: @CORE_MINUTES@ measured, against 180; budget_ci_time stays on signoff/pending
+   * - R15
+     - The offset bench drives SAE, ISO and PRE_N from ideal sources and leaves Q and Q_N without the output latch.
+     - medium
+     - SAE, ISO and PRE_N come through gates of kit devices sized like their drivers in the macro, each loaded with its wire and the other seven bits' gates, and Q and Q_N carry the output latch with 20 fF on DOUT.
+     - offset_sigma at every corner, 30 samples, at 1.40 and 1.98 V
+     - met: @OFFSET@ (limit 15 mV); the budget of about 7 mV stays on signoff/pending
+   * - R16
+     - The plan's energy items give 3.44 pJ against 4.84 measured, and a long access device adds wordline load.
+     - high
+     - Budget from the measured breakdown, precharge and mux legs halved, read current from the top of its range, wordline driver sized for its load (N 3.0, P 6.0 for 16 cells and 10 fF of wire).
+     - pattern_fast at tt, read_energy
+     - open: as R10
+   * - R17
+     - A long access device keeps a third of its current at ss, 1.40 V, -40 C while the chain slows by two, and the low-voltage mode finds no code.
+     - high
+     - Code-0 path and step sized from the eight-code sweep, with a straight line fitted to split against SAE time at tt and at ss.
+     - make trim-sweep at ss, both modes, both temperatures, and at tt
+     - met: at ss, 1.40 V, -40 C every code reaches 130 mV (159.5 mV at code 0) and at 85 C code 2 does (146.2 mV); the low-voltage mode reaches 130 mV at code 2, not at about code 5 as planned, and keeps five codes of range above it
+   * - R18
+     - The drawn column extracts lighter than the neighbour's 15 fF estimate, so a code found on the drawn column is short on the neighbour's reads.
+     - high
+     - slice_read reads a 0 and a 1 through both mux legs, and the neighbouring column's bitline wire (9 fF each) is set from the drawn column's extraction, 12.2 fF a bitline less the stretch that runs through the slice's mux row, which the slice itself carries.
+     - row slice_split in signoff/slice.toml (at least 100 mV, tt, ss and ff, both modes); split rows of the pattern benches on the extracted slice
+     - met: slice_split 155.7 mV worst (ff, 1.98 V); the leg-1 reads are the smallest at ss
 
 2. Runs
 =======
 
-The run-once patches are kept in tests/patches/, each beginning with lines that say it is a deliberate test bug. tests/run_patch.sh copies the committed tree to a temporary folder, applies the patch there and runs one bench with ``signoff sim``; the product itself is never patched. The results of these runs are given in the table above, with the bench and corner of each. All runs in the table were made on the schematic netlist of this revision, the corner figures by one ``signoff run signoff/vasram.toml``.
+The run-once patches are kept in tests/patches/, each beginning with lines that say it is a deliberate test bug. tests/run_patch.sh copies the committed tree to a temporary folder, applies the patch there, redraws the slice and runs one bench with ``signoff sim``; the product itself is never patched. The R2 and R6 runs were made after the read-path repair, on the extracted slice, with ``--corner tt`` and ``--corner sf``; their second run at 85 C was stopped unfinished and is not counted. The corner figures come from one ``signoff run signoff/vasram.toml`` of this revision, and slice_split from one ``signoff run signoff/slice.toml``.

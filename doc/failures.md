@@ -64,3 +64,7 @@ With the read end taken through the row enable and the predecoders, the wordline
 
 The first layout of the slice placed each of the bitcell's devices as its own generated instance, which gave a cell of 13.76 x 5.985 um and bitlines of 96 um. The extraction gave BL 32.6 fF and BLB 39.7 fF of wiring and the data lines 21 fF each, and with trim code 0 the split fell to 37 mV and the read energy rose to 6.38 pJ (11-cycle cut of pattern_fast, tt, extracted). The bitcell is now drawn directly in diffusion, poly and local interconnect, 4.22 x 3.09 um, mirrored so that neighbours share their taps, and the bitlines extract at 12.2 fF each and the data lines at 14.3 and 15.3 fF. The neighbouring column's and the wordline's wire estimates were set from this extraction.
 
+
+## 15. Read energy on the extracted slice
+
+With the repaired read path the read costs 4.53 to 4.60 pJ on the schematic without wire loads (11-cycle cut of pattern_fast, tt), and 5.45 pJ with the compact slice from its extraction (pattern_fast, tt, extracted slice, trim code 2), against the limit of 4 pJ. The supply current of that run, integrated over the reads of cycles 33 to 36, places it as follows, in time from the clock's rise: 1.1 pJ from 1.0 to 1.79 ns (the sequencer's outputs through seq_io, PRE_N rising on the precharge gates, the row enable, the predecoders, the column select and the replica wordline), 0.6 pJ from the wordline's rise to SAE (row driver, replica, chain), 0.6 pJ from SAE to the wordline's fall (sense amplifiers, SAE, SAE_N and ISO), 0.35 pJ to the clock's fall, 1.0 pJ on the reads where the eight outputs rise into their 20 fF loads, 0.5 pJ from 6 to 7 ns (the clock's fall and the sequencer's outputs), and 1.37 pJ from 7 to 8 ns, when the precharge restores the bitlines, data lines and latch nodes. The unselected column of every pair discharges as fast as the selected one or faster, since no data line loads it: the lowest bitline of a read is 396 mV at tt and reaches ground at sf, -40 C, 1.62 V (bl_min_mv -7.0), so sixteen bitlines of about 22 fF (12.2 fF of it wire) are restored by about 1.4 V in every read, about 0.9 pJ. The latch nodes carry 12.2 and 12.4 fF of wire each, run from the sense amplifier to the output latch, and one of them is restored by the full supply in every read (about 0.4 pJ for the eight bits). A shorter wordline pulse at tt needs a sense window that shrinks with the cell's current, which one trim code for every corner of a mode does not give: code 2 is set by ss, 85 C, and at tt the wordline stays open 0.58 ns. read_energy stays on signoff/pending with this breakdown and the three attempts (sections 6, 10 to 13, and 14).
