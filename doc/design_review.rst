@@ -64,13 +64,13 @@ The plan of the macro was reviewed against the specification before any circuit 
      - medium
      - Cell ratio 3 (PD 1.26/0.18 against PG 0.42/0.85).
      - snm at all five corners, at 1.40 and 1.62 V, with 30 samples each, run with the corners in CI
-     - met: worst of 30 samples @SNM_LV@ and @SNM_FAST@
+     - met: worst of 30 samples 354.7 mV at sf, 1.40 V and 428.6 mV at sf, 1.62 V; 440.7 mV at fs, 1.40 V
    * - R9
      - Bridge levels set for 1.8 V overdrive or underdrive the gates at 1.40 and 1.98 V.
      - medium
      - The bridges take their output level from the running supply and their thresholds at 40% and 60% of it.
      - standby prints seq_io_ua apart from the total; bridges.sp checks the thresholds and the high level at 1.40 and 1.98 V, as project rows at every corner
-     - met: @STANDBY@; thresholds within their rows and high-level error 0 mV at every corner, at 1.40 and 1.98 V
+     - met: seq_io_ua 0.051 of 0.146 uA at ff; thresholds within their rows and high-level error 0 mV at every corner, at 1.40 and 1.98 V
    * - C1
      - With the checkerboard, every word is 0x00 or 0xFF and depends only on A[1] xor A[0], so a row decoder that ignores A[4:2], two rows selected together, or swapped data bits all pass.
      - high
@@ -100,19 +100,19 @@ The plan of the macro was reviewed against the specification before any circuit 
      - medium
      - The replica's enable and predecoder copies carry the predecode lines' load, and its row driver is a half-scale copy with half the row's gate load.
      - both pattern benches print rwl_lead_ps at every corner
-     - met: 41.8 ps at tt (at most 50); 37 to 98 ps over the corners, the most at fs, 85 C, 1.40 V
+     - met: 41.8 ps at tt (at most 50); 37 to 103 ps over the corners, the most at ss, 85 C, 1.40 V
    * - R14
      - The whole sign-off takes about 260 core minutes, so CI would take about 130 min on 2 cores.
      - high
      - The access rows take their cold end from the ss corner's own run; bypass=1, a 2 ns maximum step and only the probed nodes saved.
      - the README records the core minutes of the whole sign-off with the extracted slice
-     - open: @CORE_MINUTES@ measured, against 180; budget_ci_time stays on signoff/pending
+     - open: 291.5 core minutes measured, against 180; budget_ci_time stays on signoff/pending
    * - R15
      - The offset bench drives SAE, ISO and PRE_N from ideal sources and leaves Q and Q_N without the output latch.
      - medium
      - SAE, ISO and PRE_N come through gates of kit devices sized like their drivers in the macro, each loaded with its wire and the other seven bits' gates, and Q and Q_N carry the output latch with 20 fF on DOUT.
      - offset_sigma at every corner, 30 samples, at 1.40 and 1.98 V
-     - met: @OFFSET@ (limit 15 mV); the budget of about 7 mV stays on signoff/pending
+     - met: sigma 8.42 to 9.20 mV, the most at ss, 1.40 V (limit 15 mV); the budget of about 7 mV stays on signoff/pending
    * - R16
      - The plan's energy items give 3.44 pJ against 4.84 measured, and a long access device adds wordline load.
      - high

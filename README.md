@@ -1,6 +1,6 @@
 # vasram
 
-vasram is a 32-word by 8-bit single-port SRAM macro in SKY130 for the scratchpad of a microcontroller. It runs a fast mode at 100 MHz from 1.62 to 1.98 V and a low-voltage mode at 25 MHz from 1.40 to 1.98 V, over -40 to 85 C. A read develops a small bitline split, which a clocked latch sense amplifier with PMOS isolation devices resolves. The sense amplifier is fired through a trimmed inverter chain that starts at the far end of a replica wordline, so the wordline delay is common to the cell and the chain. Every block is a hand-written transistor netlist on sky130_fd_pr__nfet_01v8 and pfet_01v8; the sequencer is synthesisable SystemVerilog, co-simulated through Verilator.
+vasram is a 32-word by 8-bit single-port SRAM macro in SKY130 for the scratchpad of a microcontroller. It runs a fast mode at 100 MHz from 1.62 to 1.98 V and a low-voltage mode at 25 MHz from 1.40 to 1.98 V, over -40 to 85 C. A read develops a small bitline split, which a clocked latch sense amplifier with PMOS isolation devices resolves. The sense amplifier is fired through a trimmed delay chain that starts at the far end of a replica wordline, so the wordline delay is common to the cell and the chain, and each wordline closes two gates after the sense enable. The column slice (one column, its mux legs, data-line precharge, sense amplifier and write driver) is drawn in Magic and simulated from its extraction; every other block is a schematic. Every block is a hand-written transistor netlist on sky130_fd_pr__nfet_01v8 and pfet_01v8; the sequencer is synthesisable SystemVerilog, co-simulated through Verilator.
 
 ## 1. Block diagram
 
@@ -15,8 +15,8 @@ The array holds 16 rows of 16 columns. A[4:1] selects the row and A[0] one colum
             | PRE_N WL_EN RD_EN WR_EN A_Q D_Q               |
       +-----v------------------------+   RWL   +------------v-+
       | timing: settle, read end,    |<--------| sae_delay    |
-      | ISO, write gate, precharge   |  SAE_N  | 8 taps, RD_EN|
-      | interlock                    |-------->| gate, driver |
+      | ISO, write gate, precharge   | FIRE_N, | 8 taps, RD_EN|
+      | interlock                    | SAE_N   | foot, driver |
       +--+-----------+------------+--+         +------+-------+
          | WLE       | REN        | SELEN             | SAE
   +------v-------+ +-v----------+ +v-----------+       |
@@ -31,44 +31,74 @@ The array holds 16 rows of 16 columns. A[4:1] selects the row and A[0] one colum
   +-----------------------------------------------------------+
 ```
 
+SAE_N also reaches all sixteen wordline drivers, each a NAND3 of the two predecode lines and SAE_N, so the open row closes two gates after the sense enable fires.
+
 ## 2. Results
 
-The table gives the figures of the schematic (no block is drawn yet), each with the bench and corner that made it. The pending list (section 5) holds every limit not met yet.
-
-The table gives, for each row of the specification that has a bench, the worst figure over the corners that the row names. Every figure comes from one `signoff run signoff/vasram.toml` on the schematic, with trim code 0 in both modes.
+The table gives, for each row of the specification that has a bench, the worst figure over the corners that the row names. Every figure comes from one `signoff run signoff/vasram.toml`, in which the column slice of all eight bits is simulated from its extraction (build/layout/slice.gds, capacitance only) and every other block from its schematic, with trim code 2 in both modes. The pending list (section 5) holds every limit not met yet.
 
 | Row | Limit | Figure | Bench | Corner of the worst figure |
 |---|---|---|---|---|
 | function_fast_tt, bit_errors_fast | 0 | 0 at every corner | pattern_fast | all five |
 | function_lv_tt, bit_errors_lv | 0 | 0 at every corner | pattern_lv | all five |
-| split_fast | at least 100 mV | 149.7 mV | pattern_fast | fs (1.62 V, 85 C) |
-| split_lv | at least 100 mV | 123.6 mV | pattern_lv | fs (1.40 V, 85 C) |
-| access_fast | at most 5 ns | 2.971 ns | pattern_fast | ss (1.62 V, -40 C); 2.929 ns at 85 C |
-| access_lv_stretch | at most 15 ns | 4.374 ns | pattern_lv | ss (1.40 V, -40 C); 3.765 ns at 85 C |
-| offset_sigma | at most 15 mV | 8.98 mV, sigma of 30 samples (mean +5.9 to +9.9 mV); 9.69 mV with the earlier ideal-source bench | offset, driven through gates, output latch on Q/Q_N | ss, 1.40 V |
-| trim_step_sae | at most 10% | 0.0006% | trim_step | ss (1.40 V, -40 C), TRIM 2 to 7 at CLK fall plus 2.2 to 4.6 ns |
-| snm_fast | at least 100 mV | 358.1 mV, worst of 30 samples | snm | sf, 1.62 V |
-| snm_lv | at least 100 mV | 291.2 mV, worst of 30 samples | snm | sf, 1.40 V |
-| latch_min_fast, latch_min_lv | at least 80% | 51.77% and 51.87% (missed) | pattern_fast, pattern_lv | tt (1.80 V, 27 C); the other corners not run yet |
-| read_energy | at most 4 pJ | 4.84 pJ (missed) | pattern_fast | tt (1.80 V, 27 C) |
-| standby_leakage | at most 5 uA | 0.321 uA, with 0.051 uA in seq_io apart | standby | ff (1.98 V, 85 C) |
-| bridge thresholds | 58 to 62%, 38 to 42% | 60.26%, 39.75% | bridges | all five, 1.40 and 1.98 V |
-| bridge_high_level | at most 10 mV | 0 mV | bridges | all five, 1.40 and 1.98 V |
+| split_fast | at least 100 mV | 141.8 mV | pattern_fast | fs (1.62 V, 85 C) |
+| split_lv | at least 100 mV | 146.8 mV | pattern_lv | fs (1.40 V, 85 C) |
+| access_fast, access_fast_hot | at most 5 ns | 3.495 ns | pattern_fast | ss (1.62 V, -40 C); 3.460 ns at 85 C |
+| access_lv_stretch, access_lv_stretch_hot | at most 15 ns | 5.219 ns | pattern_lv | ss (1.40 V, -40 C); 4.501 ns at 85 C |
+| read_energy | at most 4 pJ | 5.45 pJ (missed) | pattern_fast | tt (1.80 V, 27 C) |
+| offset_sigma | at most 15 mV | 9.20 mV, sigma of 30 samples (8.42 to 9.20 mV over the corners) | offset, driven through gates, output latch on Q and Q_N | ss, 1.40 V |
+| snm_fast | at least 100 mV | 428.6 mV, worst of 30 samples | snm | sf, 1.62 V |
+| snm_lv | at least 100 mV | 354.7 mV, worst of 30 samples | snm | sf, 1.40 V |
+| standby_leakage, standby_leakage_stretch | at most 5 uA, 1 uA | 0.146 uA, with 0.051 uA in seq_io apart | standby | ff (1.98 V, 85 C) |
+| trim_step_sae | at most 10% | 0.055% | trim_step | ss (1.40 V, -40 C), TRIM 2 to 7 at CLK fall plus 2.2 to 4.6 ns |
+| sae_release | at least 0 ns | 0.521 ns | trim_step | ss (1.40 V, -40 C) |
+| latch_min_fast, latch_min_lv | at least 80% | 90.4% and 90.5% | pattern_fast, pattern_lv | ff (1.98 V, 85 C) |
+| bridge thresholds, bridge_high_level | 58 to 62%, 38 to 42%, at most 10 mV | 60.26%, 39.75%, 0 mV | bridges | all five, 1.40 and 1.98 V |
+| slice_split (signoff/slice.toml) | at least 100 mV | 155.7 mV | slice_read | ff (1.98 V, 85 C), both modes |
 
-The pattern benches give these figures at each corner (fast mode from vdd, low-voltage mode from vdd_lv).
+The pattern benches give these figures at each corner (fast mode from vdd, low-voltage mode from vdd_lv), all on the extracted slice.
 
-| Corner | pattern_fast split (mV) | access (ns) | energy (pJ) | pattern_lv split (mV) | access (ns) | energy (pJ) |
+| Corner | fast split (mV) | access (ns) | energy (pJ) | low-voltage split (mV) | access (ns) | energy (pJ) |
 |---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 223.9 | 2.253 | 4.84 | 227.5 | 2.255 | 4.84 |
-| ss, 1.62 / 1.40 V, -40 C | 224.5 | 2.971 | 3.88 | 188.9 | 4.374 | 2.86 |
-| ss, 1.62 / 1.40 V, 85 C | 183.0 | 2.929 | 3.89 | 153.2 | 3.765 | 2.86 |
-| ff, 1.98 V, 85 C | 242.9 | 1.896 | 5.96 | 244.5 | 1.897 | 5.99 |
-| sf, 1.62 / 1.40 V, -40 C | 267.8 | 2.730 | 3.83 | 211.3 | 4.152 | 2.82 |
-| fs, 1.62 / 1.40 V, 85 C | 149.7 | 2.601 | 3.86 | 123.6 | 3.276 | 2.83 |
+| tt, 1.80 V, 27 C | 175.5 | 2.608 | 5.45 | 184.0 | 2.595 | 5.46 |
+| ss, 1.62 / 1.40 V, -40 C | 225.2 | 3.495 | 4.43 | 199.3 | 5.219 | 3.31 |
+| ss, 1.62 / 1.40 V, 85 C | 148.9 | 3.460 | 4.37 | 159.1 | 4.501 | 3.25 |
+| ff, 1.98 V, 85 C | 150.4 | 2.165 | 6.71 | 156.6 | 2.159 | 6.74 |
+| sf, 1.62 / 1.40 V, -40 C | 210.1 | 3.203 | 4.41 | 179.2 | 4.886 | 3.31 |
+| fs, 1.62 / 1.40 V, 85 C | 141.8 | 3.071 | 4.40 | 146.8 | 3.940 | 3.26 |
 
-Both pattern benches also print, without a row of their own: bl_min_mv, the lowest bitline voltage in any read; wl_open_ns, the longest time the selected wordline stays above half the supply in a timed read; rwl_lead_ps, how far the replica wordline's far end (xmacro.rwl) crosses half the supply before the selected wordline, the largest over the timed reads and positive when it leads; and latch_min_pct, judged by latch_min_fast and latch_min_lv, the lowest of Q and Q_N of the eight sense amplifiers through the write cycles as a share of the running supply. At tt (pattern_fast, present settings) they read -2.04 mV, 0.593 ns, 161.7 ps and 51.77%.
+Both pattern benches also print, without a locked row: bl_min_mv, the lowest bitline voltage in any read; wl_open_ns, the longest time the selected wordline stays above half the supply in a timed read; rwl_lead_ps, how far the replica wordline's far end crosses half the supply before the selected wordline, the largest over the timed reads; and latch_min_pct, judged by latch_min_fast and latch_min_lv, the lowest of Q and Q_N of the eight sense amplifiers through the write cycles as a share of the running supply.
 
-The budgets of the plan are missed in four places, and each stands on signoff/pending as measured: read energy 4.84 pJ against 2.3 pJ (and the limit of 4 pJ), access 2.97 ns at ss against 2.9 ns, offset sigma 9.7 mV against about 7 mV, and the run times below. The read SNM budget (170 mV nominal at fs, 85 C, 1.40 V) is met with 414 mV (snm, nominal, schematic), and the standby budget of 5 uA with 0.32 uA.
+| Corner | fast bl_min (mV) | wl_open (ns) | rwl_lead (ps) | latch_min (%) | low-voltage bl_min (mV) | wl_open (ns) | rwl_lead (ps) | latch_min (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 396.2 | 0.580 | 41.8 | 93.39 | 393.7 | 0.579 | 42.3 | 93.39 |
+| ss, -40 C | 76.0 | 0.874 | 45.6 | 92.84 | -38.3 | 1.457 | 61.2 | 93.08 |
+| ss, 85 C | 471.4 | 0.850 | 70.7 | 94.10 | 330.2 | 1.203 | 103.0 | 94.75 |
+| ff | 642.2 | 0.434 | 37.3 | 90.41 | 647.5 | 0.434 | 37.6 | 90.54 |
+| sf | -7.0 | 0.745 | 38.0 | 91.96 | -90.7 | 1.268 | 53.5 | 92.31 |
+| fs | 560.6 | 0.743 | 65.9 | 93.78 | 441.2 | 1.032 | 98.1 | 95.68 |
+
+Where the sense window is long (ss and sf at -40 C), the unselected column of each pair, which no data line loads, discharges to ground before the row closes. The read energy is broken down in the design failures (section 15).
+
+### Trim code
+
+The TRIM code of each mode is the lowest for which slice_read gives at least 130 mV on both mux legs at ss, at -40 C and at 85 C. `make trim-sweep` ran slice_read (extracted slice) over the eight codes at ss, 1.62 V with a 10 ns period and at 1.40 V with 40 ns, and at tt, 1.80 V; the whole table is doc/trim_sweep.md. Both modes take code 2, which both pattern benches tie through 10 kohm.
+
+| Mode, supply | Code 0 at -40 C / 85 C (mV) | Code 2 at -40 C / 85 C (mV) | Code 7 at -40 C / 85 C (mV) | Slope at -40 C / 85 C (mV/ns) | Step of SAE (ps a code) |
+|---|---|---|---|---|---|
+| fast, ss, 1.62 V | 159.1 / 95.0 | 217.8 / 142.8 | 300.5 / 250.8 | 399 / 428 | 51 |
+| low-voltage, ss, 1.40 V | 159.5 / 101.9 | 189.1 / 146.2 | 275.8 / 236.8 | 175 / 267 | 72 to 84 |
+| tt, 1.80 V, 27 C | 117.3 | 172.3 | 302.9 | 743 | 36 |
+
+The slope is a straight line fitted to the smallest split against the SAE time of the same reads over the eight codes, and t_zero (doc/trim_sweep.md), where that line crosses zero, marks the effective start of the bitline's discharge. The hot end sets the code in both modes, because the cell's current falls by about a third from -40 to 85 C (49.9 to 32.9 uA at ss, 1.62 V) while SAE moves by less than 50 ps. The plan had the low-voltage mode reach 130 mV only by about code 5. At 1.40 V the split grows less than half as fast as at 1.62 V (175 against 399 mV/ns at -40 C), but the window from t_zero to SAE at code 0 is longer by about the same factor (0.89 against 0.42 ns), because the chain's stacked NMOS stages slow with the supply as the cell does, so code 2 suffices in both modes and five codes of range stay above it.
+
+### Crossings
+
+`make crossings JOBS=6` ran each block's shortest bench (snm and offset with 30 samples, trim_step, slice_read, standby, and the 11-cycle cut of each pattern bench) once at each crossing: ss, -40 C at 1.62 and 1.40 V, ff and fs at 85 C and 1.40 V, sf at -40 C and 1.98 V, ss devices with res and cap low, and ff devices with res and cap high. doc/crossings.md holds every figure with its command. @CROSSINGS@
+
+### Budgets
+
+The budgets of the plan are missed in these places, and each stands on signoff/pending as measured: read energy 5.45 pJ against 2.7 pJ (and the limit of 4 pJ), access 3.495 ns at ss, 1.62 V, -40 C against 2.9 ns, offset sigma 8.42 to 9.20 mV against about 7 mV, and the run times of section 4. The split budget of 115 mV is met at every corner (141.8 mV worst, pattern_fast, fs), and so are the read SNM budget (170 mV nominal at fs, 85 C, 1.40 V; 440.7 mV worst of 30 samples there) and the standby budget.
 
 ## 3. Use
 
@@ -80,39 +110,57 @@ Two commands do all the set-up on a fresh machine and run the work. Both build t
 |---|---|
 | `.ci/run` | installs the Debian packages that the build uses (make, tcl, g++, patch), then runs `make test`: the measurement tests (`tclsh tests/all.tcl`), `signoff run` on every configuration in signoff/, and a print of signoff/pending; it fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN |
 | `make patterns` | the main job: pattern_fast and pattern_lv at tt, 27 C, printing their figures |
-| `make layout` | draws the column slice in Magic (layout/slice.tcl) into build/layout/slice.gds, which signoff/slice.toml judges (DRC, LVS, extraction); about a second |
+| `make layout` | draws the column slice in Magic (layout/slice.tcl) into build/layout/slice.gds, which signoff/slice.toml judges (DRC, LVS, extraction and slice_read on the extraction) and signoff/vasram.toml simulates in all eight bits; about a second |
 | `make slice-png` | draws doc/slice_layout.png from that GDS through KLayout's Python module ($PYTHON_EXE) |
 
 Outside CI, with `JOBS` ngspice runs at once (default 2):
 
 | Command | What it does |
 |---|---|
-| `signoff sim signoff/vasram.toml slice_read --corner tt [--at trim=3]` | the slice read bench: a 0 and a 1 through each mux leg, with the macro's periphery; prints split_mv and each read's split, sae_ns, access_ns, read_errors (14 s at tt) |
-| `make trim-sweep` | slice_read over the eight TRIM codes at ss, -40 C and 85 C, at 1.62 V (10 ns period) and 1.40 V (40 ns period); table in build/trim_sweep.md (7 min on 2 cores) |
-| `make crossings` | each block's shortest bench (snm, offset, trim_step, slice_read, standby) once at each corner crossing, by benches/crossings.py; figures in build/crossings.md. `SHORT_PATTERNS="..."` adds the short pattern benches, and `CROSSING_BENCHES`, `CROSSINGS` narrow the run |
+| `signoff sim signoff/vasram.toml slice_read --corner tt [--at trim=3] [--at lv=1]` | the slice read bench on the extracted slice: a 0 and a 1 through each mux leg, with the macro's periphery, trim code 2 unless given, fast mode unless lv=1; prints split_mv and each read's split, sae_ns, access_ns, read_errors (about 20 s at tt) |
+| `make trim-sweep` | slice_read over the eight TRIM codes at ss, -40 C and 85 C, at 1.62 V (10 ns period) and 1.40 V (40 ns period), and at tt, 1.80 V; table and fit in build/trim_sweep.md, of which doc/trim_sweep.md is the committed run (10 min on 2 cores) |
+| `make crossings` | each block's shortest bench (snm, offset, trim_step, slice_read, standby, and the 11-cycle cut of each pattern bench) once at each corner crossing, by benches/crossings.py; figures in build/crossings.md, of which doc/crossings.md is the committed run. `CROSSING_BENCHES`, `SHORT_PATTERNS` and `CROSSINGS` narrow the run |
 
 The deliberate test bugs of the design review run one at a time, outside CI, with `tests/run_patch.sh PATCH BENCH CORNER`.
 
 ## 4. Run times
 
-Each whole-macro bench builds about 2,700 SKY130 device instances, which costs ngspice about 39 s of set-up before the first time step (pattern_fast cut to 0.2 ns, tt). Every simulation now runs with `bypass=1 chgtol=3e-15` besides KLU (signoff/vasram.toml, [spice]), and both pattern benches with a maximum step of 2 ns. The times below are the CPU (user) time of one single-thread run each, taken while four to eight such runs shared the 8 cores, so repeated runs of one deck differ by up to a quarter.
+A whole-macro bench holds about 2,500 SKY130 transistors, 1,536 of them in the array, and ngspice solves 13,557 equations for it, since every transistor model carries its own body-resistor network. Every simulation runs with `bypass=1 chgtol=3e-15` besides KLU (signoff/vasram.toml, [spice]), and both pattern benches with a maximum step of 2 ns. The times below are those of the whole sign-off run of section 2 (`signoff run signoff/vasram.toml -j 6`), each a single-thread run that shared the 8 cores with five other pattern runs and with up to four runs outside the sign-off, taken from the run folder's first and last file (the ngspice processes that were watched used 99% of a core).
 
-| Bench | Corner | Settings | CPU time of one run | Time points | Figures |
+| Bench | Corner | Time points | Time of one run |
+|---|---|---|---|
+| pattern_fast, 73 cycles of 10 ns | tt | 24,017 | 21 min 37 s |
+| pattern_fast | ss, -40 C | 26,507 | 24 min 51 s |
+| pattern_fast | ss, 85 C | 22,971 | 22 min 53 s |
+| pattern_fast | ff | 23,385 | 21 min 3 s |
+| pattern_fast | sf | 27,108 | 26 min 13 s |
+| pattern_fast | fs | 22,466 | 20 min 34 s |
+| pattern_lv, 73 cycles of 40 ns | tt | 25,229 | 22 min 36 s |
+| pattern_lv | ss, -40 C | 28,019 | 27 min 27 s |
+| pattern_lv | ss, 85 C | 24,003 | 21 min 22 s |
+| pattern_lv | ff | 24,604 | 23 min 20 s |
+| pattern_lv | sf | 29,141 | 29 min 15 s |
+| pattern_lv | fs | 23,289 | 22 min 56 s |
+
+The whole sign-off used 291.5 core minutes (17,389 s of user and 104 s of system time of signoff and its children), 284 of them in the twelve pattern runs, and took 65 min 51 s of wall time. The budgets were 10 min for one pattern_fast run, 12 min for one pattern_lv run and 180 core minutes for the whole sign-off, and all three are missed. On a machine with 2 cores the sign-off alone would take about 146 min, past CI's 120 min. The slice's own configuration (signoff/slice.toml) takes about 2 min on 2 cores.
+
+The time goes into the transistors, not into the extraction. ngspice's own account of the first 115 ns of pattern_fast at fs (`rusage all`, run outside signoff) gave 179 s with the extracted slice and 178 s with the slice's schematic, the same iterations within 2%, and in both 75% of the transient's time in loading the device models and 14% in factoring the matrix. About a quarter of the time points are rejected and retried (1,102 of 4,107).
+
+### Step check
+
+`tclsh benches/gen_pattern.tcl fast -short [-maxstep T] [-dir build/NAME]` writes an 11-cycle cut of the pattern into build/ (reset, five writes, and the five timed reads that open the full pattern, each word the complement of the one before), with a deck made from the bench and a configuration `build/NAME/NAME.toml` that is signoff/vasram.toml with the pattern benches on that deck; run it with `signoff sim build/short/short.toml pattern_fast --corner tt --at temp=27`. Nothing of it is committed. On the present circuit and the extracted slice, the kept settings read the cut within 1% of a 10 ps maximum step.
+
+| Run (11 cycles, tt, extracted slice) | Time points | CPU s | split_mv | access_ns | energy_pj |
 |---|---|---|---|---|---|
-| pattern_fast, 73 cycles of 10 ns | tt | before: 0.5 ns, chgtol 1e-14 | 16 min 48 s (wall, 8 or 9 runs on 8 cores) | 15,213 | split 223.9 mV, access 2.253 ns, energy 4.84 pJ |
-| pattern_fast | ss, -40 C | before | 16 min 58 s (wall) | 16,077 | |
-| pattern_lv, 73 cycles of 40 ns | tt | before | 19 min 16 s (wall) | 19,566 | |
-| pattern_lv | ss, -40 C | before | 19 min 35 s (wall) | 19,879 | |
-| pattern_fast | tt | now | 11 min 46 s | 22,725 | split 224.78 mV, access 2.2426 ns, energy 4.8355 pJ, bl_min -2.04 mV, wl_open 0.593 ns, rwl_lead 161.7 ps, latch_min 51.77% |
-| pattern_lv | tt | now | 13 min 18 s | 23,899 | split 224.44 mV, access 2.2443 ns, energy 4.8367 pJ, bl_min -1.93 mV, wl_open 0.592 ns, rwl_lead 161.8 ps, latch_min 51.87% |
-| pattern_fast | ss, -40 C | now | about 16 min 35 s (six runs on 8 cores) | 25,465 | split 222.28 mV, access 2.9686 ns, energy 3.8819 pJ, bl_min -19.0 mV, wl_open 0.906 ns, rwl_lead 252.8 ps, latch_min 60.96% |
-| pattern_fast | ss, 85 C | now | about 15 min 5 s (same) | 22,170 | split 184.68 mV, access 2.912 ns, energy 3.89 pJ, bl_min 26.4 mV, wl_open 0.861 ns, rwl_lead 240.1 ps, latch_min 51.40% |
+| 10 ps maximum step | 11,862 | 460 | 184.03 | 2.6059 | 5.4805 |
+| bypass=1, chgtol 3e-15, 2 ns (kept) | 3,397 | 204 | 185.20 (+0.64%) | 2.6017 (-0.16%) | 5.4794 (-0.02%) |
+| the same with itl4 25 | 3,397 | 199 | 185.20 | 2.6017 | 5.4794 |
 
-The budgets of the plan were 6 min for pattern_fast and 10 min for pattern_lv, and both are still missed. The figures of the two tt runs are within 1.4% of the former runs of section 2, and every bit_errors is 0. The former and present times of the whole runs are not like for like (the former were wall times on a fuller machine); the side-by-side ratio on the short cut below, 1.07, is the one to trust.
+The iteration limit of a time point (itl4 25, besides itl3 6 in a second run) changed neither a figure nor a time point, so the rejected points come from the truncation-error check rather than from failed Newton iterations, and the cost a point stays what the transistor count makes it.
 
-### The short cut and the step check
+### Choice of the simulator settings
 
-`tclsh benches/gen_pattern.tcl fast -short [-maxstep T] [-dir build/NAME]` writes an 11-cycle cut of the pattern into build/ (reset, five writes, and the five timed reads that open the full pattern, each word the complement of the one before), with a deck made from the bench and a configuration `build/NAME/NAME.toml` that is signoff/vasram.toml with the pattern benches on that deck; run it with `signoff sim build/short/short.toml pattern_fast --corner tt --at temp=27`. Nothing of it is committed. Every setting was tried on it at tt, one change at a time against the former bench (maximum step 0.5 ns, reltol 1e-3, chgtol 1e-14, trtol 1), and judged against a 10 ps maximum-step run of the same cut (411 s of CPU, 11,702 time points: split 235.906 mV, access 2.25056 ns, energy 4.81662 pJ, bit_errors 0). A setting is kept only with split, access and energy within 1% of that run and no bit error.
+The settings were chosen on the first cut's schematic, before the read-path repair, on the same 11-cycle cut at tt. Every setting was tried one change at a time against the former bench (maximum step 0.5 ns, reltol 1e-3, chgtol 1e-14, trtol 1), and judged against a 10 ps maximum-step run of the same cut (411 s of CPU, 11,702 time points: split 235.906 mV, access 2.25056 ns, energy 4.81662 pJ, bit_errors 0). A setting is kept only with split, access and energy within 1% of that run and no bit error.
 
 | Run (11 cycles, tt) | Time points | CPU s | split_mv | access_ns | energy_pj | |
 |---|---|---|---|---|---|---|
@@ -135,13 +183,11 @@ The budgets of the plan were 6 min for pattern_fast and 10 min for pattern_lv, a
 
 Run side by side at the same load, bypass alone takes 129 against 148 s of CPU (0.87, 17% off the transient after the 39 s of set-up) for the same figures, and the kept settings take 156 against 146 s (1.07): the charge tolerance that the split needs costs a little more than bypass and the longer step give back, so the cost per cycle is about what it was, and these are the first settings that hold the split within 1%: the split is sampled while the data line falls about 2 mV/ps, and with chgtol 1e-14 the small nodes of the replica wordline and SAE chain were left almost unchecked (doc/failures.md, section 9). The low-voltage cut (11 cycles of 40 ns, `gen_pattern.tcl lv -short`) took 2,873 time points and 173 s before, 3,400 points and 139 s now; against its own 10 ps run (46,201 time points, 1,330 s: split 234.347 mV, access 2.25237 ns, energy 4.82285 pJ) the kept settings read +0.64%, -0.38% and +0.02%, and the former ones +0.26%, +0.05% and +0.06%. XSPICE lowers trtol to 1 because of the sequencer; `set xtrtol` would lift it, but not within the 1%. abstol and vntol change nothing. The inputs already switch on the clock's falling edge, so every input edge shares the clock's breakpoints and there were none to save; only the sequencer's own output events add steps. Only the nodes that measure_pattern.tcl reads are saved.
 
-Fewer device instances: the replica wordline's 32 access-gate loads as one instance with m=32 (same W, L and junctions, scratch copy, former settings) gave the same figures to the last digit and the same 2,191 time points, 24 MB less memory and 134 against 147 s of CPU, within the spread of the machine. As four devices of W=3.36 um with the same gate area and junctions the figures moved (split 243.8 mV, rwl_lead 153.0 against 154.7 ps), since narrow-width effects no longer match; m=32 is the form to use when spice/ is next changed.
+Fewer device instances: the first cut's replica wordline with its 32 access-gate loads as one instance with m=32 (same W, L and junctions, scratch copy, former settings) gave the same figures to the last digit and the same 2,191 time points, 24 MB less memory and 134 against 147 s of CPU, within the spread of the machine. As four devices of W=3.36 um with the same gate area and junctions the figures moved (split 243.8 mV, rwl_lead 153.0 against 154.7 ps), since narrow-width effects no longer match. The repaired replica_wl (half-scale row driver) carries its 16 access-gate loads as two devices of W=3.36 um, one for the gates beside a low storage node and one for those beside a high node, and its lead is judged on the whole macro (rwl_lead_ps, section 2), not against a device-for-device copy. The saving of either form is a few of about 2,500 instances and does not show in the run times.
 
-### Whole sign-off
+### CI
 
-The projection counts twelve pattern runs (five corners and ss at 85 C, in each mode) and the 600 mismatch samples of snm and offset at about 2 s (20 min), with standby and bridges on top (seconds each). At the tt run's 31 ms of CPU a time point, with the ss point counts above for ss and the tt counts for ff, sf and fs, the pattern runs come to about 72 min in fast mode and 75 min in low-voltage mode (5% more points a run), about 167 core minutes in all. Taken at the CPU times as measured (the ss runs shared the machine with more runs than the tt runs, and the low-voltage runs are scaled from the fast ones corner by corner), they come to about 188. The CI budget of 180 core minutes is therefore not yet safely met, and budget_ci_time stays on signoff/pending until a whole run measures it. The per-cycle cost is today's: the circuit is still changing (the cell read current is to drop to about 50 uA and the wordline pulse to shorten), and a slower bitline moves less per picosecond, so the step check must be run again on the new circuit before these settings are trusted.
-
-Before these settings, the whole sign-off run took 40 min of wall time on 8 cores, about 260 core minutes in all (each ss pattern run is made twice, once for its corner and once for the -40 C end of access_fast). `.ci/run` on a clean clone with an empty HOME took 37 min 4 s of wall time on this 8-core machine, with the measurement tests and the package step included.
+@CIWALL@
 
 ## 5. Open items
 
@@ -157,4 +203,4 @@ signoff/pending lists every row not yet met with its figure, and under keys with
 | benches/ | ngspice decks, the pattern generator and the pattern measurement |
 | signoff/ | configuration, the copy of the locked limits, and the pending list |
 | tests/ | measurement tests, their synthetic cases, and the deliberate test bugs with their runner; tests/faults holds the planted layout fault of signoff/slice.toml |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures, the committed runs of the trim sweep and the crossings, and the picture of the slice's layout |
