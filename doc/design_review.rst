@@ -46,7 +46,7 @@ The plan of the macro was reviewed against the specification before any circuit 
      - high
      - Maximum step 2 ns in both pattern benches, with bypass=1 and chgtol 3e-15 for every simulation, checked against 10 ps on the 11-cycle cut that gen_pattern.tcl -short writes.
      - measured times and time points in the README, section 4; the step check on the 11-cycle cut at tt
-     - step check: see the README, section 4. The pattern runs take 21 to 29 min each and stay on signoff/pending (R14).
+     - step check met on the repaired circuit: split +0.64%, access -0.16%, energy -0.02% against a 10 ps maximum step (11-cycle cut of pattern_fast, tt, extracted slice). The pattern runs take 21 to 29 min each, and their budgets stay on signoff/pending (R14).
    * - R6
      - Benches that start from the operating point leave cells at the written value, so a write path too weak to flip a full-rail cell still passes.
      - medium

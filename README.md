@@ -35,7 +35,7 @@ SAE_N also reaches all sixteen wordline drivers, each a NAND3 of the two predeco
 
 ## 2. Results
 
-The table gives, for each row of the specification that has a bench, the worst figure over the corners that the row names. Every figure comes from one `signoff run signoff/vasram.toml`, in which the column slice of all eight bits is simulated from its extraction (build/layout/slice.gds, capacitance only) and every other block from its schematic, with trim code 2 in both modes. The pending list (section 5) holds every limit not met yet.
+The table gives, for each row of the specification that has a bench, the worst figure over the corners that the row names. Every figure comes from one `signoff run signoff/vasram.toml`, in which the column slice of all eight bits is simulated from its extraction (build/layout/slice.gds, capacitance only) and every other block from its schematic, with trim code 2 in both modes. signoff's own table calls these rows met or missed "on the schematic", because every block but the slice is one; the slice subcircuit in each run's cells.spice is the extraction, with its 498 wiring capacitors. The pending list (section 5) holds every limit not met yet.
 
 | Row | Limit | Figure | Bench | Corner of the worst figure |
 |---|---|---|---|---|
@@ -78,7 +78,7 @@ Both pattern benches also print, without a locked row: bl_min_mv, the lowest bit
 | sf | -7.0 | 0.745 | 38.0 | 91.96 | -90.7 | 1.268 | 53.5 | 92.31 |
 | fs | 560.6 | 0.743 | 65.9 | 93.78 | 441.2 | 1.032 | 98.1 | 95.68 |
 
-Where the sense window is long (ss and sf at -40 C), the unselected column of each pair, which no data line loads, discharges to ground before the row closes. The read energy is broken down in the design failures (section 15).
+Where the sense window is long (sf at -40 C in both modes, ss at -40 C in the low-voltage mode), the unselected column of each pair, which no data line loads, discharges to ground before the row closes. The read energy is broken down in the design failures (section 15).
 
 ### Trim code
 
@@ -90,11 +90,11 @@ The TRIM code of each mode is the lowest for which slice_read gives at least 130
 | low-voltage, ss, 1.40 V | 159.5 / 101.9 | 189.1 / 146.2 | 275.8 / 236.8 | 175 / 267 | 72 to 84 |
 | tt, 1.80 V, 27 C | 117.3 | 172.3 | 302.9 | 743 | 36 |
 
-The slope is a straight line fitted to the smallest split against the SAE time of the same reads over the eight codes, and t_zero (doc/trim_sweep.md), where that line crosses zero, marks the effective start of the bitline's discharge. The hot end sets the code in both modes, because the cell's current falls by about a third from -40 to 85 C (49.9 to 32.9 uA at ss, 1.62 V) while SAE moves by less than 50 ps. The plan had the low-voltage mode reach 130 mV only by about code 5. At 1.40 V the split grows less than half as fast as at 1.62 V (175 against 399 mV/ns at -40 C), but the window from t_zero to SAE at code 0 is longer by about the same factor (0.89 against 0.42 ns), because the chain's stacked NMOS stages slow with the supply as the cell does, so code 2 suffices in both modes and five codes of range stay above it.
+The slope is a straight line fitted to the smallest split against the SAE time of the same reads over the eight codes, and t_zero (doc/trim_sweep.md), where that line crosses zero, marks the effective start of the bitline's discharge. The hot end sets the code in both modes. From -40 to 85 C the cell's current falls by about a third (49.9 to 32.9 uA at ss, 1.62 V), while SAE at code 2 comes 41 ps earlier at 1.62 V and 0.53 ns earlier at 1.40 V, where the chain's gates run faster hot. The plan had the low-voltage mode reach 130 mV only by about code 5. At 1.40 V the split grows less than half as fast as at 1.62 V (175 against 399 mV/ns at -40 C), but the window from t_zero to SAE at code 0 is longer by about the same factor (0.89 against 0.42 ns), because the chain's stacked NMOS stages slow with the supply as the cell does, so code 2 suffices in both modes and five codes of range stay above it.
 
 ### Crossings
 
-`make crossings JOBS=6` ran each block's shortest bench (snm and offset with 30 samples, trim_step, slice_read, standby, and the 11-cycle cut of each pattern bench) once at each crossing: ss, -40 C at 1.62 and 1.40 V, ff and fs at 85 C and 1.40 V, sf at -40 C and 1.98 V, ss devices with res and cap low, and ff devices with res and cap high. doc/crossings.md holds every figure with its command. @CROSSINGS@
+`make crossings JOBS=6` ran each block's shortest bench (snm and offset with 30 samples, trim_step, slice_read, standby, and the 11-cycle cut of each pattern bench) once at each crossing: ss, -40 C at 1.62 and 1.40 V, ff and fs at 85 C and 1.40 V, sf at -40 C and 1.98 V, ss devices with res and cap low, and ff devices with res and cap high. doc/crossings.md holds every figure with its command. Every bench ran and no bit error, read error or row outside its limit was found, with one kind of exception that is not a case of the specification: read_energy, a row of tt alone, is printed as missed wherever a short fast-mode pattern ran. The smallest splits were 127.1 mV (slice_read) and 135.2 mV (pattern_lv cut) at ff, 85 C, 1.40 V, the longest access 5.217 ns (pattern_lv cut, ss, -40 C, 1.40 V), the lowest latch node 90.8% (ff devices with res and cap high), and the worst offset sigma 9.20 mV (ss, -40 C, 1.40 V). The two standby runs at ss, -40 C were printed as not measured, because their leakage (3 to 4 nA) is so far below the limit that signoff took the unit for wrong; the standby bench now declares its unit as printed (as_printed), and the figure stands. At sf, -40 C, 1.98 V the standby operating point needed about 4 min of gmin stepping, against about 30 s elsewhere. The devices-against-passives crossings gave exactly the figures of the plain ss and ff corners: no bench holds a kit resistor or capacitor, and the extracted wiring is written as fixed capacitors, which a corner's res and cap do not scale. A wiring corner of the slice is therefore not run, and stays on signoff/pending.
 
 ### Budgets
 
@@ -119,7 +119,7 @@ Outside CI, with `JOBS` ngspice runs at once (default 2):
 |---|---|
 | `signoff sim signoff/vasram.toml slice_read --corner tt [--at trim=3] [--at lv=1]` | the slice read bench on the extracted slice: a 0 and a 1 through each mux leg, with the macro's periphery, trim code 2 unless given, fast mode unless lv=1; prints split_mv and each read's split, sae_ns, access_ns, read_errors (about 20 s at tt) |
 | `make trim-sweep` | slice_read over the eight TRIM codes at ss, -40 C and 85 C, at 1.62 V (10 ns period) and 1.40 V (40 ns period), and at tt, 1.80 V; table and fit in build/trim_sweep.md, of which doc/trim_sweep.md is the committed run (10 min on 2 cores) |
-| `make crossings` | each block's shortest bench (snm, offset, trim_step, slice_read, standby, and the 11-cycle cut of each pattern bench) once at each corner crossing, by benches/crossings.py; figures in build/crossings.md, of which doc/crossings.md is the committed run. `CROSSING_BENCHES`, `SHORT_PATTERNS` and `CROSSINGS` narrow the run |
+| `make crossings` | each block's shortest bench (snm, offset, trim_step, slice_read, standby, and the 11-cycle cut of each pattern bench) once at each corner crossing, by benches/crossings.py; figures in build/crossings.md, of which doc/crossings.md is the committed run (about 17 min with JOBS=6). `CROSSING_BENCHES`, `SHORT_PATTERNS` and `CROSSINGS` narrow the run |
 
 The deliberate test bugs of the design review run one at a time, outside CI, with `tests/run_patch.sh PATCH BENCH CORNER`.
 
@@ -202,5 +202,5 @@ signoff/pending lists every row not yet met with its figure, and under keys with
 | rtl/ | sequencer and its co-simulation wrapper |
 | benches/ | ngspice decks, the pattern generator and the pattern measurement |
 | signoff/ | configuration, the copy of the locked limits, and the pending list |
-| tests/ | measurement tests, their synthetic cases, and the deliberate test bugs with their runner; tests/faults holds the planted layout fault of signoff/slice.toml |
+| tests/ | measurement tests, their synthetic cases, and the deliberate test bugs: tests/patches holds the run-once patches of the design review with their runner, tests/faults the planted faults that the sign-off applies (an open bitline in the layout, signoff/slice.toml; the sense-enable domino foot tied on, signoff/vasram.toml) |
 | doc/ | design review table, design failures, the committed runs of the trim sweep and the crossings, and the picture of the slice's layout |
