@@ -35,7 +35,7 @@ SAE_N also reaches all sixteen wordline drivers, each a NAND3 of the two predeco
 
 ## 2. Results
 
-The table gives, for each row of the specification that has a bench, the worst figure over the corners that the row names. Every figure comes from one `signoff run signoff/vasram.toml`, in which the column slice of all eight bits is simulated from its extraction (build/layout/slice.gds, capacitance only) and every other block from its schematic, with trim code 2 in both modes. signoff's own table calls these rows met or missed "on the schematic", because every block but the slice is one; the slice subcircuit in each run's cells.spice is the extraction, with its 498 wiring capacitors. The pending list (section 5) holds every limit not met yet.
+The table gives, for each row of the specification that has a bench, the worst figure over the corners that the row names. Every figure comes from one `signoff run signoff/vasram.toml`, in which the column slice of all eight bits is simulated from its extraction (build/layout/slice.gds, capacitance only) and every other block from its schematic, with trim code 2 in both modes. signoff's own table calls these rows met or missed "on the schematic", because every block but the slice is one; the slice subcircuit in each run's cells.spice is the extraction, with its 498 wiring capacitors. By bench: pattern_fast, pattern_lv and standby hold the whole macro and so simulate the extracted slice; offset (the sense amplifier alone), snm (the bitcell alone), trim_step (the timing chain and sae_delay) and bridges (the sequencer's co-simulation bridges) hold no slice and run on the schematic; slice_split runs slice_read on the extracted slice in signoff/slice.toml. The pending list (section 5) holds every limit not met yet.
 
 | Row | Limit | Figure | Bench | Corner of the worst figure |
 |---|---|---|---|---|
