@@ -106,7 +106,7 @@ The plan of the macro was reviewed against the specification before any circuit 
      - high
      - The access rows take their cold end from the ss corner's own run; bypass=1, a 2 ns maximum step and only the probed nodes saved.
      - the README records the core minutes of the whole sign-off with the extracted slice
-     - open: 291.5 core minutes measured, against 180; budget_ci_time stays on signoff/pending
+     - open: 225.0 core minutes for the whole of .ci/run on a clean clone (291.5 for a sign-off beside other runs), against 180; budget_ci_time stays on signoff/pending
    * - R15
      - The offset bench drives SAE, ISO and PRE_N from ideal sources and leaves Q and Q_N without the output latch.
      - medium

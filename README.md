@@ -125,24 +125,24 @@ The deliberate test bugs of the design review run one at a time, outside CI, wit
 
 ## 4. Run times
 
-A whole-macro bench holds about 2,500 SKY130 transistors, 1,536 of them in the array, and ngspice solves 13,557 equations for it, since every transistor model carries its own body-resistor network. Every simulation runs with `bypass=1 chgtol=3e-15` besides KLU (signoff/vasram.toml, [spice]), and both pattern benches with a maximum step of 2 ns. The times below are those of the whole sign-off run of section 2 (`signoff run signoff/vasram.toml -j 6`), each a single-thread run that shared the 8 cores with five other pattern runs and with up to four runs outside the sign-off, taken from the run folder's first and last file (the ngspice processes that were watched used 99% of a core).
+A whole-macro bench holds about 2,500 SKY130 transistors, 1,536 of them in the array, and ngspice solves 13,557 equations for it, since every transistor model carries its own body-resistor network. Every simulation runs with `bypass=1 chgtol=3e-15` besides KLU (signoff/vasram.toml, [spice]), and both pattern benches with a maximum step of 2 ns. The times below are those of the sign-off inside `.ci/run` on a clean clone of commit cd13f04 with HOME empty (`signoff run signoff/vasram.toml` with signoff's default number of cores, four ngspice runs at once when looked at, and nothing else running on the 8 cores), each a single-thread ngspice run, timed from its deck to the last write of its log (run.sp to run.log in the run folder). That run gave every figure of section 2 to the digits shown, and the same time points as the sign-off of section 2.
 
 | Bench | Corner | Time points | Time of one run |
 |---|---|---|---|
-| pattern_fast, 73 cycles of 10 ns | tt | 24,017 | 21 min 37 s |
-| pattern_fast | ss, -40 C | 26,507 | 24 min 51 s |
-| pattern_fast | ss, 85 C | 22,971 | 22 min 53 s |
-| pattern_fast | ff | 23,385 | 21 min 3 s |
-| pattern_fast | sf | 27,108 | 26 min 13 s |
-| pattern_fast | fs | 22,466 | 20 min 34 s |
-| pattern_lv, 73 cycles of 40 ns | tt | 25,229 | 22 min 36 s |
-| pattern_lv | ss, -40 C | 28,019 | 27 min 27 s |
-| pattern_lv | ss, 85 C | 24,003 | 21 min 22 s |
-| pattern_lv | ff | 24,604 | 23 min 20 s |
-| pattern_lv | sf | 29,141 | 29 min 15 s |
-| pattern_lv | fs | 23,289 | 22 min 56 s |
+| pattern_fast, 73 cycles of 10 ns | tt | 24,017 | 16 min 51 s |
+| pattern_fast | ss, -40 C | 26,507 | 18 min 7 s |
+| pattern_fast | ss, 85 C | 22,971 | 15 min 50 s |
+| pattern_fast | ff | 23,385 | 16 min 6 s |
+| pattern_fast | sf | 27,108 | 19 min 42 s |
+| pattern_fast | fs | 22,466 | 16 min 11 s |
+| pattern_lv, 73 cycles of 40 ns | tt | 25,229 | 16 min 48 s |
+| pattern_lv | ss, -40 C | 28,019 | 18 min 48 s |
+| pattern_lv | ss, 85 C | 24,003 | 16 min 10 s |
+| pattern_lv | ff | 24,604 | 15 min 46 s |
+| pattern_lv | sf | 29,141 | 20 min 35 s |
+| pattern_lv | fs | 23,289 | 15 min 59 s |
 
-The whole sign-off used 291.5 core minutes (17,389 s of user and 104 s of system time of signoff and its children), 284 of them in the twelve pattern runs, and took 65 min 51 s of wall time. The budgets were 10 min for one pattern_fast run, 12 min for one pattern_lv run and 180 core minutes for the whole sign-off, and all three are missed. On a machine with 2 cores the sign-off alone would take about 146 min, past CI's 120 min. The slice's own configuration (signoff/slice.toml) takes about 2 min on 2 cores.
+The whole of `.ci/run`, with the sequencer library's build, the measurement tests, both sign-off configurations and the print of signoff/pending, used 225.0 core minutes (13,398.6 s of user and 103.0 s of system time, /usr/bin/time) and took 38 min 9 s of wall time; the twelve pattern runs took 206.9 of those core minutes, and the runs of the five short benches (offset, snm, standby, trim_step, bridges), each timed from the first to the last file of its run folder, about 15 in all. The budgets were 10 min for one pattern_fast run, 12 min for one pattern_lv run and 180 core minutes for the whole sign-off, and all three are missed. On a machine with 2 cores, with the runs shared evenly, the sign-off would take about 113 min, just within CI's 120 min, with no margin for a slower core or an uneven share. An earlier sign-off of the same design, run with `-j 6` beside up to four other ngspice runs on the same 8 cores, used 291.5 core minutes: the runs slow down by about a quarter when the machine is full. The slice's own configuration (signoff/slice.toml) takes about 2 min on 2 cores.
 
 The time goes into the transistors, not into the extraction. ngspice's own account of the first 115 ns of pattern_fast at fs (`rusage all`, run outside signoff) gave 179 s with the extracted slice and 178 s with the slice's schematic, the same iterations within 2%, and in both 75% of the transient's time in loading the device models and 14% in factoring the matrix. About a quarter of the time points are rejected and retried (1,102 of 4,107).
 
@@ -187,7 +187,7 @@ Fewer device instances: the first cut's replica wordline with its 32 access-gate
 
 ### CI
 
-@CIWALL@
+`.ci/run` on a clean clone of commit cd13f04 with HOME empty took 38 min 9 s of wall time on 8 cores and 225.0 core minutes of user and system time. signoff/slice.toml ended SIGNOFF PASS and signoff/vasram.toml SIGNOFF OPEN, open only on rows of signoff/pending (read_energy and the six rows of blocks not built yet), and `.ci/run` exited with 0. The commit after it changes only this README, the reasons in signoff/pending and one line of doc/design_review.rst.
 
 ## 5. Open items
 
