@@ -77,8 +77,6 @@ def bench_decks(path):
     """Bench name to deck path, from the [[bench]] entries of a configuration."""
     decks = {}
     name = None
-    if not os.path.exists(path):
-        return decks
     for line in open(path):
         m = re.match(r'\s*name\s*=\s*"([^"]+)"', line)
         if m:
@@ -194,8 +192,8 @@ def main():
         return (cname, about, label, " ".join(cmd[2:]), took, lines)
 
     # one ngspice run a job; the longest (the short patterns) start first
-    order = sorted(range(len(jobs)), key=lambda i: jobs[i][2] not in
-                   [b + "_short" for b in extra])
+    shorts = set(b + "_short" for b in extra)
+    order = sorted(range(len(jobs)), key=lambda i: jobs[i][2] not in shorts)
     with concurrent.futures.ThreadPoolExecutor(int(args.jobs)) as pool:
         done = dict(zip(order, pool.map(run, [jobs[i] for i in order])))
     results = [done[i] for i in range(len(jobs))]
