@@ -64,7 +64,6 @@ With the read end taken through the row enable and the predecoders, the wordline
 
 The first layout of the slice placed each of the bitcell's devices as its own generated instance, which gave a cell of 13.76 x 5.985 um and bitlines of 96 um. The extraction gave BL 32.6 fF and BLB 39.7 fF of wiring and the data lines 21 fF each, and with trim code 0 the split fell to 37 mV and the read energy rose to 6.38 pJ (11-cycle cut of pattern_fast, tt, extracted). The bitcell is now drawn directly in diffusion, poly and local interconnect, 4.22 x 3.09 um, mirrored so that neighbours share their taps, and the bitlines extract at 12.2 fF each and the data lines at 14.3 and 15.3 fF. The neighbouring column's and the wordline's wire estimates were set from this extraction.
 
-
 ## 15. Read energy on the extracted slice
 
 With the repaired read path the read costs 4.53 to 4.60 pJ on the schematic without wire loads (11-cycle cut of pattern_fast, tt), and 5.45 pJ with the compact slice from its extraction (pattern_fast, tt, extracted slice, trim code 2), against the limit of 4 pJ. The supply current of that run, integrated over the reads of cycles 33 to 36, places it as follows, in time from the clock's rise: 1.1 pJ from 1.0 to 1.79 ns (the sequencer's outputs through seq_io, PRE_N rising on the precharge gates, the row enable, the predecoders, the column select and the replica wordline), 0.6 pJ from the wordline's rise to SAE (row driver, replica, chain), 0.6 pJ from SAE to the wordline's fall (sense amplifiers, SAE, SAE_N and ISO), 0.35 pJ to the clock's fall, 1.0 pJ on the reads where the eight outputs rise into their 20 fF loads, 0.5 pJ from 6 to 7 ns (the clock's fall and the sequencer's outputs), and 1.37 pJ from 7 to 8 ns, when the precharge restores the bitlines, data lines and latch nodes. The unselected column of every pair discharges as fast as the selected one or faster, since no data line loads it: the lowest bitline of a read is 396 mV at tt and reaches ground at sf, -40 C, 1.62 V (bl_min_mv -7.0), so sixteen bitlines of about 22 fF (12.2 fF of it wire) are restored by about 1.4 V in every read, about 0.9 pJ. The latch nodes carry 12.2 and 12.4 fF of wire each, run from the sense amplifier to the output latch, and one of them is restored by the full supply in every read (about 0.4 pJ for the eight bits). Three changes were tried on the 11-cycle cut of pattern_fast at tt, 27 C, on the extracted slice, where the kept run reads 5.479 pJ. Trim code 0 instead of 2 shortens the wordline's open time from 0.58 to 0.51 ns and lifts the lowest bitline from 375 to 537 mV, but saves only 0.06 pJ (5.423 pJ, signoff sim with the TRIM resistor moved to ground in a copy of the short deck). Halving every wiring capacitor of the slice gives 4.943 pJ, and removing the 24 capacitors on Q and Q_N (22.6 fF a slice) gives 5.026 pJ (ngspice and measure_pattern.tcl on copies of that run's netlist, outside signoff). The latch nodes' wiring alone thus costs about 0.45 pJ, and all the slice's wiring, by the halving, about 1.1 pJ. Without any wiring the read still costs about 4.4 to 4.6 pJ, as the schematic without wire loads showed, so no layout of the slice reaches 4 pJ. The rest is the sixteen bitlines of every read, the eight latches and the periphery (seq_io about 0.6 pJ, the eight outputs into 20 fF about 0.26 pJ averaged). read_energy stays on signoff/pending with this breakdown and the three attempts (sections 6, 10 to 13, and 14).
