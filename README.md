@@ -187,7 +187,7 @@ Fewer device instances: the first cut's replica wordline with its 32 access-gate
 
 ### CI
 
-`.ci/run` on a clean clone of commit cd13f04 with HOME empty took 38 min 9 s of wall time on 8 cores and 225.0 core minutes of user and system time. signoff/slice.toml ended SIGNOFF PASS and signoff/vasram.toml SIGNOFF OPEN, open only on rows of signoff/pending (read_energy and the six rows of blocks not built yet), and `.ci/run` exited with 0. The commit after it changes only this README, the reasons in signoff/pending and one line of doc/design_review.rst.
+`.ci/run` on a clean clone of commit cd13f04 with HOME empty took 38 min 9 s of wall time on 8 cores and 225.0 core minutes of user and system time. signoff/slice.toml ended SIGNOFF PASS and signoff/vasram.toml SIGNOFF OPEN, open only on rows of signoff/pending (read_energy and the six rows of blocks not built yet), and `.ci/run` exited with 0. The commits after it change only this README, the reasons in signoff/pending, one line of doc/design_review.rst, benches/crossings.py (run by `make crossings`, not by CI: a missing short-pattern configuration now stops it) and two blank lines of signoff/slice.toml and doc/failures.md; after them the measurement tests (38 of 38) and `signoff run signoff/slice.toml` (SIGNOFF PASS) were run again, not the whole of CI.
 
 ## 5. Open items
 
