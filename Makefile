@@ -10,7 +10,7 @@ comma    := ,
 LIMITS   := $(wildcard signoff/*.limits.toml)
 
 .PHONY: all cosim layout slice-png patterns test signoff pending clean \
-        trim-sweep crossings
+        trim-sweep crossings sequencer
 
 all: cosim
 
@@ -61,6 +61,15 @@ slice-png: layout
 
 patterns: $(COSIM)
 	signoff sim signoff/vasram.toml pattern_fast pattern_lv --corner tt --at temp=27
+
+# ----------------------------------------------------------------------
+# Sequencer testbenches
+# ----------------------------------------------------------------------
+# The self-checking testbench and the reset run, in Icarus around the
+# model, as the sign-off's sequencer bench runs them; logs in build/sequencer.
+
+sequencer:
+	tclsh benches/sequencer.tcl $(BUILD)/sequencer
 
 # ----------------------------------------------------------------------
 # Short benches outside CI

@@ -37,56 +37,84 @@ module vasram_model (
   real split_mv;
 
   initial begin
-    reg [8*256-1:0] path;
+    string path;
 
     if (!$value$plusargs("params=%s", path))
       $fatal(1, "vasram_model: no +params=FILE given");
     read_params(path);
   end
 
-  task read_params(input reg [8*256-1:0] path);
-    integer        file;
-    integer        count;
-    integer        code;
-    reg [8*32-1:0] name;
-    real           value;
-    reg [15:0]     seen;
+  // Blank lines and lines starting with '#' are skipped. Anything else
+  // must be exactly one known name and one positive, finite number.
+  task read_params(input string path);
+    integer    file;
+    integer    line_number;
+    integer    count;
+    integer    index;
+    string     line;
+    string     name;
+    string     extra;
+    real       value;
+    reg [15:0] seen;
 
     file = $fopen(path, "r");
     if (file == 0)
       $fatal(1, "vasram_model: cannot open %0s", path);
-    seen = '0;
+    seen        = '0;
+    line_number = 0;
 
-    while (!$feof(file)) begin
-      count = $fscanf(file, " %s %f\n", name, value);
-      if (count == 2) begin
-        if (!(value > 0.0))
-          $fatal(1, "vasram_model: %0s is %g, not a positive value", name, value);
-        case (name)
-          "t_clk_q_ns":    begin t_clk_q     = value; seen[0]  = 1'b1; end
-          "t_settle_ns":   begin t_settle    = value; seen[1]  = 1'b1; end
-          "t_wordline_ns": begin t_wordline  = value; seen[2]  = 1'b1; end
-          "t_resolve_ns":  begin t_resolve   = value; seen[3]  = 1'b1; end
-          "t_output_ns":   begin t_output    = value; seen[4]  = 1'b1; end
-          "i_cell_ua":     begin i_cell      = value; seen[5]  = 1'b1; end
-          "c_bitline_ff":  begin c_bitline   = value; seen[6]  = 1'b1; end
-          "c_dataline_ff": begin c_dataline  = value; seen[7]  = 1'b1; end
-          default: begin
-            if ($sscanf(name, "t_window%d_ns", code) != 1 || code < 0 || code > 7)
-              $fatal(1, "vasram_model: unknown parameter %0s in %0s", name, path);
-            t_window[code] = value;
-            seen[8 + code] = 1'b1;
-          end
-        endcase
-      end else if (count != -1) begin
-        $fatal(1, "vasram_model: garbled line in %0s after %0s", path, name);
-      end
+    while ($fgets(line, file) > 0) begin
+      line_number = line_number + 1;
+      name        = "";
+      extra       = "";
+      count       = $sscanf(line, "%s %f %s", name, value, extra);
+      if (name.len() == 0 || name.substr(0, 0) == "#")
+        continue;
+
+      if (count != 2)
+        $fatal(1, "vasram_model: garbled line %0d in %0s", line_number, path);
+      if (!(value > 0.0) || value - value != 0.0)
+        $fatal(1, "vasram_model: %0s is %g, not a positive finite value", name, value);
+
+      index = parameter_index(name);
+      if (index < 0)
+        $fatal(1, "vasram_model: unknown parameter %0s in %0s", name, path);
+      if (seen[index])
+        $fatal(1, "vasram_model: %0s given twice in %0s", name, path);
+      seen[index] = 1'b1;
+
+      case (index)
+        0:       t_clk_q    = value;
+        1:       t_settle   = value;
+        2:       t_wordline = value;
+        3:       t_resolve  = value;
+        4:       t_output   = value;
+        5:       i_cell     = value;
+        6:       c_bitline  = value;
+        7:       c_dataline = value;
+        default: t_window[index - 8] = value;
+      endcase
     end
     $fclose(file);
 
     if (seen != '1)
       $fatal(1, "vasram_model: %0s lacks parameters (found %b)", path, seen);
   endtask
+
+  function automatic integer parameter_index(input string name);
+    if (name == "t_clk_q_ns")    return 0;
+    if (name == "t_settle_ns")   return 1;
+    if (name == "t_wordline_ns") return 2;
+    if (name == "t_resolve_ns")  return 3;
+    if (name == "t_output_ns")   return 4;
+    if (name == "i_cell_ua")     return 5;
+    if (name == "c_bitline_ff")  return 6;
+    if (name == "c_dataline_ff") return 7;
+    for (integer code = 0; code < 8; code++)
+      if (name == $sformatf("t_window%0d_ns", code))
+        return 8 + code;
+    return -1;
+  endfunction
 
   // ----------------------------------------------------------------------
   // Sequencer
