@@ -9,7 +9,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 comma    := ,
 LIMITS   := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all cosim layout slice-png patterns test signoff pending clean \
+.PHONY: all cosim layout slice-png plots patterns test signoff pending clean \
         trim-sweep crossings sequencer
 
 all: cosim
@@ -52,6 +52,20 @@ layout:
 
 slice-png: layout
 	$(PYTHON_EXE) layout/slice_png.py $(SLICE_GDS) doc/slice_layout.png
+
+# ----------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------
+# A read at tt from slice_read, and from the last whole sign-off of the
+# macro (make test, build/signoff/vasram) the trim search's splits and
+# the pattern benches' access at each corner; PNGs in doc/.
+
+READ_RUN := $(BUILD)/signoff/vasram.sim.slice_read/spec/slice_read/tt
+
+plots: layout
+	test -f $(BUILD)/signoff/vasram/report.json
+	signoff sim signoff/vasram.toml slice_read --corner tt
+	python3 benches/datasheet_plots.py $(READ_RUN) $(BUILD)/signoff/vasram doc
 
 # ----------------------------------------------------------------------
 # Main job: both patterns at typical
