@@ -10,7 +10,7 @@ comma    := ,
 LIMITS   := $(wildcard signoff/*.limits.toml)
 
 .PHONY: all cosim layout slice-png patterns test signoff pending clean \
-        trim-sweep crossings
+        trim-sweep crossings flow
 
 all: cosim
 
@@ -52,6 +52,15 @@ layout:
 
 slice-png: layout
 	$(PYTHON_EXE) layout/slice_png.py $(SLICE_GDS) doc/slice_layout.png
+
+# ----------------------------------------------------------------------
+# Sequencer flow
+# ----------------------------------------------------------------------
+# The stock ORFS flow on the sequencer, on one thread, into build/flow.
+# signoff runs the same script in its own folder as the bench flow.
+
+flow:
+	SIGNOFF_DIR=$(BUILD)/flow sh flow/run.sh
 
 # ----------------------------------------------------------------------
 # Main job: both patterns at typical

@@ -1,0 +1,45 @@
+# ----------------------------------------------------------------------
+# config.mk  ORFS settings of the sequencer
+# ----------------------------------------------------------------------
+
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+LIB_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME     = sequencer
+export DESIGN_NICKNAME = sequencer
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/sequencer.sv
+export SDC_FILE      = $(FLOW_DIR)/sequencer.sdc
+
+# ----------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------
+# The fast mode runs from 1.62 V, so the slow corner is ss at 1.60 V. Of
+# its two temperatures, -40 C is the slower, because at this supply the
+# cells are slower cold than hot. On the routed sequencer the worst clock
+# to output was 2.92 ns cold against 2.72 ns at 100 C, the setup slack
+# 2.08 ns against 2.28 ns, and the hold slack within 10 ps.
+
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# ----------------------------------------------------------------------
+# Floorplan and placement
+# ----------------------------------------------------------------------
+
+export CORE_UTILIZATION  = 30
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 4
+export PLACE_DENSITY     = 0.55
+
+# Port buffers are named, because buffer_ports otherwise picks the delay
+# cell clkdlybuf4s15_1, which added 0.45 ns at ss to every output.
+export BUFFER_PORTS_ARGS = -inputs -outputs -buffer_cell sky130_fd_sc_hd__buf_2
+
+# ----------------------------------------------------------------------
+# Timing repair
+# ----------------------------------------------------------------------
+
+export HOLD_SLACK_MARGIN = 0.1
