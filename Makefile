@@ -10,7 +10,7 @@ comma    := ,
 LIMITS   := $(wildcard signoff/*.limits.toml)
 
 .PHONY: all cosim layout slice-png plots patterns test signoff pending clean \
-        trim-sweep crossings sequencer
+        trim-sweep crossings sequencer flow
 
 all: cosim
 
@@ -66,6 +66,15 @@ plots: layout
 	test -f $(BUILD)/signoff/vasram/report.json
 	signoff sim signoff/vasram.toml slice_read --corner tt
 	python3 benches/datasheet_plots.py $(READ_RUN) $(BUILD)/signoff/vasram doc
+
+# ----------------------------------------------------------------------
+# Sequencer flow
+# ----------------------------------------------------------------------
+# The stock ORFS flow on the sequencer, on one thread, into build/flow.
+# signoff runs the same script in its own folder as the bench flow.
+
+flow:
+	SIGNOFF_DIR=$(BUILD)/flow sh flow/run.sh
 
 # ----------------------------------------------------------------------
 # Main job: both patterns at typical
