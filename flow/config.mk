@@ -25,6 +25,10 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# The low-voltage mode runs the same cells from 1.40 V at 25 MHz. The flow
+# does not repair at this corner; only its clock to output is reported.
+export LV_LIB_FILES   = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v40.lib
+
 # ----------------------------------------------------------------------
 # Floorplan and placement
 # ----------------------------------------------------------------------
@@ -34,9 +38,10 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 4
 export PLACE_DENSITY     = 0.55
 
-# Port buffers are named, because buffer_ports otherwise picks the delay
-# cell clkdlybuf4s15_1, which added 0.45 ns at ss to every output.
-export BUFFER_PORTS_ARGS = -inputs -outputs -buffer_cell sky130_fd_sc_hd__buf_2
+# Only the inputs get port buffers, and those are named, because
+# buffer_ports otherwise picks the delay cell clkdlybuf4s15_1. The outputs
+# are driven by their own gates: a buf_2 at each added 0.3 ns at ss.
+export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_2
 
 # ----------------------------------------------------------------------
 # Timing repair

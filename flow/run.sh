@@ -79,7 +79,7 @@ esac
 # Timing, one corner at a time
 # ----------------------------------------------------------------------
 
-for corner in slow fast; do
+for corner in slow fast lv; do
     liberty=$(setting "$(echo "$corner" | tr '[:lower:]' '[:upper:]')_LIB_FILES")
     figures=$work/timing_$corner.txt
     rm -f "$figures"
@@ -98,9 +98,11 @@ done
 slack_slow=$(sed -n 's/^slack_slow_ns = \(-\{0,1\}[0-9][0-9.]*\)$/\1/p' "$work/timing_slow.txt")
 slack_fast=$(sed -n 's/^slack_fast_ns = \(-\{0,1\}[0-9][0-9.]*\)$/\1/p' "$work/timing_fast.txt")
 clock_to_output=$(sed -n 's/^clk_to_out_slow_ns = \([0-9][0-9.]*\)$/\1/p' "$work/timing_slow.txt")
+clock_to_output_lv=$(sed -n 's/^clk_to_out_lv_ns = \([0-9][0-9.]*\)$/\1/p' "$work/timing_lv.txt")
 [ -n "$slack_slow" ] || fail "no slow-corner slack"
 [ -n "$slack_fast" ] || fail "no fast-corner slack"
 [ -n "$clock_to_output" ] || fail "no slow-corner clock to output"
+[ -n "$clock_to_output_lv" ] || fail "no low-voltage clock to output"
 
 # ----------------------------------------------------------------------
 # Figures and run time
@@ -110,6 +112,7 @@ echo "slack_slow_ns = $slack_slow"
 echo "slack_fast_ns = $slack_fast"
 echo "route_violations = $counted"
 echo "clk_to_out_slow_ns = $clock_to_output"
+echo "clk_to_out_lv_ns = $clock_to_output_lv"
 
 # The second line of times holds the user and system time of the tools.
 wall=$(( $(date +%s) - start ))

@@ -22,11 +22,10 @@ set_input_delay -clock CLK -clock_fall -max 0.5 $inputs
 set_input_delay -clock CLK -clock_fall -min 0.0 $inputs
 
 # Outputs
-# Each strobe is set at one edge of CLK and cleared at the next, so every
-# output is held to half a period from its launching edge. The 0.8 ns that
-# the transistor testbenches give the sequencer is reported apart, as the
-# clock to output delay.
-set_max_delay [expr {$period / 2}] -to [all_outputs]
+# The macro's testbenches co-simulate the sequencer with an output delay of
+# 2.2 ns (the d_cosim delay of the pattern benches), so every output is held
+# to it from the edge that launches it.
+set_max_delay 2.2 -to [all_outputs]
 set_min_delay 0.0 -to [all_outputs]
 
 # Derates

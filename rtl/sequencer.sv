@@ -22,8 +22,9 @@ module sequencer (
   // negedge copy to start an access, and the negedge copy that catches up
   // to end it. Only one flop of a pair moves at any edge, so the XOR of the
   // pair cannot glitch.
-  logic read_rise,  read_fall;
-  logic write_rise, write_fall;
+  logic read_rise,   read_fall;
+  logic write_rise,  write_fall;
+  logic access_rise, access_fall;
 
   // ----------------------------------------------------------------------
   // Rising edge: latch address and data, start the access
@@ -33,12 +34,14 @@ module sequencer (
     if (!RST_N) begin
       A_Q        <= '0;
       D_Q        <= '0;
-      read_rise  <= 1'b0;
-      write_rise <= 1'b0;
+      read_rise   <= 1'b0;
+      write_rise  <= 1'b0;
+      access_rise <= 1'b0;
     end else if (CE) begin
-      A_Q        <= A;
-      read_rise  <= read_fall  ^ !WE;
-      write_rise <= write_fall ^ WE;
+      A_Q         <= A;
+      read_rise   <= read_fall  ^ !WE;
+      write_rise  <= write_fall ^ WE;
+      access_rise <= !access_fall;
       // data is loaded only for a write, so the data nets stay quiet in reads
       if (WE) D_Q <= D;
     end
@@ -50,11 +53,13 @@ module sequencer (
 
   always_ff @(negedge CLK or negedge RST_N) begin
     if (!RST_N) begin
-      read_fall  <= 1'b0;
-      write_fall <= 1'b0;
+      read_fall   <= 1'b0;
+      write_fall  <= 1'b0;
+      access_fall <= 1'b0;
     end else begin
-      read_fall  <= read_rise;
-      write_fall <= write_rise;
+      read_fall   <= read_rise;
+      write_fall  <= write_rise;
+      access_fall <= access_rise;
     end
   end
 
@@ -69,7 +74,7 @@ module sequencer (
   // separate access flop and a registered WE, which would switch together
   // when a write follows a read. Both strobes are low between accesses and
   // at most one of them moves at any edge, so the OR is glitch-free.
-  assign WL_EN = RD_EN | WR_EN;
+  assign WL_EN = access_rise ^ access_fall;
   assign PRE_N = WL_EN;
 
 endmodule
