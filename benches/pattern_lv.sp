@@ -10,7 +10,9 @@ vasram pattern, low-voltage mode at 25 MHz
 .include "$ROOT/spice/array.sp"
 .include "$ROOT/spice/vasram.sp"
 
-.model sequencer_model d_cosim simulation="$ROOT/build/rtl/sequencer_cosim.so" delay=0.8n
+* output delay: the routed sequencer's clock to output at ss_n40C_1v40 with
+* the 5% derate (3.67 ns, flow), rounded up, and used at every corner
+.model sequencer_model d_cosim simulation="$ROOT/build/rtl/sequencer_cosim.so" delay=3.8n
 
 * ----------------------------------------------------------------------
 * Macro

@@ -28,8 +28,8 @@ Slice read through both mux legs
 *
 * The sequencer is not simulated: its registered outputs are ideal edges
 * of 100 ps (the bridges' edge) at each clock edge plus t_seq (the d_cosim
-* delay of 0.8 ns and the clock receiver), each through a copy of seq_io's
-* two-inverter buffer. lv selects the mode: 0 runs from vdd with a 10 ns
+* delay of the mode's pattern bench, 2.2 or 3.8 ns, and the clock
+* receiver), each through a copy of seq_io's two-inverter buffer. lv selects the mode: 0 runs from vdd with a 10 ns
 * clock period (fast mode), 1 from vdd_lv with 40 ns (low-voltage mode).
 * --at vdd=... --at t_period=... set supply and period directly with lv = 0.
 * trim is the TRIM code, by default 2, the code that both pattern benches
@@ -43,7 +43,7 @@ Slice read through both mux legs
 .param code     = {trim}
 .param t_period = {lv > 0.5 ? 40n : 10n}
 .param cycle    = {t_period}
-.param t_seq    = 0.85n
+.param t_seq    = {lv > 0.5 ? 3.85n : 2.25n}
 .param t_edge   = 100p
 .param t0       = 1n
 .param t_stop   = {t0 + 4 * cycle}

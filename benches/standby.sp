@@ -10,7 +10,7 @@ vasram standby leakage, clock stopped low
 .include "$ROOT/spice/array.sp"
 .include "$ROOT/spice/vasram.sp"
 
-.model sequencer_model d_cosim simulation="$ROOT/build/rtl/sequencer_cosim.so" delay=0.8n
+.model sequencer_model d_cosim simulation="$ROOT/build/rtl/sequencer_cosim.so" delay=2.2n
 
 * ----------------------------------------------------------------------
 * Macro

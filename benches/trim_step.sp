@@ -15,8 +15,14 @@ Sense-enable chain under a TRIM step after a read
 * walking chain.
 *
 * The sequencer is not simulated: its outputs are ideal edges of 100 ps
-* (the bridges' edge) at each clock edge plus t_seq (the d_cosim delay of
-* 0.8 ns and the clock receiver), each through the seq_io buffer.
+* (the bridges' edge) at each clock edge plus t_seq, each through the
+* seq_io buffer. Every block here hangs off those strobes, so t_seq only
+* places the read in time, and the TRIM steps are timed against it: with
+* t_seq at 0.85 ns they land from 1.35 ns before to 3.75 ns after the
+* strobe falls. The sequencer's longer output delay in the pattern
+* benches (3.8 ns in the low-voltage mode) moves every event of a read
+* later by the same time, so the steps are meant against the strobe's
+* fall, as placed here.
 
 .param supply  = {vdd_lv}
 .param t_seq   = 0.85n
