@@ -10,7 +10,7 @@ comma    := ,
 LIMITS   := $(wildcard signoff/*.limits.toml)
 
 .PHONY: all cosim layout slice-png patterns test signoff pending clean \
-        trim-sweep crossings
+        trim-sweep crossings model
 
 all: cosim
 
@@ -78,6 +78,10 @@ patterns: $(COSIM)
 # build/crossings.md. CROSSING_BENCHES, SHORT_PATTERNS and CROSSINGS narrow
 # the run, e.g.
 #   make crossings CROSSING_BENCHES=trim_step CROSSINGS=ss_cold_1v40
+#
+# model: the model bench at tt (block simulations, model.params, the model
+# in Icarus and the 11-cycle transistor read), about 4 min on one core,
+# with its files in build/signoff/vasram.sim.model/spec/model/tt.
 
 JOBS             ?= 2
 SHORT_PATTERNS   ?= pattern_fast pattern_lv
@@ -99,6 +103,9 @@ trim-sweep:
 	python3 benches/trim_sweep.py $(BUILD)/trim_sweep.md \
 	    $(BUILD)/trim_sweep/fast.log $(BUILD)/trim_sweep/lv.log \
 	    $(BUILD)/trim_sweep/tt.log
+
+model: $(COSIM) layout
+	signoff sim signoff/vasram.toml model --corner tt
 
 crossings: $(COSIM)
 	tclsh benches/gen_pattern.tcl fast -short
