@@ -19,6 +19,7 @@ namespace eval pattern {
     variable column
     variable time
     variable threshold
+    variable strobe
 }
 
 # ----------------------------------------------------------------------
@@ -40,7 +41,10 @@ proc pattern::isComment {line} {
 proc pattern::readVectors {path} {
     variable number
 
+    variable strobe
+
     set period ""
+    set strobe ""
     set cycles {}
     set lineNumber 0
     foreach line [readLines $path] {
@@ -57,6 +61,16 @@ proc pattern::readVectors {path} {
                     || $period <= 0} {
                 error "$where: expected 'period_ns <number>', got '$line'"
             }
+            continue
+        }
+
+        # strobe line
+        if {$strobe eq ""} {
+            if {![regexp "^strobe_ns\\s+($number)\$" $line -> strobe]
+                    || $strobe < 0} {
+                error "$where: expected 'strobe_ns <number>', got '$line'"
+            }
+            set strobe [expr {$strobe * 1e-9}]
             continue
         }
 
@@ -98,6 +112,9 @@ proc pattern::readVectors {path} {
 
     if {$period eq ""} {
         error "$path: no period_ns line"
+    }
+    if {$strobe eq ""} {
+        error "$path: no strobe_ns line"
     }
     if {[llength $cycles] == 0} {
         error "$path: no cycles"
@@ -257,15 +274,15 @@ proc pattern::indexAt {t} {
     return $index
 }
 
-# Lowest value of a column over the points of a cycle, as a share of the
-# supply at the same point.
+# Lowest value of a column over the points of a cycle's strobes, as a
+# share of the supply at the same point.
 proc pattern::lowestShare {name cycle} {
     variable column
 
     dict with cycle {}
     set lowest ""
-    foreach v [lrange $column($name) $first $last] \
-            supply [lrange $column(vdd) $first $last] {
+    foreach v [lrange $column($name) $strobeFirst $strobeLast] \
+            supply [lrange $column(vdd) $strobeFirst $strobeLast] {
         if {$supply <= 0} {
             error "supply column vdd is $supply V in a write"
         }
@@ -313,9 +330,13 @@ proc pattern::energy {cycle} {
 # Cycle windows
 # ----------------------------------------------------------------------
 
+# Each window runs from one rising clock edge to the next. Its strobe part
+# runs as far after each edge as the sequencer's strobes follow the clock,
+# so that it holds the cycle's own access and none of the one before.
 proc pattern::cycleWindows {count} {
     variable column
     variable time
+    variable strobe
 
     set edges [crossings clk 1 [expr {[llength $time] - 1}] rise]
     if {[llength $edges] / 2 != $count} {
@@ -334,8 +355,15 @@ proc pattern::cycleWindows {count} {
             set last  [expr {$nextFirst - 1}]
             set final 0
         }
+        set strobeFirst [indexAt [expr {$start + $strobe}]]
+        set strobeLast  [expr {$final ? $last
+                                      : [indexAt [expr {$end + $strobe}]] - 1}]
+        if {$strobeLast > [llength $time] - 1} {
+            set strobeLast [expr {[llength $time] - 1}]
+        }
         lappend windows [dict create start $start end $end \
-                             first $first last $last final $final]
+                             first $first last $last final $final \
+                             strobeFirst $strobeFirst strobeLast $strobeLast]
     }
     return $windows
 }

@@ -31,6 +31,7 @@ namespace eval cases {
         wlOpen     {}
         rwlLead    0.15
         latchDip   {}
+        strobe     0.0
     }
 
     variable names {time clk sae idd vdd rwl}
@@ -140,23 +141,27 @@ proc cases::sample {end} {
 # read the replica word line crosses rwlLead ns before the word line (a
 # negative lead is a lag) and falls with it; one sense-amplifier latch
 # node a bit falls to 0 after SAE and both are back at VDD by the end of
-# the cycle. latchDip {bit node level ...} pulls latch nodes (q or qn) of
-# a write cycle down to the level in V for 0.5 ns.
+# the cycle. latchDip {bit node level at ...} pulls latch nodes (q or qn)
+# of a write cycle down to the level in V for 0.5 ns from at ns after the
+# edge. Every event but the clock comes strobe ns later, as the strobes
+# of a sequencer with that output delay would place it.
 
-proc cases::cycle {edge op addr data setting} {
+proc cases::cycle {clockEdge op addr data setting} {
     variable bits
     variable level
 
     dict with setting {}
-    set half [expr {$edge + $period / 2.0}]
+    set clockHalf [expr {$clockEdge + $period / 2.0}]
+    set edge [expr {$clockEdge + $strobe}]
+    set half [expr {$clockHalf + $strobe}]
     set selected [expr {$addr >> 1}]
 
     # clock
     if {$clock ne "missing"} {
-        pulse clk $edge $half $vdd $clockRamp
+        pulse clk $clockEdge $clockHalf $vdd $clockRamp
     }
     if {$clock eq "extra"} {
-        pulse clk [expr {$half + 1.0}] [expr {$half + 1.5}] $vdd $clockRamp
+        pulse clk [expr {$clockHalf + 1.0}] [expr {$clockHalf + 1.5}] $vdd $clockRamp
     }
 
     # word lines
@@ -212,11 +217,11 @@ proc cases::cycle {edge op addr data setting} {
             }
         }
         W {
-            foreach {bit node dip} $latchDip {
-                point $node$bit [expr {$edge + 1.0}] $vdd
-                point $node$bit [expr {$edge + 1.2}] $dip
-                point $node$bit [expr {$edge + 1.7}] $dip
-                point $node$bit [expr {$edge + 1.9}] $vdd
+            foreach {bit node dip at} $latchDip {
+                point $node$bit [expr {$edge + $at}] $vdd
+                point $node$bit [expr {$edge + $at + 0.2}] $dip
+                point $node$bit [expr {$edge + $at + 0.7}] $dip
+                point $node$bit [expr {$edge + $at + 0.9}] $vdd
             }
             for {set bit 0} {$bit < $bits} {incr bit} {
                 set value [expr {($data >> $bit) & 1}]
@@ -256,6 +261,15 @@ proc cases::writeLines {file lines} {
     close $channel
 }
 
+proc cases::readCase {file} {
+    variable directory
+
+    set channel [open [file join $directory $file] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc cases::writeWaveform {file names table} {
     writeLines $file [concat [list [join $names " "]] [lmap row $table {join $row " "}]]
 }
@@ -290,7 +304,8 @@ proc cases::build {name settings vectors} {
     }
 
     # cycles
-    set lines [list [format "period_ns %g" $period]]
+    set lines [list [format "period_ns %g" $period] \
+                   [format "strobe_ns %g" [dict get $setting strobe]]]
     set edge 1.0
     foreach vector $vectors {
         lassign $vector op addr data flags faults
@@ -441,14 +456,23 @@ cases::build bl_deep_last {} {
 # latch nodes in writes at 1.62 V: 1.2 V on Q_N of bit 3 and 1.5 V on
 # Q of bit 6, in both orders; the reads' resolved nodes do not count
 cases::build latch_low_first {vdd 1.62} {
-    {W  0 0x55 -     {latchDip {3 qn 1.2}}}
-    {W  2 0xAA -     {latchDip {6 q 1.5}}}
+    {W  0 0x55 -     {latchDip {3 qn 1.2 1.0}}}
+    {W  2 0xAA -     {latchDip {6 q 1.5 1.0}}}
     {R  0 0x55 timed {}}
 }
 cases::build latch_low_last {vdd 1.62} {
-    {W  0 0x55 -     {latchDip {6 q 1.5}}}
+    {W  0 0x55 -     {latchDip {6 q 1.5 1.0}}}
     {R  0 0x55 timed {}}
-    {W  2 0xAA -     {latchDip {3 qn 1.2}}}
+    {W  2 0xAA -     {latchDip {3 qn 1.2 1.0}}}
+}
+
+# strobes 3 ns behind the clock: the write's dip, 0.5 ns after the next
+# clock edge, still belongs to the write, and the latch node of each read,
+# low until 8.5 ns after its clock edge, belongs to the read alone
+cases::build latch_strobed {vdd 1.62 strobe 3.0} {
+    {R  1 0xAA -     {}}
+    {W  0 0x55 -     {latchDip {3 qn 1.2 7.5}}}
+    {R  0 0x55 timed {}}
 }
 
 # replica word-line lead: 320 ps and 90 ps in both orders, and a lag
@@ -498,3 +522,9 @@ lset damaged 20 [lrange [lindex $damaged 20] 0 end-1]
 cases::writeWaveform short_row.data $cases::names $damaged
 
 cases::writeLines empty.data {}
+
+# vector files without the strobe line and with a negative one
+set vectors [lrange [split [string trim [cases::readCase clean.vec]] \n] 1 end]
+cases::writeLines no_strobe.vec [lsearch -all -inline -not -glob $vectors strobe_ns*]
+cases::writeLines negative_strobe.vec \
+    [lmap line $vectors {regsub {^strobe_ns .*} $line {strobe_ns -1}}]

@@ -317,6 +317,30 @@ test latch-9.4 {no write, no figure} -body {
     regexp {latch_min_pct} [figures delay.vec delay.data]
 } -result 0
 
+# Every event but the clock comes 3 ns after the clock's edge. The write's
+# dip to 1.2 V lies 0.5 ns past the next clock edge, inside the write's
+# strobes, and each read's latch node lies inside the read's own. Access
+# counts from the clock: 3 + 2.5 ns.
+test latch-9.5 {windows that follow the strobes} -body {
+    figures latch_strobed.vec latch_strobed.data
+} -result {bit_errors = 0
+split_mv = 150
+access_ns = 5.5
+energy_pj = 32.4
+bl_min_mv = 1320
+wl_open_ns = 4.8
+rwl_lead_ps = 150
+latch_min_pct = 74.0741
+reads_timed = 1}
+
+test latch-9.6 {vector file without the strobe line} -body {
+    run no_strobe.vec clean.data
+} -result {1 {} {measure_pattern: vectors:3: expected 'strobe_ns <number>', got 'W  0 55 -'}}
+
+test latch-9.7 {negative strobe delay} -body {
+    run negative_strobe.vec clean.data
+} -result {1 {} {measure_pattern: vectors:3: expected 'strobe_ns <number>', got 'strobe_ns -1'}}
+
 # ----------------------------------------------------------------------
 # Replica word-line lead
 # ----------------------------------------------------------------------

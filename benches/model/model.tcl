@@ -91,6 +91,16 @@ proc model::trimCode {path} {
     return [expr {4 * [dict get $bits 2] + 2 * [dict get $bits 1] + [dict get $bits 0]}]
 }
 
+# The co-simulated sequencer's model line of a bench, output delay included.
+proc model::sequencerModel {path} {
+    set found [regexp -all -line -inline \
+                   {^\.model\s+sequencer_model\s+d_cosim\s.*$} [readText $path]]
+    if {[llength $found] != 1} {
+        error "$path: [llength $found] sequencer_model lines, not one"
+    }
+    return [lindex $found 0]
+}
+
 # Copy of a deck with the corner's header and cells after its title line.
 proc model::runnableDeck {template target settings} {
     variable root
@@ -455,12 +465,21 @@ proc model::writeCycles {path cycles} {
 # wordline's lag on the replica wordline.
 proc model::blockParameters {folder settings period code} {
     variable here
+    variable root
 
     set reads [pathReads $code]
     set count [writePathStimulus read_path.stim $period $code $reads]
     writePathLoads read_path.loads [sliceWiring [dict get $settings SIGNOFF_NETLIST]]
     writePathControl read_path.control $period $count $reads
     runnableDeck [file join $here read_path.sp] read_path.sp $settings
+    set sequencer [string map [list {$ROOT} $root] \
+                       [sequencerModel [file join $root benches pattern_fast.sp]]]
+    set deck [readText read_path.sp]
+    if {[regsub -all -line {^\.model\s+sequencer_model\s+d_cosim\s.*$} $deck \
+             [string map {\\ \\\\ & \\&} $sequencer] deck] != 1} {
+        error "read_path.sp: no single sequencer_model line"
+    }
+    writeText read_path.sp $deck
     set values [ngspice $folder read_path.sp read_path.log]
     lassign [pathParameters [pathStages $values $reads read_path.log] $code] \
         parameters access wle lag

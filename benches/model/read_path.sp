@@ -19,7 +19,8 @@ Read path of one bit for the model's delays
 .include "$ROOT/spice/sequencer_cosim.sp"
 .include "$ROOT/spice/bit.sp"
 
-.model sequencer_model d_cosim simulation="$ROOT/build/rtl/sequencer_cosim.so" delay=0.8n
+* model.tcl puts pattern_fast's own line here, with its output delay
+.model sequencer_model d_cosim simulation="$ROOT/build/rtl/sequencer_cosim.so" delay=2.2n
 
 vsupply vdd  0 {supply}
 vseqio  vdds 0 {supply}
