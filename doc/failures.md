@@ -67,3 +67,15 @@ The first layout of the slice placed each of the bitcell's devices as its own ge
 ## 15. Read energy on the extracted slice
 
 With the repaired read path the read costs 4.53 to 4.60 pJ on the schematic without wire loads (11-cycle cut of pattern_fast, tt), and 5.45 pJ with the compact slice from its extraction (pattern_fast, tt, extracted slice, trim code 2), against the limit of 4 pJ. The supply current of that run, integrated over the reads of cycles 33 to 36, places it as follows, in time from the clock's rise: 1.1 pJ from 1.0 to 1.79 ns (the sequencer's outputs through seq_io, PRE_N rising on the precharge gates, the row enable, the predecoders, the column select and the replica wordline), 0.6 pJ from the wordline's rise to SAE (row driver, replica, chain), 0.6 pJ from SAE to the wordline's fall (sense amplifiers, SAE, SAE_N and ISO), 0.35 pJ to the clock's fall, 1.0 pJ on the reads where the eight outputs rise into their 20 fF loads, 0.5 pJ from 6 to 7 ns (the clock's fall and the sequencer's outputs), and 1.37 pJ from 7 to 8 ns, when the precharge restores the bitlines, data lines and latch nodes. The unselected column of every pair discharges as fast as the selected one or faster, since no data line loads it: the lowest bitline of a read is 396 mV at tt and reaches ground at sf, -40 C, 1.62 V (bl_min_mv -7.0), so sixteen bitlines of about 22 fF (12.2 fF of it wire) are restored by about 1.4 V in every read, about 0.9 pJ. The latch nodes carry 12.2 and 12.4 fF of wire each, run from the sense amplifier to the output latch, and one of them is restored by the full supply in every read (about 0.4 pJ for the eight bits). Three changes were tried on the 11-cycle cut of pattern_fast at tt, 27 C, on the extracted slice, where the kept run reads 5.479 pJ. Trim code 0 instead of 2 shortens the wordline's open time from 0.58 to 0.51 ns and lifts the lowest bitline from 375 to 537 mV, but saves only 0.06 pJ (5.423 pJ, signoff sim with the TRIM resistor moved to ground in a copy of the short deck). Halving every wiring capacitor of the slice gives 4.943 pJ, and removing the 24 capacitors on Q and Q_N (22.6 fF a slice) gives 5.026 pJ (ngspice and measure_pattern.tcl on copies of that run's netlist, outside signoff). The latch nodes' wiring alone thus costs about 0.45 pJ, and all the slice's wiring, by the halving, about 1.1 pJ. Without any wiring the read still costs about 4.4 to 4.6 pJ, as the schematic without wire loads showed, so no layout of the slice reaches 4 pJ. The rest is the sixteen bitlines of every read, the eight latches and the periphery (seq_io about 0.6 pJ, the eight outputs into 20 fF about 0.26 pJ averaged). read_energy stays on signoff/pending with this breakdown and the three attempts (sections 6, 10 to 13, and 14).
+
+## 16. Sequencer slower than the testbenches assumed
+
+The plan gave the co-simulated sequencer an output delay of 0.8 ns, the clock to output of one flop at the slow Liberty corner, and every transistor bench used it. The routed sequencer took 2.92 ns from the CLK port to WL_EN and PRE_N at ss_n40C_1v60 with the 5% derate (flow): 0.57 ns of clock tree, 0.82 to 0.89 ns of flop (dfrtn comes in one size), 0.37 ns of XOR, 0.80 ns of the OR that formed WL_EN from RD_EN and WR_EN, and 0.30 ns of port buffer. WL_EN and PRE_N now come from a toggle pair of their own, one XOR after the flops like RD_EN and WR_EN, and the outputs drive their ports without a buffer, which gives 2.10 ns at ss_n40C_1v60 and 3.67 ns at ss_n40C_1v40. The pattern benches give the sequencer 2.2 ns in fast mode and 3.8 ns in the low-voltage mode at every corner, and two project rows hold the flow's figures below those. The fast-mode access at ss, -40 C rose from 3.495 to 4.893 ns (pattern_fast, ss, extracted slice, limit 5 ns).
+
+## 17. Latch nodes of a read counted in the next write
+
+With the strobes 2.2 ns after the clock, the first pattern_fast run at ss, -40 C gave latch_min_pct 51.1%. The latch node that a read leaves low is restored only when the precharge starts after the replica wordline falls, about 3.5 ns after the read strobe, and so after the next clock edge, where measure_pattern.tcl began the next cycle's window. Nothing went wrong in the writes. The latch nodes of a write are now judged from the write's strobe to the next cycle's strobe (strobe_ns in the vector files, taken by gen_pattern.tcl from the bench's sequencer model), and the same run reads 92.85%.
+
+## 18. Model's parameter reader
+
+The first reader of model/vasram_model.sv took a repeated entry at its later value, accepted an infinite value (1e400, which gave an infinite sense time), and read t_window3 as t_window3_ns. It now reads line by line and stops on each of these, and tests/model_params.test holds one case for each.
