@@ -33,6 +33,14 @@ def fail(message):
     sys.exit(1)
 
 
+def save(figure, axes, out, name):
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, name), dpi=90)
+    plt.close(figure)
+
+
 # ----------------------------------------------------------------------
 # Read at tt
 # ----------------------------------------------------------------------
@@ -99,11 +107,7 @@ def plot_read(run, out):
     bottom.legend(loc="lower right", fontsize=7, ncol=2)
     top.set_title("Read of a 0 through mux leg 0, tt, 1.80 V, 27 C (slice_read, extracted)",
                   fontsize=9)
-    for axis in axes:
-        axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(os.path.join(out, "read_tt.png"), dpi=90)
-    plt.close(figure)
+    save(figure, axes, out, "read_tt.png")
 
 
 # ----------------------------------------------------------------------
@@ -129,10 +133,7 @@ def plot_split(signoff_run, out):
     axis.set_ylabel("smallest split (mV)")
     axis.set_title("Split at SAE against TRIM code, ss (trim_search, extracted)", fontsize=9)
     axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(os.path.join(out, "split_trim.png"), dpi=90)
-    plt.close(figure)
+    save(figure, [axis], out, "split_trim.png")
 
 
 def access(signoff_run, bench, corner):
@@ -157,13 +158,10 @@ def plot_access(signoff_run, out):
     axis.set_xticks(range(len(CORNERS)))
     axis.set_xticklabels(CORNER_LABELS, fontsize=8)
     axis.set_ylabel("access, CLK to DOUT (ns)")
-    axis.set_ylim(0, 6)
+    axis.set_ylim(bottom=0)
     axis.set_title("Read access against corner (pattern benches, extracted slice)", fontsize=9)
     axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(os.path.join(out, "access_corners.png"), dpi=90)
-    plt.close(figure)
+    save(figure, [axis], out, "access_corners.png")
 
 
 def main(argv):
