@@ -99,10 +99,12 @@ slack_slow=$(sed -n 's/^slack_slow_ns = \(-\{0,1\}[0-9][0-9.]*\)$/\1/p' "$work/t
 slack_fast=$(sed -n 's/^slack_fast_ns = \(-\{0,1\}[0-9][0-9.]*\)$/\1/p' "$work/timing_fast.txt")
 clock_to_output=$(sed -n 's/^clk_to_out_slow_ns = \([0-9][0-9.]*\)$/\1/p' "$work/timing_slow.txt")
 clock_to_output_lv=$(sed -n 's/^clk_to_out_lv_ns = \([0-9][0-9.]*\)$/\1/p' "$work/timing_lv.txt")
+hold_lv=$(sed -n 's/^hold_lv_ns = \(-\{0,1\}[0-9][0-9.]*\)$/\1/p' "$work/timing_lv.txt")
 [ -n "$slack_slow" ] || fail "no slow-corner slack"
 [ -n "$slack_fast" ] || fail "no fast-corner slack"
 [ -n "$clock_to_output" ] || fail "no slow-corner clock to output"
 [ -n "$clock_to_output_lv" ] || fail "no low-voltage clock to output"
+[ -n "$hold_lv" ] || fail "no low-voltage hold slack"
 
 # ----------------------------------------------------------------------
 # Figures and run time
@@ -113,6 +115,7 @@ echo "slack_fast_ns = $slack_fast"
 echo "route_violations = $counted"
 echo "clk_to_out_slow_ns = $clock_to_output"
 echo "clk_to_out_lv_ns = $clock_to_output_lv"
+echo "hold_lv_ns = $hold_lv"
 
 # The second line of times holds the user and system time of the tools.
 wall=$(( $(date +%s) - start ))

@@ -15,11 +15,18 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
 set_load 0.005 [all_outputs]
 
 # Inputs
-# The macro's testbenches switch every input on the falling edge of CLK.
-# CLK passes through the same receivers, and 0.5 ns covers their spread.
-set inputs [all_inputs -no_clocks]
-set_input_delay -clock CLK -clock_fall -max 0.5 $inputs
-set_input_delay -clock CLK -clock_fall -min 0.0 $inputs
+# CE, WE, A and D must be stable from 3.0 ns before to 0.5 ns after the
+# rising edge of CLK: through CE's enable mux the flops need about 1.2 ns
+# at ss_n40C_1v60 and 2.4 ns at ss_n40C_1v40, so one window serves both
+# modes. RST_N is asserted at any time but released in the
+# low phase, from 0.5 ns after the falling edge to 0.5 ns before the
+# rising edge, because flops of both edges leave reset with it. The
+# testbenches switch every input at the falling edge.
+set inputs [get_ports {CE WE A[*] D[*]}]
+set_input_delay -clock CLK -max [expr {$period - 3.0}] $inputs
+set_input_delay -clock CLK -min 0.5 $inputs
+set_input_delay -clock CLK -clock_fall -max [expr {$period / 2 - 0.5}] [get_ports RST_N]
+set_input_delay -clock CLK -clock_fall -min 0.5 [get_ports RST_N]
 
 # Outputs
 # The macro's testbenches co-simulate the sequencer with an output delay of

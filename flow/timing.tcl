@@ -92,4 +92,5 @@ foreach path_end $path_ends {
 set figures [open $env(TIMING_FIGURES) w]
 puts $figures [format "slack_%s_ns = %.4f" $corner $slack]
 puts $figures [format "clk_to_out_%s_ns = %.4f" $corner $clock_to_output]
+puts $figures [format "hold_%s_ns = %.4f" $corner $hold]
 close $figures
