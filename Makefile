@@ -10,7 +10,7 @@ comma    := ,
 LIMITS   := $(wildcard signoff/*.limits.toml)
 
 .PHONY: all cosim layout slice-png patterns test signoff pending clean \
-        trim-sweep crossings sequencer
+        trim-sweep crossings wiring-scale sequencer
 
 all: cosim
 
@@ -83,15 +83,21 @@ sequencer:
 #
 # crossings: each block's shortest bench once at each corner crossing
 # (benches/crossings.py), with the 11-cycle cuts of both pattern benches
-# (SHORT_PATTERNS, from gen_pattern.tcl -short in build/short); figures in
-# build/crossings.md. CROSSING_BENCHES, SHORT_PATTERNS and CROSSINGS narrow
-# the run, e.g.
+# (SHORT_PATTERNS, from gen_pattern.tcl -short in build/short), and the
+# slice's benches with its extracted wiring scaled high and low; figures in
+# build/crossings.md, of which a run rewrites only the sections it runs.
+# CROSSING_BENCHES, SHORT_PATTERNS and CROSSINGS narrow the run, e.g.
 #   make crossings CROSSING_BENCHES=trim_step CROSSINGS=ss_cold_1v40
+#
+# wiring-scale: the slice extracted in the kit's maximum and minimum
+# capacitance styles and with its wires widened and narrowed by the kit's
+# width tolerance, each net against the nominal extraction, in
+# build/wiring_scale/wiring_scale.md (the scale of the wiring crossings).
 
 JOBS             ?= 2
 SHORT_PATTERNS   ?= pattern_fast pattern_lv
 CROSSING_BENCHES ?= snm,offset,trim_step,slice_read,standby
-CROSSINGS        ?= ss_cold_1v62,ss_cold_1v40,ff_hot_1v40,fs_hot_1v40,sf_cold_1v98,ss_rclow,ff_rchigh
+CROSSINGS        ?= ss_cold_1v62,ss_cold_1v40,ff_hot_1v40,fs_hot_1v40,sf_cold_1v98,ss_rclow,ff_rchigh,ss_wire_high,ss_wire_low,ff_wire_high,ff_wire_low,fs_wire_high,ff_1v40_wire_high
 TRIM_CODES       := 0,1,2,3,4,5,6,7
 
 trim-sweep:
@@ -109,11 +115,14 @@ trim-sweep:
 	    $(BUILD)/trim_sweep/fast.log $(BUILD)/trim_sweep/lv.log \
 	    $(BUILD)/trim_sweep/tt.log
 
-crossings: $(COSIM)
+crossings: $(COSIM) layout
 	tclsh benches/gen_pattern.tcl fast -short
 	tclsh benches/gen_pattern.tcl lv -short
 	python3 benches/crossings.py --jobs $(JOBS) --benches $(CROSSING_BENCHES) \
 	    --crossings $(CROSSINGS) --extra-benches "$(subst $(eval) ,$(comma),$(strip $(SHORT_PATTERNS)))"
+
+wiring-scale: layout
+	$(PYTHON_EXE) layout/wiring_scale.py $(SLICE_GDS) $(BUILD)/wiring_scale
 
 # ----------------------------------------------------------------------
 # Tests and sign-off
