@@ -274,15 +274,15 @@ proc pattern::indexAt {t} {
     return $index
 }
 
-# Lowest value of a column over the points of a cycle's strobes, as a
-# share of the supply at the same point.
+# Lowest value of a column over the points of a cycle, as a share of the
+# supply at the same point.
 proc pattern::lowestShare {name cycle} {
     variable column
 
     dict with cycle {}
     set lowest ""
-    foreach v [lrange $column($name) $strobeFirst $strobeLast] \
-            supply [lrange $column(vdd) $strobeFirst $strobeLast] {
+    foreach v [lrange $column($name) $first $last] \
+            supply [lrange $column(vdd) $first $last] {
         if {$supply <= 0} {
             error "supply column vdd is $supply V in a write"
         }
@@ -330,9 +330,10 @@ proc pattern::energy {cycle} {
 # Cycle windows
 # ----------------------------------------------------------------------
 
-# Each window runs from one rising clock edge to the next. Its strobe part
-# runs as far after each edge as the sequencer's strobes follow the clock,
-# so that it holds the cycle's own access and none of the one before.
+# Each window runs from one rising clock edge to the next. Its strobed
+# copy runs as far after each edge as the sequencer's strobes follow the
+# clock, so that it holds the cycle's own access and none of the one
+# before; a write's latch nodes and outputs are judged over it.
 proc pattern::cycleWindows {count} {
     variable column
     variable time
@@ -355,15 +356,16 @@ proc pattern::cycleWindows {count} {
             set last  [expr {$nextFirst - 1}]
             set final 0
         }
-        set strobeFirst [indexAt [expr {$start + $strobe}]]
-        set strobeLast  [expr {$final ? $last
-                                      : [indexAt [expr {$end + $strobe}]] - 1}]
+        set strobeStart [expr {$start + $strobe}]
+        set strobeEnd   [expr {$final ? $end : $end + $strobe}]
+        set strobeLast  [expr {$final ? $last : [indexAt $strobeEnd] - 1}]
         if {$strobeLast > [llength $time] - 1} {
             set strobeLast [expr {[llength $time] - 1}]
         }
+        set strobed [dict create start $strobeStart end $strobeEnd \
+                         first [indexAt $strobeStart] last $strobeLast final $final]
         lappend windows [dict create start $start end $end \
-                             first $first last $last final $final \
-                             strobeFirst $strobeFirst strobeLast $strobeLast]
+                             first $first last $last final $final strobed $strobed]
     }
     return $windows
 }
@@ -428,7 +430,7 @@ proc pattern::measure {vectors} {
                     }
                 }
                 W {
-                    if {[firstCrossing dout$bit $cycle any] ne ""} {
+                    if {[firstCrossing dout$bit [dict get $cycle strobed] any] ne ""} {
                         incr errors
                     }
                 }
@@ -450,7 +452,7 @@ proc pattern::measure {vectors} {
         if {$op eq "W"} {
             for {set bit 0} {$bit < $bits} {incr bit} {
                 foreach name [list q$bit qn$bit] {
-                    set share [lowestShare $name $cycle]
+                    set share [lowestShare $name [dict get $cycle strobed]]
                     if {$share ne ""} {
                         lappend latches $share
                     }

@@ -32,6 +32,7 @@ namespace eval cases {
         rwlLead    0.15
         latchDip   {}
         strobe     0.0
+        glitchAt   3.0
     }
 
     variable names {time clk sae idd vdd rwl}
@@ -237,8 +238,8 @@ proc cases::cycle {clockEdge op addr data setting} {
                 # data out disturbance
                 if {$bit in $glitch} {
                     set held $level(dout$bit)
-                    move dout$bit [expr {$edge + 3.0}] [expr {$vdd - $held}] 0.1
-                    move dout$bit [expr {$edge + 3.5}] $held 0.1
+                    move dout$bit [expr {$edge + $glitchAt}] [expr {$vdd - $held}] 0.1
+                    move dout$bit [expr {$edge + $glitchAt + 0.5}] $held 0.1
                 }
             }
         }
@@ -473,6 +474,13 @@ cases::build latch_strobed {vdd 1.62 strobe 3.0} {
     {R  1 0xAA -     {}}
     {W  0 0x55 -     {latchDip {3 qn 1.2 7.5}}}
     {R  0 0x55 timed {}}
+}
+
+# the same strobes: two outputs move 0.5 ns past the next clock edge, in
+# the write's strobes
+cases::build write_disturb_strobed {strobe 3.0} {
+    {W  4 0xC3 -     {glitch {2 5} glitchAt 7.5}}
+    {R  4 0xC3 -     {}}
 }
 
 # replica word-line lead: 320 ps and 90 ps in both orders, and a lag

@@ -90,6 +90,10 @@ test errors-1.3 {two output bits moving during a write} -body {
     figure [figures write_disturb.vec write_disturb.data] bit_errors
 } -result 2
 
+test errors-1.3a {two outputs moving past the next clock edge, inside the write's strobes} -body {
+    figure [figures write_disturb_strobed.vec write_disturb_strobed.data] bit_errors
+} -result 2
+
 test errors-1.4 {stray word lines in a write, a no-op and a read} -body {
     figure [figures stray_wordline.vec stray_wordline.data] bit_errors
 } -result 4
