@@ -19,7 +19,7 @@ module sequencer_tb;
   localparam real    SETTLE        = 0.1;
   localparam real    ENABLE_SAMPLE = 1.0;
   localparam real    RELEASE       = 7.0;    // end of a reset inside a cycle
-  localparam real    ACCESS        = 5.0;    // timing file's read at TRIM_CODE
+  localparam real    ACCESS        = 4.9;    // timing file's read at TRIM_CODE
   localparam integer TRIM_CODE     = 2;
 
   localparam integer SEED              = 1;

@@ -1,6 +1,6 @@
 # vasram
 
-vasram is a 32-word by 8-bit single-port SRAM macro in SKY130 for the scratchpad of a microcontroller. It runs a fast mode at 100 MHz from 1.62 to 1.98 V and a low-voltage mode at 25 MHz from 1.40 to 1.98 V, over -40 to 85 C. A read develops a small bitline split, which a clocked latch sense amplifier with PMOS isolation devices resolves. The sense amplifier is fired through a trimmed delay chain that starts at the far end of a replica wordline, so the wordline delay is common to the cell and the chain, and each wordline closes two gates after the sense enable. The column slice (one column, its mux legs, data-line precharge, sense amplifier and write driver) is drawn in Magic and simulated from its extraction; every other block is a schematic. Every block is a hand-written transistor netlist on sky130_fd_pr__nfet_01v8 and pfet_01v8; the sequencer is synthesisable SystemVerilog, co-simulated through Verilator.
+vasram is a 32-word by 8-bit single-port SRAM macro in SKY130 for the scratchpad of a microcontroller. It runs a fast mode at 100 MHz from 1.62 to 1.98 V and a low-voltage mode at 25 MHz from 1.40 to 1.98 V, over -40 to 85 C. A read develops a small bitline split, which a clocked latch sense amplifier with PMOS isolation devices resolves. The sense amplifier is fired through a trimmed delay chain that starts at the far end of a replica wordline, so the wordline delay is common to the cell and the chain, and each wordline closes two gates after the sense enable. The column slice (one column, its mux legs, data-line precharge, sense amplifier and write driver) is drawn in Magic and simulated from its extraction; every other block is a schematic. Every block is a hand-written transistor netlist on sky130_fd_pr__nfet_01v8 and pfet_01v8; the sequencer is synthesisable SystemVerilog, co-simulated through Verilator and taken through the stock OpenROAD flow on sky130_fd_sc_hd. A timed real-number SystemVerilog model of the macro takes its delays from block simulations at the corner it runs at. The datasheet is doc/datasheet.md.
 
 ## 1. Block diagram
 
@@ -102,16 +102,20 @@ The budgets of the plan are missed in these places, and each stands on signoff/p
 
 ## 3. Use
 
-The project needs `signoff`, the sign-off tool of the workplace, on PATH, together with ngspice 45, Verilator, Tcl and make. Only a verdict of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands on signoff/pending.
+The project needs `signoff`, the sign-off tool of the workplace, on PATH, together with ngspice 45, Verilator, Icarus Verilog 13, Yosys, OpenROAD with the stock flow (FLOW_HOME), the SKY130 PDK (PDK_ROOT), Python 3, Tcl and make. Only a verdict of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands on signoff/pending.
 
 Two commands do all the set-up on a fresh machine and run the work. Both build the sequencer library from source first.
 
 | Command | What it does |
 |---|---|
-| `.ci/run` | installs the Debian packages that the build uses (make, tcl, g++, patch), then runs `make test`: the measurement tests (`tclsh tests/all.tcl`), `signoff run` on every configuration in signoff/, and a print of signoff/pending; it fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN |
+| `.ci/run` | installs the Debian packages that the build uses (make, tcl, python3, g++, patch), checks for the tools that come with the machine, then runs `make test`: the measurement tests (`tclsh tests/all.tcl`), `signoff run` on every configuration in signoff/, and a print of signoff/pending; it fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN |
 | `make patterns` | the main job: pattern_fast and pattern_lv at tt, 27 C, printing their figures |
 | `make layout` | draws the column slice in Magic (layout/slice.tcl) into build/layout/slice.gds, which signoff/slice.toml judges (DRC, LVS, extraction and slice_read on the extraction) and signoff/vasram.toml simulates in all eight bits; about a second |
 | `make slice-png` | draws doc/slice_layout.png from that GDS through KLayout's Python module ($PYTHON_EXE) |
+| `make sequencer` | the sequencer's self-checking testbench and its reset run in Icarus around the timed model (benches/sequencer.tcl), logs in build/sequencer; a few seconds |
+| `make flow` | the stock OpenROAD flow on the sequencer and its timing at the slow, fast and low-voltage corners (flow/run.sh), into build/flow; about 70 s on one thread |
+| `make model` | the model bench at tt: block simulations, the model in Icarus and the 11-cycle transistor read (benches/model/model.tcl); about 4 min |
+| `make plots` | the datasheet's plots (benches/datasheet_plots.py) from a slice_read run at tt and from the last whole sign-off in build/signoff/vasram; needs matplotlib |
 
 Outside CI, with `JOBS` ngspice runs at once (default 2):
 
@@ -200,7 +204,9 @@ signoff/pending lists every row not yet met with its figure, and under keys with
 | spice/ | one subcircuit a block; bit.sp, array.sp and vasram.sp are the levels above the slice, and neighbour_column.sp the schematic column beside each slice |
 | layout/ | the Magic script of the slice and the script that draws its picture |
 | rtl/ | sequencer and its co-simulation wrapper |
-| benches/ | ngspice decks, the pattern generator and the pattern measurement |
+| model/ | the timed real-number model of the macro |
+| flow/ | the sequencer's stock OpenROAD flow: script, settings, constraints and timing |
+| benches/ | ngspice decks, the pattern generator and the pattern measurement, the trim search, the model bench (benches/model/), the sequencer's testbenches and the datasheet plots |
 | signoff/ | configuration, the copy of the locked limits, and the pending list |
-| tests/ | measurement tests, their synthetic cases, and the deliberate test bugs: tests/patches holds the run-once patches of the design review with their runner, tests/faults the planted faults that the sign-off applies (an open bitline in the layout, signoff/slice.toml; the sense-enable domino foot tied on, signoff/vasram.toml) |
-| doc/ | design review table, design failures, the committed runs of the trim sweep and the crossings, and the picture of the slice's layout |
+| tests/ | tests of the pattern measurement, the trim search, the model's parameter reader and the model bench's parsing, their cases, and the deliberate test bugs: tests/patches holds the run-once patches of the design review with their runner, tests/faults the planted faults that the sign-off applies (an open bitline in the layout, signoff/slice.toml; the sense-enable domino foot tied on, TRIM1 and TRIM0 swapped in the sense-enable chain, and the sequencer's strobe-ending flops on the rising edge, signoff/vasram.toml) |
+| doc/ | the datasheet with its plots, design review table, design failures, the committed runs of the trim sweep and the crossings, and the picture of the slice's layout |
