@@ -9,7 +9,8 @@
 #   tclsh benches/gen_pattern.tcl fast|lv -short ?-maxstep TIME? ?-dir DIR?
 #
 # -short writes an 11-cycle cut of the pattern for cost and step checks
-# into DIR (default build/short, relative to the project's root): its
+# into DIR (default build/short; a relative DIR lies under build/, and an
+# absolute one anywhere, as the model bench's run folder does): its
 # .vec, .stim and .ic files, a deck pattern_<mode>.sp made from the bench
 # with those includes, the shorter stop time and the maximum step given
 # (default the bench's own), and a configuration NAME.toml, NAME being the
@@ -254,7 +255,8 @@ proc gen::writeShortDeck {path dir mode period count maxstep} {
     set text [readText [file join $benches pattern_$mode.sp]]
     foreach kind {stim ic} {
         set from "\$ROOT/benches/pattern_$mode.$kind"
-        set to   "\$ROOT/$dir/pattern_$mode.$kind"
+        set to   [file join [expr {[file pathtype $dir] eq "absolute" ? "" : "\$ROOT"}] \
+                      $dir pattern_$mode.$kind]
         if {[llength [regexp -all -inline -indices ***=$from $text]] != 1} {
             error "pattern_$mode.sp: no single include of pattern_$mode.$kind"
         }
@@ -317,8 +319,9 @@ proc gen::main {arguments} {
     set directory [file dirname [info script]]
     if {$short} {
         set root [file dirname [file dirname [file normalize [info script]]]]
-        if {[file pathtype $dir] ne "relative" || [lindex [file split $dir] 0] ne "build"} {
-            error "-dir must be a folder under build/, relative to the root"
+        if {[file pathtype $dir] ne "absolute"
+                && ([file pathtype $dir] ne "relative" || [lindex [file split $dir] 0] ne "build")} {
+            error "-dir must be a folder under build/, relative to the root, or an absolute path"
         }
         set directory [file join $root $dir]
         file mkdir $directory

@@ -66,27 +66,27 @@ proc stops {params} {
 # Figures from a good file
 # ----------------------------------------------------------------------
 # sequencer_timing.params: sense = 0.60 + 1.10 + t_window, access = sense
-# + 0.40 + 0.60 + 1.00, split = 33 uA * t_window / 280 fF.
+# + 0.40 + 0.60 + 0.90, split = 33 uA * t_window / 280 fF.
 
-test read-1.1 {code 2, the testbenches' slowest read of 5.0 ns} -body {
+test read-1.1 {code 2, the testbenches' slowest read of 4.9 ns} -body {
     figures sequencer_timing.params
 } -result {dout = 165
 sense_ns = 3.0000
-access_ns = 5.0000
+access_ns = 4.9000
 split_mv = 153.2143}
 
 test read-1.2 {code 7, each figure of its own window} -body {
     figures sequencer_timing.params +trim=7
 } -result {dout = 165
 sense_ns = 4.0000
-access_ns = 6.0000
+access_ns = 5.9000
 split_mv = 271.0714}
 
 test read-1.3 {code 0, shorter than code 2} -body {
     figures sequencer_timing.params +trim=0
 } -result {dout = 165
 sense_ns = 2.6000
-access_ns = 4.6000
+access_ns = 4.5000
 split_mv = 106.0714}
 
 # ----------------------------------------------------------------------

@@ -568,16 +568,12 @@ proc model::main {} {
 
     set settings [environment]
     set folder [file normalize [dict get $settings SIGNOFF_DIR]]
-    if {[string first $root/build/ $folder] != 0} {
-        error "run folder $folder is not under $root/build"
-    }
     set code [trimCode [file join $root benches pattern_fast.sp]]
 
     # short cut of the fast pattern, written into the run folder
     set short [file join $folder short]
-    set relative [string range $short [string length $root/] end]
     exec [info nameofexecutable] [file join $root benches gen_pattern.tcl] \
-        fast -short -dir $relative
+        fast -short -dir $short
     set vectors [file join $short pattern_fast.vec]
     if {![regexp -line "^period_ns\\s+($number)\\s*\$" [readText $vectors] -> period]} {
         error "$vectors: no period_ns line"
