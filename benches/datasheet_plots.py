@@ -24,7 +24,7 @@ CORNER_LABELS = ["tt\n27 C", "ss\n-40 C", "ss\n85 C", "ff\n85 C", "sf\n-40 C", "
 READ_NODES = ["v(wl0)", "v(bl)", "v(blb)", "v(xslice.dl)", "v(xslice.dlb)",
               "v(sae)", "v(dout)"]
 # first read of slice_read: its clock edge is at t0 = 1 ns
-READ_WINDOW = (1e-9, 9e-9)
+READ_WINDOW = (1e-9, 11e-9)
 SIZE = (6.4, 3.6)
 
 

@@ -11,7 +11,7 @@ vasram pattern, fast mode at 100 MHz
 .include "$ROOT/spice/vasram.sp"
 
 * output delay: the routed sequencer's clock to output at ss_n40C_1v60 with
-* the 5% derate (2.10 ns, flow), rounded up, and used at every corner
+* the 5% derate (2.12 ns, flow), rounded up, and used at every corner
 .model sequencer_model d_cosim simulation="$ROOT/build/rtl/sequencer_cosim.so" delay=2.2n
 
 * ----------------------------------------------------------------------

@@ -11,7 +11,7 @@ vasram pattern, low-voltage mode at 25 MHz
 .include "$ROOT/spice/vasram.sp"
 
 * output delay: the routed sequencer's clock to output at ss_n40C_1v40 with
-* the 5% derate (3.67 ns, flow), rounded up, and used at every corner
+* the 5% derate (3.70 ns, flow), rounded up, and used at every corner
 .model sequencer_model d_cosim simulation="$ROOT/build/rtl/sequencer_cosim.so" delay=3.8n
 
 * ----------------------------------------------------------------------

@@ -5,7 +5,7 @@ vasram design review
 1. Findings
 ===========
 
-The plan of the macro was reviewed against the specification before any circuit existed, and the findings R1 to R9 were folded into it. A second reading added the case C1, and a second round on the first cut's netlists and waveforms gave R10 to R18. The table below gives, for each finding, the case that fails, its severity, the fix that the design carries, the run or test that covers it, and its state. Unless a row names another run, its figures come from the sign-off run of section 2, in which the column slice is simulated from its extraction in all eight bits and every other block from its schematic.
+The plan of the macro was reviewed against the specification before any circuit existed, and the findings R1 to R9 were folded into it. A second reading added the case C1, and a second round on the first cut's netlists and waveforms gave R10 to R18. R19 is the routed sequencer's delay, which changed the plan, and a review of that revision (with the model, trim search and flow) gave R20 to R27. The table below gives, for each finding, the case that fails, its severity, the fix that the design carries, the run or test that covers it, and its state. Unless a row names another run, its figures come from the sign-off run of section 2, in which the column slice is simulated from its extraction in all eight bits and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ The plan of the macro was reviewed against the specification before any circuit 
      - high
      - The access rows take their cold end from the ss corner's own run; bypass=1, a 2 ns maximum step and only the probed nodes saved.
      - the README records the core minutes of the whole sign-off with the extracted slice
-     - open: 225.0 core minutes for the whole of .ci/run on a clean clone (291.5 for a sign-off beside other runs), against 180; budget_ci_time stays on signoff/pending
+     - open: 271.1 core minutes for the whole of .ci/run on a clean clone with the model, trim search and flow (225.0 before them, 291.5 for a sign-off beside other runs), against 180; budget_ci_time stays on signoff/pending
    * - R15
      - The offset bench drives SAE, ISO and PRE_N from ideal sources and leaves Q and Q_N without the output latch.
      - medium
@@ -131,6 +131,61 @@ The plan of the macro was reviewed against the specification before any circuit 
      - slice_read reads a 0 and a 1 through both mux legs, and the neighbouring column's bitline wire (9 fF each) is set from the drawn column's extraction, 12.2 fF a bitline less the stretch that runs through the slice's mux row, which the slice itself carries.
      - row slice_split in signoff/slice.toml (at least 100 mV, tt, ss and ff, both modes); split rows of the pattern benches on the extracted slice
      - met: slice_split 155.7 mV worst (ff, 1.98 V); the leg-1 reads are the smallest at ss
+
+   * - R19
+     - The plan gives the co-simulated sequencer 0.8 ns, one flop's clock to output at the slow Liberty corner, but the routed sequencer takes 2.92 ns at ss_n40C_1v60 with the 5% derate (clock tree, flop, XOR, the OR forming WL_EN, port buffer), so every access figure was 2.1 ns short.
+     - high
+     - WL_EN and PRE_N from a toggle pair of their own, one XOR after the flops; outputs without port buffers; the testbenches give the sequencer 2.2 ns in fast mode and 3.8 ns in the low-voltage mode at every corner.
+     - flow (rows sequencer_clk_to_out and sequencer_clk_to_out_lv); access_fast and access_fast_hot
+     - met: 2.122 ns at ss_n40C_1v60 and 3.702 ns at ss_n40C_1v40; access 4.893 ns at ss, -40 C and 4.859 ns at 85 C (limit 5 ns)
+   * - R20
+     - The pin window (stable 0.5 ns around the rising edge) is checked nowhere: the flow times the inputs from the falling edge, and at ss_n40C_1v40 the clock tree's latency can exceed an unbuffered input's hold.
+     - high
+     - The flow times CE, WE, A and D against the pin window and RST_N against a release in the low phase. The window's setup grows to 3.0 ns, because through CE's enable mux the flops need about 1.2 ns at ss_n40C_1v60 and 2.4 ns at ss_n40C_1v40; the hold stays 0.5 ns and is reported at the low-voltage corner.
+     - flow (rows flow_slack_slow, flow_slack_fast and sequencer_hold_lv)
+     - met: slack 0.078 ns slow and 0.325 ns fast, hold 0.184 ns at ss_n40C_1v40
+   * - R21
+     - A reset in the middle of a write clears A_Q and D_Q about one XOR delay before WL_EN and WR_EN fall, which could open row 0 with the data 0x00; the co-simulation moves every output with one delay and cannot show it.
+     - medium
+     - Proposed: RST_N into the timing block, so that it ends the row enable and WRE ahead of the sequencer's outputs, and a transistor case with reset in the middle of a write.
+     - none yet
+     - open: the datasheet asks for reset between accesses (sections 2 and 10)
+   * - R22
+     - The model's stage delays come from one read-path deck, so their sum is that deck's own access, and the fixed 2.2 ns of the sequencer is most of the compared figure; the model's split is 2.4 times the transistors'.
+     - medium
+     - Proposed: separate block benches for the chain, the sense amplifier with a given split and the row driver with its load, the comparison taken from WL_EN, and the split judged as well.
+     - model at tt
+     - open: model_agreement 0.22% as built; the datasheet states both limits (sections 8 and 10)
+   * - R23
+     - The plan's access budget is not revised, and 4.893 ns leaves 107 ps; the bridges drive 100 ps edges where the unbuffered XOR ramps in about 0.3 ns at 1.60 V.
+     - low
+     - The datasheet gives the read's stages from the model bench (section 4); the co-simulated delay stays 0.08 ns above the routed one.
+     - access_fast, model
+     - open: budget_access_ss stays on signoff/pending; the bridges keep their 100 ps edges
+   * - R24
+     - With the strobes 2.2 ns after the clock, a TRIM change in the low phase can fall while SAE is still high.
+     - low
+     - The domino merge cannot fire again until RD_EN has fallen and its foot is off, and the pin rule now asks for TRIM changes between accesses.
+     - trim_step (rows trim_step_sae and sae_release)
+     - met: SAE peak 0.055%, release 0.521 ns at ss, 1.40 V
+   * - R25
+     - DOUT stability in a write is still judged from clock edge to clock edge, though the write now runs 2.2 ns past the next edge.
+     - low
+     - A write's outputs and latch nodes are judged over its strobes (strobe_ns in the vector files), with a test case whose outputs move after the next clock edge.
+     - tests/measure_pattern.test (errors-1.3a, latch-9.5); bit_errors of both pattern benches
+     - met: no bit error at any corner
+   * - R26
+     - A reset pulse shorter than the latch nodes' restore (about 3.5 ns at ss, -40 C) during a read can let DOUT be set again to the read data.
+     - low
+     - RST_N is to be held low for at least one clock period.
+     - none
+     - open: a rule of the datasheet, not simulated
+   * - R27
+     - The sequencer testbench's delays add up to exactly 5.0 ns, the half period, so DOUT moves in the instant the clock falls.
+     - low
+     - The timing file adds up to 4.9 ns.
+     - sequencer (row sequencer_bench)
+     - met: no failure
 
 2. Runs
 =======

@@ -35,54 +35,67 @@ SAE_N also reaches all sixteen wordline drivers, each a NAND3 of the two predeco
 
 ## 2. Results
 
-The table gives, for each row of the specification that has a bench, the worst figure over the corners that the row names. Every figure comes from one `signoff run signoff/vasram.toml`, in which the column slice of all eight bits is simulated from its extraction (build/layout/slice.gds, capacitance only) and every other block from its schematic, with trim code 2 in both modes. signoff's own table calls these rows met or missed "on the schematic", because every block but the slice is one; the slice subcircuit in each run's cells.spice is the extraction, with its 498 wiring capacitors. By bench: pattern_fast, pattern_lv and standby hold the whole macro and so simulate the extracted slice; offset (the sense amplifier alone), snm (the bitcell alone), trim_step (the timing chain and sae_delay) and bridges (the sequencer's co-simulation bridges) hold no slice and run on the schematic; slice_split runs slice_read on the extracted slice in signoff/slice.toml. The pending list (section 5) holds every limit not met yet.
+The table gives, for each row of the specification and each of the project's own rows, the worst figure over the corners that the row names. doc/datasheet.md holds the same results as a datasheet. Every figure comes from one run of `.ci/run` (section 4), in which the column slice of all eight bits is simulated from its extraction (build/layout/slice.gds, capacitance only) and every other block from its schematic, with trim code 2 in both modes and the sequencer co-simulated with an output delay of 2.2 ns in fast mode and 3.8 ns in the low-voltage mode. signoff's own table calls the transistor rows met or missed "on the schematic", because every block but the slice is one; the slice subcircuit in each run's cells.spice is the extraction. By bench: pattern_fast, pattern_lv and standby hold the whole macro, trim_search the slice with its periphery, and model both (its read-path deck and the 11-cycle cut of pattern_fast), so all of them simulate the extracted slice; offset (the sense amplifier alone), snm (the bitcell alone), trim_step (the timing chain and sae_delay) and bridges (the co-simulation bridges) hold no slice and run on the schematic; sequencer runs in Icarus around the timed model, and flow on the routed sequencer; slice_split runs slice_read on the extracted slice in signoff/slice.toml. The pending list (section 5) holds every limit not met yet.
 
 | Row | Limit | Figure | Bench | Corner of the worst figure |
 |---|---|---|---|---|
 | function_fast_tt, bit_errors_fast | 0 | 0 at every corner | pattern_fast | all five |
 | function_lv_tt, bit_errors_lv | 0 | 0 at every corner | pattern_lv | all five |
-| split_fast | at least 100 mV | 141.8 mV | pattern_fast | fs (1.62 V, 85 C) |
-| split_lv | at least 100 mV | 146.8 mV | pattern_lv | fs (1.40 V, 85 C) |
-| access_fast, access_fast_hot | at most 5 ns | 3.495 ns | pattern_fast | ss (1.62 V, -40 C); 3.460 ns at 85 C |
-| access_lv_stretch, access_lv_stretch_hot | at most 15 ns | 5.219 ns | pattern_lv | ss (1.40 V, -40 C); 4.501 ns at 85 C |
+| split_fast | at least 100 mV | 142.3 mV | pattern_fast | fs (1.62 V, 85 C) |
+| split_lv | at least 100 mV | 146.7 mV | pattern_lv | fs (1.40 V, 85 C) |
+| access_fast, access_fast_hot | at most 5 ns | 4.893 ns | pattern_fast | ss (1.62 V, -40 C); 4.859 ns at 85 C |
+| access_lv_stretch, access_lv_stretch_hot | at most 15 ns | 8.220 ns | pattern_lv | ss (1.40 V, -40 C); 7.502 ns at 85 C |
 | read_energy | at most 4 pJ | 5.45 pJ (missed) | pattern_fast | tt (1.80 V, 27 C) |
 | offset_sigma | at most 15 mV | 9.20 mV, sigma of 30 samples (8.42 to 9.20 mV over the corners) | offset, driven through gates, output latch on Q and Q_N | ss, 1.40 V |
 | snm_fast | at least 100 mV | 428.6 mV, worst of 30 samples | snm | sf, 1.62 V |
 | snm_lv | at least 100 mV | 354.7 mV, worst of 30 samples | snm | sf, 1.40 V |
 | standby_leakage, standby_leakage_stretch | at most 5 uA, 1 uA | 0.146 uA, with 0.051 uA in seq_io apart | standby | ff (1.98 V, 85 C) |
+| model_agreement | at most 15% | 0.22% (model 4.011 ns, transistors 4.002 ns) | model | tt |
+| sequencer_bench | 0 | 0 failures in 7,397 checks | sequencer | none (Icarus) |
+| sequencer_reset | 0 | 0 unknown outputs | sequencer | none (Icarus) |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.078 ns and 0.325 ns | flow | ss_n40C_1v60 and ff_n40C_1v95, 5% derate |
+| flow_route | 0 | 0 violations | flow | after detailed routing |
+| sequencer_clk_to_out, sequencer_clk_to_out_lv | at most 2.2 ns, 3.8 ns | 2.122 ns and 3.702 ns | flow | ss_n40C_1v60 and ss_n40C_1v40 |
+| sequencer_hold_lv | at least 0 ns | 0.184 ns | flow | ss_n40C_1v40 |
+| trim_code_fast, trim_code_lv | code 2, the pattern benches' | 2 and 2 | trim_search | ss, -40 C and 85 C |
+| model_window_step | at least 10 ps | 16.8 ps | model | tt |
 | trim_step_sae | at most 10% | 0.055% | trim_step | ss (1.40 V, -40 C), TRIM 2 to 7 at CLK fall plus 2.2 to 4.6 ns |
 | sae_release | at least 0 ns | 0.521 ns | trim_step | ss (1.40 V, -40 C) |
 | latch_min_fast, latch_min_lv | at least 80% | 90.4% and 90.5% | pattern_fast, pattern_lv | ff (1.98 V, 85 C) |
 | bridge thresholds, bridge_high_level | 58 to 62%, 38 to 42%, at most 10 mV | 60.26%, 39.75%, 0 mV | bridges | all five, 1.40 and 1.98 V |
 | slice_split (signoff/slice.toml) | at least 100 mV | 155.7 mV | slice_read | ff (1.98 V, 85 C), both modes |
 
-The pattern benches give these figures at each corner (fast mode from vdd, low-voltage mode from vdd_lv), all on the extracted slice.
+The pattern benches give these figures at each corner (fast mode from vdd, low-voltage mode from vdd_lv), all on the extracted slice. Each access carries the sequencer's delay of the slow Liberty corner (2.2 or 3.8 ns), so at tt and ff it is longer than the macro would read with its own sequencer there.
 
 | Corner | fast split (mV) | access (ns) | energy (pJ) | low-voltage split (mV) | access (ns) | energy (pJ) |
 |---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 175.5 | 2.608 | 5.45 | 184.0 | 2.595 | 5.46 |
-| ss, 1.62 / 1.40 V, -40 C | 225.2 | 3.495 | 4.43 | 199.3 | 5.219 | 3.31 |
-| ss, 1.62 / 1.40 V, 85 C | 148.9 | 3.460 | 4.37 | 159.1 | 4.501 | 3.25 |
-| ff, 1.98 V, 85 C | 150.4 | 2.165 | 6.71 | 156.6 | 2.159 | 6.74 |
-| sf, 1.62 / 1.40 V, -40 C | 210.1 | 3.203 | 4.41 | 179.2 | 4.886 | 3.31 |
-| fs, 1.62 / 1.40 V, 85 C | 141.8 | 3.071 | 4.40 | 146.8 | 3.940 | 3.26 |
+| tt, 1.80 V, 27 C | 175.4 | 4.006 | 5.45 | 184.2 | 5.595 | 5.46 |
+| ss, 1.62 / 1.40 V, -40 C | 225.4 | 4.893 | 4.43 | 199.1 | 8.220 | 3.31 |
+| ss, 1.62 / 1.40 V, 85 C | 149.4 | 4.859 | 4.37 | 158.9 | 7.502 | 3.25 |
+| ff, 1.98 V, 85 C | 149.9 | 3.565 | 6.71 | 156.5 | 5.160 | 6.74 |
+| sf, 1.62 / 1.40 V, -40 C | 210.0 | 4.603 | 4.41 | 179.0 | 7.886 | 3.31 |
+| fs, 1.62 / 1.40 V, 85 C | 142.3 | 4.472 | 4.40 | 146.7 | 6.941 | 3.26 |
 
-Both pattern benches also print, without a locked row: bl_min_mv, the lowest bitline voltage in any read; wl_open_ns, the longest time the selected wordline stays above half the supply in a timed read; rwl_lead_ps, how far the replica wordline's far end crosses half the supply before the selected wordline, the largest over the timed reads; and latch_min_pct, judged by latch_min_fast and latch_min_lv, the lowest of Q and Q_N of the eight sense amplifiers through the write cycles as a share of the running supply.
+Both pattern benches also print, without a locked row: bl_min_mv, the lowest bitline voltage in any read; wl_open_ns, the longest time the selected wordline stays above half the supply in a timed read; rwl_lead_ps, how far the replica wordline's far end crosses half the supply before the selected wordline, the largest over the timed reads; and latch_min_pct, judged by latch_min_fast and latch_min_lv, the lowest of Q and Q_N of the eight sense amplifiers through the write cycles as a share of the running supply, each write taken from its own strobe to the next cycle's (the strobes follow the clock by the sequencer's delay).
 
 | Corner | fast bl_min (mV) | wl_open (ns) | rwl_lead (ps) | latch_min (%) | low-voltage bl_min (mV) | wl_open (ns) | rwl_lead (ps) | latch_min (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 396.2 | 0.580 | 41.8 | 93.39 | 393.7 | 0.579 | 42.3 | 93.39 |
-| ss, -40 C | 76.0 | 0.874 | 45.6 | 92.84 | -38.3 | 1.457 | 61.2 | 93.08 |
-| ss, 85 C | 471.4 | 0.850 | 70.7 | 94.10 | 330.2 | 1.203 | 103.0 | 94.75 |
-| ff | 642.2 | 0.434 | 37.3 | 90.41 | 647.5 | 0.434 | 37.6 | 90.54 |
-| sf | -7.0 | 0.745 | 38.0 | 91.96 | -90.7 | 1.268 | 53.5 | 92.31 |
-| fs | 560.6 | 0.743 | 65.9 | 93.78 | 441.2 | 1.032 | 98.1 | 95.68 |
+| tt | 395.6 | 0.579 | 42.1 | 93.39 | 393.7 | 0.579 | 42.5 | 93.39 |
+| ss, -40 C | 76.8 | 0.874 | 45.2 | 92.85 | -38.9 | 1.455 | 61.3 | 93.10 |
+| ss, 85 C | 470.5 | 0.850 | 70.5 | 94.11 | 330.4 | 1.203 | 103.3 | 94.74 |
+| ff | 641.6 | 0.434 | 37.4 | 90.41 | 647.4 | 0.433 | 37.7 | 90.50 |
+| sf | -6.7 | 0.745 | 38.1 | 91.98 | -90.8 | 1.269 | 53.7 | 92.31 |
+| fs | 560.3 | 0.743 | 65.7 | 93.76 | 441.6 | 1.032 | 98.1 | 95.71 |
 
 Where the sense window is long (sf at -40 C in both modes, ss at -40 C in the low-voltage mode), the unselected column of each pair, which no data line loads, discharges to ground before the row closes. The read energy is broken down in the design failures (section 15).
 
+### Model, sequencer and flow
+
+The timed model (model/vasram_model.sv) computes a read's access as the sum of the sequencer's clock to output, the address settle, the wordline, the trimmed sense window, the sense resolve and the output delay, and its split as the cell current over the window against the bitline and data-line capacitance. The model bench (benches/model/model.tcl) takes these from a read-path deck of one bit with the other seven bits' wiring and from the extracted slice, at the corner it runs at, runs the model in Icarus on the 11-cycle cut of pattern_fast and the same cut on transistors, and compares the worst access (doc/datasheet.md, section 8, gives the parameters at tt). Its split (447 mV at tt) is 2.4 times the transistors' (185 mV), and no row judges it. The sequencer's testbench (benches/sequencer_tb.sv) runs 824 cycles around the model with 7,397 checks, and the reset run (benches/sequencer_reset.sv) counts unknown outputs after reset in eight situations. The flow (flow/run.sh) runs the stock ORFS flow on one thread in about 70 s and times the routed sequencer with one corner's Liberty at a time; the inputs are held to the pin window of doc/datasheet.md (section 2).
+
 ### Trim code
 
-The TRIM code of each mode is the lowest for which slice_read gives at least 130 mV on both mux legs at ss, at -40 C and at 85 C. `make trim-sweep` ran slice_read (extracted slice) over the eight codes at ss, 1.62 V with a 10 ns period and at 1.40 V with 40 ns, and at tt, 1.80 V; the whole table is doc/trim_sweep.md. Both modes take code 2, which both pattern benches tie through 10 kohm.
+The TRIM code of each mode is the lowest for which slice_read gives at least 130 mV on both mux legs at ss, at -40 C and at 85 C. The trim search (benches/trim_search.py, the bench trim_search of the sign-off) runs slice_read on the extracted slice over the eight codes at ss, 1.62 V with a 10 ns period and 1.40 V with 40 ns, each at -40 C and 85 C, picks the code from the table of splits, and prints both codes, which rows hold equal to the code that both pattern benches tie through 10 kohm: code 2 in both modes. Its splits are those of `make trim-sweep` below to within 0.1 mV (doc/datasheet.md, section 7, gives the search's table), and tests/trim_search.test runs the pick on tables with known answers. The sweep also ran at tt, 1.80 V; the whole table is doc/trim_sweep.md, whose SAE and DOUT times predate the sequencer's delay of 2.2 and 3.8 ns and are 1.4 and 3.0 ns shorter than slice_read gives now.
 
 | Mode, supply | Code 0 at -40 C / 85 C (mV) | Code 2 at -40 C / 85 C (mV) | Code 7 at -40 C / 85 C (mV) | Slope at -40 C / 85 C (mV/ns) | Step of SAE (ps a code) |
 |---|---|---|---|---|---|
@@ -98,7 +111,7 @@ The slope is a straight line fitted to the smallest split against the SAE time o
 
 ### Budgets
 
-The budgets of the plan are missed in these places, and each stands on signoff/pending as measured: read energy 5.45 pJ against 2.7 pJ (and the limit of 4 pJ), access 3.495 ns at ss, 1.62 V, -40 C against 2.9 ns, offset sigma 8.42 to 9.20 mV against about 7 mV, and the run times of section 4. The split budget of 115 mV is met at every corner (141.8 mV worst, pattern_fast, fs), and so are the read SNM budget (170 mV nominal at fs, 85 C, 1.40 V; 440.7 mV worst of 30 samples there) and the standby budget.
+The budgets of the plan are missed in these places, and each stands on signoff/pending as measured: read energy 5.45 pJ against 2.7 pJ (and the limit of 4 pJ), access 4.893 ns at ss, 1.62 V, -40 C against 2.9 ns (the plan's budget gave the sequencer 1.0 ns, the routed one takes 2.1 ns), offset sigma 8.42 to 9.20 mV against about 7 mV, and the run times of section 4. The split budget of 115 mV is met at every corner (142.3 mV worst, pattern_fast, fs), and so are the read SNM budget (170 mV nominal at fs, 85 C, 1.40 V; 440.7 mV worst of 30 samples there) and the standby budget.
 
 ## 3. Use
 
@@ -129,24 +142,28 @@ The deliberate test bugs of the design review run one at a time, outside CI, wit
 
 ## 4. Run times
 
-A whole-macro bench holds about 2,500 SKY130 transistors, 1,536 of them in the array, and ngspice solves 13,557 equations for it, since every transistor model carries its own body-resistor network. Every simulation runs with `bypass=1 chgtol=3e-15` besides KLU (signoff/vasram.toml, [spice]), and both pattern benches with a maximum step of 2 ns. The times below are those of the sign-off inside `.ci/run` on a clean clone of commit cd13f04 with HOME empty (`signoff run signoff/vasram.toml` with signoff's default number of cores, four ngspice runs at once when looked at, and nothing else running on the 8 cores), each a single-thread ngspice run, timed from its deck to the last write of its log (run.sp to run.log in the run folder). That run gave every figure of section 2 to the digits shown, and the same time points as the sign-off of section 2.
+A whole-macro bench holds about 2,500 SKY130 transistors, 1,536 of them in the array, and ngspice solves 13,557 equations for it, since every transistor model carries its own body-resistor network. Every simulation runs with `bypass=1 chgtol=3e-15` besides KLU (signoff/vasram.toml, [spice]), and both pattern benches with a maximum step of 2 ns. The times below are those of the sign-off inside `.ci/run` on a clean clone of commit eeebc45 with HOME empty (`signoff run signoff/vasram.toml` with signoff's default number of cores, eight ngspice runs at once while the pattern benches ran, and no other simulation on the 8 cores when looked at), each a single-thread run, timed from its deck or command to the last write of its run folder. That run gave every figure of section 2 to the digits shown. With the sequencer's delay of 2.2 and 3.8 ns the pattern runs take about as many time points as before (22,243 to 29,197, against 22,466 to 29,141 with 0.8 ns) but ran longer, eight at once beside the new benches.
 
 | Bench | Corner | Time points | Time of one run |
 |---|---|---|---|
-| pattern_fast, 73 cycles of 10 ns | tt | 24,017 | 16 min 51 s |
-| pattern_fast | ss, -40 C | 26,507 | 18 min 7 s |
-| pattern_fast | ss, 85 C | 22,971 | 15 min 50 s |
-| pattern_fast | ff | 23,385 | 16 min 6 s |
-| pattern_fast | sf | 27,108 | 19 min 42 s |
-| pattern_fast | fs | 22,466 | 16 min 11 s |
-| pattern_lv, 73 cycles of 40 ns | tt | 25,229 | 16 min 48 s |
-| pattern_lv | ss, -40 C | 28,019 | 18 min 48 s |
-| pattern_lv | ss, 85 C | 24,003 | 16 min 10 s |
-| pattern_lv | ff | 24,604 | 15 min 46 s |
-| pattern_lv | sf | 29,141 | 20 min 35 s |
-| pattern_lv | fs | 23,289 | 15 min 59 s |
+| pattern_fast, 73 cycles of 10 ns | tt | 24,213 | 17 min 1 s |
+| pattern_fast | ss, -40 C | 25,832 | 18 min 55 s |
+| pattern_fast | ss, 85 C | 22,386 | 19 min 54 s |
+| pattern_fast | ff | 23,153 | 16 min 44 s |
+| pattern_fast | sf | 26,672 | 20 min 42 s |
+| pattern_fast | fs | 22,243 | 16 min 2 s |
+| pattern_lv, 73 cycles of 40 ns | tt | 25,603 | 16 min 56 s |
+| pattern_lv | ss, -40 C | 27,918 | 19 min 51 s |
+| pattern_lv | ss, 85 C | 24,164 | 19 min 34 s |
+| pattern_lv | ff | 24,500 | 17 min 5 s |
+| pattern_lv | sf | 29,197 | 25 min 15 s |
+| pattern_lv | fs | 23,253 | 20 min 24 s |
+| trim_search, 32 reads of slice_read in four ngspice runs | ss | | 11 min 22 s |
+| model, read-path and slice decks, Icarus, 11-cycle cut of pattern_fast | tt | | 5 min 12 s |
+| flow, synthesis to detailed route and timing at three corners | none | | 1 min 27 s |
+| sequencer, testbench and reset run in Icarus | none | | a few seconds |
 
-The whole of `.ci/run`, with the sequencer library's build, the measurement tests, both sign-off configurations and the print of signoff/pending, used 225.0 core minutes (13,398.6 s of user and 103.0 s of system time, /usr/bin/time) and took 38 min 9 s of wall time; the twelve pattern runs took 206.9 of those core minutes, and the runs of the five short benches (offset, snm, standby, trim_step, bridges), each timed from the first to the last file of its run folder, about 15 in all. The budgets were 10 min for one pattern_fast run, 12 min for one pattern_lv run and 180 core minutes for the whole sign-off, and all three are missed. On a machine with 2 cores, with the runs shared evenly, the sign-off would take about 113 min, just within CI's 120 min, with no margin for a slower core or an uneven share. An earlier sign-off of the same design, run with `-j 6` beside up to four other ngspice runs on the same 8 cores, used 291.5 core minutes: the runs slow down by about a quarter when the machine is full. The slice's own configuration (signoff/slice.toml) takes about 2 min on 2 cores.
+The whole of `.ci/run`, with the sequencer library's build, the tests, both sign-off configurations and the print of signoff/pending, used 271.1 core minutes (16,154.0 s of user and 113.3 s of system time, /usr/bin/time) and took 47 min 6 s of wall time. The twelve pattern runs took 228.4 of those minutes, trim_search 11.4, model 5.2 and its rerun under the planted fault about as much, offset 12.0, snm 4.1, flow 1.5, standby 1.2 and the rest less than a minute each. The budgets were 10 min for one pattern_fast run, 12 min for one pattern_lv run and 180 core minutes for the whole sign-off, and all three are missed. On a machine with 2 cores, with the runs shared evenly, the sign-off would take about 136 min, past CI's 120 min. The earlier sign-off of commit cd13f04, before the model, trim search and flow, used 225.0 core minutes and 38 min 9 s. An earlier sign-off run with `-j 6` beside up to four other ngspice runs on the same 8 cores used 291.5 core minutes: the runs slow down by about a quarter when the machine is full. The slice's own configuration (signoff/slice.toml) takes about 2 min on 2 cores.
 
 The time goes into the transistors, not into the extraction. ngspice's own account of the first 115 ns of pattern_fast at fs (`rusage all`, run outside signoff) gave 179 s with the extracted slice and 178 s with the slice's schematic, the same iterations within 2%, and in both 75% of the transient's time in loading the device models and 14% in factoring the matrix. About a quarter of the time points are rejected and retried (1,102 of 4,107).
 

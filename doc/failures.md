@@ -70,7 +70,7 @@ With the repaired read path the read costs 4.53 to 4.60 pJ on the schematic with
 
 ## 16. Sequencer slower than the testbenches assumed
 
-The plan gave the co-simulated sequencer an output delay of 0.8 ns, the clock to output of one flop at the slow Liberty corner, and every transistor bench used it. The routed sequencer took 2.92 ns from the CLK port to WL_EN and PRE_N at ss_n40C_1v60 with the 5% derate (flow): 0.57 ns of clock tree, 0.82 to 0.89 ns of flop (dfrtn comes in one size), 0.37 ns of XOR, 0.80 ns of the OR that formed WL_EN from RD_EN and WR_EN, and 0.30 ns of port buffer. WL_EN and PRE_N now come from a toggle pair of their own, one XOR after the flops like RD_EN and WR_EN, and the outputs drive their ports without a buffer, which gives 2.10 ns at ss_n40C_1v60 and 3.67 ns at ss_n40C_1v40. The pattern benches give the sequencer 2.2 ns in fast mode and 3.8 ns in the low-voltage mode at every corner, and two project rows hold the flow's figures below those. The fast-mode access at ss, -40 C rose from 3.495 to 4.893 ns (pattern_fast, ss, extracted slice, limit 5 ns).
+The plan gave the co-simulated sequencer an output delay of 0.8 ns, the clock to output of one flop at the slow Liberty corner, and every transistor bench used it. The routed sequencer took 2.92 ns from the CLK port to WL_EN and PRE_N at ss_n40C_1v60 with the 5% derate (flow): 0.57 ns of clock tree, 0.82 to 0.89 ns of flop (dfrtn comes in one size), 0.37 ns of XOR, 0.80 ns of the OR that formed WL_EN from RD_EN and WR_EN, and 0.30 ns of port buffer. WL_EN and PRE_N now come from a toggle pair of their own, one XOR after the flops like RD_EN and WR_EN, and the outputs drive their ports without a buffer, which gives 2.12 ns at ss_n40C_1v60 and 3.70 ns at ss_n40C_1v40 (flow, with the inputs held to the pin window). The pattern benches give the sequencer 2.2 ns in fast mode and 3.8 ns in the low-voltage mode at every corner, and two project rows hold the flow's figures below those. The fast-mode access at ss, -40 C rose from 3.495 to 4.893 ns (pattern_fast, ss, extracted slice, limit 5 ns).
 
 ## 17. Latch nodes of a read counted in the next write
 

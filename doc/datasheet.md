@@ -1,0 +1,230 @@
+# vasram 32 x 8 SRAM macro
+
+## 1. Design
+
+vasram is a 32-word by 8-bit single-port SRAM macro in SKY130 for the scratchpad of a microcontroller. It runs in a fast mode at 100 MHz from 1.62 to 1.98 V and in a low-voltage mode at 25 MHz from 1.40 to 1.98 V, over -40 to 85 C. Both modes use the same netlist and differ only in supply, clock period and the static TRIM code.
+
+The array holds 16 rows of 16 six-transistor cells. A[4:1] selects the row and A[0] one column of each pair through a transmission-gate 2:1 mux, so bit b of every word lives in columns 2b and 2b+1, which share one sense amplifier and one write driver. A read develops a small split on the bitlines and data lines, and a clocked latch sense amplifier with PMOS isolation devices resolves it. The sense enable (SAE) comes through an inverter delay chain that starts at the far end of a replica wordline, so the wordline delay is common to the cell and the chain, and the sense window is the chain's tap delay alone. A 3-bit code on TRIM[2:0] selects one of eight taps. SAE also closes the open row within two gates, which keeps the bitline swing and the read energy low. A NAND SR latch holds DOUT until the next read.
+
+The sequencer is synthesisable SystemVerilog. It registers the address, the data and the access type at the rising edge of CLK and times the precharge, wordline, read and write strobes from the two clock edges. Every other block is a hand-written transistor netlist on sky130_fd_pr__nfet_01v8 and pfet_01v8. The column slice (one column, both mux legs, the data-line precharge, the sense amplifier and the write driver) is drawn in Magic from the PDK's device generators and simulated from its capacitance extraction in all eight bits.
+
+## 2. Pins
+
+The macro has the following pins. CE, WE, A and D must be stable from 3.0 ns before to 0.5 ns after the rising edge of CLK (section 9).
+
+| Pin | Direction | Description |
+|---|---|---|
+| CLK | input | clock, 50% duty cycle, 10 ns period in fast mode and 40 ns in low-voltage mode |
+| RST_N | input | asynchronous reset of the sequencer and the output latches, active low; released in the low phase of CLK |
+| CE | input | chip enable, registered at the rising edge |
+| WE | input | write enable, registered |
+| A[4:0] | input | word address, registered |
+| D[7:0] | input | write data, registered in a write |
+| TRIM[2:0] | input | sense-enable delay code, static in each mode (section 7), changed only between accesses |
+| DOUT[7:0] | output | read data, held until the next read, rated for 20 fF each |
+| VDD | supply | array and periphery supply, the mode's supply |
+| VDDS | supply | sequencer and its input and output buffers, same level as VDD |
+| VSS | ground | |
+
+A cycle with CE low starts no access and keeps the precharge on. RST_N low ends any strobe at once, keeps the wordlines off and the precharge on, and clears DOUT to 0x00. It should be asserted between accesses and held low for at least one clock period: a write that RST_N cuts short leaves its word unknown, and a reset in the middle of an access is not characterised at the transistor level (section 10). SAE is gated by the read strobe, so a change of TRIM outside a read cannot fire it.
+
+## 3. Block diagram
+
+The sequencer drives the periphery through seq_io, the timing block gates the row decoder and the column select, and the sense-enable chain starts at the far end of the replica wordline. Each of the eight bits holds a drawn slice, the neighbouring column and an output latch.
+
+```
+  CLK RST_N CE WE A[4:0] D[7:0]                         TRIM[2:0]
+            |                                               |
+      +-----v------+   +------------------------+           |
+      |  seq_io    |<->| sequencer (SV)         |           |
+      +-----+------+   +------------------------+           |
+            | PRE_N WL_EN RD_EN WR_EN A_Q D_Q               |
+      +-----v------------------------+   RWL   +------------v-+
+      | timing: settle, read end,    |<--------| sae_delay    |
+      | ISO, write gate, precharge   | FIRE_N, | 8 taps, RD_EN|
+      | interlock                    | SAE_N   | foot, driver |
+      +--+-----------+------------+--+         +------+-------+
+         | WLE       | REN        | SELEN             | SAE
+  +------v-------+ +-v----------+ +v-----------+       |
+  | predecoder x2| | replica_wl | | col_select |       |
+  | wl_driver x16| +------------+ +-----+------+       |
+  +------+-------+                      | SEL0/1      |
+         | WL[15:0]                     |             |
+  +------v------------------------------v-------------v-------+
+  | bit x8: slice (column, two mux legs, data-line precharge, |
+  |         sense_amp, write_driver), neighbour column,       |---> DOUT[7:0]
+  |         dout_latch                                        |
+  +-----------------------------------------------------------+
+```
+
+![Layout of the column slice](slice_layout.png)
+
+The slice measures 17.46 x 83.02 um with a bitcell of 4.22 x 3.09 um (layout/slice.tcl, `make layout`). Its sense pair is drawn common-centroid.
+
+## 4. Timing
+
+Every access takes one clock cycle. The sequencer registers CE, WE, A and D at the rising edge of CLK, raises RD_EN or WR_EN together with WL_EN and PRE_N, and ends the strobe at the falling edge. The strobes reach the array 2.2 ns after each clock edge in fast mode (section 9). The diagram shows a read and a write in fast mode at tt, with the strobes as the array receives them and one character for 0.2 ns. Its edges are placed from the stages below and from the wordline's open time in pattern_fast at tt (0.58 ns).
+
+```
+ns           0    1    2    3    4    5    6    7    8    9    10
+             |    |    |    |    |    |    |    |    |    |    |
+Read
+CLK          /‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________________________/
+A, CE, WE    =========================X=========================
+RD_EN        ____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________
+WL           ________________/‾‾\_______________________________
+SAE          __________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________
+DOUT         ====================X==============================
+Write
+CLK          /‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________________________/
+A, CE, WE, D =========================X=========================
+WR_EN        ____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________
+WL           ________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________
+```
+
+In a read the row opens after the address settle delay, the sense enable fires one trimmed window after the replica wordline's far end, and the row closes two gates later. SAE stays high until RD_EN falls, and the precharge then restores the bitlines, data lines and latch nodes before the next access reaches the array. In a write the row stays open for the whole strobe, and the isolation devices keep the sense amplifier and DOUT off the data lines until the precharge has started. The inputs change at the falling edge in every testbench.
+
+The table gives the read's stages at tt, 1.80 V, 27 C, trim code 2, from the model bench's block simulations (model, tt, extracted slice), which are the timed model's parameters.
+
+| Stage | From | To | Delay (ns) | Time from CLK (ns) |
+|---|---|---|---|---|
+| clock to strobe | CLK at the pin | WL_EN at the timing block | 2.411 | 2.411 |
+| settle | WL_EN | row enable | 0.384 | 2.795 |
+| wordline | row enable | replica wordline, far end | 0.359 | 3.155 |
+| sense window, code 2 | replica wordline | SAE | 0.421 | 3.576 |
+| resolve | SAE | latch node | 0.120 | 3.696 |
+| output | latch node | DOUT, 20 fF | 0.315 | 4.011 |
+
+## 5. Operating conditions
+
+The macro is specified in the two modes below, with 20 fF on each output. The five corners of the sign-off combine the process corners of the PDK with the ends of these ranges.
+
+| Mode | Supply | Clock | TRIM code | Temperature |
+|---|---|---|---|---|
+| fast | 1.62 to 1.98 V | 100 MHz, 50% duty cycle | 2 | -40 to 85 C |
+| low-voltage | 1.40 to 1.98 V | 25 MHz, 50% duty cycle | 2 | -40 to 85 C |
+
+| Corner | Devices | Fast-mode supply | Low-voltage supply | Temperature | PDK res and cap |
+|---|---|---|---|---|---|
+| tt | typical | 1.80 V | 1.80 V | 27 C | typical |
+| ss | slow | 1.62 V | 1.40 V | -40 C (access rows also at 85 C) | high |
+| ff | fast | 1.98 V | 1.98 V | 85 C | low |
+| sf | slow NMOS, fast PMOS | 1.62 V | 1.40 V | -40 C | typical |
+| fs | fast NMOS, slow PMOS | 1.62 V | 1.40 V | 85 C | typical |
+
+The res and cap settings of a corner reach the PDK's passive models, which no block uses. The slice's extracted wiring keeps its nominal values at every corner, and the crossing runs outside CI scale it against the devices (doc/crossings.md).
+
+## 6. Characteristics
+
+The table gives every row of the specification and the project's own rows, each with the worst figure over the corners that the row names, from one run of `.ci/run` on a clean clone of commit eeebc45 (`signoff run` on signoff/vasram.toml and signoff/slice.toml). The view names how the macro was simulated: extracted means that the column slice of all eight bits is its capacitance extraction and every other block its schematic; schematic means that the bench holds no slice.
+
+| Row | Condition | Limit | Figure | Bench, corner, view |
+|---|---|---|---|---|
+| function_fast_tt, bit_errors_fast | fast-mode checkerboard, 32 words written and read | 0 bit errors | 0 at every corner | pattern_fast, all five corners, extracted |
+| function_lv_tt, bit_errors_lv | low-voltage inverse checkerboard | 0 bit errors | 0 at every corner | pattern_lv, all five corners, extracted |
+| access_fast | CLK to DOUT, 20 fF, 1.62 V, -40 C | at most 5.0 ns | 4.893 ns | pattern_fast, ss, extracted |
+| access_fast_hot | the same at 85 C | at most 5.0 ns | 4.859 ns | pattern_fast, ss at 85 C, extracted |
+| access_lv_stretch, access_lv_stretch_hot | CLK to DOUT, 1.40 V, -40 C and 85 C | at most 15 ns (stretch) | 8.220 ns and 7.502 ns | pattern_lv, ss, extracted |
+| split_fast | split at SAE, every corner | at least 100 mV | 142.3 mV | pattern_fast, fs, extracted |
+| split_lv | split at SAE, every corner | at least 100 mV | 146.7 mV | pattern_lv, fs, extracted |
+| offset_sigma | untrimmed, 30 samples, 1.40 and 1.98 V, every corner | at most 15 mV | 9.20 mV sigma (8.42 to 9.20 mV) | offset, ss at 1.40 V, schematic |
+| snm_fast | worst of 30 samples, 1.62 V, every corner | at least 100 mV | 428.6 mV | snm, sf, schematic |
+| snm_lv | worst of 30 samples, 1.40 V, every corner | at least 100 mV | 354.7 mV | snm, sf, schematic |
+| read_energy | per read, 1.80 V, 27 C | at most 4 pJ | 5.45 pJ, missed | pattern_fast, tt, extracted |
+| standby_leakage, standby_leakage_stretch | clock stopped, 1.98 V, 85 C | at most 5 uA (1 uA stretch) | 0.146 uA | standby, ff, extracted |
+| model_agreement | fast-mode access, model against transistors | at most 15% | 0.22% (4.011 against 4.002 ns) | model, tt, model and extracted |
+| sequencer_bench | self-checking testbench around the model | 0 failures | 0 of 7,397 checks | sequencer, Icarus, model |
+| sequencer_reset | outputs unknown after reset | 0 | 0 | sequencer, Icarus, model |
+| flow_slack_slow | 100 MHz, ss_n40C_1v60, 5% derate | at least 0 ns | 0.078 ns | flow, routed |
+| flow_slack_fast | 100 MHz, ff_n40C_1v95, 5% derate | at least 0 ns | 0.325 ns | flow, routed |
+| flow_route | after detailed routing | 0 violations | 0 | flow, routed |
+| sequencer_clk_to_out | CLK to any output, ss_n40C_1v60, 5% derate | at most 2.2 ns | 2.122 ns | flow, routed |
+| sequencer_clk_to_out_lv | the same at ss_n40C_1v40 | at most 3.8 ns | 3.702 ns | flow, routed |
+| sequencer_hold_lv | hold and removal at ss_n40C_1v40 | at least 0 ns | 0.184 ns | flow, routed |
+| trim_code_fast, trim_code_lv | lowest code with 130 mV, both temperatures | code 2, the pattern benches' | 2 and 2 | trim_search, ss, extracted |
+| model_window_step | smallest step of the sense window | at least 10 ps | 16.8 ps | model, tt, extracted |
+| latch_min_fast, latch_min_lv | lowest latch node through the writes | at least 80% | 90.41% and 90.50% | pattern_fast and pattern_lv, ff, extracted |
+| trim_step_sae | highest SAE after a read, TRIM stepped | at most 10% | 0.055% | trim_step, ss at 1.40 V, schematic |
+| sae_release | SAE falls before the replica wordline | at least 0 ns | 0.521 ns | trim_step, ss at 1.40 V, schematic |
+| bridge_rise_threshold, bridge_fall_threshold, bridge_high_level | co-simulation bridges | 58 to 62%, 38 to 42%, at most 10 mV | 60.26%, 39.75%, 0 mV | bridges, all corners, schematic |
+| slice_split (signoff/slice.toml) | slice_read, tt, ss and ff, both modes | at least 100 mV | 155.7 mV | slice_read, ff at 1.98 V, extracted |
+| DRC and LVS of the slice (signoff/slice.toml) | KLayout and Magic DRC, netgen LVS | no error, match | no error, match | slice layout |
+
+The pattern benches give the following figures at each corner, fast mode from the fast-mode supply and low-voltage mode from its own, on the extracted slice.
+
+| Corner | Fast split (mV) | Fast access (ns) | Fast energy (pJ) | Low-voltage split (mV) | Low-voltage access (ns) | Low-voltage energy (pJ) |
+|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 175.4 | 4.006 | 5.45 | 184.2 | 5.595 | 5.46 |
+| ss, 1.62 / 1.40 V, -40 C | 225.4 | 4.893 | 4.43 | 199.1 | 8.220 | 3.31 |
+| ss, 1.62 / 1.40 V, 85 C | 149.4 | 4.859 | 4.37 | 158.9 | 7.502 | 3.25 |
+| ff, 1.98 V, 85 C | 149.9 | 3.565 | 6.71 | 156.5 | 5.160 | 6.74 |
+| sf, 1.62 / 1.40 V, -40 C | 210.0 | 4.603 | 4.41 | 179.0 | 7.886 | 3.31 |
+| fs, 1.62 / 1.40 V, 85 C | 142.3 | 4.472 | 4.40 | 146.7 | 6.941 | 3.26 |
+
+![Read access against corner](access_corners.png)
+
+![Read of the slice at tt](read_tt.png)
+
+## 7. Trim codes
+
+TRIM[2:0] selects the tap of the sense-enable chain and so the sense window. The code of each mode is the lowest that gives at least 130 mV of split on both mux legs of the extracted slice at ss, at -40 C and at 85 C, so that every corner keeps at least 100 mV. The trim search (benches/trim_search.py) runs slice_read over the eight codes at ss in both modes and picks the code from the table of splits. The table below is that search's output in the run of section 6, in mV, the smallest of the four reads of each code.
+
+| Mode, supply | Temperature | Code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|---|
+| fast, 1.62 V | -40 C | 159.1 | 179.0 | 217.8 | 237.7 | 265.8 | 277.5 | 295.0 | 300.5 |
+| fast, 1.62 V | 85 C | 95.0 | 112.9 | 142.8 | 162.6 | 193.6 | 212.0 | 232.2 | 250.8 |
+| low-voltage, 1.40 V | -40 C | 159.5 | 169.4 | 189.1 | 197.8 | 212.7 | 223.8 | 243.6 | 275.8 |
+| low-voltage, 1.40 V | 85 C | 101.9 | 117.9 | 146.2 | 162.7 | 190.5 | 206.2 | 222.4 | 236.8 |
+
+Both modes take code 2, and the pattern benches tie their TRIM pins to it through 10 kohm. The hot end sets the code in both modes. At code 2 the fast mode keeps 12.8 mV and the low-voltage mode 16.2 mV above the target at 85 C.
+
+![Split against trim code at ss](split_trim.png)
+
+## 8. Timed model
+
+model/vasram_model.sv is a timed real-number SystemVerilog model of the macro around the sequencer's own RTL. A read's access and split are
+
+    access = t_clk_q + t_settle + t_wordline + t_window[TRIM] + t_resolve + t_output
+    split  = i_cell * t_window[TRIM] / (c_bitline + c_dataline)
+
+and the model drives DOUT at the access time of each read. A read strobe that ends before the sense window closes leaves DOUT unknown, and a write cut short by reset leaves its word unknown. The model bench (benches/model/model.tcl) simulates the read path and the slice at the corner it runs at, writes these parameters, runs the model in Icarus on the 11-cycle cut of the fast pattern, runs the same cut on transistors, and compares the worst access. The parameters at tt are given below (model bench, tt, extracted slice).
+
+| Parameter | Value at tt | From |
+|---|---|---|
+| t_clk_q | 2.411 ns | CLK to WL_EN at the timing block, co-simulated sequencer and seq_io |
+| t_settle | 0.384 ns | WL_EN to the row enable |
+| t_wordline | 0.359 ns | row enable to the far end of the replica wordline |
+| t_window, codes 0 to 7 | 0.348, 0.365, 0.421, 0.439, 0.489, 0.512, 0.542, 0.566 ns | replica wordline to SAE |
+| t_resolve | 0.120 ns | SAE to the latch node |
+| t_output | 0.315 ns | latch node to DOUT with 20 fF |
+| i_cell | 58.9 uA | read current of a cell, operating point |
+| c_bitline, c_dataline | 18.3 fF, 37.2 fF | small-signal capacitance of the extracted slice |
+
+With these the model gives an access of 4.011 ns on the 11-cycle cut against 4.002 ns from the transistors, an error of 0.22% (limit 15%). The stage delays come from one deck that holds the read path of one bit with the other seven bits' wiring, so the agreement shows that this reduced read path stands for the whole macro, and the model's sum of stages reproduces it.
+
+The model's split is about 2.4 times the transistors' at tt, because the equation counts the full cell current over the whole window, while the wordline is still rising at the start of the window and the split is shared between bitline and data line. No row judges the model's split; the access is the figure that the model is held to.
+
+## 9. Sequencer
+
+The sequencer (rtl/sequencer.sv) registers the address and write data at the rising edge and builds each strobe from a toggle pair: a flop on the rising edge that departs from its falling-edge copy to start the strobe, and the copy that catches up at the falling edge to end it, so every output is one XOR after two flops and cannot glitch. RD_EN, WR_EN and WL_EN each have their own pair, and PRE_N equals WL_EN. The stock OpenROAD flow (flow/run.sh) synthesises, places and routes it on sky130_fd_sc_hd at 100 MHz with the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) corners and a 5% derate, and times the routed design with one corner's Liberty at a time.
+
+| Figure | ss_n40C_1v60 | ff_n40C_1v95 | ss_n40C_1v40 |
+|---|---|---|---|
+| worst setup or hold slack (ns) | 0.078 | 0.325 | hold 0.184 |
+| CLK to output (ns) | 2.122 | 0.65 | 3.702 |
+| route violations | 0 | | |
+
+The inputs CE, WE, A and D must be stable from 3.0 ns before to 0.5 ns after the rising edge of CLK, and RST_N must rise in the low phase of CLK, from 0.5 ns after the falling edge to 0.5 ns before the rising edge. The flow constrains every output to 2.2 ns from the edge that launches it.
+
+The transistor benches co-simulate the sequencer through Verilator with an output delay of 2.2 ns in fast mode and 3.8 ns in the low-voltage mode at every corner, which is the routed figure at the slow corner rounded up, so the access figures of section 6 carry the sequencer's slowest delay. The sequencer's testbench runs around the timed model in Icarus (benches/sequencer_tb.sv): every address written and read in both checkerboards, reads right after writes, back-to-back reads of complementing words, cycles with CE low, resets in the middle of a read and of a write, and 400 random operations from a fixed seed, 7,397 checks in all. A separate reset run counts the outputs left unknown after reset.
+
+## 10. Known limits
+
+- The read energy misses the specification's limit of 4 pJ: 5.45 pJ at tt on the extracted slice. Sixteen bitlines are restored by about 1.4 V in every read because the unselected column of each pair discharges with the selected one, and about 4.4 pJ remain even without any slice wiring; a divided wordline that opens only the selected column would be needed.
+- The access at ss, -40 C (4.893 ns) carries the sequencer's 2.2 ns, and leaves 0.107 ns to the limit of 5 ns.
+- The sign-off simulates the slice's extraction as fixed capacitors at every corner; the corners' res and cap settings do not scale it. The crossing runs outside CI scale it against the devices (doc/crossings.md).
+- The sense offset is 8.4 to 9.2 mV sigma, untrimmed, against the limit of 15 mV; the split at sense enable is at least 142.3 mV.
+- The sequencer's delay is taken at the slow corner for every corner, so the access at ff is pessimistic by about 1.5 ns (0.65 ns at ff_n40C_1v95 against the 2.2 ns simulated).
+- A reset asserted in the middle of a write clears A_Q and D_Q about one XOR delay before WL_EN and WR_EN fall (0.2 to 0.8 ns by the Liberty figures of the flow's cells at 1.60 and 1.40 V), which could open row 0 with the data 0x00 for that time. No transistor bench asserts reset during an access, and the timing block does not yet take RST_N, so reset is to be asserted between accesses.
+- The model's split is about 2.4 times the transistors' (section 8), and its agreement on access rests on a read-path deck rather than on separately characterised blocks.
+- The whole sign-off takes 271.1 core minutes, more than the 180 that a 2-core machine allows within CI's 120 minutes.
