@@ -15,7 +15,7 @@ The macro has the following pins. CE, WE, A and D must be stable from 3.0 ns bef
 | Pin | Direction | Description |
 |---|---|---|
 | CLK | input | clock, 50% duty cycle, 10 ns period in fast mode and 40 ns in low-voltage mode |
-| RST_N | input | asynchronous reset of the sequencer and the output latches, active low; released in the low phase of CLK |
+| RST_N | input | asynchronous reset of the sequencer and the output latches, active low, released in the low phase of CLK |
 | CE | input | chip enable, registered at the rising edge |
 | WE | input | write enable, registered |
 | A[4:0] | input | word address, registered |
@@ -116,7 +116,7 @@ The res and cap settings of a corner reach the PDK's passive models, which no bl
 
 ## 6. Characteristics
 
-The table gives every row of the specification and the project's own rows, each with the worst figure over the corners that the row names, from one run of `.ci/run` on a clean clone of commit eeebc45 (`signoff run` on signoff/vasram.toml and signoff/slice.toml). The view names how the macro was simulated: extracted means that the column slice of all eight bits is its capacitance extraction and every other block its schematic; schematic means that the bench holds no slice.
+The table gives every row of the specification and the project's own rows, each with the worst figure over the corners that the row names, from one run of `.ci/run` on a clean clone of commit eeebc45 (`signoff run` on signoff/vasram.toml and signoff/slice.toml). The view names how the macro was simulated. Extracted means that the column slice of all eight bits is its capacitance extraction and every other block its schematic, and schematic means that the bench holds no slice.
 
 | Row | Condition | Limit | Figure | Bench, corner, view |
 |---|---|---|---|---|
@@ -202,16 +202,16 @@ and the model drives DOUT at the access time of each read. A read strobe that en
 
 With these the model gives an access of 4.011 ns on the 11-cycle cut against 4.002 ns from the transistors, an error of 0.22% (limit 15%). The stage delays come from one deck that holds the read path of one bit with the other seven bits' wiring, so the agreement shows that this reduced read path stands for the whole macro, and the model's sum of stages reproduces it.
 
-The model's split is about 2.4 times the transistors' at tt, because the equation counts the full cell current over the whole window, while the wordline is still rising at the start of the window and the split is shared between bitline and data line. No row judges the model's split; the access is the figure that the model is held to.
+The model's split is about 2.4 times the transistors' at tt, because the equation counts the full cell current over the whole window, while the wordline is still rising at the start of the window and the split is shared between bitline and data line. No row judges the model's split, and the access is the figure that the model is held to.
 
 ## 9. Sequencer
 
-The sequencer (rtl/sequencer.sv) registers the address and write data at the rising edge and builds each strobe from a toggle pair: a flop on the rising edge that departs from its falling-edge copy to start the strobe, and the copy that catches up at the falling edge to end it, so every output is one XOR after two flops and cannot glitch. RD_EN, WR_EN and WL_EN each have their own pair, and PRE_N equals WL_EN. The stock OpenROAD flow (flow/run.sh) synthesises, places and routes it on sky130_fd_sc_hd at 100 MHz with the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) corners and a 5% derate, and times the routed design with one corner's Liberty at a time.
+The sequencer (rtl/sequencer.sv) registers the address and write data at the rising edge and builds each strobe from a toggle pair: a flop on the rising edge that departs from its falling-edge copy to start the strobe, and the copy that catches up at the falling edge to end it, so every strobe is one XOR after two flops and cannot glitch. RD_EN, WR_EN and WL_EN each have their own pair, and PRE_N equals WL_EN. The stock OpenROAD flow (flow/run.sh) synthesises, places and routes it on sky130_fd_sc_hd at 100 MHz with the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) corners and a 5% derate, and times the routed design with one corner's Liberty at a time.
 
 | Figure | ss_n40C_1v60 | ff_n40C_1v95 | ss_n40C_1v40 |
 |---|---|---|---|
 | worst setup or hold slack (ns) | 0.078 | 0.325 | hold 0.184 |
-| CLK to output (ns) | 2.122 | 0.65 | 3.702 |
+| CLK to output (ns) | 2.122 | 0.658 | 3.702 |
 | route violations | 0 | | |
 
 The inputs CE, WE, A and D must be stable from 3.0 ns before to 0.5 ns after the rising edge of CLK, and RST_N must rise in the low phase of CLK, from 0.5 ns after the falling edge to 0.5 ns before the rising edge. The flow constrains every output to 2.2 ns from the edge that launches it.
@@ -220,11 +220,11 @@ The transistor benches co-simulate the sequencer through Verilator with an outpu
 
 ## 10. Known limits
 
-- The read energy misses the specification's limit of 4 pJ: 5.45 pJ at tt on the extracted slice. Sixteen bitlines are restored by about 1.4 V in every read because the unselected column of each pair discharges with the selected one, and about 4.4 pJ remain even without any slice wiring; a divided wordline that opens only the selected column would be needed.
+- The read energy misses the specification's limit of 4 pJ with 5.45 pJ at tt on the extracted slice. Sixteen bitlines are restored by about 1.4 V in every read because the unselected column of each pair discharges with the selected one, and about 4.4 pJ remain even without any slice wiring; a divided wordline that opens only the selected column would be needed.
 - The access at ss, -40 C (4.893 ns) carries the sequencer's 2.2 ns, and leaves 0.107 ns to the limit of 5 ns.
-- The sign-off simulates the slice's extraction as fixed capacitors at every corner; the corners' res and cap settings do not scale it. The crossing runs outside CI scale it against the devices (doc/crossings.md).
-- The sense offset is 8.4 to 9.2 mV sigma, untrimmed, against the limit of 15 mV; the split at sense enable is at least 142.3 mV.
-- The sequencer's delay is taken at the slow corner for every corner, so the access at ff is pessimistic by about 1.5 ns (0.65 ns at ff_n40C_1v95 against the 2.2 ns simulated).
+- The sign-off simulates the slice's extraction as fixed capacitors at every corner, which the corners' res and cap settings do not scale. The crossing runs outside CI scale it against the devices (doc/crossings.md).
+- The sense offset is 8.4 to 9.2 mV sigma, untrimmed, against the limit of 15 mV, while the split at sense enable is at least 142.3 mV.
+- The sequencer's delay is taken at the slow corner for every corner, so the access at ff is pessimistic by about 1.5 ns (0.658 ns at ff_n40C_1v95 against the 2.2 ns simulated).
 - A reset asserted in the middle of a write clears A_Q and D_Q about one XOR delay before WL_EN and WR_EN fall (0.2 to 0.8 ns by the Liberty figures of the flow's cells at 1.60 and 1.40 V), which could open row 0 with the data 0x00 for that time. No transistor bench asserts reset during an access, and the timing block does not yet take RST_N, so reset is to be asserted between accesses.
 - The model's split is about 2.4 times the transistors' (section 8), and its agreement on access rests on a read-path deck rather than on separately characterised blocks.
-- The whole sign-off takes 271.1 core minutes, more than the 180 that a 2-core machine allows within CI's 120 minutes.
+- The whole sign-off takes 271.1 core minutes against a budget of 180, and on a machine with 2 cores it would take about 136 min, past CI's 120 min.
