@@ -37,18 +37,9 @@ source [file join $model::root benches gen_pattern.tcl]
 # Files and environment
 # ----------------------------------------------------------------------
 
-proc model::readText {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc model::writeText {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+# the file helpers of gen_pattern.tcl
+interp alias {} model::readText  {} gen::readText
+interp alias {} model::writeText {} gen::writeText
 
 proc model::environment {} {
     set settings {}
