@@ -79,3 +79,7 @@ With the strobes 2.2 ns after the clock, the first pattern_fast run at ss, -40 C
 ## 18. Model's parameter reader
 
 The first reader of model/vasram_model.sv took a repeated entry at its later value, accepted an infinite value (1e400, which gave an infinite sense time), and read t_window3 as t_window3_ns. It now reads line by line and stops on each of these, and tests/model_params.test holds one case for each.
+
+## 19. Model's sense window short
+
+The first model bench read the sense window (replica wordline to SAE) 23 ps short at tt, and the model's access came out 0.64% below the transistors'. Its read-path deck holds one bit, and the other seven slices' extracted wiring on the shared nets was missing, 16 fF of it on SAE alone. The deck now adds seven times each shared port's wiring from the slice's extraction (SAE, ISO, PRE_N, the write enable, the column selects and the wordlines), and the error at tt is 0.22% (model, tt, extracted slice).
