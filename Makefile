@@ -107,8 +107,9 @@ sequencer:
 # crossings: each block's shortest bench once at each corner crossing
 # (benches/crossings.py), with the 11-cycle cuts of both pattern benches
 # (SHORT_PATTERNS, from gen_pattern.tcl -short in build/short), and the
-# slice's benches with its extracted wiring scaled high and low; figures in
-# build/crossings.md, of which a run rewrites only the sections it runs.
+# slice's benches with its wiring from the PDK's maximum and minimum
+# capacitance extraction (wiring-scale); figures in build/crossings.md, of
+# which a run rewrites only the sections it runs.
 # CROSSING_BENCHES, SHORT_PATTERNS and CROSSINGS narrow the run, e.g.
 #   make crossings CROSSING_BENCHES=trim_step CROSSINGS=ss_cold_1v40
 #
@@ -119,7 +120,8 @@ sequencer:
 # wiring-scale: the slice extracted in the kit's maximum and minimum
 # capacitance styles and with its wires widened and narrowed by the kit's
 # width tolerance, each net against the nominal extraction, in
-# build/wiring_scale/wiring_scale.md (the scale of the wiring crossings).
+# build/wiring_scale/wiring_scale.md. Its maximum and minimum extractions
+# give the wiring crossings their capacitors.
 
 JOBS             ?= 2
 SHORT_PATTERNS   ?= pattern_fast pattern_lv
@@ -145,11 +147,11 @@ trim-sweep:
 model: $(COSIM) layout
 	signoff sim signoff/vasram.toml model --corner tt
 
-crossings: $(COSIM) layout
+crossings: $(COSIM) wiring-scale
 	tclsh benches/gen_pattern.tcl fast -short
 	tclsh benches/gen_pattern.tcl lv -short
 	python3 benches/crossings.py --jobs $(JOBS) --benches $(CROSSING_BENCHES) \
-	    --crossings $(CROSSINGS) --extra-benches "$(subst $(eval) ,$(comma),$(strip $(SHORT_PATTERNS)))"
+	    --crossings $(CROSSINGS) --styles $(BUILD)/wiring_scale --extra-benches "$(subst $(eval) ,$(comma),$(strip $(SHORT_PATTERNS)))"
 
 wiring-scale: layout
 	$(PYTHON_EXE) layout/wiring_scale.py $(SLICE_GDS) $(BUILD)/wiring_scale

@@ -9,7 +9,7 @@
 # every figure and row line that signoff prints to build/crossings.md.
 #
 #   python3 benches/crossings.py [--jobs N] [--benches a,b] [--crossings x,y]
-#                                [--extra-benches p,q]
+#                                [--extra-benches p,q] [--styles DIR]
 #
 # The supply a deck reads is found in the deck itself: a deck that uses
 # {vdd_lv} (the low-voltage mode) gets the crossing's supply as vdd_lv,
@@ -38,13 +38,16 @@
 #
 # A corner's res and cap do not reach the slice's extracted wiring, which
 # signoff writes as fixed capacitors. The wiring crossings therefore take
-# the slice from `signoff extract` (build/extracted/slice.spice), scale
-# every capacitor by WIRING_SCALE and give the result to a copy of the
-# configuration as the slice's netlist (build/crossings/wiring_LEVEL.toml,
-# and wiring_LEVEL_short.toml for the short patterns). Only the benches
-# that hold the slice run there: slice_read in both modes, and the short
-# patterns. A run rewrites the sections of --table (corner crossings,
-# wiring crossings) that it runs and keeps the other.
+# the slice from `signoff extract` (build/extracted/slice.spice) and give
+# each capacitor its value from Magic's extraction of the same layout in
+# the kit's maximum (wiring high) or minimum (wiring low) capacitance
+# style, written by make wiring-scale under --styles. The result goes to a
+# copy of the configuration as the slice's netlist
+# (build/crossings/wiring_LEVEL.toml, and wiring_LEVEL_short.toml for the
+# short patterns). Only the benches that hold the slice run there:
+# slice_read in both modes, and the short patterns. A run rewrites the
+# sections of --table (corner crossings, wiring crossings) that it runs and
+# keeps the other.
 
 import argparse
 import concurrent.futures
@@ -84,15 +87,12 @@ CROSSINGS = [
      "ff devices, res and cap high, 85 C, 1.98 V"),
 ]
 
-# Wiring scale. Magic's extraction of the slice in the kit's maximum and
-# minimum capacitance styles, ngspice(hrhc) and ngspice(lrlc), moves each
-# net by +13.8 to +32.5% and -5.7 to -19.9% (the wordlines most, the
-# bitlines +24.1 and -13.7%). The kit's width tolerances alone (li 0.014,
-# metal 1 and 2 0.0175 um, half on each edge of wires 0.17 um wide at a
-# 0.45 um pitch, rounded up to 0.010 um on Magic's 5 nm grid) move them by
-# +1.6 to +5.3% and -1.1 to -4.2% (make wiring-scale). The wider spread is
-# rounded outward.
-WIRING_SCALE = {"high": 1.35, "low": 0.80}
+# wiring level: Magic's extraction style and its folder under --styles
+STYLES = {"high": ("ngspice(hrhc)", "max"), "low": ("ngspice(lrlc)", "min")}
+NOMINAL = "nominal"
+
+# nets whose capacitance section 2 prints at each level
+SHOWN_NETS = ["BL", "BLB", "BLN", "BLBN", "Q", "Q_N", "SAE", "PRE_N", "WL0"]
 
 # name: (corner, temperature, fast-mode supply or None, low-voltage supply,
 #        wiring, what it is)
@@ -144,39 +144,171 @@ def write_short_config(short_config):
 
 
 def extract_slice():
-    """The slice's extraction, written by signoff extract; its capacitor lines."""
+    """The slice's extraction, written by signoff extract."""
     rc = subprocess.call(["signoff", "extract", MAIN, "slice"])
     if rc != 0 or not os.path.exists(EXTRACTED):
         sys.exit("signoff extract %s slice failed (exit %d)" % (MAIN, rc))
-    lines = open(EXTRACTED).read().splitlines()
-    capacitors = [l for l in lines if l[:1] in "Cc"]
-    if not capacitors:
-        sys.exit("no capacitors in " + EXTRACTED)
-    return lines
+    return EXTRACTED
 
 
-def write_scaled_slice(lines, level, out):
+def farads(text):
+    """A capacitance as signoff (3.2e-16) or Magic (0.32f, a bare 0) writes it."""
+    scale = 1e-15 if text.endswith("f") else 1.0
+    try:
+        value = float(text[:-1] if scale != 1.0 else text) * scale
+    except ValueError:
+        return None
+    return value if 0 <= value < float("inf") else None
+
+
+def read_netlist(path):
+    """Ports, devices and capacitors of one flat subcircuit."""
+    ports, devices, capacitors = None, [], []
+    for number, line in enumerate(open(path), 1):
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        key = fields[0][0].upper()
+        if fields[0].lower() == ".subckt" and ports is None and len(fields) >= 2:
+            ports = fields[2:]
+        elif fields[0].lower() == ".ends" and ports is not None:
+            break
+        elif key == "X" and len(fields) >= 6 and "=" not in "".join(fields[1:6]):
+            devices.append((fields[0], tuple(fields[1:5]), tuple(fields[5:])))
+        elif key == "C" and len(fields) == 4 and farads(fields[3]) is not None:
+            capacitors.append((fields[0], fields[1], fields[2], farads(fields[3])))
+        else:
+            sys.exit("%s:%d: unread line: %s" % (path, number, line.strip()))
+    if ports is None or not devices or not capacitors:
+        sys.exit("%s: no subcircuit, devices or capacitors" % path)
+    return ports, devices, capacitors
+
+
+def pair_values(path, capacitors, names=None, against=EXTRACTED):
+    """Capacitance of each unordered net pair, under NAMES if given."""
+    values = {}
+    for _, first, second, value in capacitors:
+        if names is not None:
+            if first not in names or second not in names:
+                sys.exit("%s: net %s of a capacitor matches no net of %s"
+                         % (path, first if first not in names else second, against))
+            first, second = names[first], names[second]
+        pair = tuple(sorted((first, second)))
+        values[pair] = values.get(pair, 0.0) + value
+    return values
+
+
+def match_nets(ports, devices, magic_devices, path, against=EXTRACTED):
+    """Each net of Magic's flat extraction named as in signoff's.
+
+    The ports keep their label in both netlists. A device of signoff's
+    extraction is bound to the one device of Magic's with the same model and
+    sizes whose terminals agree with every net bound so far, and its other
+    terminals are bound with it; parallel copies (the same terminals) are
+    interchangeable. Device order plays no part, and a device with no or
+    several candidates that differ stops the match.
+    """
+    names = dict((port, port) for port in ports)
+    taken = set(ports)
+    left = list(devices)
+    spare = list(magic_devices)
+
+    def binding(terminals, candidate):
+        local = {}
+        for net, other in zip(terminals, candidate):
+            known = names.get(other, local.get(other))
+            if known is None:
+                if net in taken or net in local.values():
+                    return None
+                local[other] = net
+            elif known != net:
+                return None
+        return local
+
+    while left:
+        progress = False
+        for device in list(left):
+            fits = [(other, binding(device[1], other[1])) for other in spare
+                    if other[2] == device[2]]
+            fits = [(other, local) for other, local in fits if local is not None]
+            if not fits or len(set(other[1] for other, _ in fits)) > 1:
+                continue
+            other, local = fits[0]
+            names.update(local)
+            taken.update(local.values())
+            left.remove(device)
+            spare.remove(other)
+            progress = True
+        if not progress:
+            sys.exit("%s: %d devices of %s match no single device, first %s %s"
+                     % (path, len(left), against, left[0][0], " ".join(left[0][1])))
+    if spare:
+        sys.exit("%s: %d devices more than %s" % (path, len(spare), against))
+    return names
+
+
+def wiring_slice(extracted, nominal, style, level, out):
+    """signoff's extraction with each capacitor's value from STYLE.
+
+    signoff's extraction and Magic's flat extractions come from the same
+    GDS, but only the ports carry the same names, so the nets are bound
+    through the devices (match_nets) and the capacitors by net pair. The
+    nominal style's capacitors must then give signoff's own values, pair
+    for pair, which proves the binding and the extraction settings; the
+    kit style must hold the same devices and net pairs as the nominal one,
+    under the same names, since Magic names a net by its position.
+    """
+    ports, devices, capacitors = read_netlist(extracted)
+    _, nominal_devices, nominal_capacitors = read_netlist(nominal)
+    _, style_devices, style_capacitors = read_netlist(style)
+    names = match_nets(ports, devices, nominal_devices, nominal, extracted)
+    if sorted(style_devices) != sorted(nominal_devices):
+        sys.exit("%s: the devices differ from %s" % (style, nominal))
+
+    own = pair_values(extracted, capacitors)
+    if len(own) != len(capacitors):
+        sys.exit("%s: a net pair has more than one capacitor" % extracted)
+    nominal_values = pair_values(nominal, nominal_capacitors, names, extracted)
+    style_values = pair_values(style, style_capacitors, names, extracted)
+    if set(style_values) != set(nominal_values):
+        sys.exit("%s: net pairs differ from %s: %s" % (style, nominal, " ".join(
+            "-".join(p) for p in sorted(set(style_values) ^ set(nominal_values))[:3])))
+
+    # Magic writes a capacitor that nets to nothing as a bare 0, and signoff
+    # leaves it out; a kit style must not give such a pair a value.
+    for pair, value in sorted(nominal_values.items()):
+        if pair in own:
+            if abs(value - own[pair]) > 1e-4 * own[pair] + 1e-21:
+                sys.exit("%s: %s-%s is %.6g F against %.6g F in %s"
+                         % (nominal, pair[0], pair[1], value, own[pair], extracted))
+        elif value > 0 or style_values[pair] > 0:
+            sys.exit("%s: %s-%s has no capacitor in %s" % (
+                nominal if value > 0 else style, pair[0], pair[1], extracted))
+    missing = [pair for pair in own if pair not in nominal_values]
+    if missing:
+        sys.exit("%s: %s-%s has no capacitor in %s" % (extracted, missing[0][0], missing[0][1], nominal))
+
     path = os.path.join(out, "wiring", "slice_%s.spice" % level)
     os.makedirs(os.path.dirname(path), exist_ok=True)
-    scale = WIRING_SCALE[level]
-    total = [0.0, 0.0]
     with open(path, "w") as f:
-        f.write("* generated by benches/crossings.py: %s with every capacitor times %.2f\n"
-                % (EXTRACTED, scale))
-        for line in lines:
-            if line[:1] in "Cc":
-                fields = line.split()
-                try:
-                    value = float(fields[3])
-                except (IndexError, ValueError):
-                    sys.exit("unread capacitor in %s: %s" % (EXTRACTED, line))
-                if len(fields) != 4:
-                    sys.exit("unread capacitor in %s: %s" % (EXTRACTED, line))
-                total[0] += value
-                total[1] += value * scale
-                line = "%s %s %s %.6g" % (fields[0], fields[1], fields[2], value * scale)
-            f.write(line + "\n")
-    return path, total
+        f.write("* generated by benches/crossings.py: %s with each capacitor from %s\n"
+                % (extracted, style))
+        for line in open(extracted):
+            fields = line.split()
+            if fields and fields[0][0] in "Cc":
+                line = "%s %s %s %.6g\n" % (fields[0], fields[1], fields[2],
+                                             style_values[tuple(sorted(fields[1:3]))])
+            f.write(line)
+    return path, own, dict((pair, style_values[pair]) for pair in own)
+
+
+def net_totals(values):
+    """Each net's capacitance, the sum over the pairs it is in."""
+    totals = {}
+    for pair, value in values.items():
+        for net in pair:
+            totals[net] = totals.get(net, 0.0) + value
+    return totals
 
 
 def slice_row():
@@ -384,29 +516,60 @@ def corner_section(results, args):
             % (CONFIG, SHORT_CONFIG, args.out))
 
 
-def wiring_section(results, totals, args):
+def level_table(levels):
+    """Capacitance of the whole slice and of its main nets at each level."""
+    nominal = levels["nominal"]
+    totals = dict((level, net_totals(values)) for level, values in levels.items())
+    rows = ["| Net | Nominal (fF) | Wiring high (fF) | Change | Wiring low (fF) | Change |",
+            "|---|---|---|---|---|---|"]
+
+    def row(name, base, high, low):
+        rows.append("| %s | %.2f | %.2f | %+.1f%% | %.2f | %+.1f%% |" % (
+            name, base * 1e15, high * 1e15, 100 * (high / base - 1),
+            low * 1e15, 100 * (low / base - 1)))
+
+    row("whole slice", *[sum(levels[level].values()) for level in ("nominal", "high", "low")])
+    for net in SHOWN_NETS:
+        row(net, *[totals[level][net] for level in ("nominal", "high", "low")])
+
+    text = "\n".join(rows) + "\n\n"
+    for level in ("high", "low"):
+        ratios = [levels[level][pair] / value for pair, value in nominal.items()
+                  if value > 0 and levels[level][pair] > 0]
+        zero = [pair for pair, value in levels[level].items() if value == 0 and nominal[pair] > 0]
+        text += ("At wiring %s the %d capacitors take %.2f to %.2f times their nominal value"
+                 % (level, len(nominal), min(ratios), max(ratios)))
+        if zero:
+            text += (", except %s (%.2f aF nominal), which the %s style writes as 0" % (
+                ", ".join("-".join(pair) for pair in zero),
+                sum(nominal[pair] for pair in zero) * 1e18, STYLES[level][0]))
+        text += ". "
+    return text.rstrip() + "\n"
+
+
+def wiring_section(results, levels, args):
     return ("## 2. Wiring crossings\n\n"
             "Written by `make crossings` (benches/crossings.py) on %s. "
-            "The slice's extraction (%s, %.1f fF in all) is simulated with every capacitor "
-            "scaled by %.2f (wiring high, %.1f fF) or %.2f (wiring low, %.1f fF) against the devices of the corners below, "
-            "each at one temperature and the supplies given. Every other block is the schematic. "
+            "The slice's extraction (%s, from `signoff extract`) is simulated at two wiring levels "
+            "against the devices of the corners below, each at one temperature and the supplies given. "
+            "At wiring high each of its capacitors takes the value that Magic extracts for the same net pair "
+            "of the same layout in the PDK's maximum capacitance style, %s, and at wiring low in the minimum "
+            "style, %s (make wiring-scale). No value is scaled or rounded. "
+            "The nets are matched through the devices, and the nominal style must reproduce every capacitor "
+            "of signoff's extraction before a level is written. Every other block is the schematic. "
             "slice_read runs in both modes (lv = 0 from vdd with a 10 ns period, lv = 1 from vdd_lv with 40 ns), "
             "and the 11-cycle cuts of both pattern benches run in their own modes. "
             "slice_read is held to the slice's own row (slice_split of %s, at least 100 mV), "
             "which the wiring configurations add. "
             "The other short benches hold no slice and are not run here.\n\n"
-            "The scale comes from Magic's extraction of the slice (make wiring-scale). "
-            "The kit's maximum and minimum capacitance styles move each net by +13.8 to +32.5%% "
-            "and by -5.7 to -19.9%%, the bitlines by +24.1 and -13.7%%. The kit's width tolerances "
-            "alone (li 0.014 um, metal 1 and 2 0.0175 um, half on each edge, rounded up to 0.010 um on "
-            "Magic's 5 nm grid) move them by +1.6 to +5.3%% and by -1.1 to -4.2%%. "
-            "The wider spread, +32.5 and -19.9%%, is rounded outward.\n\n"
-            "The figures that the specification's rows judge are summarised in the following table. "
+            "The capacitance of the whole slice and of its main nets at each level, each net's being the sum "
+            "of every capacitor on it, is given in the following table.\n\n"
+            % (time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), EXTRACTED,
+               STYLES["high"][0], STYLES["low"][0], SLICE_CONFIG)
+            + level_table(levels)
+            + "\nThe figures that the specification's rows judge are summarised in the following table. "
             "read_energy is specified at tt alone (1.8 V, 27 C), so wherever a short fast-mode pattern runs here "
             "its figure is printed as missed without being a case of the specification.\n\n"
-            % (time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), EXTRACTED, totals["low"][0] * 1e15,
-               WIRING_SCALE["high"], totals["high"][1] * 1e15, WIRING_SCALE["low"], totals["low"][1] * 1e15,
-               SLICE_CONFIG)
             + wiring_summary(results)
             + "\n" + wiring_misses(results)
             + "\nEvery figure and row line of each run is given in the following table.\n\n"
@@ -446,6 +609,7 @@ def main():
         [c[0] for c in CROSSINGS] + [c[0] for c in WIRING_CROSSINGS]))
     ap.add_argument("--extra-benches", default="")
     ap.add_argument("--short-config", default="build/short/short.toml")
+    ap.add_argument("--styles", default="build/wiring_scale")
     ap.add_argument("--out", default="build/crossings")
     ap.add_argument("--table", default="build/crossings.md")
     args = ap.parse_args()
@@ -468,18 +632,24 @@ def main():
     jobs = corner_jobs(crossings, benches + extra, extra, decks, short_decks, args)
     corner_count = len(jobs)
 
-    # the slice's wiring, scaled, and a configuration for each level
-    totals = {}
+    # the slice at each wiring level, and a configuration for each
+    levels = {}
     if wiring:
         for bench in extra:
             if bench not in WIRING_BENCHES or bench not in short_decks:
                 sys.exit("wiring crossings: no short pattern %s in %s" % (bench, args.short_config))
-        lines = extract_slice()
+        extracted = extract_slice()
+        nominal = os.path.join(args.styles, NOMINAL, "extracted.spice")
         row = slice_row()
         configs, short_configs = {}, {}
-        for level in WIRING_SCALE:
-            netlist, totals[level] = write_scaled_slice(lines, level, args.out)
-            about = "the slice's extracted capacitors times %.2f (%s)" % (WIRING_SCALE[level], netlist)
+        for level, (style, folder) in STYLES.items():
+            source = os.path.join(args.styles, folder, "extracted.spice")
+            for path in (nominal, source):
+                if not os.path.exists(path):
+                    sys.exit("no %s: run make wiring-scale first" % path)
+            netlist, own, levels[level] = wiring_slice(extracted, nominal, source, level, args.out)
+            levels["nominal"] = own
+            about = "the slice's extracted capacitors from Magic's %s style (%s)" % (style, netlist)
             configs[level] = os.path.join(args.out, "wiring_%s.toml" % level)
             write_wiring_config(MAIN, configs[level], netlist, about, row)
             if extra:
@@ -522,7 +692,7 @@ def main():
     if crossings:
         sections["1"] = corner_section(results[:corner_count], args)
     if wiring:
-        sections["2"] = wiring_section(results[corner_count:], totals, args)
+        sections["2"] = wiring_section(results[corner_count:], levels, args)
     with open(args.table, "w") as f:
         f.write("<!-- generated by benches/crossings.py (make crossings) -->\n")
         f.write("# Crossing runs\n\n")

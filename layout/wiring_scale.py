@@ -11,7 +11,9 @@
 # kit's width tolerance on each edge. The tolerance is read from the kit's
 # res_high__cap_high corner and rounded up to Magic's 5 nm grid. Each net's
 # capacitance (the sum of every capacitor on it) is compared with the
-# nominal extraction, and the table goes to DIR/wiring_scale.md.
+# nominal extraction, and the table goes to DIR/wiring_scale.md. The
+# wiring crossings (benches/crossings.py) take their capacitors from the
+# netlists left in DIR/nominal, DIR/max and DIR/min.
 
 import math
 import os
