@@ -63,50 +63,65 @@ Commands: `signoff sim benches/crossings.toml BENCH --corner C --at ...` (the sh
 
 ## 2. Wiring crossings
 
-Written by `make crossings` (benches/crossings.py) on 2026-12-25 16:18 UTC. The slice's extraction (build/extracted/slice.spice, 171.9 fF in all) is simulated with every capacitor scaled by 1.35 (wiring high, 232.1 fF) or 0.80 (wiring low, 137.5 fF) against the devices of the corners below, each at one temperature and the supplies given. Every other block is the schematic. slice_read runs in both modes (lv = 0 from vdd with a 10 ns period, lv = 1 from vdd_lv with 40 ns), and the 11-cycle cuts of both pattern benches run in their own modes. slice_read is held to the slice's own row (slice_split of signoff/slice.toml, at least 100 mV), which the wiring configurations add. The other short benches hold no slice and are not run here.
+Written by `make crossings` (benches/crossings.py) on 2026-12-25 18:27 UTC. The slice's extraction (build/extracted/slice.spice, from `signoff extract`) is simulated at two wiring levels against the devices of the corners below, each at one temperature and the supplies given. At wiring high each of its capacitors takes the value that Magic extracts for the same net pair of the same layout in the PDK's maximum capacitance style, ngspice(hrhc), and at wiring low in the minimum style, ngspice(lrlc) (make wiring-scale). No value is scaled or rounded. The nets are matched through the devices, and the nominal style must reproduce every capacitor of signoff's extraction before a level is written. Every other block is the schematic. slice_read runs in both modes (lv = 0 from vdd with a 10 ns period, lv = 1 from vdd_lv with 40 ns), and the 11-cycle cuts of both pattern benches run in their own modes. slice_read is held to the slice's own row (slice_split of signoff/slice.toml, at least 100 mV), which the wiring configurations add. The other short benches hold no slice and are not run here.
 
-The scale comes from Magic's extraction of the slice (make wiring-scale). The kit's maximum and minimum capacitance styles move each net by +13.8 to +32.5% and by -5.7 to -19.9%, the bitlines by +24.1 and -13.7%. The kit's width tolerances alone (li 0.014 um, metal 1 and 2 0.0175 um, half on each edge, rounded up to 0.010 um on Magic's 5 nm grid) move them by +1.6 to +5.3% and by -1.1 to -4.2%. The wider spread, +32.5 and -19.9%, is rounded outward.
+The capacitance of the whole slice and of its main nets at each level, each net's being the sum of every capacitor on it, is given in the following table.
+
+| Net | Nominal (fF) | Wiring high (fF) | Change | Wiring low (fF) | Change |
+|---|---|---|---|---|---|
+| whole slice | 171.91 | 205.01 | +19.3% | 154.52 | -10.1% |
+| BL | 12.22 | 15.16 | +24.1% | 10.55 | -13.7% |
+| BLB | 12.21 | 14.89 | +22.0% | 10.72 | -12.2% |
+| BLN | 3.75 | 4.42 | +17.9% | 3.53 | -5.7% |
+| BLBN | 3.60 | 4.30 | +19.3% | 3.37 | -6.5% |
+| Q | 12.24 | 14.83 | +21.1% | 11.12 | -9.2% |
+| Q_N | 12.44 | 14.71 | +18.3% | 11.44 | -8.0% |
+| SAE | 2.32 | 2.94 | +26.4% | 2.00 | -13.8% |
+| PRE_N | 7.64 | 9.64 | +26.2% | 6.43 | -15.8% |
+| WL0 | 1.23 | 1.62 | +31.5% | 1.01 | -17.6% |
+
+At wiring high the 498 capacitors take 0.54 to 1.97 times their nominal value, except Q_N-WR_EN (1.25 aF nominal), which the ngspice(hrhc) style writes as 0. At wiring low the 498 capacitors take 0.54 to 1.18 times their nominal value.
 
 The figures that the specification's rows judge are summarised in the following table. read_energy is specified at tt alone (1.8 V, 27 C), so wherever a short fast-mode pattern runs here its figure is printed as missed without being a case of the specification.
 
 | Crossing | slice_read split, fast / lv (mV) | read errors | slice_read access, fast / lv (ns) | pattern split, fast / lv (mV) | bit errors, fast / lv | pattern access, fast / lv (ns) | Rows missed, runs failed |
 |---|---|---|---|---|---|---|---|
-| ss_wire_high | 177.06 / 161.44 | 0 / 0 | 3.4626 / 5.164 | 197.44 / 173.89 | 0 / 0 | 3.6043 / 5.3951 | pattern_fast_short: read_energy, missed on the schematic; signoff sim exit 1 |
-| ss_wire_low | 246.82 / 209.35 | 0 / 0 | 3.33 / 4.9418 | 265.16 / 217.6 | 0 / 0 | 3.432 / 5.1363 | pattern_fast_short: read_energy, missed on the schematic; signoff sim exit 1 |
-| ff_wire_high | 109.33 / 109.67 | 0 / 0 | 2.2333 / 2.2326 | 125.71 / 123.54 | 0 / 0 | 2.2307 / 2.2313 | pattern_fast_short: read_energy, missed on the schematic; signoff sim exit 1 |
-| ff_wire_low | 166.6 / 165.05 | 0 / 0 | 2.1254 / 2.1254 | 183.79 / 180.98 | 0 / 0 | 2.1359 / 2.1408 | pattern_fast_short: read_energy, missed on the schematic; signoff sim exit 1 |
-| fs_wire_high | 107.05 / 106.98 | 0 / 0 | 3.0707 / 3.9219 | 121.26 / 118.62 | 0 / 0 | 3.1571 / 4.0352 | pattern_fast_short: read_energy, missed on the schematic; signoff sim exit 1 |
-| ff_1v40_wire_high | not run / 98.82 | not run / 0 | not run / 3.4407 | not run / 108.68 | not run / 0 | not run / 3.4942 | slice_read_lv: slice_split, missed on the schematic; signoff sim exit 1 |
+| ss_wire_high | 201.13 / 179.18 | 0 / 0 | 4.7877 / 8.0529 | 221.35 / 190.83 | 0 / 0 | 4.9299 / 8.2925 | pattern_fast_short: read_energy, missed on the schematic; signoff sim exit 1 |
+| ss_wire_low | 221.29 / 190.4 | 0 / 0 | 4.7417 / 7.997 | 240.2 / 199.37 | 0 / 0 | 4.8655 / 8.1963 | pattern_fast_short: read_energy, missed on the schematic; signoff sim exit 1 |
+| ff_wire_high | 130.33 / 130.58 | 0 / 0 | 3.565 / 5.1669 | 145.68 / 143.77 | 0 / 0 | 3.5884 / 5.1863 | pattern_fast_short: read_energy, missed on the schematic; signoff sim exit 1 |
+| ff_wire_low | 146.64 / 142.81 | 0 / 0 | 3.5354 / 5.1368 | 161.15 / 159.27 | 0 / 0 | 3.5523 / 5.1498 | pattern_fast_short: read_energy, missed on the schematic; signoff sim exit 1 |
+| fs_wire_high | 124.93 / 123.52 | 0 / 0 | 4.4491 / 6.8863 | 138.6 / 135.23 | 0 / 0 | 4.5069 / 6.9924 | pattern_fast_short: read_energy, missed on the schematic; signoff sim exit 1 |
+| ff_1v40_wire_high | not run / 115.63 | not run / 0 | not run / 6.3067 | not run / 124.61 | not run / 0 | not run / 6.3917 | none |
 
-Every run printed its figures. Rows missed: read_energy at ss_wire_high (pattern_fast_short, 4.75172 pJ against at most 4), ss_wire_low (pattern_fast_short, 4.26697 pJ against at most 4), ff_wire_high (pattern_fast_short, 7.21588 pJ against at most 4), ff_wire_low (pattern_fast_short, 6.48613 pJ against at most 4), fs_wire_high (pattern_fast_short, 4.71423 pJ against at most 4); slice_split at ff_1v40_wire_high (slice_read_lv, 98.82002 mV against at least 100).
+Every run printed its figures. Rows missed: read_energy at ss_wire_high (pattern_fast_short, 4.63176 pJ against at most 4), ss_wire_low (pattern_fast_short, 4.33355 pJ against at most 4), ff_wire_high (pattern_fast_short, 7.03 pJ against at most 4), ff_wire_low (pattern_fast_short, 6.60259 pJ against at most 4), fs_wire_high (pattern_fast_short, 4.59475 pJ against at most 4).
 
 Every figure and row line of each run is given in the following table.
 
 | Crossing | Bench | Run time (s) | Figures and rows |
 |---|---|---|---|
-| ss_wire_high (ss devices, -40 C, 1.62 / 1.40 V, wiring high) | slice_read | 17 | slice_read ss lv=0.0 temp=-40.0 vdd=1.62: s0=-0.28037, s1=0.17706, s2=-0.25634, s3=0.2354, d0=1.4329e-05, d1=1.62, d2=-3.1737e-06, d3=1.62, e0=3.7503e-09, e1=1.3733e-08, e2=2.3732e-08, e3=3.3738e-08, o0=4.3835e-09, o1=1.4463e-08, o2=2.4362e-08, o3=3.4391e-08, split_mv=177.06, split_leg0_0_mv=280.37, split_leg0_1_mv=235.4, split_leg1_0_mv=256.34, split_leg1_1_mv=177.06, read_errors=0, sae_ns=2.7503, access_ns=3.4626<br>row slice_split, met on the schematic: 177.0631 mV (at least 100) at ss lv=0.0 temp=-40.0 vdd=1.62 |
-| ss_wire_high (ss devices, -40 C, 1.62 / 1.40 V, wiring high) | slice_read_lv | 24 | slice_read ss lv=1.0 temp=-40.0 vdd_lv=1.4: s0=-0.25176, s1=0.16144, s2=-0.21368, s3=0.21984, d0=-3.3909e-07, d1=1.4, d2=1.752e-07, d3=1.4, e0=4.9936e-09, e1=4.4971e-08, e2=8.4971e-08, e3=1.2497e-07, o0=6.0123e-09, o1=4.6164e-08, o2=8.5983e-08, o3=1.2603e-07, split_mv=161.44, split_leg0_0_mv=251.76, split_leg0_1_mv=219.84, split_leg1_0_mv=213.68, split_leg1_1_mv=161.44, read_errors=0, sae_ns=3.9936, access_ns=5.164<br>row slice_split, met on the schematic: 161.4426 mV (at least 100) at ss lv=1.0 temp=-40.0 vdd_lv=1.4 |
-| ss_wire_high (ss devices, -40 C, 1.62 / 1.40 V, wiring high) | pattern_fast_short | 181 | pattern_fast ss temp=-40.0 vdd=1.62: bit_errors=0, split_mv=197.44, access_ns=3.6043, energy_pj=4.7517, bl_min_mv=141.07, wl_open_ns=0.87022, rwl_lead_ps=45.449, latch_min_pct=91.32, reads_timed=5<br>row function_fast_tt, met on the schematic: 0 (at most 0) at ss temp=-40.0 vdd=1.62<br>row bit_errors_fast, met on the schematic: 0 (at most 0) at ss temp=-40.0 vdd=1.62<br>row access_fast, met on the schematic: 3.60432 ns (at most 5) at ss temp=-40.0 vdd=1.62<br>row access_fast_hot, met on the schematic: 3.60432 ns (at most 5) at ss temp=-40.0 vdd=1.62<br>row split_fast, met on the schematic: 197.435 mV (at least 100) at ss temp=-40.0 vdd=1.62<br>row read_energy, missed on the schematic: 4.75172 pJ (at most 4) at ss temp=-40.0 vdd=1.62<br>row latch_min_fast, met on the schematic: 91.3197 % (at least 80) at ss temp=-40.0 vdd=1.62<br>signoff sim exit 1; see build/crossings/ss_wire_high/pattern_fast_short.log |
-| ss_wire_high (ss devices, -40 C, 1.62 / 1.40 V, wiring high) | pattern_lv_short | 196 | pattern_lv ss temp=-40.0 vdd_lv=1.4: bit_errors=0, split_mv=173.89, access_ns=5.3951, energy_pj=3.5619, bl_min_mv=6.705, wl_open_ns=1.4414, rwl_lead_ps=59.779, latch_min_pct=91.891, reads_timed=5<br>row function_lv_tt, met on the schematic: 0 (at most 0) at ss temp=-40.0 vdd_lv=1.4<br>row bit_errors_lv, met on the schematic: 0 (at most 0) at ss temp=-40.0 vdd_lv=1.4<br>row split_lv, met on the schematic: 173.892 mV (at least 100) at ss temp=-40.0 vdd_lv=1.4<br>row access_lv_stretch, met on the schematic: 5.39513 ns (at most 15) at ss temp=-40.0 vdd_lv=1.4<br>row access_lv_stretch_hot, met on the schematic: 5.39513 ns (at most 15) at ss temp=-40.0 vdd_lv=1.4<br>row latch_min_lv, met on the schematic: 91.8915 % (at least 80) at ss temp=-40.0 vdd_lv=1.4 |
-| ss_wire_low (ss devices, -40 C, 1.62 / 1.40 V, wiring low) | slice_read | 13 | slice_read ss lv=0.0 temp=-40.0 vdd=1.62: s0=-0.35822, s1=0.24682, s2=-0.30824, s3=0.31921, d0=-3.7236e-06, d1=1.62, d2=1.1382e-06, d3=1.62, e0=3.7471e-09, e1=1.3727e-08, e2=2.373e-08, e3=3.3735e-08, o0=4.33e-09, o1=1.4303e-08, o2=2.4313e-08, o3=3.4292e-08, split_mv=246.82, split_leg0_0_mv=358.22, split_leg0_1_mv=319.21, split_leg1_0_mv=308.24, split_leg1_1_mv=246.82, read_errors=0, sae_ns=2.7471, access_ns=3.33<br>row slice_split, met on the schematic: 246.8205 mV (at least 100) at ss lv=0.0 temp=-40.0 vdd=1.62 |
-| ss_wire_low (ss devices, -40 C, 1.62 / 1.40 V, wiring low) | slice_read_lv | 30 | slice_read ss lv=1.0 temp=-40.0 vdd_lv=1.4: s0=-0.29812, s1=0.20935, s2=-0.24726, s3=0.2714, d0=2.7914e-07, d1=1.4, d2=-1.1778e-07, d3=1.4, e0=4.9879e-09, e1=4.4965e-08, e2=8.4965e-08, e3=1.2497e-07, o0=5.9313e-09, o1=4.5942e-08, o2=8.5908e-08, o3=1.259e-07, split_mv=209.35, split_leg0_0_mv=298.12, split_leg0_1_mv=271.4, split_leg1_0_mv=247.26, split_leg1_1_mv=209.35, read_errors=0, sae_ns=3.9879, access_ns=4.9418<br>row slice_split, met on the schematic: 209.3478 mV (at least 100) at ss lv=1.0 temp=-40.0 vdd_lv=1.4 |
-| ss_wire_low (ss devices, -40 C, 1.62 / 1.40 V, wiring low) | pattern_fast_short | 178 | pattern_fast ss temp=-40.0 vdd=1.62: bit_errors=0, split_mv=265.16, access_ns=3.432, energy_pj=4.267, bl_min_mv=-20.633, wl_open_ns=0.87699, rwl_lead_ps=35.945, latch_min_pct=93.977, reads_timed=5<br>row function_fast_tt, met on the schematic: 0 (at most 0) at ss temp=-40.0 vdd=1.62<br>row bit_errors_fast, met on the schematic: 0 (at most 0) at ss temp=-40.0 vdd=1.62<br>row access_fast, met on the schematic: 3.43198 ns (at most 5) at ss temp=-40.0 vdd=1.62<br>row access_fast_hot, met on the schematic: 3.43198 ns (at most 5) at ss temp=-40.0 vdd=1.62<br>row split_fast, met on the schematic: 265.161 mV (at least 100) at ss temp=-40.0 vdd=1.62<br>row read_energy, missed on the schematic: 4.26697 pJ (at most 4) at ss temp=-40.0 vdd=1.62<br>row latch_min_fast, met on the schematic: 93.9767 % (at least 80) at ss temp=-40.0 vdd=1.62<br>signoff sim exit 1; see build/crossings/ss_wire_low/pattern_fast_short.log |
-| ss_wire_low (ss devices, -40 C, 1.62 / 1.40 V, wiring low) | pattern_lv_short | 185 | pattern_lv ss temp=-40.0 vdd_lv=1.4: bit_errors=0, split_mv=217.6, access_ns=5.1363, energy_pj=3.1947, bl_min_mv=-55.141, wl_open_ns=1.4562, rwl_lead_ps=42.809, latch_min_pct=94.173, reads_timed=5<br>row function_lv_tt, met on the schematic: 0 (at most 0) at ss temp=-40.0 vdd_lv=1.4<br>row bit_errors_lv, met on the schematic: 0 (at most 0) at ss temp=-40.0 vdd_lv=1.4<br>row split_lv, met on the schematic: 217.6 mV (at least 100) at ss temp=-40.0 vdd_lv=1.4<br>row access_lv_stretch, met on the schematic: 5.13632 ns (at most 15) at ss temp=-40.0 vdd_lv=1.4<br>row access_lv_stretch_hot, met on the schematic: 5.13632 ns (at most 15) at ss temp=-40.0 vdd_lv=1.4<br>row latch_min_lv, met on the schematic: 94.1727 % (at least 80) at ss temp=-40.0 vdd_lv=1.4 |
-| ff_wire_high (ff devices, 85 C, 1.98 V, wiring high) | slice_read | 19 | slice_read ff lv=0.0 temp=85.0 vdd=1.98: s0=-0.20551, s1=0.10933, s2=-0.20271, s3=0.1535, d0=8.2949e-06, d1=1.98, d2=1.1093e-06, d3=1.98, e0=2.8279e-09, e1=1.2822e-08, e2=2.2824e-08, e3=3.2824e-08, o0=3.1688e-09, o1=1.3233e-08, o2=2.3158e-08, o3=3.3172e-08, split_mv=109.33, split_leg0_0_mv=205.51, split_leg0_1_mv=153.5, split_leg1_0_mv=202.71, split_leg1_1_mv=109.33, read_errors=0, sae_ns=1.8279, access_ns=2.2333<br>row slice_split, met on the schematic: 109.3339 mV (at least 100) at ff lv=0.0 temp=85.0 vdd=1.98 |
-| ff_wire_high (ff devices, 85 C, 1.98 V, wiring high) | slice_read_lv | 36 | slice_read ff lv=1.0 temp=85.0 vdd_lv=1.98: s0=-0.20551, s1=0.10967, s2=-0.20054, s3=0.15416, d0=1.4037e-06, d1=1.98, d2=2.9712e-07, d3=1.98, e0=2.8279e-09, e1=4.2823e-08, e2=8.2824e-08, e3=1.2283e-07, o0=3.1688e-09, o1=4.3233e-08, o2=8.316e-08, o3=1.2318e-07, split_mv=109.67, split_leg0_0_mv=205.51, split_leg0_1_mv=154.16, split_leg1_0_mv=200.54, split_leg1_1_mv=109.67, read_errors=0, sae_ns=1.8279, access_ns=2.2326<br>row slice_split, met on the schematic: 109.6679 mV (at least 100) at ff lv=1.0 temp=85.0 vdd_lv=1.98 |
-| ff_wire_high (ff devices, 85 C, 1.98 V, wiring high) | pattern_fast_short | 181 | pattern_fast ff temp=85.0 vdd=1.98: bit_errors=0, split_mv=125.71, access_ns=2.2307, energy_pj=7.2159, bl_min_mv=750.24, wl_open_ns=0.43176, rwl_lead_ps=37.348, latch_min_pct=91.409, reads_timed=5<br>row function_fast_tt, met on the schematic: 0 (at most 0) at ff temp=85.0 vdd=1.98<br>row bit_errors_fast, met on the schematic: 0 (at most 0) at ff temp=85.0 vdd=1.98<br>row access_fast, met on the schematic: 2.23068 ns (at most 5) at ff temp=85.0 vdd=1.98<br>row access_fast_hot, met on the schematic: 2.23068 ns (at most 5) at ff temp=85.0 vdd=1.98<br>row split_fast, met on the schematic: 125.712 mV (at least 100) at ff temp=85.0 vdd=1.98<br>row read_energy, missed on the schematic: 7.21588 pJ (at most 4) at ff temp=85.0 vdd=1.98<br>row latch_min_fast, met on the schematic: 91.4091 % (at least 80) at ff temp=85.0 vdd=1.98<br>signoff sim exit 1; see build/crossings/ff_wire_high/pattern_fast_short.log |
-| ff_wire_high (ff devices, 85 C, 1.98 V, wiring high) | pattern_lv_short | 192 | pattern_lv ff temp=85.0 vdd_lv=1.98: bit_errors=0, split_mv=123.54, access_ns=2.2313, energy_pj=7.2366, bl_min_mv=747.48, wl_open_ns=0.43224, rwl_lead_ps=38.25, latch_min_pct=91.38, reads_timed=5<br>row function_lv_tt, met on the schematic: 0 (at most 0) at ff temp=85.0 vdd_lv=1.98<br>row bit_errors_lv, met on the schematic: 0 (at most 0) at ff temp=85.0 vdd_lv=1.98<br>row split_lv, met on the schematic: 123.542 mV (at least 100) at ff temp=85.0 vdd_lv=1.98<br>row access_lv_stretch, met on the schematic: 2.23134 ns (at most 15) at ff temp=85.0 vdd_lv=1.98<br>row access_lv_stretch_hot, met on the schematic: 2.23134 ns (at most 15) at ff temp=85.0 vdd_lv=1.98<br>row latch_min_lv, met on the schematic: 91.38 % (at least 80) at ff temp=85.0 vdd_lv=1.98 |
-| ff_wire_low (ff devices, 85 C, 1.98 V, wiring low) | slice_read | 18 | slice_read ff lv=0.0 temp=85.0 vdd=1.98: s0=-0.27987, s1=0.1666, s2=-0.24395, s3=0.23215, d0=-1.4539e-05, d1=1.98, d2=2.0377e-06, d3=1.98, e0=2.8258e-09, e1=1.282e-08, e2=2.2821e-08, e3=3.2824e-08, o0=3.1254e-09, o1=1.311e-08, o2=2.3117e-08, o3=3.3099e-08, split_mv=166.6, split_leg0_0_mv=279.87, split_leg0_1_mv=232.15, split_leg1_0_mv=243.95, split_leg1_1_mv=166.6, read_errors=0, sae_ns=1.8258, access_ns=2.1254<br>row slice_split, met on the schematic: 166.6004 mV (at least 100) at ff lv=0.0 temp=85.0 vdd=1.98 |
-| ff_wire_low (ff devices, 85 C, 1.98 V, wiring low) | slice_read_lv | 35 | slice_read ff lv=1.0 temp=85.0 vdd_lv=1.98: s0=-0.27987, s1=0.16505, s2=-0.24501, s3=0.22879, d0=-1.9656e-07, d1=1.98, d2=5.5319e-07, d3=1.98, e0=2.8258e-09, e1=4.2819e-08, e2=8.2823e-08, e3=1.2282e-07, o0=3.1254e-09, o1=4.3111e-08, o2=8.3119e-08, o3=1.231e-07, split_mv=165.05, split_leg0_0_mv=279.87, split_leg0_1_mv=228.79, split_leg1_0_mv=245.01, split_leg1_1_mv=165.05, read_errors=0, sae_ns=1.8258, access_ns=2.1254<br>row slice_split, met on the schematic: 165.0486 mV (at least 100) at ff lv=1.0 temp=85.0 vdd_lv=1.98 |
-| ff_wire_low (ff devices, 85 C, 1.98 V, wiring low) | pattern_fast_short | 194 | pattern_fast ff temp=85.0 vdd=1.98: bit_errors=0, split_mv=183.79, access_ns=2.1359, energy_pj=6.4861, bl_min_mv=462.49, wl_open_ns=0.43383, rwl_lead_ps=32.442, latch_min_pct=90.337, reads_timed=5<br>row function_fast_tt, met on the schematic: 0 (at most 0) at ff temp=85.0 vdd=1.98<br>row bit_errors_fast, met on the schematic: 0 (at most 0) at ff temp=85.0 vdd=1.98<br>row access_fast, met on the schematic: 2.13592 ns (at most 5) at ff temp=85.0 vdd=1.98<br>row access_fast_hot, met on the schematic: 2.13592 ns (at most 5) at ff temp=85.0 vdd=1.98<br>row split_fast, met on the schematic: 183.793 mV (at least 100) at ff temp=85.0 vdd=1.98<br>row read_energy, missed on the schematic: 6.48613 pJ (at most 4) at ff temp=85.0 vdd=1.98<br>row latch_min_fast, met on the schematic: 90.3372 % (at least 80) at ff temp=85.0 vdd=1.98<br>signoff sim exit 1; see build/crossings/ff_wire_low/pattern_fast_short.log |
-| ff_wire_low (ff devices, 85 C, 1.98 V, wiring low) | pattern_lv_short | 203 | pattern_lv ff temp=85.0 vdd_lv=1.98: bit_errors=0, split_mv=180.98, access_ns=2.1408, energy_pj=6.5072, bl_min_mv=484.81, wl_open_ns=0.4342, rwl_lead_ps=33.324, latch_min_pct=90.288, reads_timed=5<br>row function_lv_tt, met on the schematic: 0 (at most 0) at ff temp=85.0 vdd_lv=1.98<br>row bit_errors_lv, met on the schematic: 0 (at most 0) at ff temp=85.0 vdd_lv=1.98<br>row split_lv, met on the schematic: 180.976 mV (at least 100) at ff temp=85.0 vdd_lv=1.98<br>row access_lv_stretch, met on the schematic: 2.14077 ns (at most 15) at ff temp=85.0 vdd_lv=1.98<br>row access_lv_stretch_hot, met on the schematic: 2.14077 ns (at most 15) at ff temp=85.0 vdd_lv=1.98<br>row latch_min_lv, met on the schematic: 90.2881 % (at least 80) at ff temp=85.0 vdd_lv=1.98 |
-| fs_wire_high (fs devices, 85 C, 1.62 / 1.40 V, wiring high) | slice_read | 15 | slice_read fs lv=0.0 temp=85.0 vdd=1.62: s0=-0.18785, s1=0.10705, s2=-0.1868, s3=0.14524, d0=-3.1908e-06, d1=1.62, d2=-2.9517e-05, d3=1.62, e0=3.4673e-09, e1=1.3451e-08, e2=2.3451e-08, e3=3.3456e-08, o0=4.067e-09, o1=1.4071e-08, o2=2.4024e-08, o3=3.4014e-08, split_mv=107.05, split_leg0_0_mv=187.85, split_leg0_1_mv=145.24, split_leg1_0_mv=186.8, split_leg1_1_mv=107.05, read_errors=0, sae_ns=2.4673, access_ns=3.0707<br>row slice_split, met on the schematic: 107.0494 mV (at least 100) at fs lv=0.0 temp=85.0 vdd=1.62 |
-| fs_wire_high (fs devices, 85 C, 1.62 / 1.40 V, wiring high) | slice_read_lv | 34 | slice_read fs lv=1.0 temp=85.0 vdd_lv=1.4: s0=-0.17907, s1=0.10698, s2=-0.177, s3=0.13974, d0=-2.0554e-07, d1=1.4, d2=6.8614e-07, d3=1.4, e0=4.078e-09, e1=4.406e-08, e2=8.4057e-08, e3=1.2406e-07, o0=4.9046e-09, o1=4.4922e-08, o2=8.4861e-08, o3=1.2483e-07, split_mv=106.98, split_leg0_0_mv=179.07, split_leg0_1_mv=139.74, split_leg1_0_mv=177, split_leg1_1_mv=106.98, read_errors=0, sae_ns=3.078, access_ns=3.9219<br>row slice_split, met on the schematic: 106.9809 mV (at least 100) at fs lv=1.0 temp=85.0 vdd_lv=1.4 |
-| fs_wire_high (fs devices, 85 C, 1.62 / 1.40 V, wiring high) | pattern_fast_short | 204 | pattern_fast fs temp=85.0 vdd=1.62: bit_errors=0, split_mv=121.26, access_ns=3.1571, energy_pj=4.7142, bl_min_mv=633.82, wl_open_ns=0.73895, rwl_lead_ps=65.829, latch_min_pct=93.917, reads_timed=5<br>row function_fast_tt, met on the schematic: 0 (at most 0) at fs temp=85.0 vdd=1.62<br>row bit_errors_fast, met on the schematic: 0 (at most 0) at fs temp=85.0 vdd=1.62<br>row access_fast, met on the schematic: 3.15707 ns (at most 5) at fs temp=85.0 vdd=1.62<br>row access_fast_hot, met on the schematic: 3.15707 ns (at most 5) at fs temp=85.0 vdd=1.62<br>row split_fast, met on the schematic: 121.263 mV (at least 100) at fs temp=85.0 vdd=1.62<br>row read_energy, missed on the schematic: 4.71423 pJ (at most 4) at fs temp=85.0 vdd=1.62<br>row latch_min_fast, met on the schematic: 93.9174 % (at least 80) at fs temp=85.0 vdd=1.62<br>signoff sim exit 1; see build/crossings/fs_wire_high/pattern_fast_short.log |
-| fs_wire_high (fs devices, 85 C, 1.62 / 1.40 V, wiring high) | pattern_lv_short | 210 | pattern_lv fs temp=85.0 vdd_lv=1.4: bit_errors=0, split_mv=118.62, access_ns=4.0352, energy_pj=3.4898, bl_min_mv=504.57, wl_open_ns=1.0255, rwl_lead_ps=98.37, latch_min_pct=94.876, reads_timed=5<br>row function_lv_tt, met on the schematic: 0 (at most 0) at fs temp=85.0 vdd_lv=1.4<br>row bit_errors_lv, met on the schematic: 0 (at most 0) at fs temp=85.0 vdd_lv=1.4<br>row split_lv, met on the schematic: 118.617 mV (at least 100) at fs temp=85.0 vdd_lv=1.4<br>row access_lv_stretch, met on the schematic: 4.03524 ns (at most 15) at fs temp=85.0 vdd_lv=1.4<br>row access_lv_stretch_hot, met on the schematic: 4.03524 ns (at most 15) at fs temp=85.0 vdd_lv=1.4<br>row latch_min_lv, met on the schematic: 94.8756 % (at least 80) at fs temp=85.0 vdd_lv=1.4 |
+| ss_wire_high (ss devices, -40 C, 1.62 / 1.40 V, wiring high) | slice_read | 14 | slice_read ss lv=0.0 temp=-40.0 vdd=1.62: s0=-0.29049, s1=0.20113, s2=-0.26616, s3=0.25348, d0=3.1623e-05, d1=1.5598, d2=1.4712e-05, d3=1.5844, e0=5.1502e-09, e1=1.5132e-08, e2=2.5132e-08, e3=3.5138e-08, o0=5.7769e-09, o1=1.5788e-08, o2=2.5751e-08, o3=3.5755e-08, split_mv=201.13, split_leg0_0_mv=290.49, split_leg0_1_mv=253.48, split_leg1_0_mv=266.16, split_leg1_1_mv=201.13, read_errors=0, sae_ns=4.1502, access_ns=4.7877<br>row slice_split, met on the schematic: 201.1345 mV (at least 100) at ss lv=0.0 temp=-40.0 vdd=1.62 |
+| ss_wire_high (ss devices, -40 C, 1.62 / 1.40 V, wiring high) | slice_read_lv | 30 | slice_read ss lv=1.0 temp=-40.0 vdd_lv=1.4: s0=-0.25617, s1=0.17918, s2=-0.22106, s3=0.23068, d0=-6.9755e-07, d1=1.4, d2=5.2255e-07, d3=1.4, e0=7.9928e-09, e1=4.797e-08, e2=8.797e-08, e3=1.2797e-07, o0=8.9999e-09, o1=4.9053e-08, o2=8.8971e-08, o3=1.2898e-07, split_mv=179.18, split_leg0_0_mv=256.17, split_leg0_1_mv=230.68, split_leg1_0_mv=221.06, split_leg1_1_mv=179.18, read_errors=0, sae_ns=6.9928, access_ns=8.0529<br>row slice_split, met on the schematic: 179.1796 mV (at least 100) at ss lv=1.0 temp=-40.0 vdd_lv=1.4 |
+| ss_wire_high (ss devices, -40 C, 1.62 / 1.40 V, wiring high) | pattern_fast_short | 175 | pattern_fast ss temp=-40.0 vdd=1.62: bit_errors=0, split_mv=221.35, access_ns=4.9299, energy_pj=4.6318, bl_min_mv=124.95, wl_open_ns=0.87128, rwl_lead_ps=44.678, latch_min_pct=91.91, reads_timed=5<br>row function_fast_tt, met on the schematic: 0 (at most 0) at ss temp=-40.0 vdd=1.62<br>row bit_errors_fast, met on the schematic: 0 (at most 0) at ss temp=-40.0 vdd=1.62<br>row access_fast, met on the schematic: 4.92989 ns (at most 5) at ss temp=-40.0 vdd=1.62<br>row access_fast_hot, met on the schematic: 4.92989 ns (at most 5) at ss temp=-40.0 vdd=1.62<br>row split_fast, met on the schematic: 221.352 mV (at least 100) at ss temp=-40.0 vdd=1.62<br>row read_energy, missed on the schematic: 4.63176 pJ (at most 4) at ss temp=-40.0 vdd=1.62<br>row latch_min_fast, met on the schematic: 91.9105 % (at least 80) at ss temp=-40.0 vdd=1.62<br>signoff sim exit 1; see build/crossings/ss_wire_high/pattern_fast_short.log |
+| ss_wire_high (ss devices, -40 C, 1.62 / 1.40 V, wiring high) | pattern_lv_short | 168 | pattern_lv ss temp=-40.0 vdd_lv=1.4: bit_errors=0, split_mv=190.83, access_ns=8.2925, energy_pj=3.4788, bl_min_mv=-1.6737, wl_open_ns=1.4425, rwl_lead_ps=58.536, latch_min_pct=92.359, reads_timed=5<br>row function_lv_tt, met on the schematic: 0 (at most 0) at ss temp=-40.0 vdd_lv=1.4<br>row bit_errors_lv, met on the schematic: 0 (at most 0) at ss temp=-40.0 vdd_lv=1.4<br>row split_lv, met on the schematic: 190.831 mV (at least 100) at ss temp=-40.0 vdd_lv=1.4<br>row access_lv_stretch, met on the schematic: 8.29246 ns (at most 15) at ss temp=-40.0 vdd_lv=1.4<br>row access_lv_stretch_hot, met on the schematic: 8.29246 ns (at most 15) at ss temp=-40.0 vdd_lv=1.4<br>row latch_min_lv, met on the schematic: 92.3592 % (at least 80) at ss temp=-40.0 vdd_lv=1.4 |
+| ss_wire_low (ss devices, -40 C, 1.62 / 1.40 V, wiring low) | slice_read | 12 | slice_read ss lv=0.0 temp=-40.0 vdd=1.62: s0=-0.34808, s1=0.22129, s2=-0.29417, s3=0.30103, d0=-6.4459e-06, d1=1.5941, d2=1.085e-05, d3=1.6042, e0=5.1476e-09, e1=1.5128e-08, e2=2.5131e-08, e3=3.5135e-08, o0=5.7417e-09, o1=1.5736e-08, o2=2.5721e-08, o3=3.5706e-08, split_mv=221.29, split_leg0_0_mv=348.08, split_leg0_1_mv=301.03, split_leg1_0_mv=294.17, split_leg1_1_mv=221.29, read_errors=0, sae_ns=4.1476, access_ns=4.7417<br>row slice_split, met on the schematic: 221.2901 mV (at least 100) at ss lv=0.0 temp=-40.0 vdd=1.62 |
+| ss_wire_low (ss devices, -40 C, 1.62 / 1.40 V, wiring low) | slice_read_lv | 31 | slice_read ss lv=1.0 temp=-40.0 vdd_lv=1.4: s0=-0.29167, s1=0.1904, s2=-0.23576, s3=0.2594, d0=6.9511e-07, d1=1.4, d2=-4.9986e-07, d3=1.4, e0=7.9886e-09, e1=4.7966e-08, e2=8.7966e-08, e3=1.2797e-07, o0=8.9437e-09, o1=4.8997e-08, o2=8.8921e-08, o3=1.2893e-07, split_mv=190.4, split_leg0_0_mv=291.67, split_leg0_1_mv=259.4, split_leg1_0_mv=235.76, split_leg1_1_mv=190.4, read_errors=0, sae_ns=6.9886, access_ns=7.997<br>row slice_split, met on the schematic: 190.3999 mV (at least 100) at ss lv=1.0 temp=-40.0 vdd_lv=1.4 |
+| ss_wire_low (ss devices, -40 C, 1.62 / 1.40 V, wiring low) | pattern_fast_short | 166 | pattern_fast ss temp=-40.0 vdd=1.62: bit_errors=0, split_mv=240.2, access_ns=4.8655, energy_pj=4.3335, bl_min_mv=3.0029, wl_open_ns=0.87725, rwl_lead_ps=36.082, latch_min_pct=93.408, reads_timed=5<br>row function_fast_tt, met on the schematic: 0 (at most 0) at ss temp=-40.0 vdd=1.62<br>row bit_errors_fast, met on the schematic: 0 (at most 0) at ss temp=-40.0 vdd=1.62<br>row access_fast, met on the schematic: 4.86547 ns (at most 5) at ss temp=-40.0 vdd=1.62<br>row access_fast_hot, met on the schematic: 4.86547 ns (at most 5) at ss temp=-40.0 vdd=1.62<br>row split_fast, met on the schematic: 240.202 mV (at least 100) at ss temp=-40.0 vdd=1.62<br>row read_energy, missed on the schematic: 4.33355 pJ (at most 4) at ss temp=-40.0 vdd=1.62<br>row latch_min_fast, met on the schematic: 93.4079 % (at least 80) at ss temp=-40.0 vdd=1.62<br>signoff sim exit 1; see build/crossings/ss_wire_low/pattern_fast_short.log |
+| ss_wire_low (ss devices, -40 C, 1.62 / 1.40 V, wiring low) | pattern_lv_short | 158 | pattern_lv ss temp=-40.0 vdd_lv=1.4: bit_errors=0, split_mv=199.37, access_ns=8.1963, energy_pj=3.2533, bl_min_mv=-42.51, wl_open_ns=1.4547, rwl_lead_ps=43.62, latch_min_pct=93.673, reads_timed=5<br>row function_lv_tt, met on the schematic: 0 (at most 0) at ss temp=-40.0 vdd_lv=1.4<br>row bit_errors_lv, met on the schematic: 0 (at most 0) at ss temp=-40.0 vdd_lv=1.4<br>row split_lv, met on the schematic: 199.371 mV (at least 100) at ss temp=-40.0 vdd_lv=1.4<br>row access_lv_stretch, met on the schematic: 8.19632 ns (at most 15) at ss temp=-40.0 vdd_lv=1.4<br>row access_lv_stretch_hot, met on the schematic: 8.19632 ns (at most 15) at ss temp=-40.0 vdd_lv=1.4<br>row latch_min_lv, met on the schematic: 93.6732 % (at least 80) at ss temp=-40.0 vdd_lv=1.4 |
+| ff_wire_high (ff devices, 85 C, 1.98 V, wiring high) | slice_read | 20 | slice_read ff lv=0.0 temp=85.0 vdd=1.98: s0=-0.21243, s1=0.13033, s2=-0.2079, s3=0.1691, d0=-7.2807e-06, d1=1.98, d2=-4.3547e-05, d3=1.98, e0=4.2271e-09, e1=1.4221e-08, e2=2.4222e-08, e3=3.4223e-08, o0=4.5624e-09, o1=1.4565e-08, o2=2.4548e-08, o3=3.4543e-08, split_mv=130.33, split_leg0_0_mv=212.43, split_leg0_1_mv=169.1, split_leg1_0_mv=207.9, split_leg1_1_mv=130.33, read_errors=0, sae_ns=3.2271, access_ns=3.565<br>row slice_split, met on the schematic: 130.3336 mV (at least 100) at ff lv=0.0 temp=85.0 vdd=1.98 |
+| ff_wire_high (ff devices, 85 C, 1.98 V, wiring high) | slice_read_lv | 32 | slice_read ff lv=1.0 temp=85.0 vdd_lv=1.98: s0=-0.21243, s1=0.13058, s2=-0.20743, s3=0.17058, d0=-3.7275e-08, d1=1.98, d2=-2.4553e-06, d3=1.98, e0=5.8272e-09, e1=4.5822e-08, e2=8.5823e-08, e3=1.2582e-07, o0=6.1624e-09, o1=4.6167e-08, o2=8.6152e-08, o3=1.2615e-07, split_mv=130.58, split_leg0_0_mv=212.43, split_leg0_1_mv=170.58, split_leg1_0_mv=207.43, split_leg1_1_mv=130.58, read_errors=0, sae_ns=4.8272, access_ns=5.1669<br>row slice_split, met on the schematic: 130.5793 mV (at least 100) at ff lv=1.0 temp=85.0 vdd_lv=1.98 |
+| ff_wire_high (ff devices, 85 C, 1.98 V, wiring high) | pattern_fast_short | 177 | pattern_fast ff temp=85.0 vdd=1.98: bit_errors=0, split_mv=145.68, access_ns=3.5884, energy_pj=7.03, bl_min_mv=720.67, wl_open_ns=0.4318, rwl_lead_ps=36.968, latch_min_pct=91.57, reads_timed=5<br>row function_fast_tt, met on the schematic: 0 (at most 0) at ff temp=85.0 vdd=1.98<br>row bit_errors_fast, met on the schematic: 0 (at most 0) at ff temp=85.0 vdd=1.98<br>row access_fast, met on the schematic: 3.58836 ns (at most 5) at ff temp=85.0 vdd=1.98<br>row access_fast_hot, met on the schematic: 3.58836 ns (at most 5) at ff temp=85.0 vdd=1.98<br>row split_fast, met on the schematic: 145.676 mV (at least 100) at ff temp=85.0 vdd=1.98<br>row read_energy, missed on the schematic: 7.03 pJ (at most 4) at ff temp=85.0 vdd=1.98<br>row latch_min_fast, met on the schematic: 91.5703 % (at least 80) at ff temp=85.0 vdd=1.98<br>signoff sim exit 1; see build/crossings/ff_wire_high/pattern_fast_short.log |
+| ff_wire_high (ff devices, 85 C, 1.98 V, wiring high) | pattern_lv_short | 182 | pattern_lv ff temp=85.0 vdd_lv=1.98: bit_errors=0, split_mv=143.77, access_ns=5.1863, energy_pj=7.0556, bl_min_mv=718.33, wl_open_ns=0.43235, rwl_lead_ps=37.871, latch_min_pct=91.556, reads_timed=5<br>row function_lv_tt, met on the schematic: 0 (at most 0) at ff temp=85.0 vdd_lv=1.98<br>row bit_errors_lv, met on the schematic: 0 (at most 0) at ff temp=85.0 vdd_lv=1.98<br>row split_lv, met on the schematic: 143.766 mV (at least 100) at ff temp=85.0 vdd_lv=1.98<br>row access_lv_stretch, met on the schematic: 5.18629 ns (at most 15) at ff temp=85.0 vdd_lv=1.98<br>row access_lv_stretch_hot, met on the schematic: 5.18629 ns (at most 15) at ff temp=85.0 vdd_lv=1.98<br>row latch_min_lv, met on the schematic: 91.5561 % (at least 80) at ff temp=85.0 vdd_lv=1.98 |
+| ff_wire_low (ff devices, 85 C, 1.98 V, wiring low) | slice_read | 17 | slice_read ff lv=0.0 temp=85.0 vdd=1.98: s0=-0.26956, s1=0.14664, s2=-0.23398, s3=0.20982, d0=-1.1008e-05, d1=1.98, d2=-8.758e-06, d3=1.98, e0=4.2261e-09, e1=1.4222e-08, e2=2.422e-08, e3=3.422e-08, o0=4.5309e-09, o1=1.4535e-08, o2=2.4523e-08, o3=3.4511e-08, split_mv=146.64, split_leg0_0_mv=269.56, split_leg0_1_mv=209.82, split_leg1_0_mv=233.98, split_leg1_1_mv=146.64, read_errors=0, sae_ns=3.2261, access_ns=3.5354<br>row slice_split, met on the schematic: 146.6406 mV (at least 100) at ff lv=0.0 temp=85.0 vdd=1.98 |
+| ff_wire_low (ff devices, 85 C, 1.98 V, wiring low) | slice_read_lv | 35 | slice_read ff lv=1.0 temp=85.0 vdd_lv=1.98: s0=-0.26958, s1=0.14281, s2=-0.2371, s3=0.21609, d0=-5.2758e-08, d1=1.98, d2=1.0159e-06, d3=1.98, e0=5.8261e-09, e1=4.5819e-08, e2=8.5825e-08, e3=1.2582e-07, o0=6.1309e-09, o1=4.6137e-08, o2=8.613e-08, o3=1.2611e-07, split_mv=142.81, split_leg0_0_mv=269.58, split_leg0_1_mv=216.09, split_leg1_0_mv=237.1, split_leg1_1_mv=142.81, read_errors=0, sae_ns=4.8261, access_ns=5.1368<br>row slice_split, met on the schematic: 142.8089 mV (at least 100) at ff lv=1.0 temp=85.0 vdd_lv=1.98 |
+| ff_wire_low (ff devices, 85 C, 1.98 V, wiring low) | pattern_fast_short | 205 | pattern_fast ff temp=85.0 vdd=1.98: bit_errors=0, split_mv=161.15, access_ns=3.5523, energy_pj=6.6026, bl_min_mv=521.97, wl_open_ns=0.43354, rwl_lead_ps=32.674, latch_min_pct=90.302, reads_timed=5<br>row function_fast_tt, met on the schematic: 0 (at most 0) at ff temp=85.0 vdd=1.98<br>row bit_errors_fast, met on the schematic: 0 (at most 0) at ff temp=85.0 vdd=1.98<br>row access_fast, met on the schematic: 3.55234 ns (at most 5) at ff temp=85.0 vdd=1.98<br>row access_fast_hot, met on the schematic: 3.55234 ns (at most 5) at ff temp=85.0 vdd=1.98<br>row split_fast, met on the schematic: 161.147 mV (at least 100) at ff temp=85.0 vdd=1.98<br>row read_energy, missed on the schematic: 6.60259 pJ (at most 4) at ff temp=85.0 vdd=1.98<br>row latch_min_fast, met on the schematic: 90.3017 % (at least 80) at ff temp=85.0 vdd=1.98<br>signoff sim exit 1; see build/crossings/ff_wire_low/pattern_fast_short.log |
+| ff_wire_low (ff devices, 85 C, 1.98 V, wiring low) | pattern_lv_short | 208 | pattern_lv ff temp=85.0 vdd_lv=1.98: bit_errors=0, split_mv=159.27, access_ns=5.1498, energy_pj=6.6261, bl_min_mv=546.3, wl_open_ns=0.4339, rwl_lead_ps=33.51, latch_min_pct=90.258, reads_timed=5<br>row function_lv_tt, met on the schematic: 0 (at most 0) at ff temp=85.0 vdd_lv=1.98<br>row bit_errors_lv, met on the schematic: 0 (at most 0) at ff temp=85.0 vdd_lv=1.98<br>row split_lv, met on the schematic: 159.274 mV (at least 100) at ff temp=85.0 vdd_lv=1.98<br>row access_lv_stretch, met on the schematic: 5.14981 ns (at most 15) at ff temp=85.0 vdd_lv=1.98<br>row access_lv_stretch_hot, met on the schematic: 5.14981 ns (at most 15) at ff temp=85.0 vdd_lv=1.98<br>row latch_min_lv, met on the schematic: 90.2581 % (at least 80) at ff temp=85.0 vdd_lv=1.98 |
+| fs_wire_high (fs devices, 85 C, 1.62 / 1.40 V, wiring high) | slice_read | 15 | slice_read fs lv=0.0 temp=85.0 vdd=1.62: s0=-0.19449, s1=0.12493, s2=-0.19191, s3=0.15925, d0=5.6521e-06, d1=1.62, d2=-1.3268e-05, d3=1.62, e0=4.8669e-09, e1=1.485e-08, e2=2.485e-08, e3=3.4854e-08, o0=5.4491e-09, o1=1.5403e-08, o2=2.5413e-08, o3=3.5373e-08, split_mv=124.93, split_leg0_0_mv=194.49, split_leg0_1_mv=159.25, split_leg1_0_mv=191.91, split_leg1_1_mv=124.93, read_errors=0, sae_ns=3.8669, access_ns=4.4491<br>row slice_split, met on the schematic: 124.93 mV (at least 100) at fs lv=0.0 temp=85.0 vdd=1.62 |
+| fs_wire_high (fs devices, 85 C, 1.62 / 1.40 V, wiring high) | slice_read_lv | 31 | slice_read fs lv=1.0 temp=85.0 vdd_lv=1.4: s0=-0.18571, s1=0.12352, s2=-0.18265, s3=0.15338, d0=4.8119e-07, d1=1.4, d2=9.5196e-07, d3=1.4, e0=7.0774e-09, e1=4.7059e-08, e2=8.7059e-08, e3=1.2706e-07, o0=7.8863e-09, o1=4.7827e-08, o2=8.785e-08, o3=1.2778e-07, split_mv=123.52, split_leg0_0_mv=185.71, split_leg0_1_mv=153.38, split_leg1_0_mv=182.65, split_leg1_1_mv=123.52, read_errors=0, sae_ns=6.0774, access_ns=6.8863<br>row slice_split, met on the schematic: 123.5236 mV (at least 100) at fs lv=1.0 temp=85.0 vdd_lv=1.4 |
+| fs_wire_high (fs devices, 85 C, 1.62 / 1.40 V, wiring high) | pattern_fast_short | 197 | pattern_fast fs temp=85.0 vdd=1.62: bit_errors=0, split_mv=138.6, access_ns=4.5069, energy_pj=4.5948, bl_min_mv=611.79, wl_open_ns=0.73927, rwl_lead_ps=65.544, latch_min_pct=94.523, reads_timed=5<br>row function_fast_tt, met on the schematic: 0 (at most 0) at fs temp=85.0 vdd=1.62<br>row bit_errors_fast, met on the schematic: 0 (at most 0) at fs temp=85.0 vdd=1.62<br>row access_fast, met on the schematic: 4.50693 ns (at most 5) at fs temp=85.0 vdd=1.62<br>row access_fast_hot, met on the schematic: 4.50693 ns (at most 5) at fs temp=85.0 vdd=1.62<br>row split_fast, met on the schematic: 138.597 mV (at least 100) at fs temp=85.0 vdd=1.62<br>row read_energy, missed on the schematic: 4.59475 pJ (at most 4) at fs temp=85.0 vdd=1.62<br>row latch_min_fast, met on the schematic: 94.5232 % (at least 80) at fs temp=85.0 vdd=1.62<br>signoff sim exit 1; see build/crossings/fs_wire_high/pattern_fast_short.log |
+| fs_wire_high (fs devices, 85 C, 1.62 / 1.40 V, wiring high) | pattern_lv_short | 200 | pattern_lv fs temp=85.0 vdd_lv=1.4: bit_errors=0, split_mv=135.23, access_ns=6.9924, energy_pj=3.4124, bl_min_mv=484.99, wl_open_ns=1.0256, rwl_lead_ps=98.03, latch_min_pct=95.321, reads_timed=5<br>row function_lv_tt, met on the schematic: 0 (at most 0) at fs temp=85.0 vdd_lv=1.4<br>row bit_errors_lv, met on the schematic: 0 (at most 0) at fs temp=85.0 vdd_lv=1.4<br>row split_lv, met on the schematic: 135.231 mV (at least 100) at fs temp=85.0 vdd_lv=1.4<br>row access_lv_stretch, met on the schematic: 6.99243 ns (at most 15) at fs temp=85.0 vdd_lv=1.4<br>row access_lv_stretch_hot, met on the schematic: 6.99243 ns (at most 15) at fs temp=85.0 vdd_lv=1.4<br>row latch_min_lv, met on the schematic: 95.3211 % (at least 80) at fs temp=85.0 vdd_lv=1.4 |
 | ff_1v40_wire_high (ff devices, 85 C, 1.40 V, wiring high) | slice_read | 0 | not run: the fast mode is specified from 1.62 V |
-| ff_1v40_wire_high (ff devices, 85 C, 1.40 V, wiring high) | slice_read_lv | 39 | slice_read ff lv=1.0 temp=85.0 vdd_lv=1.4: s0=-0.16906, s1=0.09882, s2=-0.16833, s3=0.13368, d0=1.1334e-06, d1=1.4, d2=5.0762e-07, d3=1.4, e0=3.6482e-09, e1=4.3641e-08, e2=8.364e-08, e3=1.2364e-07, o0=4.2811e-09, o1=4.4441e-08, o2=8.4259e-08, o3=1.2431e-07, split_mv=98.82, split_leg0_0_mv=169.06, split_leg0_1_mv=133.68, split_leg1_0_mv=168.33, split_leg1_1_mv=98.82, read_errors=0, sae_ns=2.6482, access_ns=3.4407<br>row slice_split, missed on the schematic: 98.82002 mV (at least 100) at ff lv=1.0 temp=85.0 vdd_lv=1.4<br>signoff sim exit 1; see build/crossings/ff_1v40_wire_high/slice_read_lv.log |
+| ff_1v40_wire_high (ff devices, 85 C, 1.40 V, wiring high) | slice_read_lv | 24 | slice_read ff lv=1.0 temp=85.0 vdd_lv=1.4: s0=-0.17539, s1=0.11563, s2=-0.17376, s3=0.14711, d0=1.945e-06, d1=1.4, d2=2.1076e-07, d3=1.4, e0=6.6478e-09, e1=4.664e-08, e2=8.664e-08, e3=1.2664e-07, o0=7.2665e-09, o1=4.7307e-08, o2=8.7246e-08, o3=1.2725e-07, split_mv=115.63, split_leg0_0_mv=175.39, split_leg0_1_mv=147.11, split_leg1_0_mv=173.76, split_leg1_1_mv=115.63, read_errors=0, sae_ns=5.6478, access_ns=6.3067<br>row slice_split, met on the schematic: 115.6295 mV (at least 100) at ff lv=1.0 temp=85.0 vdd_lv=1.4 |
 | ff_1v40_wire_high (ff devices, 85 C, 1.40 V, wiring high) | pattern_fast_short | 0 | not run: the fast mode is specified from 1.62 V |
-| ff_1v40_wire_high (ff devices, 85 C, 1.40 V, wiring high) | pattern_lv_short | 212 | pattern_lv ff temp=85.0 vdd_lv=1.4: bit_errors=0, split_mv=108.68, access_ns=3.4942, energy_pj=3.4813, bl_min_mv=457.51, wl_open_ns=0.79633, rwl_lead_ps=89.356, latch_min_pct=93.806, reads_timed=5<br>row function_lv_tt, met on the schematic: 0 (at most 0) at ff temp=85.0 vdd_lv=1.4<br>row bit_errors_lv, met on the schematic: 0 (at most 0) at ff temp=85.0 vdd_lv=1.4<br>row split_lv, met on the schematic: 108.68 mV (at least 100) at ff temp=85.0 vdd_lv=1.4<br>row access_lv_stretch, met on the schematic: 3.49423 ns (at most 15) at ff temp=85.0 vdd_lv=1.4<br>row access_lv_stretch_hot, met on the schematic: 3.49423 ns (at most 15) at ff temp=85.0 vdd_lv=1.4<br>row latch_min_lv, met on the schematic: 93.8059 % (at least 80) at ff temp=85.0 vdd_lv=1.4 |
+| ff_1v40_wire_high (ff devices, 85 C, 1.40 V, wiring high) | pattern_lv_short | 210 | pattern_lv ff temp=85.0 vdd_lv=1.4: bit_errors=0, split_mv=124.61, access_ns=6.3917, energy_pj=3.3994, bl_min_mv=435.32, wl_open_ns=0.79715, rwl_lead_ps=88.761, latch_min_pct=94.441, reads_timed=5<br>row function_lv_tt, met on the schematic: 0 (at most 0) at ff temp=85.0 vdd_lv=1.4<br>row bit_errors_lv, met on the schematic: 0 (at most 0) at ff temp=85.0 vdd_lv=1.4<br>row split_lv, met on the schematic: 124.605 mV (at least 100) at ff temp=85.0 vdd_lv=1.4<br>row access_lv_stretch, met on the schematic: 6.39173 ns (at most 15) at ff temp=85.0 vdd_lv=1.4<br>row access_lv_stretch_hot, met on the schematic: 6.39173 ns (at most 15) at ff temp=85.0 vdd_lv=1.4<br>row latch_min_lv, met on the schematic: 94.4409 % (at least 80) at ff temp=85.0 vdd_lv=1.4 |
 
 Commands: `signoff sim build/crossings/wiring_LEVEL.toml BENCH --corner C --at temp=T --at ...` (the short patterns through build/crossings/wiring_LEVEL_short.toml), LEVEL being high or low, as logged under build/crossings/CROSSING/BENCH.log.
