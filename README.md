@@ -107,7 +107,9 @@ The slope is a straight line fitted to the smallest split against the SAE time o
 
 ### Crossings
 
-`make crossings JOBS=6` ran each block's shortest bench (snm and offset with 30 samples, trim_step, slice_read, standby, and the 11-cycle cut of each pattern bench) once at each crossing: ss, -40 C at 1.62 and 1.40 V, ff and fs at 85 C and 1.40 V, sf at -40 C and 1.98 V, ss devices with res and cap low, and ff devices with res and cap high. doc/crossings.md holds every figure with its command. Every bench ran and no bit error, read error or row outside its limit was found, with one kind of exception that is not a case of the specification: read_energy, a row of tt alone, is printed as missed wherever a short fast-mode pattern ran. The smallest splits were 127.1 mV (slice_read) and 135.2 mV (pattern_lv cut) at ff, 85 C, 1.40 V, the longest access 5.217 ns (pattern_lv cut, ss, -40 C, 1.40 V), the lowest latch node 90.8% (ff devices with res and cap high), and the worst offset sigma 9.20 mV (ss, -40 C, 1.40 V). The two standby runs at ss, -40 C were printed as not measured, because their leakage (3 to 4 nA) is so far below the limit that signoff took the unit for wrong; the standby bench now declares its unit as printed (as_printed), and the figure stands. At sf, -40 C, 1.98 V the standby operating point needed about 4 min of gmin stepping, against about 30 s elsewhere. The devices-against-passives crossings gave exactly the figures of the plain ss and ff corners: no bench holds a kit resistor or capacitor, and the extracted wiring is written as fixed capacitors, which a corner's res and cap do not scale. A wiring corner of the slice is therefore not run, and stays on signoff/pending.
+`make crossings JOBS=6` ran each block's shortest bench (snm and offset with 30 samples, trim_step, slice_read, standby, and the 11-cycle cut of each pattern bench) once at each crossing: ss, -40 C at 1.62 and 1.40 V, ff and fs at 85 C and 1.40 V, sf at -40 C and 1.98 V, ss devices with res and cap low, and ff devices with res and cap high. doc/crossings.md holds every figure with its command. Every bench ran and no bit error, read error or row outside its limit was found, with one kind of exception that is not a case of the specification: read_energy, a row of tt alone, is printed as missed wherever a short fast-mode pattern ran. The smallest splits were 127.1 mV (slice_read) and 135.2 mV (pattern_lv cut) at ff, 85 C, 1.40 V, the longest access 5.217 ns (pattern_lv cut, ss, -40 C, 1.40 V), the lowest latch node 90.8% (ff devices with res and cap high), and the worst offset sigma 9.20 mV (ss, -40 C, 1.40 V). The two standby runs at ss, -40 C were printed as not measured, because their leakage (3 to 4 nA) is so far below the limit that signoff took the unit for wrong; the standby bench now declares its unit as printed (as_printed), and the figure stands. At sf, -40 C, 1.98 V the standby operating point needed about 4 min of gmin stepping, against about 30 s elsewhere. The devices-against-passives crossings gave exactly the figures of the plain ss and ff corners: no bench holds a kit resistor or capacitor, and the extracted wiring is written as fixed capacitors, which a corner's res and cap do not scale. Those runs predate the sequencer's delay of 2.2 and 3.8 ns, so their access figures are 1.4 and 3.0 ns shorter than the benches give now.
+
+The wiring crossings (doc/crossings.md, section 2) therefore set the slice's extracted wiring itself against the devices. At wiring high every capacitor of signoff's extraction takes the value that Magic extracts for the same net pair in the PDK's maximum capacitance style, ngspice(hrhc), and at wiring low in its minimum style, ngspice(lrlc) (`make wiring-scale`): 205.0 and 154.5 fF for the whole slice against 171.9 fF, the bitline BL +24.1% and -13.7%. The nets of the two netlists are matched through the devices, and the run stops unless Magic's nominal extraction reproduces every one of signoff's capacitors. slice_read in both modes and the 11-cycle cuts of both pattern benches ran, on the present design, at ss devices (-40 C, 1.62 and 1.40 V) with wiring high and low, ff devices (85 C, 1.98 V) with wiring high and low, fs devices (85 C) and ff devices at 1.40 V with wiring high. No bench stopped, no bit or read error was found, and no row of the specification was missed. The smallest splits were 124.9 mV (slice_read) and 138.6 mV (pattern_fast cut) in fast mode, at fs with wiring high, and 115.6 mV (slice_read) and 124.6 mV (pattern_lv cut) in the low-voltage mode, at ff, 85 C, 1.40 V with wiring high. The fast-mode access at ss, -40 C was 4.930 ns with wiring high and 4.866 ns with wiring low (pattern_fast cut, limit 5 ns), so the kit's maximum wiring takes 37 ps of the 107 ps that the nominal extraction leaves.
 
 ### Budgets
 
@@ -136,7 +138,8 @@ Outside CI, with `JOBS` ngspice runs at once (default 2):
 |---|---|
 | `signoff sim signoff/vasram.toml slice_read --corner tt [--at trim=3] [--at lv=1]` | the slice read bench on the extracted slice: a 0 and a 1 through each mux leg, with the macro's periphery, trim code 2 unless given, fast mode unless lv=1; prints split_mv and each read's split, sae_ns, access_ns, read_errors (about 20 s at tt) |
 | `make trim-sweep` | slice_read over the eight TRIM codes at ss, -40 C and 85 C, at 1.62 V (10 ns period) and 1.40 V (40 ns period), and at tt, 1.80 V; table and fit in build/trim_sweep.md, of which doc/trim_sweep.md is the committed run (10 min on 2 cores) |
-| `make crossings` | each block's shortest bench (snm, offset, trim_step, slice_read, standby, and the 11-cycle cut of each pattern bench) once at each corner crossing, by benches/crossings.py; figures in build/crossings.md, of which doc/crossings.md is the committed run (about 17 min with JOBS=6). `CROSSING_BENCHES`, `SHORT_PATTERNS` and `CROSSINGS` narrow the run |
+| `make crossings` | each block's shortest bench (snm, offset, trim_step, slice_read, standby, and the 11-cycle cut of each pattern bench) once at each corner crossing, and the slice's benches at the wiring crossings, by benches/crossings.py; figures in build/crossings.md, of which doc/crossings.md is the committed run (about 17 min with JOBS=6 for the corner crossings, 22 min with JOBS=2 for the wiring crossings). `CROSSING_BENCHES`, `SHORT_PATTERNS` and `CROSSINGS` narrow the run |
+| `make wiring-scale` | the slice extracted by Magic in the PDK's nominal, maximum and minimum capacitance styles and with its wires widened and narrowed by the PDK's width tolerance, each net against the nominal extraction (layout/wiring_scale.py, $PYTHON_EXE), in build/wiring_scale |
 
 The deliberate test bugs of the design review run one at a time, outside CI, with `tests/run_patch.sh PATCH BENCH CORNER`.
 

@@ -112,7 +112,7 @@ The macro is specified in the two modes below, with 20 fF on each output. The fi
 | sf | slow NMOS, fast PMOS | 1.62 V | 1.40 V | -40 C | typical |
 | fs | fast NMOS, slow PMOS | 1.62 V | 1.40 V | 85 C | typical |
 
-The res and cap settings of a corner reach the PDK's passive models, which no block uses. The slice's extracted wiring keeps its nominal values at every corner, and the crossing runs outside CI scale it against the devices (doc/crossings.md).
+The res and cap settings of a corner reach the PDK's passive models, which no block uses. The slice's extracted wiring keeps its nominal values at every corner, and the crossing runs outside CI set the PDK's maximum and minimum extractions of it against the devices (doc/crossings.md).
 
 ## 6. Characteristics
 
@@ -222,7 +222,7 @@ The transistor benches co-simulate the sequencer through Verilator with an outpu
 
 - The read energy misses the specification's limit of 4 pJ with 5.45 pJ at tt on the extracted slice. Sixteen bitlines are restored by about 1.4 V in every read because the unselected column of each pair discharges with the selected one, and about 4.4 pJ remain even without any slice wiring; a divided wordline that opens only the selected column would be needed.
 - The access at ss, -40 C (4.893 ns) carries the sequencer's 2.2 ns, and leaves 0.107 ns to the limit of 5 ns.
-- The sign-off simulates the slice's extraction as fixed capacitors at every corner, which the corners' res and cap settings do not scale. The crossing runs outside CI scale it against the devices (doc/crossings.md).
+- The sign-off simulates the slice's extraction as fixed capacitors at every corner, which the corners' res and cap settings do not scale. The crossing runs outside CI replace it by the PDK's maximum and minimum extractions: the smallest split was then 115.6 mV (slice_read, ff, 85 C, 1.40 V, wiring high), and the fast-mode access at ss, -40 C 4.930 ns (11-cycle cut of pattern_fast, wiring high), 70 ps under the limit.
 - The sense offset is 8.4 to 9.2 mV sigma, untrimmed, against the limit of 15 mV, while the split at sense enable is at least 142.3 mV.
 - The sequencer's delay is taken at the slow corner for every corner, so the access at ff is pessimistic by about 1.5 ns (0.658 ns at ff_n40C_1v95 against the 2.2 ns simulated).
 - A reset asserted in the middle of a write clears A_Q and D_Q about one XOR delay before WL_EN and WR_EN fall (0.2 to 0.8 ns by the Liberty figures of the flow's cells at 1.60 and 1.40 V), which could open row 0 with the data 0x00 for that time. No transistor bench asserts reset during an access, and the timing block does not yet take RST_N, so reset is to be asserted between accesses.
