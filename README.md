@@ -211,7 +211,7 @@ Fewer device instances: the first cut's replica wordline with its 32 access-gate
 
 ### CI
 
-`.ci/run` on a clean clone of commit eeebc45 with HOME empty took 47 min 6 s of wall time on 8 cores and 271.1 core minutes of user and system time, and exited with 0. The tests passed (109 of 109), signoff/slice.toml ended SIGNOFF PASS, and signoff/vasram.toml SIGNOFF OPEN, open only on read_energy, the one row of signoff/pending under which a figure fails. All three planted faults of signoff/vasram.toml were caught (the sense-enable domino foot tied on by sae_release, TRIM1 and TRIM0 swapped by model_window_step at -48.0 ps, the sequencer's strobe-ending flops on the rising edge by sequencer_bench), and the slice's layout fault by its LVS. The commits after it change the documents (this README, doc/datasheet.md and its plots, doc/design_review.rst, doc/failures.md), the reasons in signoff/pending, two comments of the pattern benches, the read window of benches/datasheet_plots.py, benches/model/model.tcl (its file helpers now those of gen_pattern.tcl), and the wiring crossings, which run outside CI (benches/crossings.py and its test); after them the tests (109 of 109 before the crossings' merge) and the model bench at tt (0.2236%, 16.81 ps, as in CI) were run again, not the whole of CI.
+`.ci/run` on a clean clone of commit eeebc45 with HOME empty took 47 min 6 s of wall time on 8 cores and 271.1 core minutes of user and system time, and exited with 0. The tests passed (109 of 109), signoff/slice.toml ended SIGNOFF PASS, and signoff/vasram.toml SIGNOFF OPEN, open only on read_energy, the one row of signoff/pending under which a figure fails. All three planted faults of signoff/vasram.toml were caught (the sense-enable domino foot tied on by sae_release, TRIM1 and TRIM0 swapped by model_window_step at -48.0 ps, the sequencer's strobe-ending flops on the rising edge by sequencer_bench), and the slice's layout fault by its LVS. The commits after it change the documents (this README, doc/datasheet.md and its plots, doc/design_review.rst, doc/failures.md), the reasons in signoff/pending, two comments of the pattern benches, the read window of benches/datasheet_plots.py, benches/model/model.tcl (its file helpers now those of gen_pattern.tcl), and the wiring crossings, which run outside CI (benches/crossings.py and its test); after them the tests (116 of 116 with the crossings' own) and the model bench at tt (0.2236%, 16.81 ps, as in CI) were run again, not the whole of CI.
 
 ## 5. Open items
 
@@ -222,7 +222,7 @@ signoff/pending lists every row not yet met with its figure, and under keys with
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block; bit.sp, array.sp and vasram.sp are the levels above the slice, and neighbour_column.sp the schematic column beside each slice |
-| layout/ | the Magic script of the slice and the script that draws its picture |
+| layout/ | the Magic script of the slice, the script that draws its picture, and the script that extracts it in the PDK's capacitance styles for the wiring crossings |
 | rtl/ | sequencer and its co-simulation wrapper |
 | model/ | the timed real-number model of the macro |
 | flow/ | the sequencer's stock OpenROAD flow: script, settings, constraints and timing |
