@@ -21,6 +21,7 @@
 # under build/signoff/. Nothing under build/ is committed.
 
 namespace eval gen {
+    variable benches [file dirname [file normalize [info script]]]
     variable edge   100e-12
     variable drive  100
     variable extra  {5 0F 22 33 12 55}
@@ -222,17 +223,24 @@ proc gen::writeStates {path mode} {
 # Main
 # ----------------------------------------------------------------------
 
-# Output delay in ns of the co-simulated sequencer in a bench: the
-# strobes follow each clock edge by it.
-proc gen::strobeDelay {mode} {
-    set benches [file dirname [file normalize [info script]]]
-    set text [readText [file join $benches pattern_$mode.sp]]
-    set found [regexp -all -line -inline \
-                   {^\.model\s+sequencer_model\s+d_cosim\s.*\sdelay=([0-9.]+)n\s*$} $text]
-    if {[llength $found] != 2} {
-        error "pattern_$mode.sp: no single sequencer_model line with a delay in ns"
+# The co-simulated sequencer's model line of a pattern bench.
+proc gen::sequencerModel {mode} {
+    variable benches
+    set found [regexp -all -line -inline {^\.model\s+sequencer_model\s+d_cosim\s.*$} \
+                   [readText [file join $benches pattern_$mode.sp]]]
+    if {[llength $found] != 1} {
+        error "pattern_$mode.sp: [llength $found] sequencer_model lines, not one"
     }
-    return [lindex $found 1]
+    return [lindex $found 0]
+}
+
+# Output delay in ns of that sequencer: the strobes follow each clock edge
+# by it.
+proc gen::strobeDelay {mode} {
+    if {![regexp {\sdelay=([0-9.]+)n\s*$} [sequencerModel $mode] -> delay]} {
+        error "pattern_$mode.sp: the sequencer_model line has no delay in ns"
+    }
+    return $delay
 }
 
 proc gen::readText {path} {

@@ -40,7 +40,6 @@ proc pattern::isComment {line} {
 
 proc pattern::readVectors {path} {
     variable number
-
     variable strobe
 
     set period ""
@@ -359,9 +358,6 @@ proc pattern::cycleWindows {count} {
         set strobeStart [expr {$start + $strobe}]
         set strobeEnd   [expr {$final ? $end : $end + $strobe}]
         set strobeLast  [expr {$final ? $last : [indexAt $strobeEnd] - 1}]
-        if {$strobeLast > [llength $time] - 1} {
-            set strobeLast [expr {[llength $time] - 1}]
-        }
         set strobed [dict create start $strobeStart end $strobeEnd \
                          first [indexAt $strobeStart] last $strobeLast final $final]
         lappend windows [dict create start $start end $end \

@@ -82,16 +82,6 @@ proc model::trimCode {path} {
     return [expr {4 * [dict get $bits 2] + 2 * [dict get $bits 1] + [dict get $bits 0]}]
 }
 
-# The co-simulated sequencer's model line of a bench, output delay included.
-proc model::sequencerModel {path} {
-    set found [regexp -all -line -inline \
-                   {^\.model\s+sequencer_model\s+d_cosim\s.*$} [readText $path]]
-    if {[llength $found] != 1} {
-        error "$path: [llength $found] sequencer_model lines, not one"
-    }
-    return [lindex $found 0]
-}
-
 # Copy of a deck with the corner's header and cells after its title line.
 proc model::runnableDeck {template target settings} {
     variable root
@@ -464,7 +454,7 @@ proc model::blockParameters {folder settings period code} {
     writePathControl read_path.control $period $count $reads
     runnableDeck [file join $here read_path.sp] read_path.sp $settings
     set sequencer [string map [list {$ROOT} $root] \
-                       [sequencerModel [file join $root benches pattern_fast.sp]]]
+                       [gen::sequencerModel fast]]
     set deck [readText read_path.sp]
     if {[regsub -all -line {^\.model\s+sequencer_model\s+d_cosim\s.*$} $deck \
              [string map {\\ \\\\ & \\&} $sequencer] deck] != 1} {
