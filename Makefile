@@ -10,7 +10,7 @@ comma    := ,
 LIMITS   := $(wildcard signoff/*.limits.toml)
 
 .PHONY: all cosim layout slice-png plots patterns test signoff pending clean \
-        trim-sweep crossings sequencer flow model wiring-scale
+        trim-sweep crossings sequencer flow model wiring-scale energy
 
 all: cosim
 
@@ -123,6 +123,13 @@ sequencer:
 # build/wiring_scale/wiring_scale.md. Its maximum and minimum extractions
 # give the wiring crossings their capacitors.
 
+#
+# energy: the 11-cycle cut of pattern_fast at tt, 27 C, on the extracted
+# slice, with each block group on its own supply source in a generated
+# copy of the netlist (benches/energy.tcl); the read energy of each group
+# beside the run's energy_pj, printed and in build/energy/energy.md. One
+# ngspice run of about 3 min.
+
 JOBS             ?= 2
 SHORT_PATTERNS   ?= pattern_fast pattern_lv
 CROSSING_BENCHES ?= snm,offset,trim_step,slice_read,standby
@@ -146,6 +153,9 @@ trim-sweep:
 
 model: $(COSIM) layout
 	signoff sim signoff/vasram.toml model --corner tt
+
+energy: $(COSIM) layout
+	tclsh benches/energy.tcl
 
 crossings: $(COSIM) wiring-scale
 	tclsh benches/gen_pattern.tcl fast -short

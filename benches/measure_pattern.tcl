@@ -560,7 +560,9 @@ proc pattern::main {arguments} {
     puts [join [measure $vectors] \n]
 }
 
-if {[catch {pattern::main $argv} message]} {
-    puts stderr "measure_pattern: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {pattern::main $argv} message]} {
+        puts stderr "measure_pattern: $message"
+        exit 1
+    }
 }
