@@ -128,7 +128,7 @@ sequencer:
 # slice, with each block group on its own supply source in a generated
 # copy of the netlist (benches/energy.tcl); the read energy of each group
 # beside the run's energy_pj, printed and in build/energy/energy.md. One
-# ngspice run of about 3 min.
+# ngspice run, about 2 min 20 s of CPU.
 
 JOBS             ?= 2
 SHORT_PATTERNS   ?= pattern_fast pattern_lv

@@ -87,7 +87,7 @@ Both pattern benches also print, without a locked row: bl_min_mv, the lowest bit
 | sf | -6.7 | 0.745 | 38.1 | 91.98 | -90.8 | 1.269 | 53.7 | 92.31 |
 | fs | 560.3 | 0.743 | 65.7 | 93.76 | 441.6 | 1.032 | 98.1 | 95.71 |
 
-Where the sense window is long (sf at -40 C in both modes, ss at -40 C in the low-voltage mode), the unselected column of each pair, which no data line loads, discharges to ground before the row closes. The read energy is broken down in the design failures (section 15).
+Where the sense window is long (sf at -40 C in both modes, ss at -40 C in the low-voltage mode), the unselected column of each pair, which no data line loads, discharges to ground before the row closes. The read energy is broken down in the design failures (section 15), and by block group in doc/datasheet.md (section 6, from `make energy`).
 
 ### Model, sequencer and flow
 
@@ -139,6 +139,7 @@ Outside CI, with `JOBS` ngspice runs at once (default 2):
 | `signoff sim signoff/vasram.toml slice_read --corner tt [--at trim=3] [--at lv=1]` | the slice read bench on the extracted slice: a 0 and a 1 through each mux leg, with the macro's periphery, trim code 2 unless given, fast mode unless lv=1; prints split_mv and each read's split, sae_ns, access_ns, read_errors (about 20 s at tt) |
 | `make trim-sweep` | slice_read over the eight TRIM codes at ss, -40 C and 85 C, at 1.62 V (10 ns period) and 1.40 V (40 ns period), and at tt, 1.80 V; table and fit in build/trim_sweep.md, of which doc/trim_sweep.md is the committed run (10 min on 2 cores) |
 | `make crossings` | each block's shortest bench (snm, offset, trim_step, slice_read, standby, and the 11-cycle cut of each pattern bench) once at each corner crossing, and the slice's benches at the wiring crossings, by benches/crossings.py; figures in build/crossings.md, of which doc/crossings.md is the committed run (about 17 min with JOBS=6 for the corner crossings, 22 min with JOBS=2 for the wiring crossings). `CROSSING_BENCHES`, `SHORT_PATTERNS` and `CROSSINGS` narrow the run |
+| `make energy` | the 11-cycle cut of pattern_fast at tt, 1.80 V, 27 C, on the extracted slice, with each block group on its own supply source in a generated copy of the netlist (benches/energy.tcl, run by signoff as a command bench of a generated configuration); prints the read energy of each group beside the run's energy_pj and writes the table to build/energy/energy.md (about 2 min 20 s of CPU, one ngspice run) |
 | `make wiring-scale` | the slice extracted by Magic in the PDK's nominal, maximum and minimum capacitance styles and with its wires widened and narrowed by the PDK's width tolerance, each net against the nominal extraction (layout/wiring_scale.py, $PYTHON_EXE), in build/wiring_scale |
 
 The deliberate test bugs of the design review run one at a time, outside CI, with `tests/run_patch.sh PATCH BENCH CORNER`.
@@ -228,5 +229,5 @@ signoff/pending lists every row not yet met with its figure, and under keys with
 | flow/ | the sequencer's stock OpenROAD flow: script, settings, constraints and timing |
 | benches/ | ngspice decks, the pattern generator and the pattern measurement, the trim search, the model bench (benches/model/), the sequencer's testbenches and the datasheet plots |
 | signoff/ | configuration, the copy of the locked limits, and the pending list |
-| tests/ | tests of the pattern measurement, the trim search, the model's parameter reader and the model bench's parsing, their cases, and the deliberate test bugs: tests/patches holds the run-once patches of the design review with their runner, tests/faults the planted faults that the sign-off applies (an open bitline in the layout, signoff/slice.toml; the sense-enable domino foot tied on, TRIM1 and TRIM0 swapped in the sense-enable chain, and the sequencer's strobe-ending flops on the rising edge, signoff/vasram.toml) |
+| tests/ | tests of the pattern measurement, the energy by block group, the model's parameter reader and the model bench's parsing, their cases, and the deliberate test bugs: tests/patches holds the run-once patches of the design review with their runner, tests/faults the planted faults that the sign-off applies (an open bitline in the layout, signoff/slice.toml; the sense-enable domino foot tied on, TRIM1 and TRIM0 swapped in the sense-enable chain, and the sequencer's strobe-ending flops on the rising edge, signoff/vasram.toml) |
 | doc/ | the datasheet with its plots, design review table, design failures, the committed runs of the trim sweep and the crossings, and the picture of the slice's layout |

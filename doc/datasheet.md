@@ -161,6 +161,29 @@ The pattern benches give the following figures at each corner, fast mode from th
 | sf, 1.62 / 1.40 V, -40 C | 210.0 | 4.603 | 4.41 | 179.0 | 7.886 | 3.31 |
 | fs, 1.62 / 1.40 V, 85 C | 142.3 | 4.472 | 4.40 | 146.7 | 6.941 | 3.26 |
 
+The read energy divides among the blocks as the next table gives. In a generated copy of the netlist each block group has its own supply source at 1.80 V, and the 11-cycle cut of pattern_fast (five timed reads) ran at tt, 27 C, on the extracted slice (`make energy`, commit f1a2eba). Each figure is the group's supply energy over the timed reads' cycles, from one rising clock edge to the next, divided by the number of timed reads, which is how energy_pj is taken. The groups inside the slice are told apart by the terminals of its extracted devices.
+
+| Block group | Instances or devices | Energy (pJ a read) |
+|---|---|---|
+| timing (PRE_N, row enable, ISO) | XTIM | 1.168 |
+| sense enable chain | XSAE | 0.870 |
+| sense amplifier with its latch-node precharge | slice | 0.704 |
+| column precharge, both columns of each bit | slice, XNEXT.XPRE | 0.532 |
+| output latch and driver, with the 20 fF DOUT load | XOUT | 0.517 |
+| column select | XCOL | 0.417 |
+| wordline drivers | XWL0 to XWL15 | 0.304 |
+| replica wordline | XRWL | 0.259 |
+| data-line precharge | slice | 0.257 |
+| seq_io (VDDS) | XIO | 0.249 |
+| predecoders | XPDA, XPDB | 0.191 |
+| write driver | slice | 0.000 |
+| bitcells and mux legs | slice, XNEXT.XC0 to XC15 | 0.000 |
+| sum of the groups | | 5.468 |
+| left on VDD | | 0.000 |
+| energy_pj of the same run | | 5.469 |
+
+What stays on the macro's VDD is the body terminal of the nine slice devices whose drain, gate and source are all off VDD (mux legs, isolation devices and equalizers), the 70 extracted capacitors of the slice to VDD and the bench's TRIM ties, 0.2 fJ a read in all. The same cut on the unchanged netlist (`signoff sim` of pattern_fast on the cut, tt, extracted) gives 5.468 pJ, and the whole pattern 5.45 pJ.
+
 ![Read access against corner](access_corners.png)
 
 ![Read of the slice at tt](read_tt.png)
@@ -220,7 +243,7 @@ The transistor benches co-simulate the sequencer through Verilator with an outpu
 
 ## 10. Known limits
 
-- The read energy misses the specification's limit of 4 pJ with 5.45 pJ at tt on the extracted slice. Sixteen bitlines are restored by about 1.4 V in every read because the unselected column of each pair discharges with the selected one, and about 4.4 pJ remain even without any slice wiring; a divided wordline that opens only the selected column would be needed.
+- The read energy misses the specification's limit of 4 pJ with 5.45 pJ at tt on the extracted slice. By block (section 6), 3.21 pJ of it goes to the periphery's control blocks (timing, sense enable, column select, replica wordline, wordline drivers and predecoders) and 0.53 pJ to the precharge of the bitlines of both columns of each pair.
 - The access at ss, -40 C (4.893 ns) carries the sequencer's 2.2 ns, and leaves 0.107 ns to the limit of 5 ns.
 - The sign-off simulates the slice's extraction as fixed capacitors at every corner, which the corners' res and cap settings do not scale. The crossing runs outside CI replace it by the PDK's maximum and minimum extractions: the smallest split was then 115.6 mV (slice_read, ff, 85 C, 1.40 V, wiring high), and the fast-mode access at ss, -40 C 4.930 ns (11-cycle cut of pattern_fast, wiring high), 70 ps under the limit.
 - The sense offset is 8.4 to 9.2 mV sigma, untrimmed, against the limit of 15 mV, while the split at sense enable is at least 142.3 mV.
