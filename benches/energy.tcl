@@ -185,7 +185,7 @@ proc energy::instanceAction {cell name} {
 }
 
 # One element line inside a cell of the hierarchy. Returns the line to
-# write; the state dict counts what is left on VDD.
+# write; the state dict collects what is placed and what stays on VDD.
 proc energy::rewriteElement {cell line stateName} {
     upvar 1 $stateName state
 
