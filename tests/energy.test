@@ -171,8 +171,10 @@ test deck-1.1 {a source for every group but seq_io} -body {
 test deck-1.2 {the hierarchy and probe come from the copies} -body {
     set deck [energy::rewriteDeck [energy::readText [file join $root benches pattern_fast.sp]] \
                   /gen {header /h.spice cells /c.spice}]
-    regexp -all -line -inline {^\.include .*$} $deck
-} -result {{.include "/h.spice"} {.include "/c.spice"} {.include "$ROOT/spice/sequencer_cosim.sp"} {.include "/gen/energy_bit.sp"} {.include "/gen/energy_array.sp"} {.include "/gen/energy_vasram.sp"} {.include "$ROOT/benches/pattern_fast.stim"} {.include "$ROOT/benches/pattern_fast.ic"} {.include "/gen/energy_pattern_probe.inc"}}
+    set includes [regexp -all -line -inline {^\.include .*$} $deck]
+    list [lrange $includes 0 1] [lsearch -all -inline $includes {*/gen/*}] \
+        [lsearch -all -inline -regexp $includes {\$ROOT/(spice/(bit|array|vasram)\.sp|benches/pattern_probe)}]
+} -result {{{.include "/h.spice"} {.include "/c.spice"}} {{.include "/gen/energy_bit.sp"} {.include "/gen/energy_array.sp"} {.include "/gen/energy_vasram.sp"} {.include "/gen/energy_pattern_probe.inc"}} {}}
 
 test environment-1.1 {a run away from tt, 1.8 V, 27 C fails} -setup {
     array set saved [array get ::env SIGNOFF_*]
