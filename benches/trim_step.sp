@@ -86,25 +86,25 @@ rtrim0 trim0_rail trim0 10k
 * Timing block, replica wordline and the chain
 * ----------------------------------------------------------------------
 
-xtim wl_en_q wr_en_q pre_n_q sae_n fire_n rwl wle ren selen wre iso pre_n vdd 0 timing
+xtim wl_en_q wr_en_q pre_n_q sae_n fire_n rwl wle ren wre iso pre_n vdd 0 timing
 xrwl ren rwl vdd 0 replica_wl
-xsae rwl trim2 trim1 trim0 rd_en_q sae sae_n fire_n vdd 0 sae_delay
+xsae rwl trim2 trim1 trim0 rd_en_q sae sae_n fire_n row_end vdd 0 sae_delay
 
 * ----------------------------------------------------------------------
 * Loads of the eight bits and the decoder, as gate area
 * ----------------------------------------------------------------------
 * SAE: eight latch tails of 2 um. ISO: eight isolation pairs of 1 um.
 * PRE_N: about 70 um of precharge and latch-node PMOS. WLE: the enables of
-* eight predecoder NAND3s (PMOS 0.84, NMOS 1.26). SELEN: col_select's
-* two enable NANDs (1.0 each side).
+* eight predecoder NAND3s (PMOS 0.84, NMOS 1.26). ROW_END: the B predecoder's
+* NOR outputs (NMOS 4 x 2.0, shared PMOS 4.0).
 
 xltail 0   sae   0   0   sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xliso  vdd iso   vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xlpre  vdd pre_n vdd vdd sky130_fd_pr__pfet_01v8 W=70 L=0.18 ad=20.3 as=20.3 pd=140.6 ps=140.6
 xlwlen 0   wle   0   0   sky130_fd_pr__nfet_01v8 W=10.08 L=0.15 ad=2.92 as=2.92 pd=20.74 ps=20.74
 xlwlep vdd wle   vdd vdd sky130_fd_pr__pfet_01v8 W=6.72  L=0.18 ad=1.95 as=1.95 pd=14.02 ps=14.02
-xlseln 0   selen 0   0   sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlselp vdd selen vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlendn 0   row_end 0   0   sky130_fd_pr__nfet_01v8 W=8.0 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlendp vdd row_end vdd vdd sky130_fd_pr__pfet_01v8 W=4.0 L=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------
 * Measurement

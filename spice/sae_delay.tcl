@@ -21,7 +21,7 @@ puts "* ----------------------------------------------------------------------"
 puts "* sae_delay.sp  trimmed sense-enable delay chain"
 puts "* ----------------------------------------------------------------------"
 puts ""
-puts ".subckt sae_delay RWL TRIM2 TRIM1 TRIM0 RD_EN SAE SAE_N FIRE_N VDD VSS"
+puts ".subckt sae_delay RWL TRIM2 TRIM1 TRIM0 RD_EN SAE SAE_N FIRE_N ROW_END VDD VSS"
 
 puts ""
 puts "* ----------------------------------------------------------------------"
@@ -114,16 +114,45 @@ device XDN SAE FIRE_N VSS VSS n 2.0 0.15
 device XDP SAE FIRE_N VDD VDD p 5.0 0.18
 puts "CW     SAE   VSS   12f"
 puts ""
-puts "* FIRE, a light copy of SAE for the keeper and the read end"
-device XFN FIRE FIRE_N VSS VSS n 1.0 0.15
-device XFP FIRE FIRE_N VDD VDD p 2.0 0.18
+puts "* FIRE, a light copy of SAE for the keeper and SAE_N"
+device XFN FIRE FIRE_N VSS VSS n 0.42 0.15
+device XFP FIRE FIRE_N VDD VDD p 0.84 0.18
 puts ""
-puts "* SAE_N closes the row in all 16 wordline drivers and ends the read in"
-puts "* the timing block. It falls two gates after FIRE_N and is held low until"
-puts "* the replica wordline falls, because SAE ends with RD_EN while the row"
-puts "* enable is still up, and releasing the drivers then reopened the row."
+puts "* ----------------------------------------------------------------------"
+puts "* Read row end"
+puts "* ----------------------------------------------------------------------"
+puts "* ROW_END closes the read row in the B predecoder. END_N is a footed"
+puts "* domino merge, on the tap two codes ahead of the sense enable's, because"
+puts "* the path through the predecoder and the row driver is three gates"
+puts "* longer than FIRE_N to SAE. Codes 0, 1 and 2 share the first tap. The row"
+puts "* may close just before SAE: the isolation devices hold the data lines'"
+puts "* split on the latch nodes until FIRE_N."
+puts ""
+device XEPRE END_N RD_EN VDD VDD p 0.84 0.18
+device XEKEEP END_N ROW_END VDD VDD p 0.42 0.5
+device XEFOOT EFOOT RD_EN VSS VSS n 2.0 0.15
+for {set code 0} {$code < $taps} {incr code} {
+    set early [expr {$code < 2 ? 0 : $code - 2}]
+    device XE${code}S END_N SEL$code E$early VSS n 1.0 0.15
+}
+for {set early 0} {$early < $taps - 2} {incr early} {
+    set chain [expr {$early % 2 ? "B" : "A"}]
+    set stage [expr {$early / 2}]
+    set tap [expr {$stage == 0 ? ($chain eq "A" ? "RWL" : "B0") : "$chain$stage"}]
+    device XE${early}T E$early $tap EFOOT VSS n 1.0 0.15
+}
+puts ""
+puts "* ROW_END drives the B predecoder's NOR outputs (NMOS 4 x 2.0, shared"
+puts "* PMOS 4.0) and the keeper"
+device XENN ROW_END END_N VSS VSS n 1.5 0.15
+device XENP ROW_END END_N VDD VDD p 3.0 0.18
+puts ""
+puts "* SAE_N ends the read in the timing block. It falls two gates after"
+puts "* FIRE_N and is held low until the replica wordline falls, because SAE"
+puts "* ends with RD_EN while the row enable is still up, and releasing the"
+puts "* row enable then reopened the row."
 puts "* SAE_N = NOT(FIRE + HELD RWL), HELD = NOT(SAE_N)"
-device XRN1 SAE_N FIRE VSS  VSS n 6.0  0.15
+device XRN1 SAE_N FIRE VSS  VSS n 1.0  0.15
 device XRN2 SAE_N HELD RH   VSS n 0.42 0.15
 device XRN3 RH    RWL  VSS  VSS n 0.42 0.15
 device XRP1 RP    FIRE VDD  VDD p 1.0  0.18
@@ -131,6 +160,7 @@ device XRP2 SAE_N HELD RP   VDD p 1.0  0.18
 device XRP3 SAE_N RWL  RP   VDD p 1.0  0.18
 device XHN  HELD  SAE_N VSS VSS n 0.42 0.15
 device XHP  HELD  SAE_N VDD VDD p 0.42 0.18
-puts "CWR    SAE_N VSS   10f"
+puts "CWR    SAE_N VSS   3f"
+puts "CWE    ROW_END VSS 5f"
 puts ""
 puts ".ends sae_delay"

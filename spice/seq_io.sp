@@ -2,8 +2,17 @@
 * seq_io.sp  receivers and drivers around the co-simulated sequencer
 * ----------------------------------------------------------------------
 * seq_io has its own supply pin (VDDS) so that its current can be read
-* apart from the array's. Every channel is a two-inverter 4x buffer.
+* apart from the array's. Every channel is a two-inverter buffer.
 
+* receiver, minimum size: it drives only the sequencer's input
+.subckt seq_io_receiver IN OUT VDD VSS
+XN1 MID IN  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP1 MID IN  VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XN2 OUT MID VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP2 OUT MID VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends seq_io_receiver
+
+* driver, 4x: it drives the macro's control and address nets
 .subckt seq_io_buffer IN OUT VDD VSS
 XN1 MID IN  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XP1 MID IN  VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -23,23 +32,23 @@ XP2 OUT MID VDD VDD sky130_fd_pr__pfet_01v8 W=2.0  L=0.18 ad=0.58  as=0.58  pd=4
 * Receivers
 * ----------------------------------------------------------------------
 
-XICLK     CLK    CLK_I     VDDS VSS seq_io_buffer
-XIRST_N   RST_N  RST_N_I   VDDS VSS seq_io_buffer
-XICE      CE     CE_I      VDDS VSS seq_io_buffer
-XIWE      WE     WE_I      VDDS VSS seq_io_buffer
-XIA4      A4     A4_I      VDDS VSS seq_io_buffer
-XIA3      A3     A3_I      VDDS VSS seq_io_buffer
-XIA2      A2     A2_I      VDDS VSS seq_io_buffer
-XIA1      A1     A1_I      VDDS VSS seq_io_buffer
-XIA0      A0     A0_I      VDDS VSS seq_io_buffer
-XID7      D7     D7_I      VDDS VSS seq_io_buffer
-XID6      D6     D6_I      VDDS VSS seq_io_buffer
-XID5      D5     D5_I      VDDS VSS seq_io_buffer
-XID4      D4     D4_I      VDDS VSS seq_io_buffer
-XID3      D3     D3_I      VDDS VSS seq_io_buffer
-XID2      D2     D2_I      VDDS VSS seq_io_buffer
-XID1      D1     D1_I      VDDS VSS seq_io_buffer
-XID0      D0     D0_I      VDDS VSS seq_io_buffer
+XICLK     CLK    CLK_I     VDDS VSS seq_io_receiver
+XIRST_N   RST_N  RST_N_I   VDDS VSS seq_io_receiver
+XICE      CE     CE_I      VDDS VSS seq_io_receiver
+XIWE      WE     WE_I      VDDS VSS seq_io_receiver
+XIA4      A4     A4_I      VDDS VSS seq_io_receiver
+XIA3      A3     A3_I      VDDS VSS seq_io_receiver
+XIA2      A2     A2_I      VDDS VSS seq_io_receiver
+XIA1      A1     A1_I      VDDS VSS seq_io_receiver
+XIA0      A0     A0_I      VDDS VSS seq_io_receiver
+XID7      D7     D7_I      VDDS VSS seq_io_receiver
+XID6      D6     D6_I      VDDS VSS seq_io_receiver
+XID5      D5     D5_I      VDDS VSS seq_io_receiver
+XID4      D4     D4_I      VDDS VSS seq_io_receiver
+XID3      D3     D3_I      VDDS VSS seq_io_receiver
+XID2      D2     D2_I      VDDS VSS seq_io_receiver
+XID1      D1     D1_I      VDDS VSS seq_io_receiver
+XID0      D0     D0_I      VDDS VSS seq_io_receiver
 
 * ----------------------------------------------------------------------
 * Drivers

@@ -2,31 +2,26 @@
 * timing.sp  wordline, precharge, isolation and write timing
 * ----------------------------------------------------------------------
 
-.subckt timing WL_EN WR_EN PRE_REQ_N SAE_N FIRE_N RWL WLE REN SELEN WRE ISO PRE_N
+.subckt timing WL_EN WR_EN PRE_REQ_N SAE_N FIRE_N RWL WLE REN WRE ISO PRE_N
 + VDD VSS
 
 * ----------------------------------------------------------------------
 * Address settle delay
 * ----------------------------------------------------------------------
-* Three slow inverters hold the row enable back until the predecoder
-* inputs from seq_io have settled.
+* One long-channel inverter holds the row enable back until the
+* predecoder inputs have settled. WL_EN leaves the sequencer through an
+* XOR and a gate after its flops, so it follows A_Q, and the predecoders
+* add only their complement inverter to the address path.
 
-XS1N  W1    WL_EN VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.30 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS1P  W1    WL_EN VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.30 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XS2N  W2    W1    VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.30 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS2P  W2    W1    VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.30 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XS3N  WLS_N W2    VSS  VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XS3P  WLS_N W2    VDD  VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
-
-* column select enable
-XC1N  SELEN WLS_N VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC1P  SELEN WLS_N VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XS1N  WLS_N WL_EN VSS  VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.30 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XS1P  WLS_N WL_EN VDD  VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.30 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * ----------------------------------------------------------------------
 * Read wordline end
 * ----------------------------------------------------------------------
-* The row drivers close a read row on SAE_N themselves. The row enable
-* also drops on SAE_N, so the predecoders are idle before the read ends.
+* ROW_END closes a read row in the B predecoder. The row enable also drops
+* on SAE_N and stays low until the replica wordline falls, so the row
+* cannot reopen when END_N is precharged at the end of the read.
 
 XR1N  WLS   WLS_N VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XR1P  WLS   WLS_N VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26

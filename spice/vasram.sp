@@ -29,36 +29,36 @@ XSEQ CLK_I RST_N_I CE_I WE_I A4_I A3_I A2_I A1_I A0_I D7_I D6_I D5_I D4_I
 * Timing
 * ----------------------------------------------------------------------
 
-XTIM WL_EN_Q WR_EN_Q PRE_N_Q SAE_N FIRE_N RWL WLE REN SELEN WRE ISO PRE_N
+XTIM WL_EN_Q WR_EN_Q PRE_N_Q SAE_N FIRE_N RWL WLE REN WRE ISO PRE_N
 +    VDD VSS
 +    timing
 XRWL REN RWL VDD VSS replica_wl
-XSAE RWL TRIM2 TRIM1 TRIM0 RD_EN_Q SAE SAE_N FIRE_N VDD VSS sae_delay
-XCOL AQ0 SELEN SEL0 SEL0_N SEL1 SEL1_N VDD VSS col_select
+XSAE RWL TRIM2 TRIM1 TRIM0 RD_EN_Q SAE SAE_N FIRE_N ROW_END VDD VSS sae_delay
+XCOL AQ0 SEL0 SEL0_N SEL1 SEL1_N VDD VSS col_select
 
 * ----------------------------------------------------------------------
 * Row decoder
 * ----------------------------------------------------------------------
 
 XPDA AQ1 AQ2 WLE PA3 PA2 PA1 PA0 VDD VSS predecoder
-XPDB AQ3 AQ4 WLE PB3 PB2 PB1 PB0 VDD VSS predecoder
+XPDB AQ3 AQ4 WLE ROW_END PB3 PB2 PB1 PB0 VDD VSS predecoder_end
 
-XWL0  PA0 PB0 SAE_N WL0  VDD VSS wl_driver
-XWL1  PA1 PB0 SAE_N WL1  VDD VSS wl_driver
-XWL2  PA2 PB0 SAE_N WL2  VDD VSS wl_driver
-XWL3  PA3 PB0 SAE_N WL3  VDD VSS wl_driver
-XWL4  PA0 PB1 SAE_N WL4  VDD VSS wl_driver
-XWL5  PA1 PB1 SAE_N WL5  VDD VSS wl_driver
-XWL6  PA2 PB1 SAE_N WL6  VDD VSS wl_driver
-XWL7  PA3 PB1 SAE_N WL7  VDD VSS wl_driver
-XWL8  PA0 PB2 SAE_N WL8  VDD VSS wl_driver
-XWL9  PA1 PB2 SAE_N WL9  VDD VSS wl_driver
-XWL10 PA2 PB2 SAE_N WL10 VDD VSS wl_driver
-XWL11 PA3 PB2 SAE_N WL11 VDD VSS wl_driver
-XWL12 PA0 PB3 SAE_N WL12 VDD VSS wl_driver
-XWL13 PA1 PB3 SAE_N WL13 VDD VSS wl_driver
-XWL14 PA2 PB3 SAE_N WL14 VDD VSS wl_driver
-XWL15 PA3 PB3 SAE_N WL15 VDD VSS wl_driver
+XWL0  PA0 PB0 WL0  VDD VSS wl_driver
+XWL1  PA1 PB0 WL1  VDD VSS wl_driver
+XWL2  PA2 PB0 WL2  VDD VSS wl_driver
+XWL3  PA3 PB0 WL3  VDD VSS wl_driver
+XWL4  PA0 PB1 WL4  VDD VSS wl_driver
+XWL5  PA1 PB1 WL5  VDD VSS wl_driver
+XWL6  PA2 PB1 WL6  VDD VSS wl_driver
+XWL7  PA3 PB1 WL7  VDD VSS wl_driver
+XWL8  PA0 PB2 WL8  VDD VSS wl_driver
+XWL9  PA1 PB2 WL9  VDD VSS wl_driver
+XWL10 PA2 PB2 WL10 VDD VSS wl_driver
+XWL11 PA3 PB2 WL11 VDD VSS wl_driver
+XWL12 PA0 PB3 WL12 VDD VSS wl_driver
+XWL13 PA1 PB3 WL13 VDD VSS wl_driver
+XWL14 PA2 PB3 WL14 VDD VSS wl_driver
+XWL15 PA3 PB3 WL15 VDD VSS wl_driver
 
 * ----------------------------------------------------------------------
 * Array

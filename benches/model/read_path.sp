@@ -46,35 +46,35 @@ xseq clk_i rst_n_i ce_i we_i a4_i a3_i a2_i a1_i a0_i d7_i d6_i d5_i d4_i
 * Timing, replica wordline, sense-enable chain, column select
 * ----------------------------------------------------------------------
 
-xtim wl_en_q wr_en_q pre_n_q sae_n fire_n rwl wle ren selen wre iso pre_n
+xtim wl_en_q wr_en_q pre_n_q sae_n fire_n rwl wle ren wre iso pre_n
 +    vdd 0 timing
 xrwl ren rwl vdd 0 replica_wl
-xsae rwl trim2 trim1 trim0 rd_en_q sae sae_n fire_n vdd 0 sae_delay
-xcol aq0 selen sel0 sel0_n sel1 sel1_n vdd 0 col_select
+xsae rwl trim2 trim1 trim0 rd_en_q sae sae_n fire_n row_end vdd 0 sae_delay
+xcol aq0 sel0 sel0_n sel1 sel1_n vdd 0 col_select
 
 * ----------------------------------------------------------------------
 * Row decoder
 * ----------------------------------------------------------------------
 
 xpda aq1 aq2 wle pa3 pa2 pa1 pa0 vdd 0 predecoder
-xpdb aq3 aq4 wle pb3 pb2 pb1 pb0 vdd 0 predecoder
+xpdb aq3 aq4 wle row_end pb3 pb2 pb1 pb0 vdd 0 predecoder_end
 
-xwl0  pa0 pb0 sae_n wl0  vdd 0 wl_driver
-xwl1  pa1 pb0 sae_n wl1  vdd 0 wl_driver
-xwl2  pa2 pb0 sae_n wl2  vdd 0 wl_driver
-xwl3  pa3 pb0 sae_n wl3  vdd 0 wl_driver
-xwl4  pa0 pb1 sae_n wl4  vdd 0 wl_driver
-xwl5  pa1 pb1 sae_n wl5  vdd 0 wl_driver
-xwl6  pa2 pb1 sae_n wl6  vdd 0 wl_driver
-xwl7  pa3 pb1 sae_n wl7  vdd 0 wl_driver
-xwl8  pa0 pb2 sae_n wl8  vdd 0 wl_driver
-xwl9  pa1 pb2 sae_n wl9  vdd 0 wl_driver
-xwl10 pa2 pb2 sae_n wl10 vdd 0 wl_driver
-xwl11 pa3 pb2 sae_n wl11 vdd 0 wl_driver
-xwl12 pa0 pb3 sae_n wl12 vdd 0 wl_driver
-xwl13 pa1 pb3 sae_n wl13 vdd 0 wl_driver
-xwl14 pa2 pb3 sae_n wl14 vdd 0 wl_driver
-xwl15 pa3 pb3 sae_n wl15 vdd 0 wl_driver
+xwl0  pa0 pb0 wl0  vdd 0 wl_driver
+xwl1  pa1 pb0 wl1  vdd 0 wl_driver
+xwl2  pa2 pb0 wl2  vdd 0 wl_driver
+xwl3  pa3 pb0 wl3  vdd 0 wl_driver
+xwl4  pa0 pb1 wl4  vdd 0 wl_driver
+xwl5  pa1 pb1 wl5  vdd 0 wl_driver
+xwl6  pa2 pb1 wl6  vdd 0 wl_driver
+xwl7  pa3 pb1 wl7  vdd 0 wl_driver
+xwl8  pa0 pb2 wl8  vdd 0 wl_driver
+xwl9  pa1 pb2 wl9  vdd 0 wl_driver
+xwl10 pa2 pb2 wl10 vdd 0 wl_driver
+xwl11 pa3 pb2 wl11 vdd 0 wl_driver
+xwl12 pa0 pb3 wl12 vdd 0 wl_driver
+xwl13 pa1 pb3 wl13 vdd 0 wl_driver
+xwl14 pa2 pb3 wl14 vdd 0 wl_driver
+xwl15 pa3 pb3 wl15 vdd 0 wl_driver
 
 * ----------------------------------------------------------------------
 * Bit 0
