@@ -26,7 +26,8 @@ export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # The low-voltage mode runs the same cells from 1.40 V at 25 MHz. The flow
-# does not repair at this corner; only its clock to output is reported.
+# does not repair at this corner; its clock to output, hold, register setup
+# and recovery are reported.
 export LV_LIB_FILES   = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v40.lib
 
 # ----------------------------------------------------------------------
@@ -42,6 +43,13 @@ export PLACE_DENSITY     = 0.55
 # buffer_ports otherwise picks the delay cell clkdlybuf4s15_1. The outputs
 # are driven by their own gates: a buf_2 at each added 0.3 ns at ss.
 export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_2
+
+# RST_N gates each strobe after its XOR. ABC maps that gate to an and2, a
+# NAND with an inverter, which adds 0.12 ns to WL_EN at ss_n40C_1v60 and
+# takes it past 2.2 ns. Without and2 it maps XNOR2 into NOR2B, whose path
+# is as fast as the former XOR2 alone (2.12 ns). No other logic uses and2.
+export DONT_USE_CELLS += sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__and2_2 \
+                         sky130_fd_sc_hd__and2_4 sky130_fd_sc_hd__and2_0
 
 # ----------------------------------------------------------------------
 # Timing repair

@@ -100,11 +100,17 @@ slack_fast=$(sed -n 's/^slack_fast_ns = \(-\{0,1\}[0-9][0-9.]*\)$/\1/p' "$work/t
 clock_to_output=$(sed -n 's/^clk_to_out_slow_ns = \([0-9][0-9.]*\)$/\1/p' "$work/timing_slow.txt")
 clock_to_output_lv=$(sed -n 's/^clk_to_out_lv_ns = \([0-9][0-9.]*\)$/\1/p' "$work/timing_lv.txt")
 hold_lv=$(sed -n 's/^hold_lv_ns = \(-\{0,1\}[0-9][0-9.]*\)$/\1/p' "$work/timing_lv.txt")
+setup_lv=$(sed -n 's/^setup_lv_ns = \(-\{0,1\}[0-9][0-9.]*\)$/\1/p' "$work/timing_lv.txt")
+recovery_lv=$(sed -n 's/^recovery_lv_ns = \(-\{0,1\}[0-9][0-9.]*\)$/\1/p' "$work/timing_lv.txt")
+clear_skew=$(sed -n 's/^clear_skew_slow_ns = \(-\{0,1\}[0-9][0-9.]*\)$/\1/p' "$work/timing_slow.txt")
 [ -n "$slack_slow" ] || fail "no slow-corner slack"
 [ -n "$slack_fast" ] || fail "no fast-corner slack"
 [ -n "$clock_to_output" ] || fail "no slow-corner clock to output"
 [ -n "$clock_to_output_lv" ] || fail "no low-voltage clock to output"
 [ -n "$hold_lv" ] || fail "no low-voltage hold slack"
+[ -n "$setup_lv" ] || fail "no low-voltage register setup slack"
+[ -n "$recovery_lv" ] || fail "no low-voltage recovery slack"
+[ -n "$clear_skew" ] || fail "no slow-corner clear skew"
 
 # ----------------------------------------------------------------------
 # Figures and run time
@@ -116,6 +122,9 @@ echo "route_violations = $counted"
 echo "clk_to_out_slow_ns = $clock_to_output"
 echo "clk_to_out_lv_ns = $clock_to_output_lv"
 echo "hold_lv_ns = $hold_lv"
+echo "setup_lv_ns = $setup_lv"
+echo "recovery_lv_ns = $recovery_lv"
+echo "clear_skew_slow_ns = $clear_skew"
 
 # The second line of times holds the user and system time of the tools.
 wall=$(( $(date +%s) - start ))

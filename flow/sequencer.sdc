@@ -28,6 +28,15 @@ set_input_delay -clock CLK -min 0.5 $inputs
 set_input_delay -clock CLK -clock_fall -max [expr {$period / 2 - 0.5}] [get_ports RST_N]
 set_input_delay -clock CLK -clock_fall -min 0.5 [get_ports RST_N]
 
+# Reset assertion
+# RST_N is asserted at any time, so only its release is clocked. Every flop
+# that its assertion reaches through a clear is held in reset with it, and
+# each strobe is gated by it, so the assertion starts no timed path. Nor
+# does the release reach an output: A_Q and D_Q are already cleared and the
+# gated strobes stay low.
+set_false_path -fall_from [get_ports RST_N]
+set_false_path -from [get_ports RST_N] -to [all_outputs]
+
 # Outputs
 # The macro's testbenches co-simulate the sequencer with an output delay of
 # 2.2 ns (the d_cosim delay of the pattern benches), so every output is held

@@ -16,6 +16,12 @@ read_db $env(TIMING_ODB)
 read_sdc $env(TIMING_SDC)
 set_propagated_clock [all_clocks]
 
+# Clear arcs
+# OpenSTA leaves the flops' preset and clear arcs out by default. With them
+# in, the assertion of RST_N runs through the clears to the registers and
+# outputs, and the constraints must name every such path.
+set sta_preset_clear_arcs_enabled 1
+
 # Parasitics
 # The platform has one set of extraction rules, so both corners are timed
 # with nominal wiring.
@@ -69,6 +75,39 @@ set hold  [sta::worst_slack -min]
 set slack [expr {min($setup, $hold)}]
 puts [format "timing: %s setup %.3f ns, hold %.3f ns" $corner $setup $hold]
 
+# Register checks
+# Setup and recovery at the flops alone, apart from the outputs' max delay.
+set setup_register ""
+set recovery ""
+set path_ends [find_timing_paths -path_delay max -group_path_count 1000 \
+                   -endpoint_path_count 1]
+foreach path_end $path_ends {
+    if {![$path_end is_check]} {
+        continue
+    }
+    set check_slack [expr {[$path_end slack] * 1e9}]
+    switch -- [$path_end check_role] {
+        setup {
+            if {$setup_register eq "" || $check_slack < $setup_register} {
+                set setup_register $check_slack
+            }
+        }
+        recovery {
+            if {$recovery eq "" || $check_slack < $recovery} {
+                set recovery $check_slack
+            }
+        }
+        default {
+            error "timing: unexpected [$path_end check_role] check at [get_full_name [$path_end pin]]"
+        }
+    }
+}
+if {$setup_register eq "" || $recovery eq ""} {
+    error "timing: no register setup or recovery check at $corner"
+}
+puts [format "timing: %s register setup %.3f ns, recovery %.3f ns" \
+          $corner $setup_register $recovery]
+
 # Clock to output
 # Paths under set_max_delay count from their launching edge, so the
 # arrival at a port is its delay from that edge of CLK, tree included.
@@ -88,9 +127,48 @@ foreach path_end $path_ends {
     }
 }
 
+# Clear skew
+# Latest arrival of the assertion of RST_N at the clear of each flop. The
+# constraints make the assertion a false path, which leaves it without
+# arrivals, so that exception is taken off once every slack is read. The
+# skew is the latest clear of a falling-edge flop after the earliest clear
+# of a rising-edge flop: for that long a toggle pair can stand apart.
+unset_path_exceptions -fall_from [get_ports RST_N]
+set clears {}
+foreach edge {rise fall} {
+    set arrivals {}
+    foreach register [all_registers -${edge}_clock [all_clocks]] {
+        set clear [get_pins -quiet -of_objects $register -filter "name==RESET_B"]
+        if {[llength $clear] != 1} {
+            error "timing: [get_full_name $register] has no single RESET_B pin"
+        }
+        set arrival [get_property $clear arrival_max_fall]
+        if {![string is double -strict $arrival] || abs($arrival) > 1e6} {
+            error "timing: no RST_N arrival at [get_full_name $clear]"
+        }
+        lappend arrivals $arrival
+    }
+    if {[llength $arrivals] == 0} {
+        error "timing: no $edge-edge register at $corner"
+    }
+    dict set clears $edge $arrivals
+}
+set rise_first [tcl::mathfunc::min {*}[dict get $clears rise]]
+set rise_last  [tcl::mathfunc::max {*}[dict get $clears rise]]
+set fall_first [tcl::mathfunc::min {*}[dict get $clears fall]]
+set fall_last  [tcl::mathfunc::max {*}[dict get $clears fall]]
+set clear_skew [expr {$fall_last - $rise_first}]
+puts [format "timing: %s clears of the rising-edge flops within %.3f ns,\
+              of the falling-edge flops %.3f to %.3f ns after the first" \
+          $corner [expr {$rise_last - $rise_first}] \
+          [expr {$fall_first - $rise_first}] $clear_skew]
+
 # Figures
 set figures [open $env(TIMING_FIGURES) w]
 puts $figures [format "slack_%s_ns = %.4f" $corner $slack]
 puts $figures [format "clk_to_out_%s_ns = %.4f" $corner $clock_to_output]
 puts $figures [format "hold_%s_ns = %.4f" $corner $hold]
+puts $figures [format "setup_%s_ns = %.4f" $corner $setup_register]
+puts $figures [format "recovery_%s_ns = %.4f" $corner $recovery]
+puts $figures [format "clear_skew_%s_ns = %.4f" $corner $clear_skew]
 close $figures

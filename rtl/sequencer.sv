@@ -66,15 +66,14 @@ module sequencer (
   // ----------------------------------------------------------------------
   // Strobes
   // ----------------------------------------------------------------------
+  // RST_N gates each strobe after its XOR. The flow buffers RST_N to the
+  // falling-edge flops for hold, so a reset after an odd number of accesses
+  // clears the two flops of a pair apart, and the ungated XOR would pulse
+  // while A_Q and D_Q already point at word 0.
 
-  assign RD_EN = read_rise  ^ read_fall;
-  assign WR_EN = write_rise ^ write_fall;
-
-  // Word line and precharge are taken from both pairs rather than from a
-  // separate access flop and a registered WE, which would switch together
-  // when a write follows a read. Both strobes are low between accesses and
-  // at most one of them moves at any edge, so the OR is glitch-free.
-  assign WL_EN = access_rise ^ access_fall;
+  assign RD_EN = (read_rise   ^ read_fall)   & RST_N;
+  assign WR_EN = (write_rise  ^ write_fall)  & RST_N;
+  assign WL_EN = (access_rise ^ access_fall) & RST_N;
   assign PRE_N = WL_EN;
 
 endmodule
