@@ -5,12 +5,13 @@
 VLNGGEN  := /usr/local/share/ngspice/scripts/vlnggen
 BUILD    := build
 COSIM    := $(BUILD)/rtl/sequencer_cosim.so
+SKEW     := $(BUILD)/rtl_skew/sequencer_skew_cosim.so
 CONFIGS  := $(wildcard signoff/*.toml)
 comma    := ,
 LIMITS   := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all cosim layout slice-png plots patterns test signoff pending clean \
-        trim-sweep crossings sequencer flow model wiring-scale
+.PHONY: all cosim layout slice-png plots patterns reset test signoff pending \
+        clean trim-sweep crossings sequencer flow model wiring-scale
 
 all: cosim
 
@@ -20,7 +21,7 @@ all: cosim
 # vlnggen names the library after the first .v file it is given, so the
 # SystemVerilog sources are copied under that extension and read with -sv.
 
-cosim: $(COSIM)
+cosim: $(COSIM) $(SKEW)
 
 $(COSIM): rtl/sequencer.sv rtl/sequencer_cosim.sv
 	rm -rf $(BUILD)/rtl
@@ -29,6 +30,18 @@ $(COSIM): rtl/sequencer.sv rtl/sequencer_cosim.sv
 	cp rtl/sequencer.sv $(BUILD)/rtl/sequencer.v
 	cd $(BUILD)/rtl && ngspice -b -- $(VLNGGEN) -sv -Wall \
 	    --top-module sequencer_cosim sequencer_cosim.v sequencer.v
+	test -f $@
+
+# The reset bench's top clears the falling-edge flops late by forcing them
+# from outside, which Verilator reports as flops with both a synchronous
+# and an asynchronous use (SYNCASYNCNET).
+$(SKEW): rtl/sequencer.sv benches/sequencer_skew_cosim.sv
+	rm -rf $(BUILD)/rtl_skew
+	mkdir -p $(BUILD)/rtl_skew
+	cp benches/sequencer_skew_cosim.sv $(BUILD)/rtl_skew/sequencer_skew_cosim.v
+	cp rtl/sequencer.sv $(BUILD)/rtl_skew/sequencer.v
+	cd $(BUILD)/rtl_skew && ngspice -b -- $(VLNGGEN) -sv -Wall -Wno-SYNCASYNCNET \
+	    --top-module sequencer_skew_cosim sequencer_skew_cosim.v sequencer.v
 	test -f $@
 
 # ----------------------------------------------------------------------
@@ -84,6 +97,13 @@ flow:
 
 patterns: $(COSIM)
 	signoff sim signoff/vasram.toml pattern_fast pattern_lv --corner tt --at temp=27
+
+# ----------------------------------------------------------------------
+# Reset bench at typical
+# ----------------------------------------------------------------------
+
+reset: $(SKEW) layout
+	signoff sim signoff/vasram.toml reset --corner tt
 
 # ----------------------------------------------------------------------
 # Sequencer testbenches
@@ -160,7 +180,7 @@ wiring-scale: layout
 # Tests and sign-off
 # ----------------------------------------------------------------------
 
-test: $(COSIM) layout
+test: $(COSIM) $(SKEW) layout
 	tclsh tests/all.tcl
 	@status=0; \
 	for config in $(filter-out $(LIMITS),$(CONFIGS)); do \

@@ -5,7 +5,7 @@
 # Writes pattern_<mode>.vec, read by measure_pattern.tcl, pattern_<mode>.stim,
 # the input sources, and pattern_<mode>.ic, the initial cell states.
 #
-#   tclsh benches/gen_pattern.tcl fast|lv
+#   tclsh benches/gen_pattern.tcl fast|lv|reset
 #   tclsh benches/gen_pattern.tcl fast|lv -short ?-maxstep TIME? ?-dir DIR?
 #
 # -short writes an 11-cycle cut of the pattern for cost and step checks
@@ -25,11 +25,20 @@ namespace eval gen {
     variable edge   100e-12
     variable drive  100
     variable extra  {5 0F 22 33 12 55}
+    variable resetWords {0 FF 13 5A 22 A5}
 }
 
 # Checkerboard word, cell (r, c) holding (r + c) mod 2 in fast mode and
-# its inverse in the low-voltage mode. Bit b sits in column 2b + A[0].
+# its inverse in the low-voltage mode. Bit b sits in column 2b + A[0]. The
+# reset bench has its own words, and 00 where it writes none.
 proc gen::word {mode address} {
+    variable resetWords
+    if {$mode eq "reset"} {
+        if {[dict exists $resetWords $address]} {
+            return [scan [dict get $resetWords $address] %x]
+        }
+        return 0
+    }
     set odd [expr {(($address >> 1) + ($address & 1)) & 1}]
     if {$mode eq "lv"} {
         set odd [expr {!$odd}]
@@ -64,6 +73,25 @@ proc gen::shortCycles {mode} {
     }
     foreach address $addresses {
         lappend cycles [list R $address [word $mode $address] timed]
+    }
+    return $cycles
+}
+
+# Reset between accesses: three writes, then a reset, then the three reads.
+# After an odd number of writes both flops of the write pair and of the
+# access pair stand at 1, so a reset clears each pair apart when the
+# falling-edge flops clear late. Word 0, which the cleared A_Q selects,
+# holds FF, so a write of the cleared D_Q into it upsets every bit.
+proc gen::resetCycles {} {
+    variable resetWords
+
+    set cycles [list [list N 0 0 reset]]
+    foreach {address data} $resetWords {
+        lappend cycles [list W $address [scan $data %x] -]
+    }
+    lappend cycles [list N 0 0 reset]
+    foreach {address data} $resetWords {
+        lappend cycles [list R $address [scan $data %x] -]
     }
     return $cycles
 }
@@ -132,8 +160,8 @@ proc gen::pwl {points} {
 }
 
 # Piecewise-linear levels of one input, as 0 or 1 a cycle, switched at the
-# start of each cycle (mid low phase) with 100 ps edges.
-proc gen::source {channel name levels period} {
+# start of each cycle, or offset seconds later, with 100 ps edges.
+proc gen::source {channel name levels period {offset 0}} {
     variable edge
     variable drive
 
@@ -142,7 +170,7 @@ proc gen::source {channel name levels period} {
     set index 0
     foreach level $levels {
         if {$level != $previous} {
-            set t [expr {$index * $period}]
+            set t [expr {$index * $period + $offset}]
             lappend points $t $previous [expr {$t + $edge}] $level
             set previous $level
         }
@@ -184,8 +212,11 @@ proc gen::writeStimulus {path mode period cycles} {
         lappend address $addr
         lappend data $word
     }
-    # reset releases in the low phase before the first access
-    source $channel RST_N $rstn $period
+    # Reset releases in the low phase before the first access. The reset
+    # bench asserts it a quarter period after the falling edge, once that
+    # edge has ended the access and the toggle pairs stand equal.
+    set resetOffset [expr {$mode eq "reset" ? $period / 4 : 0}]
+    source $channel RST_N $rstn $period $resetOffset
     source $channel CE $ce $period
     source $channel WE $we $period
     for {set bit 4} {$bit >= 0} {incr bit -1} {
@@ -208,7 +239,7 @@ proc gen::writeStates {path mode} {
         for {set bit 0} {$bit < 8} {incr bit} {
             # the drawn column is simulated from its flat extraction
             foreach leg {0 1} cell [list xslice.xcol_xc${row}_ xnext.xc$row.] {
-                set written [expr {[word $mode [expr {2 * $row + $leg}]] & 1}]
+                set written [expr {([word $mode [expr {2 * $row + $leg}]] >> $bit) & 1}]
                 set start [expr {$written ? "0" : "{supply}"}]
                 set other [expr {$written ? "{supply}" : "0"}]
                 set cell "xmacro.xarr.xbit$bit.$cell"
@@ -305,7 +336,8 @@ proc gen::main {arguments} {
     switch -- $mode {
         fast    {set period 10e-9}
         lv      {set period 40e-9}
-        default {error "usage: tclsh gen_pattern.tcl fast|lv ?-short? ?-maxstep SECONDS?"}
+        reset   {set period 10e-9}
+        default {error "usage: tclsh gen_pattern.tcl fast|lv|reset ?-short? ?-maxstep SECONDS?"}
     }
     set short 0
     set maxstep ""
@@ -325,6 +357,9 @@ proc gen::main {arguments} {
         }
     }
     set directory [file dirname [info script]]
+    if {$short && $mode eq "reset"} {
+        error "-short goes with fast and lv only"
+    }
     if {$short} {
         set root [file dirname [file dirname [file normalize [info script]]]]
         if {[file pathtype $dir] ne "absolute"
@@ -338,7 +373,11 @@ proc gen::main {arguments} {
         if {$maxstep ne "" || $dir ne "build/short"} {
             error "-maxstep and -dir go with -short only"
         }
-        set cycles [cycles $mode]
+        if {$mode eq "reset"} {
+            set cycles [resetCycles]
+        } else {
+            set cycles [cycles $mode]
+        }
     }
     writeVectors [file join $directory pattern_$mode.vec] $period [strobeDelay $mode] $cycles
     writeStimulus [file join $directory pattern_$mode.stim] $mode $period $cycles
