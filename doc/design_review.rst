@@ -5,7 +5,7 @@ vasram design review
 1. Findings
 ===========
 
-The plan of the macro was reviewed against the specification before any circuit existed, and the findings R1 to R9 were folded into it. A second reading added the case C1, and a second round on the first cut's netlists and waveforms gave R10 to R18. R19 is the routed sequencer's delay, which changed the plan, and a review of that revision (with the model, trim search and flow) gave R20 to R27. The table below gives, for each finding, the case that fails, its severity, the fix that the design carries, the run or test that covers it, and its state. Unless a row names another run, its figures come from the sign-off run of section 2, in which the column slice is simulated from its extraction in all eight bits and every other block from its schematic.
+The plan of the macro was reviewed against the specification before any circuit existed, and the findings R1 to R9 were folded into it. A second reading added the case C1, and a second round on the first cut's netlists and waveforms gave R10 to R18. R19 is the routed sequencer's delay, which changed the plan, and a review of that revision (with the model, trim search and flow) gave R20 to R27. The review of the revision after the drawn slice gave R28 to R40, of which the table holds the reset findings R33, R34 and R39. The table below gives, for each finding, the case that fails, its severity, the fix that the design carries, the run or test that covers it, and its state. Unless a row names another run, its figures come from the sign-off run of section 2, in which the column slice is simulated from its extraction in all eight bits and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +149,7 @@ The plan of the macro was reviewed against the specification before any circuit 
      - medium
      - Proposed: RST_N into the timing block, so that it ends the row enable and WRE ahead of the sequencer's outputs, and a transistor case with reset in the middle of a write.
      - none yet
-     - open: the datasheet asks for reset between accesses (sections 2 and 10)
+     - open: RST_N now ends the strobes through their gate (R33), but no bench or timing figure compares that with the clear of A_Q and D_Q; the datasheet asks for reset between accesses (sections 2 and 10)
    * - R22
      - The model's stage delays come from one read-path deck, so their sum is that deck's own access, and the fixed 2.2 ns of the sequencer is most of the compared figure; the model's split is 2.4 times the transistors'.
      - medium
@@ -186,8 +186,26 @@ The plan of the macro was reviewed against the specification before any circuit 
      - The timing file adds up to 4.9 ns.
      - sequencer (row sequencer_bench)
      - met: no failure
+   * - R33
+     - The flow buffers RST_N to the three falling-edge flops for removal, so after an odd number of accesses a reset clears each toggle pair apart, and the XOR pulses WL_EN, RD_EN and WR_EN after A_Q and D_Q have cleared: 0.40 ns at ff_n40C_1v95, 1.18 ns at ss_n40C_1v60 and 2.23 ns at ss_n40C_1v40. With the 1.18 ns in the co-simulation at ss, -40 C, 0x00 was written over word 0.
+     - high
+     - RST_N gates the three strobes after the XOR gates, mapped into XNOR2 and NOR2B so that the clock to output is unchanged; A_Q and D_Q keep their clear. The flow prints the skew between the clears.
+     - reset (row reset_bit_errors), with the falling-edge clears 1.26 ns late in the co-simulation; tests/patches/reset_ungated.patch at ss
+     - met: 0 bit errors at all five corners; with the gate removed, 8 bit errors at ss (word 0 read 00); skew 1.255 ns at ss_n40C_1v60
+   * - R34
+     - At ss_n40C_1v40 the flow judges the hold and the clock to output, but not the inputs' setup to the registers nor the recovery of the clears.
+     - medium
+     - The flow times the preset and clear arcs, with the assertion of RST_N a false path, and prints the worst setup slack to a register and the worst recovery slack at each Liberty corner.
+     - flow (rows flow_setup_lv and flow_recovery_lv)
+     - met: 0.143 ns and 1.204 ns at ss_n40C_1v40
+   * - R39
+     - Without a clear on A_Q and D_Q, RST_N held low from power-up with the clock stopped leaves 13 outputs unknown in the Icarus reset run.
+     - medium
+     - A_Q and D_Q keep their asynchronous clear, and the gated strobes end the access.
+     - sequencer (row sequencer_reset); reset
+     - met: 0 unknown outputs; 0 bit errors in the reset bench
 
 2. Runs
 =======
 
-The run-once patches are kept in tests/patches/, each beginning with lines that say it is a deliberate test bug. tests/run_patch.sh copies the committed tree to a temporary folder, applies the patch there, redraws the slice and runs one bench with ``signoff sim``; the product itself is never patched. The R2 and R6 runs were made after the read-path repair, on the extracted slice, with ``--corner tt`` and ``--corner sf``; their second run at 85 C was stopped unfinished and is not counted. The corner figures come from one ``signoff run signoff/vasram.toml`` of this revision, and slice_split from one ``signoff run signoff/slice.toml``.
+The run-once patches are kept in tests/patches/, each beginning with lines that say it is a deliberate test bug. tests/run_patch.sh copies the committed tree to a temporary folder, applies the patch there, redraws the slice and runs one bench with ``signoff sim``; the product itself is never patched. The R2 and R6 runs were made after the read-path repair, on the extracted slice, with ``--corner tt`` and ``--corner sf``; their second run at 85 C was stopped unfinished and is not counted. The corner figures come from one ``signoff run signoff/vasram.toml`` of this revision, and slice_split from one ``signoff run signoff/slice.toml``. The R33 patch, tests/patches/reset_ungated.patch, ran once with ``tests/run_patch.sh tests/patches/reset_ungated.patch reset ss`` (1.62 V, -40 C, extracted slice); the figures of R33, R34 and R39 come from ``signoff sim`` of the reset bench at each corner, of the flow and of the sequencer bench on the gated sequencer.

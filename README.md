@@ -35,7 +35,7 @@ SAE_N also reaches all sixteen wordline drivers, each a NAND3 of the two predeco
 
 ## 2. Results
 
-The table gives, for each row of the specification and each of the project's own rows, the worst figure over the corners that the row names. doc/datasheet.md holds the same results as a datasheet. Every figure comes from one run of `.ci/run` (section 4), in which the column slice of all eight bits is simulated from its extraction (build/layout/slice.gds, capacitance only) and every other block from its schematic, with trim code 2 in both modes and the sequencer co-simulated with an output delay of 2.2 ns in fast mode and 3.8 ns in the low-voltage mode. signoff's own table calls the transistor rows met or missed "on the schematic", because every block but the slice is one; the slice subcircuit in each run's cells.spice is the extraction. By bench: pattern_fast, pattern_lv and standby hold the whole macro, trim_search the slice with its periphery, and model both (its read-path deck and the 11-cycle cut of pattern_fast), so all of them simulate the extracted slice; offset (the sense amplifier alone), snm (the bitcell alone), trim_step (the timing chain and sae_delay) and bridges (the co-simulation bridges) hold no slice and run on the schematic; sequencer runs in Icarus around the timed model, and flow on the routed sequencer; slice_split runs slice_read on the extracted slice in signoff/slice.toml. The pending list (section 5) holds every limit not met yet.
+The table gives, for each row of the specification and each of the project's own rows, the worst figure over the corners that the row names. doc/datasheet.md holds the same results as a datasheet. Every figure comes from one run of `.ci/run` (section 4), in which the column slice of all eight bits is simulated from its extraction (build/layout/slice.gds, capacitance only) and every other block from its schematic, with trim code 2 in both modes and the sequencer co-simulated with an output delay of 2.2 ns in fast mode and 3.8 ns in the low-voltage mode. signoff's own table calls the transistor rows met or missed "on the schematic", because every block but the slice is one; the slice subcircuit in each run's cells.spice is the extraction. By bench: pattern_fast, pattern_lv and standby hold the whole macro, trim_search the slice with its periphery, and model both (its read-path deck and the 11-cycle cut of pattern_fast), so all of them simulate the extracted slice; offset (the sense amplifier alone), snm (the bitcell alone), trim_step (the timing chain and sae_delay) and bridges (the co-simulation bridges) hold no slice and run on the schematic; sequencer runs in Icarus around the timed model, and flow on the routed sequencer; slice_split runs slice_read on the extracted slice in signoff/slice.toml. The pending list (section 5) holds every limit not met yet. The flow rows and reset_bit_errors come instead from the runs on the gated sequencer described under Reset below; the gate changes no strobe outside a reset, and the pattern benches reset only before their first access, when every toggle pair stands at 0.
 
 | Row | Limit | Figure | Bench | Corner of the worst figure |
 |---|---|---|---|---|
@@ -53,10 +53,12 @@ The table gives, for each row of the specification and each of the project's own
 | model_agreement | at most 15% | 0.22% (model 4.011 ns, transistors 4.002 ns) | model | tt |
 | sequencer_bench | 0 | 0 failures in 7,397 checks | sequencer | none (Icarus) |
 | sequencer_reset | 0 | 0 unknown outputs | sequencer | none (Icarus) |
-| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.078 ns and 0.325 ns | flow | ss_n40C_1v60 and ff_n40C_1v95, 5% derate |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.078 ns and 0.327 ns | flow | ss_n40C_1v60 and ff_n40C_1v95, 5% derate |
 | flow_route | 0 | 0 violations | flow | after detailed routing |
-| sequencer_clk_to_out, sequencer_clk_to_out_lv | at most 2.2 ns, 3.8 ns | 2.122 ns and 3.702 ns | flow | ss_n40C_1v60 and ss_n40C_1v40 |
-| sequencer_hold_lv | at least 0 ns | 0.184 ns | flow | ss_n40C_1v40 |
+| sequencer_clk_to_out, sequencer_clk_to_out_lv | at most 2.2 ns, 3.8 ns | 2.122 ns and 3.695 ns | flow | ss_n40C_1v60 and ss_n40C_1v40 |
+| sequencer_hold_lv | at least 0 ns | 0.254 ns | flow | ss_n40C_1v40 |
+| flow_setup_lv, flow_recovery_lv | at least 0 ns | 0.143 ns and 1.204 ns | flow | ss_n40C_1v40, 5% derate |
+| reset_bit_errors | 0 | 0 at every corner | reset | all five |
 | trim_code_fast, trim_code_lv | code 2, the pattern benches' | 2 and 2 | trim_search | ss, -40 C and 85 C |
 | model_window_step | at least 10 ps | 16.8 ps | model | tt |
 | trim_step_sae | at most 10% | 0.055% | trim_step | ss (1.40 V, -40 C), TRIM 2 to 7 at CLK fall plus 2.2 to 4.6 ns |
@@ -92,6 +94,31 @@ Where the sense window is long (sf at -40 C in both modes, ss at -40 C in the lo
 ### Model, sequencer and flow
 
 The timed model (model/vasram_model.sv) computes a read's access as the sum of the sequencer's clock to output, the address settle, the wordline, the trimmed sense window, the sense resolve and the output delay, and its split as the cell current over the window against the bitline and data-line capacitance. The model bench (benches/model/model.tcl) takes these from a read-path deck of one bit with the other seven bits' wiring and from the extracted slice, at the corner it runs at, runs the model in Icarus on the 11-cycle cut of pattern_fast and the same cut on transistors, and compares the worst access (doc/datasheet.md, section 8, gives the parameters at tt). Its split (447 mV at tt) is 2.4 times the transistors' (185 mV), and no row judges it. The sequencer's testbench (benches/sequencer_tb.sv) runs 824 cycles around the model with 7,397 checks, and the reset run (benches/sequencer_reset.sv) counts unknown outputs after reset in eight situations. The flow (flow/run.sh) runs the stock ORFS flow on one thread in about 70 s and times the routed sequencer with one corner's Liberty at a time; the inputs are held to the pin window of doc/datasheet.md (section 2).
+
+### Reset
+
+RST_N gates WL_EN, RD_EN and WR_EN after the XOR of each toggle pair (rtl/sequencer.sv), and A_Q and D_Q keep their asynchronous clear. The flow buffers RST_N to the three falling-edge flops for removal, so their clears arrive after those of the rising-edge flops. After an odd number of accesses both flops of a pair stand at 1, and without the gate a reset clears them apart and the XOR pulses the strobes while A_Q and D_Q already select word 0 with the data 0x00. Synthesis maps the gate into the XOR's own output stage (XNOR2 into NOR2B, with the and2 cells kept out of the flow), so the clock to output stays at 2.122 ns at ss_n40C_1v60 and takes 3.695 ns at ss_n40C_1v40. An and2 after the XOR, as synthesis first placed it, gave 2.237 and 3.873 ns.
+
+The flow also times the flops' preset and clear arcs and prints, at each Liberty corner, the worst setup slack to a register and the worst recovery slack, and the skew between the clears (the latest assertion of RST_N at a falling-edge flop's clear after the earliest at a rising-edge flop's). The assertion of RST_N is declared a false path, because every flop that it reaches through a clear is held in reset with it and every output that it reaches is cleared or gated. The figures below come from `signoff sim signoff/vasram.toml flow --corner tt` on the gated sequencer, 5% derate.
+
+| Figure (ns) | ss_n40C_1v60 | ff_n40C_1v95 | ss_n40C_1v40 |
+|---|---|---|---|
+| register setup slack | 1.541 | 2.648 | 0.143 |
+| recovery slack | 0.914 | 0.621 | 1.204 |
+| skew between the clears | 1.255 | 0.430 | 2.375 |
+| CLK to output | 2.122 | 0.679 | 3.695 |
+
+The reset bench (benches/pattern_reset.sp, vectors and stimulus from `tclsh benches/gen_pattern.tcl reset`) writes FF, 5A and A5 into words 0, 13 and 22, asserts RST_N a quarter period after the falling edge that ends the third write, holds it for one period, and reads the three words back, in fast mode (10 ns period, 2.2 ns output delay, trim code 2) on the extracted slice. Its co-simulation top (benches/sequencer_skew_cosim.sv, built into build/rtl_skew) clears the three falling-edge flops 1.26 ns after the others, the skew at ss_n40C_1v60 rounded up, at every corner. measure_pattern.tcl judges it as it judges the pattern benches. The table gives one run at each corner with `signoff sim signoff/vasram.toml reset --corner X`, two at a time beside other simulations on the machine, each timed from its deck to the last write of its run folder. At tt the whole command used 142 s of CPU time (/usr/bin/time).
+
+| Corner | bit_errors | bl_min_mv | latch_min_pct | Time points | Time of one run |
+|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 0 | 376.0 | 93.77 | 2,227 | 140 s |
+| ss, 1.62 V, -40 C | 0 | 65.9 | 92.39 | 2,361 | 121 s |
+| ff, 1.98 V, 85 C | 0 | 632.4 | 91.05 | 2,147 | 144 s |
+| sf, 1.62 V, -40 C | 0 | -20.1 | 92.41 | 2,431 | 150 s |
+| fs, 1.62 V, 85 C | 0 | 544.1 | 94.66 | 2,067 | 128 s |
+
+The deliberate test bug tests/patches/reset_ungated.patch removes the gate. Run once at ss (`tests/run_patch.sh tests/patches/reset_ungated.patch reset ss`), the bench read 00 from word 0 in place of FF, 8 bit errors, while words 13 and 22 read back unchanged.
 
 ### Trim code
 
@@ -129,6 +156,7 @@ Two commands do all the set-up on a fresh machine and run the work. Both build t
 | `make slice-png` | draws doc/slice_layout.png from that GDS through KLayout's Python module ($PYTHON_EXE) |
 | `make sequencer` | the sequencer's self-checking testbench and its reset run in Icarus around the timed model (benches/sequencer.tcl), logs in build/sequencer; a few seconds |
 | `make flow` | the stock OpenROAD flow on the sequencer and its timing at the slow, fast and low-voltage corners (flow/run.sh), into build/flow; about 70 s on one thread |
+| `make reset` | the reset bench at tt, with the co-simulation top that clears the falling-edge flops late (build/rtl_skew); about 2.5 min |
 | `make model` | the model bench at tt: block simulations, the model in Icarus and the 11-cycle transistor read (benches/model/model.tcl); about 4 min |
 | `make plots` | the datasheet's plots (benches/datasheet_plots.py) from a slice_read run at tt and from the last whole sign-off in build/signoff/vasram; needs matplotlib |
 
@@ -226,7 +254,7 @@ signoff/pending lists every row not yet met with its figure, and under keys with
 | rtl/ | sequencer and its co-simulation wrapper |
 | model/ | the timed real-number model of the macro |
 | flow/ | the sequencer's stock OpenROAD flow: script, settings, constraints and timing |
-| benches/ | ngspice decks, the pattern generator and the pattern measurement, the trim search, the model bench (benches/model/), the sequencer's testbenches and the datasheet plots |
+| benches/ | ngspice decks, the pattern generator and the pattern measurement, the reset bench's co-simulation top and its bridges, the trim search, the model bench (benches/model/), the sequencer's testbenches and the datasheet plots |
 | signoff/ | configuration, the copy of the locked limits, and the pending list |
-| tests/ | tests of the pattern measurement, the trim search, the model's parameter reader and the model bench's parsing, their cases, and the deliberate test bugs: tests/patches holds the run-once patches of the design review with their runner, tests/faults the planted faults that the sign-off applies (an open bitline in the layout, signoff/slice.toml; the sense-enable domino foot tied on, TRIM1 and TRIM0 swapped in the sense-enable chain, and the sequencer's strobe-ending flops on the rising edge, signoff/vasram.toml) |
+| tests/ | tests of the pattern measurement, the reset bench's generator, the trim search, the model's parameter reader and the model bench's parsing, their cases, and the deliberate test bugs: tests/patches holds the run-once patches of the design review with their runner, tests/faults the planted faults that the sign-off applies (an open bitline in the layout, signoff/slice.toml; the sense-enable domino foot tied on, TRIM1 and TRIM0 swapped in the sense-enable chain, and the sequencer's strobe-ending flops on the rising edge, signoff/vasram.toml) |
 | doc/ | the datasheet with its plots, design review table, design failures, the committed runs of the trim sweep and the crossings, and the picture of the slice's layout |

@@ -116,7 +116,7 @@ The res and cap settings of a corner reach the PDK's passive models, which no bl
 
 ## 6. Characteristics
 
-The table gives every row of the specification and the project's own rows, each with the worst figure over the corners that the row names, from one run of `.ci/run` on a clean clone of commit eeebc45 (`signoff run` on signoff/vasram.toml and signoff/slice.toml). The view names how the macro was simulated. Extracted means that the column slice of all eight bits is its capacitance extraction and every other block its schematic, and schematic means that the bench holds no slice.
+The table gives every row of the specification and the project's own rows, each with the worst figure over the corners that the row names, from one run of `.ci/run` on a clean clone of commit eeebc45 (`signoff run` on signoff/vasram.toml and signoff/slice.toml). The flow rows and reset_bit_errors come from later runs on the sequencer whose strobes RST_N gates (section 9), one `signoff sim` of the flow and one of the reset bench at each corner. The view names how the macro was simulated. Extracted means that the column slice of all eight bits is its capacitance extraction and every other block its schematic, and schematic means that the bench holds no slice.
 
 | Row | Condition | Limit | Figure | Bench, corner, view |
 |---|---|---|---|---|
@@ -136,11 +136,14 @@ The table gives every row of the specification and the project's own rows, each 
 | sequencer_bench | self-checking testbench around the model | 0 failures | 0 of 7,397 checks | sequencer, Icarus, model |
 | sequencer_reset | outputs unknown after reset | 0 | 0 | sequencer, Icarus, model |
 | flow_slack_slow | 100 MHz, ss_n40C_1v60, 5% derate | at least 0 ns | 0.078 ns | flow, routed |
-| flow_slack_fast | 100 MHz, ff_n40C_1v95, 5% derate | at least 0 ns | 0.325 ns | flow, routed |
+| flow_slack_fast | 100 MHz, ff_n40C_1v95, 5% derate | at least 0 ns | 0.327 ns | flow, routed |
 | flow_route | after detailed routing | 0 violations | 0 | flow, routed |
 | sequencer_clk_to_out | CLK to any output, ss_n40C_1v60, 5% derate | at most 2.2 ns | 2.122 ns | flow, routed |
-| sequencer_clk_to_out_lv | the same at ss_n40C_1v40 | at most 3.8 ns | 3.702 ns | flow, routed |
-| sequencer_hold_lv | hold and removal at ss_n40C_1v40 | at least 0 ns | 0.184 ns | flow, routed |
+| sequencer_clk_to_out_lv | the same at ss_n40C_1v40 | at most 3.8 ns | 3.695 ns | flow, routed |
+| sequencer_hold_lv | hold and removal at ss_n40C_1v40 | at least 0 ns | 0.254 ns | flow, routed |
+| flow_setup_lv | setup to any register at ss_n40C_1v40 | at least 0 ns | 0.143 ns | flow, routed |
+| flow_recovery_lv | recovery at ss_n40C_1v40 | at least 0 ns | 1.204 ns | flow, routed |
+| reset_bit_errors | three words written, reset for one period with the falling-edge clears 1.26 ns late, words read back | 0 bit errors | 0 at every corner | reset, all five corners, extracted |
 | trim_code_fast, trim_code_lv | lowest code with 130 mV, both temperatures | code 2, the pattern benches' | 2 and 2 | trim_search, ss, extracted |
 | model_window_step | smallest step of the sense window | at least 10 ps | 16.8 ps | model, tt, extracted |
 | latch_min_fast, latch_min_lv | lowest latch node through the writes | at least 80% | 90.41% and 90.50% | pattern_fast and pattern_lv, ff, extracted |
@@ -206,17 +209,22 @@ The model's split is about 2.4 times the transistors' at tt, because the equatio
 
 ## 9. Sequencer
 
-The sequencer (rtl/sequencer.sv) registers the address and write data at the rising edge and builds each strobe from a toggle pair: a flop on the rising edge that departs from its falling-edge copy to start the strobe, and the copy that catches up at the falling edge to end it, so every strobe is one XOR after two flops and cannot glitch. RD_EN, WR_EN and WL_EN each have their own pair, and PRE_N equals WL_EN. The stock OpenROAD flow (flow/run.sh) synthesises, places and routes it on sky130_fd_sc_hd at 100 MHz with the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) corners and a 5% derate, and times the routed design with one corner's Liberty at a time.
+The sequencer (rtl/sequencer.sv) registers the address and write data at the rising edge and builds each strobe from a toggle pair: a flop on the rising edge that departs from its falling-edge copy to start the strobe, and the copy that catches up at the falling edge to end it, so every strobe is one XOR after two flops and cannot glitch. RD_EN, WR_EN and WL_EN each have their own pair, and PRE_N equals WL_EN. RST_N gates each strobe after its XOR, because the routed sequencer clears its falling-edge flops later than the others and a reset after an odd number of accesses would otherwise pulse the strobes while A_Q and D_Q select word 0. Synthesis maps each XOR and its gate into an XNOR2 and a NOR2B. The stock OpenROAD flow (flow/run.sh) synthesises, places and routes it on sky130_fd_sc_hd at 100 MHz with the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) corners and a 5% derate, and times the routed design with one corner's Liberty at a time.
 
 | Figure | ss_n40C_1v60 | ff_n40C_1v95 | ss_n40C_1v40 |
 |---|---|---|---|
-| worst setup or hold slack (ns) | 0.078 | 0.325 | hold 0.184 |
-| CLK to output (ns) | 2.122 | 0.658 | 3.702 |
+| worst setup or hold slack (ns) | 0.078 | 0.327 | hold 0.254 |
+| setup slack to any register (ns) | 1.541 | 2.648 | 0.143 |
+| recovery slack (ns) | 0.914 | 0.621 | 1.204 |
+| skew between the clears (ns) | 1.255 | 0.430 | 2.375 |
+| CLK to output (ns) | 2.122 | 0.679 | 3.695 |
 | route violations | 0 | | |
+
+The skew between the clears is the latest arrival of the assertion of RST_N at a falling-edge flop's clear after the earliest at a rising-edge flop's. The flow times the flops' preset and clear arcs and treats the assertion of RST_N as a false path, because every flop that it reaches through a clear is held in reset with it and every output that it reaches is cleared or gated.
 
 The inputs CE, WE, A and D must be stable from 3.0 ns before to 0.5 ns after the rising edge of CLK, and RST_N must rise in the low phase of CLK, from 0.5 ns after the falling edge to 0.5 ns before the rising edge. The flow constrains every output to 2.2 ns from the edge that launches it.
 
-The transistor benches co-simulate the sequencer through Verilator with an output delay of 2.2 ns in fast mode and 3.8 ns in the low-voltage mode at every corner, which is the routed figure at the slow corner rounded up, so the access figures of section 6 carry the sequencer's slowest delay. The sequencer's testbench runs around the timed model in Icarus (benches/sequencer_tb.sv): every address written and read in both checkerboards, reads right after writes, back-to-back reads of complementing words, cycles with CE low, resets in the middle of a read and of a write, and 400 random operations from a fixed seed, 7,397 checks in all. A separate reset run counts the outputs left unknown after reset.
+The transistor benches co-simulate the sequencer through Verilator with an output delay of 2.2 ns in fast mode and 3.8 ns in the low-voltage mode at every corner, which is the routed figure at the slow corner rounded up, so the access figures of section 6 carry the sequencer's slowest delay. The sequencer's testbench runs around the timed model in Icarus (benches/sequencer_tb.sv): every address written and read in both checkerboards, reads right after writes, back-to-back reads of complementing words, cycles with CE low, resets in the middle of a read and of a write, and 400 random operations from a fixed seed, 7,397 checks in all. A separate reset run counts the outputs left unknown after reset. A transistor bench of the whole macro (reset) writes three words, asserts RST_N for one period after the odd number of accesses and reads the words back, with the co-simulated falling-edge flops cleared 1.26 ns late (the skew at ss_n40C_1v60, rounded up); it reads every word back at all five corners, and with the gate removed it read 00 from word 0 at ss, -40 C.
 
 ## 10. Known limits
 
@@ -224,7 +232,7 @@ The transistor benches co-simulate the sequencer through Verilator with an outpu
 - The access at ss, -40 C (4.893 ns) carries the sequencer's 2.2 ns, and leaves 0.107 ns to the limit of 5 ns.
 - The sign-off simulates the slice's extraction as fixed capacitors at every corner, which the corners' res and cap settings do not scale. The crossing runs outside CI replace it by the PDK's maximum and minimum extractions: the smallest split was then 115.6 mV (slice_read, ff, 85 C, 1.40 V, wiring high), and the fast-mode access at ss, -40 C 4.930 ns (11-cycle cut of pattern_fast, wiring high), 70 ps under the limit.
 - The sense offset is 8.4 to 9.2 mV sigma, untrimmed, against the limit of 15 mV, while the split at sense enable is at least 142.3 mV.
-- The sequencer's delay is taken at the slow corner for every corner, so the access at ff is pessimistic by about 1.5 ns (0.658 ns at ff_n40C_1v95 against the 2.2 ns simulated).
-- A reset asserted in the middle of a write clears A_Q and D_Q about one XOR delay before WL_EN and WR_EN fall (0.2 to 0.8 ns by the Liberty figures of the flow's cells at 1.60 and 1.40 V), which could open row 0 with the data 0x00 for that time. No transistor bench asserts reset during an access, and the timing block does not yet take RST_N, so reset is to be asserted between accesses.
+- The sequencer's delay is taken at the slow corner for every corner, so the access at ff is pessimistic by about 1.5 ns (0.679 ns at ff_n40C_1v95 against the 2.2 ns simulated).
+- A reset asserted in the middle of a write clears A_Q and D_Q and ends the strobes through their gate at about the same time. No timing figure compares the two, no transistor bench asserts reset during an access, and the timing block does not yet take RST_N, so reset is to be asserted between accesses.
 - The model's split is about 2.4 times the transistors' (section 8), and its agreement on access rests on a read-path deck rather than on separately characterised blocks.
 - The whole sign-off takes 271.1 core minutes against a budget of 180, and on a machine with 2 cores it would take about 136 min, past CI's 120 min.
