@@ -48,8 +48,8 @@ export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_2
 # NAND with an inverter, which adds 0.12 ns to WL_EN at ss_n40C_1v60 and
 # takes it past 2.2 ns. Without and2 it maps XNOR2 into NOR2B, whose path
 # is as fast as the former XOR2 alone (2.12 ns). No other logic uses and2.
-export DONT_USE_CELLS += sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__and2_2 \
-                         sky130_fd_sc_hd__and2_4 sky130_fd_sc_hd__and2_0
+export DONT_USE_CELLS += sky130_fd_sc_hd__and2_0 sky130_fd_sc_hd__and2_1 \
+                         sky130_fd_sc_hd__and2_2 sky130_fd_sc_hd__and2_4
 
 # ----------------------------------------------------------------------
 # Timing repair

@@ -20,8 +20,8 @@ module sequencer (
   // Each strobe is set at the rising edge and cleared at the falling edge,
   // so it is built as a toggle pair: a posedge flop that departs from its
   // negedge copy to start an access, and the negedge copy that catches up
-  // to end it. Only one flop of a pair moves at any edge, so the XOR of the
-  // pair cannot glitch.
+  // to end it. Only one flop of a pair moves at any clock edge, so the XOR
+  // of the pair cannot glitch.
   logic read_rise,   read_fall;
   logic write_rise,  write_fall;
   logic access_rise, access_fall;
@@ -67,7 +67,7 @@ module sequencer (
   // Strobes
   // ----------------------------------------------------------------------
   // RST_N gates each strobe after its XOR. The flow buffers RST_N to the
-  // falling-edge flops for hold, so a reset after an odd number of accesses
+  // falling-edge flops for removal, so a reset after an odd number of accesses
   // clears the two flops of a pair apart, and the ungated XOR would pulse
   // while A_Q and D_Q already point at word 0.
 
