@@ -40,24 +40,27 @@ module sequencer_skew_cosim (
   // The held state is read before the clears of this instant take effect.
   // With the clock low, a falling edge has just copied the rising-edge
   // flops or is copying them now, so they give the state; with the clock
-  // high the falling-edge flops still hold their own.
+  // high the falling-edge flops still hold their own. Nothing is held when
+  // the late copy of RST_N is already low.
 
   logic read_held, write_held, access_held;
 
   /* verilator lint_off BLKSEQ */
   always @(negedge reset_n) begin
-    if (clock) begin
-      read_held   = core.read_fall;
-      write_held  = core.write_fall;
-      access_held = core.access_fall;
-    end else begin
-      read_held   = core.read_rise;
-      write_held  = core.write_rise;
-      access_held = core.access_rise;
+    if (late_reset_n) begin
+      if (clock) begin
+        read_held   = core.read_fall;
+        write_held  = core.write_fall;
+        access_held = core.access_fall;
+      end else begin
+        read_held   = core.read_rise;
+        write_held  = core.write_rise;
+        access_held = core.access_rise;
+      end
+      force core.read_fall   = read_held;
+      force core.write_fall  = write_held;
+      force core.access_fall = access_held;
     end
-    force core.read_fall   = read_held;
-    force core.write_fall  = write_held;
-    force core.access_fall = access_held;
   end
   /* verilator lint_on BLKSEQ */
 
