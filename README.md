@@ -97,7 +97,7 @@ The timed model (model/vasram_model.sv) computes a read's access as the sum of t
 
 ### Reset
 
-RST_N gates WL_EN, RD_EN and WR_EN after the XOR of each toggle pair (rtl/sequencer.sv), and A_Q and D_Q keep their asynchronous clear. The flow buffers RST_N to the three falling-edge flops for removal, so their clears arrive after those of the rising-edge flops. After an odd number of accesses both flops of a pair stand at 1, and without the gate a reset clears them apart and the XOR pulses the strobes while A_Q and D_Q already select word 0 with the data 0x00. Synthesis maps the gate into the XOR's own output stage (XNOR2 into NOR2B, with the and2 cells kept out of the flow), so the clock to output stays at 2.122 ns at ss_n40C_1v60 and takes 3.695 ns at ss_n40C_1v40. An and2 after the XOR, as synthesis first placed it, gave 2.237 and 3.873 ns.
+RST_N gates WL_EN, RD_EN and WR_EN after the XOR of each toggle pair (rtl/sequencer.sv), and A_Q and D_Q keep their asynchronous clear. The flow buffers RST_N to the three falling-edge flops for removal, so their clears arrive after those of the rising-edge flops. After an odd number of accesses both flops of a pair stand at 1, and without the gate a reset clears them apart and the XOR pulses the strobes while A_Q and D_Q already select word 0 with the data 0x00. Synthesis builds each gated strobe from an XNOR2 into a NOR2B, with the and2 cells kept out of the flow, and that path is as fast as the former XOR2 alone: the clock to output stays at 2.122 ns at ss_n40C_1v60 and is 3.695 ns at ss_n40C_1v40 (3.702 ns before). An and2 after the XOR, as synthesis first placed it, gave 2.237 and 3.873 ns.
 
 The flow also times the flops' preset and clear arcs and prints, at each Liberty corner, the worst setup slack to a register and the worst recovery slack, and the skew between the clears (the latest assertion of RST_N at a falling-edge flop's clear after the earliest at a rising-edge flop's). The assertion of RST_N is declared a false path, because every flop that it reaches through a clear is held in reset with it and every output that it reaches is cleared or gated. The figures below come from `signoff sim signoff/vasram.toml flow --corner tt` on the gated sequencer, 5% derate.
 
@@ -108,15 +108,15 @@ The flow also times the flops' preset and clear arcs and prints, at each Liberty
 | skew between the clears | 1.255 | 0.430 | 2.375 |
 | CLK to output | 2.122 | 0.679 | 3.695 |
 
-The reset bench (benches/pattern_reset.sp, vectors and stimulus from `tclsh benches/gen_pattern.tcl reset`) writes FF, 5A and A5 into words 0, 13 and 22, asserts RST_N a quarter period after the falling edge that ends the third write, holds it for one period, and reads the three words back, in fast mode (10 ns period, 2.2 ns output delay, trim code 2) on the extracted slice. Its co-simulation top (benches/sequencer_skew_cosim.sv, built into build/rtl_skew) clears the three falling-edge flops 1.26 ns after the others, the skew at ss_n40C_1v60 rounded up, at every corner. measure_pattern.tcl judges it as it judges the pattern benches. The table gives one run at each corner with `signoff sim signoff/vasram.toml reset --corner X`, two at a time beside other simulations on the machine, each timed from its deck to the last write of its run folder. At tt the whole command used 142 s of CPU time (/usr/bin/time).
+The reset bench (benches/pattern_reset.sp, vectors and stimulus from `tclsh benches/gen_pattern.tcl reset`) writes FF, 5A and A5 into words 0, 13 and 22, asserts RST_N a quarter period after the falling edge that ends the third write, holds it for one period, and reads the three words back, in fast mode (10 ns period, 2.2 ns output delay, trim code 2) on the extracted slice. Its co-simulation top (benches/sequencer_skew_cosim.sv, built into build/rtl_skew) clears the three falling-edge flops 1.26 ns after the others, the skew at ss_n40C_1v60 rounded up, at every corner. measure_pattern.tcl judges it as it judges the pattern benches. The table gives one run at each corner with `signoff sim signoff/vasram.toml reset --corner X`, two at a time beside other simulations on the machine. The CPU time is the user and system time of the whole command (/usr/bin/time).
 
-| Corner | bit_errors | bl_min_mv | latch_min_pct | Time points | Time of one run |
+| Corner | bit_errors | bl_min_mv | latch_min_pct | Time points | CPU time |
 |---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 0 | 376.0 | 93.77 | 2,227 | 140 s |
-| ss, 1.62 V, -40 C | 0 | 65.9 | 92.39 | 2,361 | 121 s |
-| ff, 1.98 V, 85 C | 0 | 632.4 | 91.05 | 2,147 | 144 s |
-| sf, 1.62 V, -40 C | 0 | -20.1 | 92.41 | 2,431 | 150 s |
-| fs, 1.62 V, 85 C | 0 | 544.1 | 94.66 | 2,067 | 128 s |
+| tt, 1.80 V, 27 C | 0 | 376.0 | 93.77 | 2,227 | 147 s |
+| ss, 1.62 V, -40 C | 0 | 65.9 | 92.39 | 2,361 | 124 s |
+| ff, 1.98 V, 85 C | 0 | 632.4 | 91.05 | 2,147 | 126 s |
+| sf, 1.62 V, -40 C | 0 | -20.1 | 92.41 | 2,431 | 149 s |
+| fs, 1.62 V, 85 C | 0 | 544.1 | 94.66 | 2,067 | 141 s |
 
 The deliberate test bug tests/patches/reset_ungated.patch removes the gate. Run once at ss (`tests/run_patch.sh tests/patches/reset_ungated.patch reset ss`), the bench read 00 from word 0 in place of FF, 8 bit errors, while words 13 and 22 read back unchanged.
 
@@ -156,7 +156,7 @@ Two commands do all the set-up on a fresh machine and run the work. Both build t
 | `make slice-png` | draws doc/slice_layout.png from that GDS through KLayout's Python module ($PYTHON_EXE) |
 | `make sequencer` | the sequencer's self-checking testbench and its reset run in Icarus around the timed model (benches/sequencer.tcl), logs in build/sequencer; a few seconds |
 | `make flow` | the stock OpenROAD flow on the sequencer and its timing at the slow, fast and low-voltage corners (flow/run.sh), into build/flow; about 70 s on one thread |
-| `make reset` | the reset bench at tt, with the co-simulation top that clears the falling-edge flops late (build/rtl_skew); about 2.5 min |
+| `make reset` | the reset bench at tt, with the co-simulation top that clears the falling-edge flops late (build/rtl_skew); about 2.5 min on one core |
 | `make model` | the model bench at tt: block simulations, the model in Icarus and the 11-cycle transistor read (benches/model/model.tcl); about 4 min |
 | `make plots` | the datasheet's plots (benches/datasheet_plots.py) from a slice_read run at tt and from the last whole sign-off in build/signoff/vasram; needs matplotlib |
 

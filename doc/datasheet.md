@@ -209,7 +209,7 @@ The model's split is about 2.4 times the transistors' at tt, because the equatio
 
 ## 9. Sequencer
 
-The sequencer (rtl/sequencer.sv) registers the address and write data at the rising edge and builds each strobe from a toggle pair: a flop on the rising edge that departs from its falling-edge copy to start the strobe, and the copy that catches up at the falling edge to end it, so every strobe is one XOR after two flops and cannot glitch. RD_EN, WR_EN and WL_EN each have their own pair, and PRE_N equals WL_EN. RST_N gates each strobe after its XOR, because the routed sequencer clears its falling-edge flops later than the others and a reset after an odd number of accesses would otherwise pulse the strobes while A_Q and D_Q select word 0. Synthesis maps each XOR and its gate into an XNOR2 and a NOR2B. The stock OpenROAD flow (flow/run.sh) synthesises, places and routes it on sky130_fd_sc_hd at 100 MHz with the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) corners and a 5% derate, and times the routed design with one corner's Liberty at a time.
+The sequencer (rtl/sequencer.sv) registers the address and write data at the rising edge and builds each strobe from a toggle pair: a flop on the rising edge that departs from its falling-edge copy to start the strobe, and the copy that catches up at the falling edge to end it, so every strobe is one XOR after two flops and cannot glitch. RD_EN, WR_EN and WL_EN each have their own pair, and PRE_N equals WL_EN. RST_N gates each strobe after its XOR, because the routed sequencer clears its falling-edge flops later than the others and a reset after an odd number of accesses would otherwise pulse the strobes while A_Q and D_Q select word 0. Synthesis maps each XOR and its gate into an XNOR2 and a NOR2B. The stock OpenROAD flow (flow/run.sh) synthesises, places and routes it on sky130_fd_sc_hd at 100 MHz with the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) corners and a 5% derate, and times the routed design with one corner's Liberty at a time. The table gives its figures from one run of the flow bench (`signoff sim signoff/vasram.toml flow`) on the gated sequencer.
 
 | Figure | ss_n40C_1v60 | ff_n40C_1v95 | ss_n40C_1v40 |
 |---|---|---|---|
