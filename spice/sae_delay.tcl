@@ -121,31 +121,29 @@ puts ""
 puts "* ----------------------------------------------------------------------"
 puts "* Read row end"
 puts "* ----------------------------------------------------------------------"
-puts "* ROW_END closes the read row in the B predecoder. END_N is a footed"
-puts "* domino merge, on the tap two codes ahead of the sense enable's, because"
-puts "* the path through the predecoder and the row driver is three gates"
-puts "* longer than FIRE_N to SAE. Codes 0, 1 and 2 share the first tap. The row"
-puts "* may close just before SAE: the isolation devices hold the data lines'"
-puts "* split on the latch nodes until FIRE_N."
+puts "* ROW_END closes the read row in the B predecoder. END_N is a second"
+puts "* footed domino merge on the same tap as FIRE_N, so the row end follows"
+puts "* the code. Its legs are twice FIRE_N's and it carries only its inverter,"
+puts "* so it falls well ahead of FIRE_N, whose load (ISO, the SAE driver)"
+puts "* holds SAE back, and the row falls below 0.4 V about as SAE rises. The"
+puts "* isolation devices hold the data lines' split on the latch nodes until"
+puts "* FIRE_N."
 puts ""
 device XEPRE END_N RD_EN VDD VDD p 0.84 0.18
 device XEKEEP END_N ROW_END VDD VDD p 0.42 0.5
-device XEFOOT EFOOT RD_EN VSS VSS n 2.0 0.15
+device XEFOOT EFOOT RD_EN VSS VSS n 4.0 0.15
 for {set code 0} {$code < $taps} {incr code} {
-    set early [expr {$code < 2 ? 0 : $code - 2}]
-    device XE${code}S END_N SEL$code E$early VSS n 1.0 0.15
-}
-for {set early 0} {$early < $taps - 2} {incr early} {
-    set chain [expr {$early % 2 ? "B" : "A"}]
-    set stage [expr {$early / 2}]
+    set chain [expr {$code % 2 ? "B" : "A"}]
+    set stage [expr {$code / 2}]
     set tap [expr {$stage == 0 ? ($chain eq "A" ? "RWL" : "B0") : "$chain$stage"}]
-    device XE${early}T E$early $tap EFOOT VSS n 1.0 0.15
+    device XE${code}S END_N SEL$code E$code VSS n 2.0 0.15
+    device XE${code}T E$code $tap EFOOT VSS n 2.0 0.15
 }
 puts ""
 puts "* ROW_END drives the B predecoder's NOR outputs (NMOS 4 x 2.0, shared"
 puts "* PMOS 4.0) and the keeper"
-device XENN ROW_END END_N VSS VSS n 1.5 0.15
-device XENP ROW_END END_N VDD VDD p 3.0 0.18
+device XENN ROW_END END_N VSS VSS n 2.0 0.15
+device XENP ROW_END END_N VDD VDD p 4.0 0.18
 puts ""
 puts "* SAE_N ends the read in the timing block. It falls two gates after"
 puts "* FIRE_N and is held low until the replica wordline falls, because SAE"
