@@ -25,11 +25,11 @@ xmacro clk rst_n ce we a4 a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0
 +      trim2 trim1 trim0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 +      vdd vdds 0 vasram supply={supply}
 
-* trim code 2, the lowest that gives 130 mV on both legs of the extracted
-* slice at ss, -40 C and 85 C (make trim-sweep)
+* trim code 0, the lowest that gives 130 mV on both legs of the extracted
+* slice at ss, -40 C and 85 C (trim_search)
 rtrim2 trim2 0   10k
 rtrim1 trim1 0   10k
-rtrim0 trim0 vdd 10k
+rtrim0 trim0 0   10k
 
 cdout7 dout7 0 20f
 cdout6 dout6 0 20f

@@ -32,14 +32,14 @@ Slice read through both mux legs
 * receiver), each through a copy of seq_io's two-inverter buffer. lv selects the mode: 0 runs from vdd with a 10 ns
 * clock period (fast mode), 1 from vdd_lv with 40 ns (low-voltage mode).
 * --at vdd=... --at t_period=... set supply and period directly with lv = 0.
-* trim is the TRIM code, by default 2, the code that both pattern benches
-* use (the lowest that the sweep of this bench found in either mode).
+* trim is the TRIM code, by default 0, the code that both pattern benches
+* use (the lowest that the trim search found in either mode).
 
 .param lv       = 0
 .param v_fast   = {vdd}
 .param v_lv     = {vdd_lv}
 .param supply   = {lv > 0.5 ? v_lv : v_fast}
-.param trim     = 2
+.param trim     = 0
 .param code     = {trim}
 .param t_period = {lv > 0.5 ? 40n : 10n}
 .param cycle    = {t_period}

@@ -4,7 +4,7 @@
 
 .subckt wl_driver PA PB WL VDD VSS
 
-* row select; PB falls first at the end of a read (END_N in the B
+* row select; PB falls first at the end of a read (ROW_END in the B
 * predecoder), so its pull-up is the wide one
 XPA WL_N PA  VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XPB WL_N PB  VDD VDD sky130_fd_pr__pfet_01v8 W=3.0  L=0.18 ad=0.87  as=0.87  pd=6.58 ps=6.58
