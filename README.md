@@ -1,6 +1,6 @@
 # vasram
 
-vasram is a 32-word by 8-bit single-port SRAM macro in SKY130 for the scratchpad of a microcontroller. It runs a fast mode at 100 MHz from 1.62 to 1.98 V and a low-voltage mode at 25 MHz from 1.40 to 1.98 V, over -40 to 85 C. A read develops a small bitline split, which a clocked latch sense amplifier with PMOS isolation devices resolves. The sense amplifier is fired through a trimmed delay chain that starts at the far end of a replica wordline, so the wordline delay is common to the cell and the chain, and each wordline closes two gates after the sense enable. The column slice (one column, its mux legs, data-line precharge, sense amplifier and write driver) is drawn in Magic and simulated from its extraction; every other block is a schematic. Every block is a hand-written transistor netlist on sky130_fd_pr__nfet_01v8 and pfet_01v8; the sequencer is synthesisable SystemVerilog, co-simulated through Verilator and taken through the stock OpenROAD flow on sky130_fd_sc_hd. A timed real-number SystemVerilog model of the macro takes its delays from block simulations at the corner it runs at. The datasheet is doc/datasheet.md.
+vasram is a 32-word by 8-bit single-port SRAM macro in SKY130 for the scratchpad of a microcontroller. It runs a fast mode at 100 MHz from 1.62 to 1.98 V and a low-voltage mode at 25 MHz from 1.40 to 1.98 V, over -40 to 85 C. A read develops a small bitline split, which a clocked latch sense amplifier with PMOS isolation devices resolves. The sense amplifier is fired through a trimmed delay chain that starts at the far end of a replica wordline, so the wordline delay is common to the cell and the chain, and a second merge on the sense enable's tap ends the read row through the row predecoder. The column slice (one column, its mux legs, data-line precharge, sense amplifier and write driver) is drawn in Magic and simulated from its extraction; every other block is a schematic. Every block is a hand-written transistor netlist on sky130_fd_pr__nfet_01v8 and pfet_01v8; the sequencer is synthesisable SystemVerilog, co-simulated through Verilator and taken through the stock OpenROAD flow on sky130_fd_sc_hd. A timed real-number SystemVerilog model of the macro takes its delays from block simulations at the corner it runs at. The datasheet is doc/datasheet.md.
 
 ## 1. Block diagram
 
@@ -14,24 +14,31 @@ The array holds 16 rows of 16 columns. A[4:1] selects the row and A[0] one colum
       +-----+------+   +------------------------+           |
             | PRE_N WL_EN RD_EN WR_EN A_Q D_Q               |
       +-----v------------------------+   RWL   +------------v-+
-      | timing: settle, read end,    |<--------| sae_delay    |
+      | timing: settle, row enable,  |<--------| sae_delay    |
       | ISO, write gate, precharge   | FIRE_N, | 8 taps, RD_EN|
-      | interlock                    | SAE_N   | foot, driver |
-      +--+-----------+------------+--+         +------+-------+
-         | WLE       | REN        | SELEN             | SAE
-  +------v-------+ +-v----------+ +v-----------+       |
-  | predecoder x2| | replica_wl | | col_select |       |
-  | wl_driver x16| +------------+ +-----+------+       |
-  +------+-------+                      | SEL0/1      |
-         | WL[15:0]                     |             |
-  +------v------------------------------v-------------v-------+
+      | interlock                    | SAE_N   | foot, FIRE_N |
+      |                              |         | and END_N    |
+      +--+--------------+------------+         +-----+-----+--+
+         | WLE          | REN                ROW_END |     | SAE
+  +------v---------+    |                            |     |
+  | predecoder     |<---|----------------------------+     |
+  | predecoder_end | +--v----------+ +-------------+       |
+  | wl_driver x16  | | replica_wl  | | col_select  |       |
+  +------+---------+ +-------------+ | from A_Q[0] |       |
+         | WL[15:0]                  +-----+-------+       |
+         |                                 | SEL0/1        |
+  +------v---------------------------------v---------------v--+
   | bit x8: slice (column, two mux legs, data-line precharge, |
   |         sense_amp, write_driver), neighbour column,       |---> DOUT[7:0]
   |         dout_latch                                        |
   +-----------------------------------------------------------+
 ```
 
-SAE_N also reaches all sixteen wordline drivers, each a NAND3 of the two predecode lines and SAE_N, so the open row closes two gates after the sense enable fires.
+A read row is ended from the sense-enable chain. Beside FIRE_N, the domino node that fires SAE, sae_delay holds a second footed domino merge, END_N, on the same tap and selected by the same TRIM code. Its legs are twice as wide as FIRE_N's and its only load is its inverter, so it falls well ahead of FIRE_N, whose load (the ISO gate and the SAE driver) holds SAE back. The inverter drives ROW_END into the B predecoder (predecoder_end), where each of the four lines is a NOR of its NAND3 and ROW_END. The four NORs share the one PMOS that ROW_END gates, because at most one line is high. The selected B line falls, and the row driver, a NAND2 of the two predecode lines and an inverter with a 5.0 um pull-down, takes the row below 0.4 V 41 ps after SAE crosses half the supply (11-cycle cut of pattern_fast, tt, trim code 1, extracted slice).
+
+SAE_N reaches no wordline driver. It drops the row enable (WLE) in the timing block and holds it low until the replica wordline has fallen, so the row cannot open again when END_N is precharged at the end of the read.
+
+The column select decodes SEL0/SEL0_N and SEL1/SEL1_N from A_Q[0] alone, with no enable from the timing block, so the selects change only when A[0] changes, and then while the data lines are still precharged.
 
 ## 2. Results
 

@@ -4,7 +4,7 @@
 
 vasram is a 32-word by 8-bit single-port SRAM macro in SKY130 for the scratchpad of a microcontroller. It runs in a fast mode at 100 MHz from 1.62 to 1.98 V and in a low-voltage mode at 25 MHz from 1.40 to 1.98 V, over -40 to 85 C. Both modes use the same netlist and differ only in supply, clock period and the static TRIM code.
 
-The array holds 16 rows of 16 six-transistor cells. A[4:1] selects the row and A[0] one column of each pair through a transmission-gate 2:1 mux, so bit b of every word lives in columns 2b and 2b+1, which share one sense amplifier and one write driver. A read develops a small split on the bitlines and data lines, and a clocked latch sense amplifier with PMOS isolation devices resolves it. The sense enable (SAE) comes through an inverter delay chain that starts at the far end of a replica wordline, so the wordline delay is common to the cell and the chain, and the sense window is the chain's tap delay alone. A 3-bit code on TRIM[2:0] selects one of eight taps. SAE also closes the open row within two gates, which keeps the bitline swing and the read energy low. A NAND SR latch holds DOUT until the next read.
+The array holds 16 rows of 16 six-transistor cells. A[4:1] selects the row and A[0] one column of each pair through a transmission-gate 2:1 mux, so bit b of every word lives in columns 2b and 2b+1, which share one sense amplifier and one write driver. The mux selects follow the registered A[0] alone and change only when it does. A read develops a small split on the bitlines and data lines, and a clocked latch sense amplifier with PMOS isolation devices resolves it. The sense enable (SAE) comes through an inverter delay chain that starts at the far end of a replica wordline, so the wordline delay is common to the cell and the chain, and the sense window is the chain's tap delay alone. A 3-bit code on TRIM[2:0] selects one of eight taps. A second merge on the same tap ends the read row through the row predecoder shortly after SAE fires, which keeps the bitline swing and the read energy low. A NAND SR latch holds DOUT until the next read.
 
 The sequencer is synthesisable SystemVerilog. It registers the address, the data and the access type at the rising edge of CLK and times the precharge, wordline, read and write strobes from the two clock edges. Every other block is a hand-written transistor netlist on sky130_fd_pr__nfet_01v8 and pfet_01v8. The column slice (one column, both mux legs, the data-line precharge, the sense amplifier and the write driver) is drawn in Magic from the PDK's device generators and simulated from its capacitance extraction in all eight bits.
 
@@ -30,7 +30,7 @@ A cycle with CE low starts no access and keeps the precharge on. RST_N low ends 
 
 ## 3. Block diagram
 
-The sequencer drives the periphery through seq_io, the timing block gates the row decoder and the column select, and the sense-enable chain starts at the far end of the replica wordline. Each of the eight bits holds a drawn slice, the neighbouring column and an output latch.
+The sequencer drives the periphery through seq_io, and the timing block gates the row decoder. The column select follows A_Q[0] alone. The sense-enable chain starts at the far end of the replica wordline, fires SAE and ends the read row through ROW_END in the B predecoder, and SAE_N holds the row enable low until the replica wordline has fallen. Each of the eight bits holds a drawn slice, the neighbouring column and an output latch.
 
 ```
   CLK RST_N CE WE A[4:0] D[7:0]                         TRIM[2:0]
@@ -40,17 +40,20 @@ The sequencer drives the periphery through seq_io, the timing block gates the ro
       +-----+------+   +------------------------+           |
             | PRE_N WL_EN RD_EN WR_EN A_Q D_Q               |
       +-----v------------------------+   RWL   +------------v-+
-      | timing: settle, read end,    |<--------| sae_delay    |
+      | timing: settle, row enable,  |<--------| sae_delay    |
       | ISO, write gate, precharge   | FIRE_N, | 8 taps, RD_EN|
-      | interlock                    | SAE_N   | foot, driver |
-      +--+-----------+------------+--+         +------+-------+
-         | WLE       | REN        | SELEN             | SAE
-  +------v-------+ +-v----------+ +v-----------+       |
-  | predecoder x2| | replica_wl | | col_select |       |
-  | wl_driver x16| +------------+ +-----+------+       |
-  +------+-------+                      | SEL0/1      |
-         | WL[15:0]                     |             |
-  +------v------------------------------v-------------v-------+
+      | interlock                    | SAE_N   | foot, FIRE_N |
+      |                              |         | and END_N    |
+      +--+--------------+------------+         +-----+-----+--+
+         | WLE          | REN                ROW_END |     | SAE
+  +------v---------+    |                            |     |
+  | predecoder     |<---|----------------------------+     |
+  | predecoder_end | +--v----------+ +-------------+       |
+  | wl_driver x16  | | replica_wl  | | col_select  |       |
+  +------+---------+ +-------------+ | from A_Q[0] |       |
+         | WL[15:0]                  +-----+-------+       |
+         |                                 | SEL0/1        |
+  +------v---------------------------------v---------------v--+
   | bit x8: slice (column, two mux legs, data-line precharge, |
   |         sense_amp, write_driver), neighbour column,       |---> DOUT[7:0]
   |         dout_latch                                        |
