@@ -66,7 +66,7 @@ The first layout of the slice placed each of the bitcell's devices as its own ge
 
 ## 15. Read energy on the extracted slice
 
-With the repaired read path the read costs 4.53 to 4.60 pJ on the schematic without wire loads (11-cycle cut of pattern_fast, tt), and 5.45 pJ with the compact slice from its extraction (pattern_fast, tt, extracted slice, trim code 2), against the limit of 4 pJ. The supply current of that run, integrated over the reads of cycles 33 to 36, places it as follows, in time from the clock's rise: 1.1 pJ from 1.0 to 1.79 ns (the sequencer's outputs through seq_io, PRE_N rising on the precharge gates, the row enable, the predecoders, the column select and the replica wordline), 0.6 pJ from the wordline's rise to SAE (row driver, replica, chain), 0.6 pJ from SAE to the wordline's fall (sense amplifiers, SAE, SAE_N and ISO), 0.35 pJ to the clock's fall, 1.0 pJ on the reads where the eight outputs rise into their 20 fF loads, 0.5 pJ from 6 to 7 ns (the clock's fall and the sequencer's outputs), and 1.37 pJ from 7 to 8 ns, when the precharge restores the bitlines, data lines and latch nodes. The unselected column of every pair discharges as fast as the selected one or faster, since no data line loads it: the lowest bitline of a read is 396 mV at tt and reaches ground at sf, -40 C, 1.62 V (bl_min_mv -7.0), so sixteen bitlines of about 22 fF (12.2 fF of it wire) are restored by about 1.4 V in every read, about 0.9 pJ. The latch nodes carry 12.2 and 12.4 fF of wire each, run from the sense amplifier to the output latch, and one of them is restored by the full supply in every read (about 0.4 pJ for the eight bits). Three changes were tried on the 11-cycle cut of pattern_fast at tt, 27 C, on the extracted slice, where the kept run reads 5.479 pJ. Trim code 0 instead of 2 shortens the wordline's open time from 0.58 to 0.51 ns and lifts the lowest bitline from 375 to 537 mV, but saves only 0.06 pJ (5.423 pJ, signoff sim with the TRIM resistor moved to ground in a copy of the short deck). Halving every wiring capacitor of the slice gives 4.943 pJ, and removing the 24 capacitors on Q and Q_N (22.6 fF a slice) gives 5.026 pJ (ngspice and measure_pattern.tcl on copies of that run's netlist, outside signoff). The latch nodes' wiring alone thus costs about 0.45 pJ, and all the slice's wiring, by the halving, about 1.1 pJ. Without any wiring the read still costs about 4.4 to 4.6 pJ, as the schematic without wire loads showed, so no layout of the slice reaches 4 pJ. The rest is the sixteen bitlines of every read, the eight latches and the periphery (seq_io about 0.6 pJ, the eight outputs into 20 fF about 0.26 pJ averaged). read_energy stays on signoff/pending with this breakdown and the three attempts (sections 6, 10 to 13, and 14).
+With the repaired read path the read costs 4.53 to 4.60 pJ on the schematic without wire loads (11-cycle cut of pattern_fast, tt), and 5.45 pJ with the compact slice from its extraction (pattern_fast, tt, extracted slice, trim code 2), against the limit of 4 pJ. The supply current of that run, integrated over the reads of cycles 33 to 36, places it as follows, in time from the clock's rise: 1.1 pJ from 1.0 to 1.79 ns (the sequencer's outputs through seq_io, PRE_N rising on the precharge gates, the row enable, the predecoders, the column select and the replica wordline), 0.6 pJ from the wordline's rise to SAE (row driver, replica, chain), 0.6 pJ from SAE to the wordline's fall (sense amplifiers, SAE, SAE_N and ISO), 0.35 pJ to the clock's fall, 1.0 pJ on the reads where the eight outputs rise into their 20 fF loads, 0.5 pJ from 6 to 7 ns (the clock's fall and the sequencer's outputs), and 1.37 pJ from 7 to 8 ns, when the precharge restores the bitlines, data lines and latch nodes. The unselected column of every pair discharges as fast as the selected one or faster, since no data line loads it: the lowest bitline of a read is 396 mV at tt and reaches ground at sf, -40 C, 1.62 V (bl_min_mv -7.0), so sixteen bitlines of about 22 fF (12.2 fF of it wire) are restored in every read. That restore measures 0.532 pJ a read (make energy, 11-cycle cut of pattern_fast, tt, extracted slice, commit 152056d). The latch nodes carry 12.2 and 12.4 fF of wire each, which is the sense amplifier's own channel routing inside the drawn slice, and one of them is restored by the full supply in every read (about 0.4 pJ for the eight bits). Three changes were tried on the 11-cycle cut of pattern_fast at tt, 27 C, on the extracted slice, where the kept run reads 5.479 pJ. Trim code 0 instead of 2 shortens the wordline's open time from 0.58 to 0.51 ns and lifts the lowest bitline from 375 to 537 mV, but saves only 0.06 pJ (5.423 pJ, signoff sim with the TRIM resistor moved to ground in a copy of the short deck). Halving every wiring capacitor of the slice gives 4.943 pJ, and removing the 24 capacitors on Q and Q_N (22.6 fF a slice) gives 5.026 pJ (ngspice and measure_pattern.tcl on copies of that run's netlist, outside signoff). The latch nodes' wiring alone thus costs about 0.45 pJ, and all the slice's wiring, by the halving, about 1.1 pJ. Without any wiring the read still costs about 4.4 to 4.6 pJ, as the schematic without wire loads showed, so no layout of the slice alone reaches 4 pJ. The energy by block group from the same make energy run places most of the rest in the periphery, not in the bitlines: 3.21 pJ in the timing block, the sense-enable chain, the column select, the replica wordline, the wordline drivers and the predecoders, and 0.25 pJ in seq_io, against 0.532 pJ for the bitline restore and about 0.26 pJ for the eight outputs into 20 fF. read_energy stays on signoff/pending with this breakdown and the three attempts (sections 6, 10 to 13, and 14). The read path was then revised (sections 20 to 23).
 
 ## 16. Sequencer slower than the testbenches assumed
 
@@ -83,3 +83,21 @@ The first reader of model/vasram_model.sv took a repeated entry at its later val
 ## 19. Model's sense window short
 
 The first model bench read the sense window (replica wordline to SAE) 23 ps short at tt, and the model's access came out 0.64% below the transistors'. Its read-path deck holds one bit, and the other seven slices' extracted wiring on the shared nets was missing, 16 fF of it on SAE alone. The deck now adds seven times each shared port's wiring from the slice's extraction (SAE, ISO, PRE_N, the write enable, the column selects and the wordlines), and the error at tt is 0.22% (model, tt, extracted slice).
+
+## 20. Read row end fought by the predecoder's NAND
+
+The read-path revision ends a read row from the sense-enable chain instead of through SAE_N in every wordline driver (section 13). Its target is the selected row below 0.4 V within 60 ps of SAE crossing half the supply at tt. The NAND3 row end took 225 ps by that measure (11-cycle cut of pattern_fast, tt, trim code 2, extracted slice, commit 152056d); the 195 ps of section 13 was read at another threshold. Sections 20 to 22 use the same cut, in fast mode, with the column slice from its extraction and every other block from its schematic.
+
+In the first version END_N was a second footed domino merge on the chain's tap two codes ahead of SAE's, and it went straight into the B predecoder, where each line's NAND3 became a NAND4 with END_N on an NMOS at the foot and on a PMOS in parallel with the others. The row fell 163 ps after SAE (tt, code 2). While END_N fell, the NAND's NMOS stack stayed on and fought the new pull-up until END_N was nearly at ground, and END_N carried 12 um of gate from the four NANDs. END_N now drives only an inverter, whose output ROW_END ends the row through a NOR in each line (section 21).
+
+## 21. ROW_END loaded by four series PMOS
+
+Each B line then became a NOR of its NAND3 and ROW_END, with a series PMOS of 3.0 um on ROW_END in every line. ROW_END carried 18 um of gate, its inverter took 180 ps, and the row fell 129 ps after SAE (tt, code 2). At most one B line is high at a time, so the four NORs now share the one PMOS that ROW_END gates (predecoder_end), and with a stronger inverter the row fell 48 ps after SAE (tt, code 2).
+
+## 22. No tap ahead of SAE at trim code 1
+
+The trim search on the design of section 21 returned code 1 in both modes (fast mode, ss, 85 C: 130.5 mV at code 1). Below code 2 there is no tap two codes ahead of SAE's, so codes 0 to 2 all took END_N from the replica wordline's own slow edge, and at code 1 the row fell about 120 ps after SAE (tt). END_N was then moved to SAE's own tap, selected by the same one-hot selects as FIRE_N. With legs of 1.0 um, as FIRE_N's, the row still fell 121 ps after SAE (tt, code 1), because END_N discharged slowly through its stack of three devices (select, tap and foot). With legs of 2.0 um and a 2.0/4.0 inverter it falls well ahead of FIRE_N, whose load (the ISO gate and the SAE driver) holds SAE back, and the row is below 0.4 V 41 ps after SAE at tt and 45 ps after it at ss, -40 C, 1.62 V (code 1, commit b15d57f). The pattern benches now tie TRIM to code 1, and the trim search on this design runs with the sign-off.
+
+## 23. Replica wordline at a quarter scale fell behind the row
+
+The replica wordline switches in every read and write, so the revision scaled it down. With its predecoder copy, row driver and dummy wordline all at a quarter of the real ones, the replica's far end crossed half the supply 26 ps after the selected row at ss, -40 C, 1.62 V (11-cycle cut of pattern_fast, extracted slice). At a quarter the predecoder copy's NMOS sits at the minimum width, and the chain's input gates on RWL, which do not scale, weigh more against a quarter of the load. The predecoder copy is now at half scale, and only the row driver and the dummy wordline are at a quarter (8 of the 32 access gates and 5 fF of wire). The replica then leads the selected row by 42 ps at tt and 15 ps at ss, -40 C (same cut), and its energy is 0.179 pJ a read against 0.259 pJ before (make energy, same cut, tt, commits b15d57f and 152056d).
