@@ -5,7 +5,7 @@ vasram design review
 1. Findings
 ===========
 
-The plan of the macro was reviewed against the specification before any circuit existed, and the findings R1 to R9 were folded into it. A second reading added the case C1, and a second round on the first cut's netlists and waveforms gave R10 to R18. R19 is the routed sequencer's delay, which changed the plan, and a review of that revision (with the model, trim search and flow) gave R20 to R27. The review of the revision after the drawn slice gave R28 to R40, of which the table holds the reset findings R33, R34 and R39. The table below gives, for each finding, the case that fails, its severity, the fix that the design carries, the run or test that covers it, and its state. Unless a row names another run, its figures come from the sign-off run of section 2, in which the column slice is simulated from its extraction in all eight bits and every other block from its schematic.
+The plan of the macro was reviewed against the specification before any circuit existed, and the findings R1 to R9 were folded into it. A second reading added the case C1, and a second round on the first cut's netlists and waveforms gave R10 to R18. R19 is the routed sequencer's delay, which changed the plan, and a review of that revision (with the model, trim search and flow) gave R20 to R27. The review of the revision after the drawn slice gave R28 to R40, of which the table holds the read-path, energy and slice findings R28 to R32, R36, R37 and R40 and the reset findings R33, R34 and R39. The table below gives, for each finding, the case that fails, its severity, the fix that the design carries, the run or test that covers it, and its state. Unless a row names another run, its figures come from the sign-off run of section 2, in which the column slice is simulated from its extraction in all eight bits and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -186,6 +186,36 @@ The plan of the macro was reviewed against the specification before any circuit 
      - The timing file adds up to 4.9 ns.
      - sequencer (row sequencer_bench)
      - met: no failure
+   * - R28
+     - A read costs 5.468 pJ (make energy, cut, tt, commit 152056d), against the limit of 4 pJ, and 63% of it goes to the periphery's control nets and seq_io, not to the bitlines.
+     - high
+     - Every block group has a budget computed from its loads (R36). The read row ends from the sense-enable chain (R29, R37), the column select follows A_Q[0] (R30), the replica wordline is scaled down, the seq_io receivers are at minimum size, and one long-channel inverter replaces the three of the address settle delay, since WL_EN leaves the sequencer through an XOR and a gate after its flops and so follows A_Q (access at tt 3.939 ns on the cut, 4.071 ns before). The slice at the column pair's pitch (R31) is to bring down the rest.
+     - make energy: the energy of each block group beside the run's energy_pj; read_energy on the redrawn, extracted slice
+     - open until the slice is redrawn: 4.881 pJ a read (make energy, cut, tt, commit b15d57f). read_energy stays on signoff/pending.
+   * - R29
+     - A read row stays open well after the sense enable: the selected row falls below 0.4 V 225 ps after SAE crosses half the supply (cut, tt, trim code 2, commit 152056d), and the bitlines keep falling after the split has been sensed.
+     - high
+     - The row ends on ROW_END from the sense-enable chain (R37). SAE_N drives no row gate. It drops the row enable (WLE) in the timing block and holds it low until the replica wordline falls, so the row cannot reopen when END_N is precharged at the end of the read.
+     - delay from SAE at half the supply to the selected row below 0.4 V, at most 60 ps at tt, on the cut
+     - met on the cut: 41 ps at tt and 45 ps at ss, -40 C, 1.62 V (trim code 1, commit b15d57f). No pattern bench prints this delay yet.
+   * - R30
+     - The column select pulses on every access, although it only has to follow A[0], and costs 0.417 pJ a read (make energy, cut, tt, commit 152056d).
+     - medium
+     - SEL0/SEL0_N and SEL1/SEL1_N are decoded from A_Q[0] alone, so they move only when A[0] changes, while the data lines are still precharged. The timing block's SELEN and the select NANDs are removed, and the drivers are sized to their loads (1.0/2.0 for 16 um of NMOS gate, 1.5/3.0 for 32 um of PMOS gate).
+     - column select group of make energy; tests/patches/r2_sae_leg0.patch
+     - met: 0.148 pJ a read against the budget of 0.21 pJ (make energy, cut, tt, commit b15d57f). The R2 patch follows the new ports and has not been run again.
+   * - R31
+     - The slice is 17.46 x 83.02 um for a column pair of 8.44 um, so 45% of its area is empty and eight slices cannot abut. The channel router gives Q 41 um of m1 and a 10 um m2 bus.
+     - high
+     - Slice at the pitch of the column pair: the periphery within two bitcell widths in rows stacked under the column (column precharge, mux legs, data-line precharge, sense amplifier, write driver), control and supply rails edge to edge, the bitline pins of both columns at the top edge, and at most 4 fF of wire on Q and on Q_N.
+     - make layout prints the slice's width and the wire capacitance of Q, Q_N, DL, DLB, BL and BLB from the extraction
+     - open until the slice is redrawn
+   * - R32
+     - The sense routing is not mirrored: on the extraction SAE couples 0.25 fF to Q and 0.88 fF to Q_N, and PRE_N 0.42 fF to DL and 1.05 fF to DLB. The offset bench around the whole slice gives +43.2 and +30.0 mV (DOUT held low and high) against +6.1 and -20.8 mV on the schematic, and no sign-off figure sees it, because the offset bench holds the schematic sense amplifier.
+     - high
+     - Sense amplifier and data lines drawn mirror-symmetric about the pair's centre line. SAE, PRE_N and D stay clear of the latch nodes and data lines or couple equally to both sides of each pair, within 10%.
+     - nominal offset bench on the extracted slice, driven through the mux legs, at every corner at 1.40 and 1.98 V; a project row within 5 mV
+     - open until the slice is redrawn; the bench and its row are not built
    * - R33
      - The flow buffers RST_N to the three falling-edge flops for removal, so after an odd number of accesses a reset clears each toggle pair apart, and the XOR pulses WL_EN, RD_EN and WR_EN after A_Q and D_Q have cleared: 0.40 ns at ff_n40C_1v95, 1.18 ns at ss_n40C_1v60 and 2.23 ns at ss_n40C_1v40. With the 1.18 ns in the co-simulation at ss, -40 C, 0x00 was written over word 0.
      - high
@@ -198,14 +228,34 @@ The plan of the macro was reviewed against the specification before any circuit 
      - The flow times the preset and clear arcs, with the assertion of RST_N a false path, and prints the worst setup slack to a register and the worst recovery slack at each Liberty corner.
      - flow (rows flow_setup_lv and flow_recovery_lv)
      - met: 0.143 ns and 1.204 ns at ss_n40C_1v40
+   * - R36
+     - The revision's first budget counted 0.10 pJ for the column select and 0.20 pJ for the latch nodes, but the pattern changes A[0] on every second read (0.21 pJ), and each read pulls one latch node of about 13 fF a bit to ground (about 0.34 pJ).
+     - high
+     - Budgets computed from the loads of the revised circuit, 3.76 pJ in all, and every line rechecked on the drawn slice.
+     - make energy on the cut at tt, each group against its budget
+     - open until the slice is redrawn. Of the lines that this revision's circuits set, only the column select meets its budget (R30). The sense-enable chain takes 0.908 pJ against 0.55 pJ, because the row end's second merge and ROW_END's load on the B predecoder count here and the chain toggles every stage in every read. The replica wordline takes 0.179 against 0.10 pJ, because a quarter-scale predecoder copy lost tracking at ss (vasram design failures, section 23). seq_io takes 0.207 against 0.20 and the wordline drivers 0.303 against 0.28. The predecoders take 0.254 against 0.20, because the B line carries the wider PB pull-ups and the ROW_END pull-downs. The lines that the redrawn slice must bring down stand at 1.104 pJ for the timing block (budget 0.75), 0.679 for the sense amplifier with its latch-node precharge (0.47), 0.517 for the output latch (0.45), 0.409 for the column precharge (0.40) and 0.173 for the data-line precharge (0.15). These figures come from make energy on the cut at tt, commit b15d57f.
+   * - R37
+     - From the SAE tap, a row end through the B predecoder, its line, the row NAND2 and the row inverter has four stages, while the three-stage NAND3 row end took 225 ps (R29) and the row inverter alone needed about 100 ps to pull 35 fF to 0.4 V.
+     - high
+     - END_N, a second footed domino merge on FIRE_N's tap and selects, with legs of 2.0 um (twice FIRE_N's) and only its inverter as load, falls well ahead of FIRE_N, whose ISO gate and SAE driver hold SAE back. Its inverter drives ROW_END into predecoder_end, where each B line is a NOR of its NAND3 and ROW_END and the four NORs share the PMOS that ROW_END gates. The row driver is a NAND2 of PA and PB (PB pull-up 3.0 um) with a 5.0 um pull-down.
+     - as R29; the versions that missed are in vasram design failures, sections 20 to 22
+     - met on the cut (R29)
    * - R39
      - Without a clear on A_Q and D_Q, RST_N held low from power-up with the clock stopped leaves 13 outputs unknown in the Icarus reset run.
      - medium
      - A_Q and D_Q keep their asynchronous clear, and the gated strobes end the access.
      - sequencer (row sequencer_reset); reset
      - met: 0 unknown outputs; 0 bit errors in the reset bench
+   * - R40
+     - The offset mismatch run on the whole extracted slice (about 130 devices, 300 runs) would cost about 50 core minutes and bring the whole sign-off to about 207 core minutes, against 180.
+     - medium
+     - The 30-sample mismatch run stays on the schematic sense amplifier with the output latch as its load, and a nominal bench judges the drawn one (R32).
+     - the whole sign-off's core minutes on a clean clone
+     - open until the slice is redrawn: the nominal bench is not built, and the core minutes of this revision are not measured (R14 holds the last figure)
 
 2. Runs
 =======
 
 The run-once patches are kept in tests/patches/, each beginning with lines that say it is a deliberate test bug. tests/run_patch.sh copies the committed tree to a temporary folder, applies the patch there, redraws the slice and runs one bench with ``signoff sim``; the product itself is never patched. The R2 and R6 runs were made after the read-path repair, on the extracted slice, with ``--corner tt`` and ``--corner sf``; their second run at 85 C was stopped unfinished and is not counted. The corner figures come from one ``signoff run signoff/vasram.toml`` of this revision, and slice_split from one ``signoff run signoff/slice.toml``. The R33 patch, tests/patches/reset_ungated.patch, ran once with ``tests/run_patch.sh tests/patches/reset_ungated.patch reset ss`` (1.62 V, -40 C, extracted slice); the figures of R33, R34 and R39 come from ``signoff sim`` of the reset bench at each corner, of the flow and of the sequencer bench on the gated sequencer.
+
+The cut in R28 to R30, R36 and R37 is the 11-cycle cut of pattern_fast (``gen_pattern.tcl fast -short``, five timed reads) in fast mode, with the column slice from its extraction and every other block from its schematic. It ran on commit 152056d before the read-path revision and on commit b15d57f after it, and ``make energy`` gives the energy of each block group on the same cut at tt, 1.80 V, 27 C. The sign-off run of the revised read path, with trim code 1 in the pattern benches, is not yet recorded here.
