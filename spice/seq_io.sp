@@ -12,7 +12,17 @@ XN2 OUT MID VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1
 XP2 OUT MID VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends seq_io_receiver
 
-* driver, 4x: it drives the macro's control and address nets
+* light driver, for PRE_N and WR_EN, which reach one inverter of the
+* timing block and are off the access path
+.subckt seq_io_light IN OUT VDD VSS
+XN1 MID IN  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP1 MID IN  VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XN2 OUT MID VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP2 OUT MID VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends seq_io_light
+
+* driver, 4x: it drives the access path (WL_EN, the address), the read
+* strobe's domino feet and the data nets
 .subckt seq_io_buffer IN OUT VDD VSS
 XN1 MID IN  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XP1 MID IN  VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -54,10 +64,10 @@ XID0      D0     D0_I      VDDS VSS seq_io_receiver
 * Drivers
 * ----------------------------------------------------------------------
 
-XOPRE_N   PRE_N_S   PRE_N_Q   VDDS VSS seq_io_buffer
+XOPRE_N   PRE_N_S   PRE_N_Q   VDDS VSS seq_io_light
 XOWL_EN   WL_EN_S   WL_EN_Q   VDDS VSS seq_io_buffer
 XORD_EN   RD_EN_S   RD_EN_Q   VDDS VSS seq_io_buffer
-XOWR_EN   WR_EN_S   WR_EN_Q   VDDS VSS seq_io_buffer
+XOWR_EN   WR_EN_S   WR_EN_Q   VDDS VSS seq_io_light
 XOAQ4     AQ4_S     AQ4       VDDS VSS seq_io_buffer
 XOAQ3     AQ3_S     AQ3       VDDS VSS seq_io_buffer
 XOAQ2     AQ2_S     AQ2       VDDS VSS seq_io_buffer
