@@ -10,7 +10,7 @@ comma    := ,
 LIMITS   := $(wildcard signoff/*.limits.toml)
 
 .PHONY: all cosim layout slice-png plots patterns test signoff pending clean \
-        trim-sweep crossings sequencer flow model wiring-scale
+        trim-sweep crossings sequencer flow model wiring-scale step-check
 
 all: cosim
 
@@ -117,6 +117,10 @@ sequencer:
 # in Icarus and the 11-cycle transistor read), about 4 min on one core,
 # with its files in build/signoff/vasram.sim.model/spec/model/tt.
 #
+# step-check: the 11-cycle cut of each pattern bench at tt, ss at -40 C
+# and ff, with its tolerance windows against a 10 ps maximum step at the
+# tight tolerances (benches/step_check.py); table in build/step_check.md.
+#
 # wiring-scale: the slice extracted in the kit's maximum and minimum
 # capacitance styles and with its wires widened and narrowed by the kit's
 # width tolerance, each net against the nominal extraction, in
@@ -152,6 +156,9 @@ crossings: $(COSIM) wiring-scale
 	tclsh benches/gen_pattern.tcl lv -short
 	python3 benches/crossings.py --jobs $(JOBS) --benches $(CROSSING_BENCHES) \
 	    --crossings $(CROSSINGS) --styles $(BUILD)/wiring_scale --extra-benches "$(subst $(eval) ,$(comma),$(strip $(SHORT_PATTERNS)))"
+
+step-check: $(COSIM) layout
+	python3 benches/step_check.py --jobs $(JOBS) --table $(BUILD)/step_check.md
 
 wiring-scale: layout
 	$(PYTHON_EXE) layout/wiring_scale.py $(SLICE_GDS) $(BUILD)/wiring_scale

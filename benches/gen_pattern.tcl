@@ -3,19 +3,22 @@
 # gen_pattern.tcl  vectors and stimulus of the pattern benches
 # ----------------------------------------------------------------------
 # Writes pattern_<mode>.vec, read by measure_pattern.tcl, pattern_<mode>.stim,
-# the input sources, and pattern_<mode>.ic, the initial cell states.
+# the input sources, pattern_<mode>.ic, the initial cell states, and
+# pattern_<mode>.win, the transient run with its tolerance windows.
 #
 #   tclsh benches/gen_pattern.tcl fast|lv
-#   tclsh benches/gen_pattern.tcl fast|lv -short ?-maxstep TIME? ?-dir DIR?
+#   tclsh benches/gen_pattern.tcl fast|lv -short ?-maxstep TIME? ?-dir DIR? ?-tight?
 #
 # -short writes an 11-cycle cut of the pattern for cost and step checks
 # into DIR (default build/short; a relative DIR lies under build/, and an
 # absolute one anywhere, as the model bench's run folder does): its
-# .vec, .stim and .ic files, a deck pattern_<mode>.sp made from the bench
-# with those includes, the shorter stop time and the maximum step given
-# (default the bench's own), and a configuration NAME.toml, NAME being the
-# folder's name, that is signoff/vasram.toml with the two pattern benches
-# pointed at these decks. Run it with
+# .vec, .stim, .ic and .win files, a deck pattern_<mode>.sp made from the
+# bench with those includes, the shorter stop time and the maximum step
+# given (default the bench's own), and a configuration NAME.toml, NAME
+# being the folder's name, that is signoff/vasram.toml with the two
+# pattern benches pointed at these decks. -tight runs the cut at the tight
+# tolerances throughout, with no windows, as the step check's reference.
+# Run it with
 #   signoff sim build/short/short.toml pattern_fast --corner tt
 # Each folder has its own configuration name and so its own run folder
 # under build/signoff/. Nothing under build/ is committed.
@@ -25,6 +28,19 @@ namespace eval gen {
     variable edge   100e-12
     variable drive  100
     variable extra  {5 0F 22 33 12 55}
+
+    # Tolerance windows in ns around the strobe of each timed read (its
+    # rising clock edge plus strobe_ns): opening before it, closing after
+    # it. Each closes well past the slowest access of its mode (ss, -40 C)
+    # and is widened until the step check holds.
+    variable windows {
+        fast {0.7 3.4}
+        lv   {0.7 6.0}
+    }
+
+    # The tight values are those of [spice] in signoff/vasram.toml.
+    variable tight   {chgtol=3e-15 reltol=1e-3}
+    variable relaxed {chgtol=1e-14 reltol=2e-3}
 }
 
 # Checkerboard word, cell (r, c) holding (r + c) mod 2 in fast mode and
@@ -220,6 +236,110 @@ proc gen::writeStates {path mode} {
 }
 
 # ----------------------------------------------------------------------
+# Tolerance windows
+# ----------------------------------------------------------------------
+
+# Period, strobe delay and timed reads of a vector file, as
+# measure_pattern.tcl reads them: a list of period, strobe and the
+# indices of the timed cycles, all times in s.
+proc gen::readTiming {path} {
+    set period ""
+    set strobe ""
+    set timed {}
+    set index 0
+    foreach line [split [readText $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^period_ns\s+(\S+)$} $line -> value]} {
+            set period [expr {$value * 1e-9}]
+        } elseif {[regexp {^strobe_ns\s+(\S+)$} $line -> value]} {
+            set strobe [expr {$value * 1e-9}]
+        } elseif {[regexp {^[RWN]\s+\S+\s+\S+\s+(\S+)$} $line -> flags]} {
+            if {"timed" in [split $flags ,]} {
+                lappend timed $index
+            }
+            incr index
+        } else {
+            error "$path: unread line '$line'"
+        }
+    }
+    if {$period eq "" || $strobe eq ""} {
+        error "$path: no period_ns or strobe_ns line"
+    }
+    return [list $period $strobe $timed]
+}
+
+# Tight spans in s, merged where they meet. The stimulus puts the rising
+# clock edge of cycle i at (i + 0.5) periods.
+proc gen::tightSpans {mode vectors} {
+    variable windows
+
+    lassign [readTiming $vectors] period strobe timed
+    lassign [dict get $windows $mode] before after
+    set spans {}
+    foreach index $timed {
+        set strobeAt [expr {($index + 0.5) * $period + $strobe}]
+        set open  [expr {max(0.0, $strobeAt - $before * 1e-9)}]
+        set close [expr {$strobeAt + $after * 1e-9}]
+        if {[llength $spans] > 0 && $open <= [lindex $spans end]} {
+            lset spans end [expr {max($close, [lindex $spans end])}]
+        } else {
+            lappend spans $open $close
+        }
+    }
+    return $spans
+}
+
+# Control block that runs the transient: relaxed tolerances, tight ones
+# inside each span. A stop stays armed once met, so each is deleted before
+# the next is set.
+proc gen::writeWindows {path mode vectors tightOnly} {
+    variable windows
+    variable tight
+    variable relaxed
+
+    set channel [open $path w]
+    puts $channel "* generated by benches/gen_pattern.tcl"
+    if {$tightOnly} {
+        puts $channel "* $mode pattern at the tight tolerances throughout"
+        puts $channel ""
+        puts $channel ".control"
+        puts $channel "option $tight"
+        puts $channel "run"
+        puts $channel ".endc"
+        close $channel
+        return
+    }
+
+    set spans [tightSpans $mode $vectors]
+    lassign [dict get $windows $mode] before after
+    puts $channel "* $mode pattern: $tight from $before ns before to $after ns after"
+    puts $channel "* the strobe of each timed read, $relaxed elsewhere"
+    puts $channel ""
+    puts $channel ".control"
+    set command run
+    set state relaxed
+    if {[llength $spans] > 0 && [lindex $spans 0] == 0} {
+        set state tight
+        set spans [lrange $spans 1 end]
+    }
+    puts $channel "option [set $state]"
+    foreach switch $spans {
+        puts $channel [format "stop when time > %.9g" $switch]
+        puts $channel $command
+        puts $channel "delete all"
+        set state [expr {$state eq "tight" ? "relaxed" : "tight"}]
+        puts $channel "option [set $state]"
+        set command resume
+    }
+    puts $channel $command
+    puts $channel ".endc"
+    close $channel
+}
+
+# ----------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------
 
@@ -261,7 +381,7 @@ proc gen::writeText {path text} {
 proc gen::writeShortDeck {path dir mode period count maxstep} {
     set benches [file dirname [file normalize [info script]]]
     set text [readText [file join $benches pattern_$mode.sp]]
-    foreach kind {stim ic} {
+    foreach kind {stim ic win} {
         set from "\$ROOT/benches/pattern_$mode.$kind"
         set to   [file join [expr {[file pathtype $dir] eq "absolute" ? "" : "\$ROOT"}] \
                       $dir pattern_$mode.$kind]
@@ -305,9 +425,10 @@ proc gen::main {arguments} {
     switch -- $mode {
         fast    {set period 10e-9}
         lv      {set period 40e-9}
-        default {error "usage: tclsh gen_pattern.tcl fast|lv ?-short? ?-maxstep SECONDS?"}
+        default {error "usage: tclsh gen_pattern.tcl fast|lv ?-short? ?-maxstep SECONDS? ?-dir DIR? ?-tight?"}
     }
     set short 0
+    set tight 0
     set maxstep ""
     set dir build/short
     set rest [lrange $arguments 1 end]
@@ -315,6 +436,7 @@ proc gen::main {arguments} {
         set rest [lassign $rest option]
         switch -- $option {
             -short   {set short 1}
+            -tight   {set tight 1}
             -maxstep - -dir {
                 if {[llength $rest] == 0} {
                     error "$option needs a value"
@@ -335,14 +457,16 @@ proc gen::main {arguments} {
         file mkdir $directory
         set cycles [shortCycles $mode]
     } else {
-        if {$maxstep ne "" || $dir ne "build/short"} {
-            error "-maxstep and -dir go with -short only"
+        if {$maxstep ne "" || $dir ne "build/short" || $tight} {
+            error "-maxstep, -dir and -tight go with -short only"
         }
         set cycles [cycles $mode]
     }
     writeVectors [file join $directory pattern_$mode.vec] $period [strobeDelay $mode] $cycles
     writeStimulus [file join $directory pattern_$mode.stim] $mode $period $cycles
     writeStates [file join $directory pattern_$mode.ic] $mode
+    writeWindows [file join $directory pattern_$mode.win] $mode \
+        [file join $directory pattern_$mode.vec] $tight
     if {$short} {
         writeShortDeck [file join $directory pattern_$mode.sp] $dir $mode $period \
             [llength $cycles] $maxstep

@@ -8,6 +8,9 @@ namespace eval pattern {
     variable bits   8
     variable rows   16
 
+    # wordline level in V below which a row counts as closed
+    variable closed 0.4
+
     variable required {time clk sae idd vdd rwl}
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend required dout$bit dl$bit dlb$bit q$bit qn$bit
@@ -208,11 +211,14 @@ proc pattern::valueAt {name t} {
 # Crossings of the threshold over segments from..to, where segment j runs
 # from point j-1 to point j. Returns a flat list of time and index pairs,
 # the index being the first point at or past the crossing.
-proc pattern::crossings {name from to direction} {
+proc pattern::crossings {name from to direction {level ""}} {
     variable column
     variable time
     variable threshold
 
+    if {$level eq ""} {
+        set level $threshold
+    }
     if {$from < 1} {
         set from 1
     }
@@ -223,9 +229,9 @@ proc pattern::crossings {name from to direction} {
     set index $from
     set found {}
     foreach v1 [lrange $values 1 end] t1 [lrange $times 1 end] {
-        if {($v0 < $threshold && $v1 >= $threshold && $direction ne "fall")
-                || ($v0 > $threshold && $v1 <= $threshold && $direction ne "rise")} {
-            set tc [expr {$t0 + ($threshold - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        if {($v0 < $level && $v1 >= $level && $direction ne "fall")
+                || ($v0 > $level && $v1 <= $level && $direction ne "rise")} {
+            set tc [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
             lappend found $tc $index
         }
         set v0 $v1
@@ -248,10 +254,10 @@ proc pattern::firstCrossing {name cycle direction} {
 
 # First crossing at or after time t, anywhere up to the end of the
 # waveform, searched from point index on. Returns an empty string if none.
-proc pattern::crossingAfter {name index t direction} {
+proc pattern::crossingAfter {name index t direction {level ""}} {
     variable time
 
-    foreach {tc at} [crossings $name $index [expr {[llength $time] - 1}] $direction] {
+    foreach {tc at} [crossings $name $index [expr {[llength $time] - 1}] $direction $level] {
         if {$tc >= $t} {
             return $tc
         }
@@ -376,6 +382,7 @@ proc pattern::measure {vectors} {
     variable threshold
     variable bits
     variable rows
+    variable closed
 
     set supply [lindex $column(vdd) end]
     if {$supply <= 0} {
@@ -394,9 +401,11 @@ proc pattern::measure {vectors} {
     set latches  {}
     set opens    {}
     set leads    {}
+    set ends     {}
     set reads    0
     set openKnown 1
     set leadKnown 1
+    set endKnown  1
 
     foreach vector $vectors cycle [cycleWindows [llength $vectors]] {
         dict with vector {}
@@ -497,6 +506,7 @@ proc pattern::measure {vectors} {
         set sense [firstCrossing sae $cycle rise]
         if {$sense eq ""} {
             set splitKnown 0
+            set endKnown 0
         } else {
             for {set bit 0} {$bit < $bits} {incr bit} {
                 set split [expr {[valueAt dl$bit $sense] - [valueAt dlb$bit $sense]}]
@@ -504,6 +514,18 @@ proc pattern::measure {vectors} {
                     set split [expr {-$split}]
                 }
                 lappend splits $split
+            }
+        }
+
+        # row end: the selected wordline below 0.4 V, against sense enable
+        if {$rise eq "" || $sense eq ""} {
+            set endKnown 0
+        } else {
+            set low [crossingAfter wl$selected [indexAt $rise] $rise fall $closed]
+            if {$low eq ""} {
+                set endKnown 0
+            } else {
+                lappend ends [expr {$low - $sense}]
             }
         }
 
@@ -536,6 +558,10 @@ proc pattern::measure {vectors} {
         if {$leadKnown} {
             lappend figures [format "rwl_lead_ps = %.6g" \
                                  [expr {1e12 * [tcl::mathfunc::max {*}$leads]}]]
+        }
+        if {$endKnown} {
+            lappend figures [format "row_end_ps = %.6g" \
+                                 [expr {1e12 * [tcl::mathfunc::max {*}$ends]}]]
         }
     }
     if {[llength $latches] > 0} {

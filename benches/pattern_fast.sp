@@ -50,5 +50,7 @@ cdout0 dout0 0 20f
 .tran 10p 735n 0 2n
 
 .include "$ROOT/benches/pattern_probe.inc"
+.include "$ROOT/benches/pattern_fast.win"
+.include "$ROOT/benches/pattern_wave.inc"
 
 .end

@@ -50,5 +50,7 @@ cdout0 dout0 0 20f
 .tran 10p 2940n 0 2n
 
 .include "$ROOT/benches/pattern_probe.inc"
+.include "$ROOT/benches/pattern_lv.win"
+.include "$ROOT/benches/pattern_wave.inc"
 
 .end

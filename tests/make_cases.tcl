@@ -33,6 +33,8 @@ namespace eval cases {
         latchDip   {}
         strobe     0.0
         glitchAt   3.0
+        wlRamp     0.1
+        wlLow      0.0
     }
 
     variable names {time clk sae idd vdd rwl}
@@ -140,7 +142,8 @@ proc cases::sample {end} {
 # The word line crosses VDD/2 at 0.4 ns after the CLK edge and again at
 # 0.2 ns past the middle of the period, or wlOpen ns after it rose. In a
 # read the replica word line crosses rwlLead ns before the word line (a
-# negative lead is a lag) and falls with it; one sense-amplifier latch
+# negative lead is a lag) and falls with it; the word line's edges take
+# wlRamp ns, and it falls to wlLow V. One sense-amplifier latch
 # node a bit falls to 0 after SAE and both are back at VDD by the end of
 # the cycle. latchDip {bit node level at ...} pulls latch nodes (q or qn)
 # of a write cycle down to the level in V for 0.5 ns from at ns after the
@@ -173,7 +176,8 @@ proc cases::cycle {clockEdge op addr data setting} {
     set wlRise [expr {$edge + 0.4}]
     set wlFall [expr {$wlOpen eq "" ? $half + 0.2 : $wlRise + $wlOpen}]
     foreach row [lsort -integer $raised] {
-        pulse wl$row $wlRise $wlFall $vdd 0.1
+        move wl$row $wlRise $vdd $wlRamp
+        move wl$row $wlFall $wlLow $wlRamp
     }
     if {$op eq "R"} {
         pulse rwl [expr {$wlRise - $rwlLead}] $wlFall $vdd 0.1
@@ -497,6 +501,41 @@ cases::build rwl_lead_last {} {
 cases::build rwl_lag {} {
     {R  0 0x55 -     {rwlLead 0.5}}
     {R  2 0xAA timed {rwlLead -0.25}}
+}
+
+# row end against SAE at 1.5 ns: the word line rises at 0.4 ns and falls
+# below 0.4 V 27.8 ps past the centre of its 0.1 ns fall, so an opening
+# of 1.2 ns ends the row 127.8 ps after SAE and one of 1.0 ns 72.2 ps
+# before it; the untimed read's late end does not count
+cases::build row_end_late_first {} {
+    {R  0 0x55 -     {wlOpen 3.0}}
+    {R  5 0xAA timed {wlOpen 1.2}}
+    {R 10 0x55 timed {wlOpen 1.0}}
+}
+cases::build row_end_late_last {} {
+    {R  0 0x55 -     {wlOpen 3.0}}
+    {R  5 0xAA timed {wlOpen 1.0}}
+    {R 10 0x55 timed {wlOpen 1.2}}
+}
+
+# both rows closed before SAE: 172.2 and 72.2 ps early
+cases::build row_end_early {} {
+    {R  0 0x55 -     {}}
+    {R  5 0xAA timed {wlOpen 1.0}}
+    {R 10 0x55 timed {wlOpen 0.9}}
+}
+
+# a 1 ns fall centred 1.9 ns after the edge reaches 0.4 V at 2.178 ns,
+# 277.8 ps past its half-supply crossing
+cases::build row_end_slow {} {
+    {R  0 0x55 -     {}}
+    {R  5 0xAA timed {wlOpen 1.5 wlRamp 1.0}}
+}
+
+# the word line falls only to 0.6 V, so the row never closes
+cases::build row_end_open {} {
+    {R  0 0x55 -     {}}
+    {R  5 0xAA timed {wlLow 0.6}}
 }
 
 # constant supply power

@@ -79,6 +79,7 @@ energy_pj = 36
 bl_min_mv = 1500
 wl_open_ns = 4.8
 rwl_lead_ps = 150
+row_end_ps = 3727.78
 latch_min_pct = 100
 reads_timed = 2}
 
@@ -133,6 +134,7 @@ energy_pj = 32.4
 bl_min_mv = 1320
 wl_open_ns = 4.8
 rwl_lead_ps = 150
+row_end_ps = 3725.31
 reads_timed = 1}
 
 # ----------------------------------------------------------------------
@@ -149,6 +151,7 @@ energy_pj = 36
 bl_min_mv = 1500
 wl_open_ns = 4.8
 rwl_lead_ps = 150
+row_end_ps = 3727.78
 reads_timed = 1}
 
 test swap-3.2 {data lines of bit 6 swapped} -body {
@@ -160,6 +163,7 @@ energy_pj = 36
 bl_min_mv = 1500
 wl_open_ns = 4.8
 rwl_lead_ps = 150
+row_end_ps = 3727.78
 reads_timed = 1}
 
 test swap-3.3 {missing CLK rising edge} -body {
@@ -185,6 +189,7 @@ energy_pj = 36
 bl_min_mv = 1500
 wl_open_ns = 4.8
 rwl_lead_ps = 150
+row_end_ps = 3727.78
 reads_timed = 2}
 
 test worst-4.2 {slow read last} -body {
@@ -196,6 +201,7 @@ energy_pj = 36
 bl_min_mv = 1500
 wl_open_ns = 4.8
 rwl_lead_ps = 150
+row_end_ps = 3727.78
 reads_timed = 2}
 
 # ----------------------------------------------------------------------
@@ -258,6 +264,7 @@ energy_pj = 64.8
 bl_min_mv = 1500
 wl_open_ns = 5.8
 rwl_lead_ps = 150
+row_end_ps = 4727.78
 reads_timed = 2}
 
 # ----------------------------------------------------------------------
@@ -334,6 +341,7 @@ energy_pj = 32.4
 bl_min_mv = 1320
 wl_open_ns = 4.8
 rwl_lead_ps = 150
+row_end_ps = 3725.31
 latch_min_pct = 74.0741
 reads_timed = 1}
 
@@ -364,5 +372,41 @@ test rwl-10.2 {largest lead last} -body {
 test rwl-10.3 {replica lagging reads negative} -body {
     figure [figures rwl_lag.vec rwl_lag.data] rwl_lead_ps
 } -match within -result {-250 0.005}
+
+# ----------------------------------------------------------------------
+# Row end
+# ----------------------------------------------------------------------
+
+# SAE crosses half the supply 1.5 ns after the edge, and the row of
+# A[4:1] falls below 0.4 V 127.8 ps after it in one timed read and
+# 72.2 ps before it in the other. The untimed read's row ends 1.9 ns late.
+test rowend-11.1 {latest row end first} -body {
+    figure [figures row_end_late_first.vec row_end_late_first.data] row_end_ps
+} -match within -result {127.778 0.001}
+
+test rowend-11.2 {latest row end last} -body {
+    figure [figures row_end_late_last.vec row_end_late_last.data] row_end_ps
+} -match within -result {127.778 0.001}
+
+test rowend-11.3 {rows closed before SAE read negative} -body {
+    figure [figures row_end_early.vec row_end_early.data] row_end_ps
+} -match within -result {-72.2222 0.001}
+
+# A 1 ns fall: 0.4 V lies 277.8 ps past the half-supply crossing, and
+# the rising edge passes 0.4 V long before SAE.
+test rowend-11.4 {slow fall judged at 0.4 V} -body {
+    figure [figures row_end_slow.vec row_end_slow.data] row_end_ps
+} -match within -result {677.778 0.001}
+
+test rowend-11.5 {row that never falls below 0.4 V gives no figure} -body {
+    figures row_end_open.vec row_end_open.data
+} -result {bit_errors = 0
+split_mv = 150
+access_ns = 2.5
+energy_pj = 36
+bl_min_mv = 1500
+wl_open_ns = 4.825
+rwl_lead_ps = 150
+reads_timed = 1}
 
 cleanupTests
