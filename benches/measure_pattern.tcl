@@ -208,9 +208,10 @@ proc pattern::valueAt {name t} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
-# Crossings of the threshold over segments from..to, where segment j runs
-# from point j-1 to point j. Returns a flat list of time and index pairs,
-# the index being the first point at or past the crossing.
+# Crossings of the threshold, or of level if given, over segments
+# from..to, where segment j runs from point j-1 to point j. Returns a flat
+# list of time and index pairs, the index being the first point at or past
+# the crossing.
 proc pattern::crossings {name from to direction {level ""}} {
     variable column
     variable time
@@ -506,7 +507,6 @@ proc pattern::measure {vectors} {
         set sense [firstCrossing sae $cycle rise]
         if {$sense eq ""} {
             set splitKnown 0
-            set endKnown 0
         } else {
             for {set bit 0} {$bit < $bits} {incr bit} {
                 set split [expr {[valueAt dl$bit $sense] - [valueAt dlb$bit $sense]}]

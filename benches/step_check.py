@@ -5,7 +5,7 @@
 # Runs the 11-cycle cut of each pattern bench (gen_pattern.tcl -short)
 # twice at each corner: as the bench runs it, with its tolerance windows
 # and its own maximum step, and as the reference, at the tight tolerances
-# throughout with a 10 ps maximum step. Every figure of
+# throughout with bypass off and a 10 ps maximum step. Every figure of
 # measure_pattern.tcl must agree within 1% of its base, and the table
 # goes to build/step_check.md. A run that fails, a figure missing from
 # either run or one out of its 1% fails the check (exit status 1).
@@ -34,7 +34,7 @@ CORNERS = {"tt": 27, "ss": -40, "ff": 85}
 
 KINDS = {
     "windowed":  [],
-    "reference": ["-maxstep", "10p", "-tight"],
+    "reference": ["-maxstep", "10p", "-reference"],
 }
 
 # Figure and the base of its 1%: the reference's own value, the run's
@@ -127,12 +127,17 @@ def simulate(mode, kind, corner):
     command = ["/usr/bin/time", "-f", "%U %S", "-o", usage,
                "signoff", "sim", "%s/%s.toml" % (folder, kind), "pattern_" + mode,
                "--corner", corner, "--at", "temp=%g" % CORNERS[corner], "--out", out]
+    # signoff sim exits with 1 on a missed row (read_energy at every fast
+    # run), so the run is judged by its waveform, which ngspice writes only
+    # after the transient, and by measure_pattern.tcl, which fails on a
+    # cut-short one.
     with open(log, "w") as handle:
         status = subprocess.run(command, cwd=ROOT, stdout=handle,
                                 stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise RuntimeError("%s: signoff sim exited with %d (see %s)" % (name, status, log))
-    return measure(mode, kind, corner)
+    try:
+        return measure(mode, kind, corner)
+    except Exception as error:
+        raise RuntimeError("%s (signoff sim exit %d, see %s)" % (error, status, log))
 
 
 def measure(mode, kind, corner):
@@ -180,7 +185,8 @@ def write_table(path, results, failures):
         "",
         "Each pattern bench's 11-cycle cut (gen_pattern.tcl -short) ran as the bench "
         "runs it, with its tolerance windows, and as a reference at the tight "
-        "tolerances throughout with a 10 ps maximum step, on the same circuit. "
+        "tolerances throughout with bypass off and a 10 ps maximum step, on the "
+        "same circuit. "
         "The runs are written by benches/step_check.py (make step-check).",
         "",
         "The runs took these time points and CPU seconds (user and system of signoff "
