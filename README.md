@@ -62,6 +62,7 @@ The table gives, for each row of the specification and each of the project's own
 | trim_step_sae | at most 10% | 0.055% | trim_step | ss (1.40 V, -40 C), TRIM 2 to 7 at CLK fall plus 2.2 to 4.6 ns |
 | sae_release | at least 0 ns | 0.521 ns | trim_step | ss (1.40 V, -40 C) |
 | latch_min_fast, latch_min_lv | at least 80% | 90.4% and 90.5% | pattern_fast, pattern_lv | ff (1.98 V, 85 C) |
+| row_end_fast | at most 60 ps | 226.0 ps (missed) | pattern_fast | tt only, from the run of section 4 (Tolerance windows), not from `.ci/run` |
 | bridge thresholds, bridge_high_level | 58 to 62%, 38 to 42%, at most 10 mV | 60.26%, 39.75%, 0 mV | bridges | all five, 1.40 and 1.98 V |
 | slice_split (signoff/slice.toml) | at least 100 mV | 155.7 mV | slice_read | ff (1.98 V, 85 C), both modes |
 
@@ -76,7 +77,7 @@ The pattern benches give these figures at each corner (fast mode from vdd, low-v
 | sf, 1.62 / 1.40 V, -40 C | 210.0 | 4.603 | 4.41 | 179.0 | 7.886 | 3.31 |
 | fs, 1.62 / 1.40 V, 85 C | 142.3 | 4.472 | 4.40 | 146.7 | 6.941 | 3.26 |
 
-Both pattern benches also print, without a locked row: bl_min_mv, the lowest bitline voltage in any read; wl_open_ns, the longest time the selected wordline stays above half the supply in a timed read; rwl_lead_ps, how far the replica wordline's far end crosses half the supply before the selected wordline, the largest over the timed reads; and latch_min_pct, judged by latch_min_fast and latch_min_lv, the lowest of Q and Q_N of the eight sense amplifiers through the write cycles as a share of the running supply, each write taken from its own strobe to the next cycle's (the strobes follow the clock by the sequencer's delay).
+Both pattern benches also print, without a locked row: bl_min_mv, the lowest bitline voltage in any read; wl_open_ns, the longest time the selected wordline stays above half the supply in a timed read; rwl_lead_ps, how far the replica wordline's far end crosses half the supply before the selected wordline, the largest over the timed reads; row_end_ps, judged by row_end_fast at tt, the largest delay over the timed reads from SAE crossing half the running supply to the selected wordline (the row of A[4:1]) falling below 0.4 V, negative where the row is below 0.4 V before SAE crosses; and latch_min_pct, judged by latch_min_fast and latch_min_lv, the lowest of Q and Q_N of the eight sense amplifiers through the write cycles as a share of the running supply, each write taken from its own strobe to the next cycle's (the strobes follow the clock by the sequencer's delay).
 
 | Corner | fast bl_min (mV) | wl_open (ns) | rwl_lead (ps) | latch_min (%) | low-voltage bl_min (mV) | wl_open (ns) | rwl_lead (ps) | latch_min (%) |
 |---|---|---|---|---|---|---|---|---|
@@ -86,6 +87,8 @@ Both pattern benches also print, without a locked row: bl_min_mv, the lowest bit
 | ff | 641.6 | 0.434 | 37.4 | 90.41 | 647.4 | 0.433 | 37.7 | 90.50 |
 | sf | -6.7 | 0.745 | 38.1 | 91.98 | -90.8 | 1.269 | 53.7 | 92.31 |
 | fs | 560.3 | 0.743 | 65.7 | 93.76 | 441.6 | 1.032 | 98.1 | 95.71 |
+
+row_end_ps came after the run of these tables and has been run at tt alone, where it reads 226.0 ps in both modes (section 4, Tolerance windows): the row still falls below 0.4 V about 0.23 ns after SAE, and row_end_fast stands on signoff/pending.
 
 Where the sense window is long (sf at -40 C in both modes, ss at -40 C in the low-voltage mode), the unselected column of each pair, which no data line loads, discharges to ground before the row closes. The read energy is broken down in the design failures (section 15).
 
@@ -125,6 +128,7 @@ Two commands do all the set-up on a fresh machine and run the work. Both build t
 |---|---|
 | `.ci/run` | installs the Debian packages that the build uses (make, tcl, python3, g++, patch), checks for the tools that come with the machine, then runs `make test`: the measurement tests (`tclsh tests/all.tcl`), `signoff run` on every configuration in signoff/, and a print of signoff/pending; it fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN |
 | `make patterns` | the main job: pattern_fast and pattern_lv at tt, 27 C, printing their figures |
+| `tclsh benches/gen_pattern.tcl fast` and `tclsh benches/gen_pattern.tcl lv` | rewrite the generated files of each pattern bench (benches/pattern_fast.vec, .stim, .ic and .win, and the same for pattern_lv) from the pattern and the sequencer delay on the bench's model line; the files are committed and must be rewritten after either changes |
 | `make layout` | draws the column slice in Magic (layout/slice.tcl) into build/layout/slice.gds, which signoff/slice.toml judges (DRC, LVS, extraction and slice_read on the extraction) and signoff/vasram.toml simulates in all eight bits; about a second |
 | `make slice-png` | draws doc/slice_layout.png from that GDS through KLayout's Python module ($PYTHON_EXE) |
 | `make sequencer` | the sequencer's self-checking testbench and its reset run in Icarus around the timed model (benches/sequencer.tcl), logs in build/sequencer; a few seconds |
@@ -137,6 +141,7 @@ Outside CI, with `JOBS` ngspice runs at once (default 2):
 | Command | What it does |
 |---|---|
 | `signoff sim signoff/vasram.toml slice_read --corner tt [--at trim=3] [--at lv=1]` | the slice read bench on the extracted slice: a 0 and a 1 through each mux leg, with the macro's periphery, trim code 2 unless given, fast mode unless lv=1; prints split_mv and each read's split, sae_ns, access_ns, read_errors (about 20 s at tt) |
+| `make step-check` | the 11-cycle cut of each pattern bench at tt, ss (-40 C) and ff with its tolerance windows, against the same cut at the tight tolerances throughout with bypass off and a 10 ps maximum step (benches/step_check.py); every printed figure must lie within 1% of its base, table in build/step_check.md (about an hour with JOBS=2) |
 | `make trim-sweep` | slice_read over the eight TRIM codes at ss, -40 C and 85 C, at 1.62 V (10 ns period) and 1.40 V (40 ns period), and at tt, 1.80 V; table and fit in build/trim_sweep.md, of which doc/trim_sweep.md is the committed run (10 min on 2 cores) |
 | `make crossings` | each block's shortest bench (snm, offset, trim_step, slice_read, standby, and the 11-cycle cut of each pattern bench) once at each corner crossing, and the slice's benches at the wiring crossings, by benches/crossings.py; figures in build/crossings.md, of which doc/crossings.md is the committed run (about 17 min with JOBS=6 for the corner crossings, 22 min with JOBS=2 for the wiring crossings). `CROSSING_BENCHES`, `SHORT_PATTERNS` and `CROSSINGS` narrow the run |
 | `make wiring-scale` | the slice extracted by Magic in the PDK's nominal, maximum and minimum capacitance styles and with its wires widened and narrowed by the PDK's width tolerance, each net against the nominal extraction (layout/wiring_scale.py, $PYTHON_EXE), in build/wiring_scale |
@@ -145,7 +150,7 @@ The deliberate test bugs of the design review run one at a time, outside CI, wit
 
 ## 4. Run times
 
-A whole-macro bench holds about 2,500 SKY130 transistors, 1,536 of them in the array, and ngspice solves 13,557 equations for it, since every transistor model carries its own body-resistor network. Every simulation runs with `bypass=1 chgtol=3e-15` besides KLU (signoff/vasram.toml, [spice]), and both pattern benches with a maximum step of 2 ns. The times below are those of the sign-off inside `.ci/run` on a clean clone of commit eeebc45 with HOME empty (`signoff run signoff/vasram.toml` with signoff's default number of cores, eight ngspice runs at once while the pattern benches ran, and no other simulation on the 8 cores when looked at), each a single-thread run, timed from its deck or command to the last write of its run folder. That run gave every figure of section 2 to the digits shown. With the sequencer's delay of 2.2 and 3.8 ns the pattern runs take about as many time points as before (22,243 to 29,197, against 22,466 to 29,141 with 0.8 ns) but ran longer, eight at once beside the new benches.
+A whole-macro bench holds about 2,500 SKY130 transistors, 1,536 of them in the array, and ngspice solves 13,557 equations for it, since every transistor model carries its own body-resistor network. Every simulation runs with `bypass=1 chgtol=3e-15` besides KLU (signoff/vasram.toml, [spice]), and both pattern benches with a maximum step of 2 ns. The pattern benches now hold these tolerances only around their timed reads (Tolerance windows, below), and the table below predates that. The times below are those of the sign-off inside `.ci/run` on a clean clone of commit eeebc45 with HOME empty (`signoff run signoff/vasram.toml` with signoff's default number of cores, eight ngspice runs at once while the pattern benches ran, and no other simulation on the 8 cores when looked at), each a single-thread run, timed from its deck or command to the last write of its run folder. That run gave every figure of section 2 to the digits shown. With the sequencer's delay of 2.2 and 3.8 ns the pattern runs take about as many time points as before (22,243 to 29,197, against 22,466 to 29,141 with 0.8 ns) but ran longer, eight at once beside the new benches.
 
 | Bench | Corner | Time points | Time of one run |
 |---|---|---|---|
@@ -172,7 +177,7 @@ The time goes into the transistors, not into the extraction. ngspice's own accou
 
 ### Step check
 
-`tclsh benches/gen_pattern.tcl fast -short [-maxstep T] [-dir build/NAME]` writes an 11-cycle cut of the pattern into build/ (reset, five writes, and the five timed reads that open the full pattern, each word the complement of the one before), with a deck made from the bench and a configuration `build/NAME/NAME.toml` that is signoff/vasram.toml with the pattern benches on that deck; run it with `signoff sim build/short/short.toml pattern_fast --corner tt --at temp=27`. Nothing of it is committed. On the present circuit and the extracted slice, the kept settings read the cut within 1% of a 10 ps maximum step.
+`tclsh benches/gen_pattern.tcl fast -short [-maxstep T] [-dir build/NAME]` writes an 11-cycle cut of the pattern into build/ (reset, five writes, and the five timed reads that open the full pattern, each word the complement of the one before), with a deck made from the bench and a configuration `build/NAME/NAME.toml` that is signoff/vasram.toml with the pattern benches on that deck; run it with `signoff sim build/short/short.toml pattern_fast --corner tt --at temp=27`. Nothing of it is committed. The cut carries the bench's tolerance windows, and `-reference` writes it at the tight tolerances throughout with bypass off instead. On the circuit of the table below, before the windows, the kept settings read the fast cut within 1% of a 10 ps maximum step.
 
 | Run (11 cycles, tt, extracted slice) | Time points | CPU s | split_mv | access_ns | energy_pj |
 |---|---|---|---|---|---|
