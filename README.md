@@ -214,9 +214,63 @@ Run side by side at the same load, bypass alone takes 129 against 148 s of CPU (
 
 Fewer device instances: the first cut's replica wordline with its 32 access-gate loads as one instance with m=32 (same W, L and junctions, scratch copy, former settings) gave the same figures to the last digit and the same 2,191 time points, 24 MB less memory and 134 against 147 s of CPU, within the spread of the machine. As four devices of W=3.36 um with the same gate area and junctions the figures moved (split 243.8 mV, rwl_lead 153.0 against 154.7 ps), since narrow-width effects no longer match. The repaired replica_wl (half-scale row driver) carries its 16 access-gate loads as two devices of W=3.36 um, one for the gates beside a low storage node and one for those beside a high node, and its lead is judged on the whole macro (rwl_lead_ps, section 2), not against a device-for-device copy. The saving of either form is a few of about 2,500 instances and does not show in the run times.
 
+### Tolerance windows
+
+The pattern benches hold the tight tolerances of [spice] (chgtol 3e-15, reltol 1e-3) only in a window around each timed read, and run the reset, the writes and the untimed reads at chgtol 1e-14 and reltol 2e-3. gen_pattern.tcl writes the windows into benches/pattern_fast.win and pattern_lv.win from the vector file, that is from the period, the strobe delay and the cycles flagged as timed, so they follow the pattern and not the edges of a particular circuit. Each .win file is a control block that stops the transient at every window edge (`stop when time > T`), sets the options and resumes. The deck includes it between pattern_probe.inc, which saves the nodes, and pattern_wave.inc, which writes the waveform. A stop stays armed once it has been met, so each is deleted before the next is set. The kit's model cards are unchanged.
+
+The windows are placed as follows, in ns after the rising clock edge of each timed read.
+
+| Mode | Strobe delay | Window | Placement |
+|---|---|---|---|
+| fast | 2.2 ns | 1.5 to 5.6 ns | 0.7 ns ahead of the strobe to 0.7 ns past the slowest access (4.89 ns at ss, -40 C) |
+| low-voltage | 3.8 ns | 3.1 to 26.3 ns | 0.7 ns ahead of the strobe, through the access (8.22 ns at ss, -40 C) and through the precharge that ends the read half a period after the strobe |
+
+The low-voltage window was first closed 6 ns after the strobe. The precharge at the end of each read then ran at the relaxed tolerances, and on the 11-cycle cut at tt the next read's split came out 1.00% above the reference of the step check (184.54 against 182.72 mV); through the precharge it is +0.61%. The longer window costs 15% more time points on the cut (2,807 against 2,445), since a quiet span takes the 2 ns maximum step at either tolerance.
+
+The full pattern of each bench ran once at tt before and once after the windows (`signoff sim ... --corner tt --at temp=27`, extracted slice). Each ran beside one other whole-macro run of this work and beside other users' runs, so the times carry a few percent of spread from the load. CPU time is the user and system time of the signoff sim command (/usr/bin/time), of which all but a few seconds is the ngspice run.
+
+| Bench at tt | Time points before | CPU before | Time points after | CPU after | Change of CPU |
+|---|---|---|---|---|---|
+| pattern_fast | 24,213 | 874 s | 15,498 | 625 s | -28% |
+| pattern_lv | 25,603 | 986 s | 19,043 | 809 s | -18% |
+
+The figures of the same runs moved as follows.
+
+| Figure | pattern_fast before | after | pattern_lv before | after |
+|---|---|---|---|---|
+| bit_errors | 0 | 0 | 0 | 0 |
+| split_mv | 175.43 | 175.30 | 184.20 | 184.22 |
+| access_ns | 4.0058 | 4.0089 | 5.5951 | 5.5981 |
+| energy_pj | 5.4476 | 5.4518 | 5.4611 | 5.4622 |
+| bl_min_mv | 395.65 | 392.38 | 393.66 | 384.96 |
+| wl_open_ns | 0.57949 | 0.57975 | 0.57915 | 0.57908 |
+| rwl_lead_ps | 42.064 | 41.919 | 42.516 | 42.233 |
+| row_end_ps | 225.95 | 226.00 | 226.02 | 225.93 |
+| latch_min_pct | 93.390 | 93.487 | 93.386 | 93.521 |
+
+`make step-check` checks the windows. It runs the 11-cycle cut of each bench (gen_pattern.tcl -short, the reads that open the full pattern) at tt, at ss at -40 C (1.62 V, and 1.40 V in the low-voltage mode) and at ff, once with the windows and the bench's 2 ns maximum step and once at the tight tolerances throughout with bypass off and a 10 ps maximum step, and compares every printed figure. The cut is run for cost: its references take 7 to 8 min of CPU in fast mode and 22 to 24 min in the low-voltage mode, against 2 to 3 min with the windows. A figure must lie within 1% of its base. For split_mv, access_ns, energy_pj, wl_open_ns and latch_min_pct the base is the reference's own value, and bit_errors must be equal. bl_min_mv lies near zero or below it at the slow corners, so its base is the run's supply, the swing of a bitline. rwl_lead_ps and row_end_ps are differences of two edges and may lie near zero, so their base is the reference's wl_open_ns, the wordline pulse in which both of their edges fall (0.43 to 1.45 ns, so 4 to 15 ps).
+
+On the present circuit (extracted slice, trim code 2) every figure of the six cuts held, as the table below gives (windowed less reference); build/step_check.md holds each value and run time.
+
+| Figure | Base of the 1% | fast tt | fast ss | fast ff | lv tt | lv ss | lv ff |
+|---|---|---|---|---|---|---|---|
+| split_mv | the reference value | +0.74% | +0.46% | +0.45% | +0.61% | -0.05% | +0.62% |
+| access_ns | the reference value | -0.03% | +0.23% | -0.08% | -0.02% | +0.37% | -0.06% |
+| energy_pj | the reference value | +0.09% | +0.14% | +0.19% | +0.03% | -0.01% | +0.09% |
+| bit_errors | equal counts | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| bl_min_mv | the run's supply | +0.9 of 18.0 mV | +0.4 of 16.2 mV | +0.1 of 19.8 mV | -1.9 of 18.0 mV | +0.1 of 14.0 mV | -3.6 of 19.8 mV |
+| wl_open_ns | the reference value | +0.14% | +0.24% | +0.03% | +0.06% | +0.13% | +0.08% |
+| rwl_lead_ps | the reference's wl_open_ns | -0.7 of 5.8 ps | -1.1 of 8.7 ps | -0.2 of 4.3 ps | -0.3 of 5.8 ps | +0.6 of 14.5 ps | -0.1 of 4.3 ps |
+| latch_min_pct | the reference value | +0.47% | +0.05% | +0.05% | +0.41% | +0.02% | +0.15% |
+| row_end_ps | the reference's wl_open_ns | 0.0 of 5.8 ps | -0.1 of 8.7 ps | +0.2 of 4.3 ps | +0.0 of 5.8 ps | +0.2 of 14.5 ps | -0.1 of 4.3 ps |
+
+The reference runs with bypass off. With bypass on and a 10 ps step, the low-voltage cut at tt read bl_min 380.6 mV, while bypass off at 10 ps gave 403.2 mV, and the bench's tight settings with a 2 ns or a 0.2 ns maximum step, with bypass on or off, 401.8 to 402.6 mV. The discharged bitline of the unselected column, floating from the row's end to the precharge, drifted about 37 mV lower only with bypass and the 10 ps step together, and no window brings that back. With bypass off the reference's other figures moved by at most 0.13% (energy).
+
+The windows have been checked on the cut at these three corners only. The full patterns have run with them at tt alone, and sf, fs and ss at 85 C have not been run with them.
+
 ### CI
 
-`.ci/run` on a clean clone of commit eeebc45 with HOME empty took 47 min 6 s of wall time on 8 cores and 271.1 core minutes of user and system time, and exited with 0. The tests passed (109 of 109), signoff/slice.toml ended SIGNOFF PASS, and signoff/vasram.toml SIGNOFF OPEN, open only on read_energy, the one row of signoff/pending under which a figure fails. All three planted faults of signoff/vasram.toml were caught (the sense-enable domino foot tied on by sae_release, TRIM1 and TRIM0 swapped by model_window_step at -48.0 ps, the sequencer's strobe-ending flops on the rising edge by sequencer_bench), and the slice's layout fault by its LVS. The commits after it change the documents (this README, doc/datasheet.md and its plots, doc/design_review.rst, doc/failures.md), the reasons in signoff/pending, two comments of the pattern benches, the read window of benches/datasheet_plots.py, benches/model/model.tcl and benches/gen_pattern.tcl (one procedure reads the pattern bench's sequencer model line for both, and model.tcl's file helpers are gen_pattern.tcl's), a dead bound in benches/measure_pattern.tcl (the measurement of the CI run's waves was repeated and is unchanged), and the wiring crossings, which run outside CI (benches/crossings.py and its test); after them the tests (116 of 116 with the crossings' own) and the model bench at tt (0.2236%, 16.81 ps, as in CI) were run again, not the whole of CI.
+`.ci/run` on a clean clone of commit eeebc45 with HOME empty took 47 min 6 s of wall time on 8 cores and 271.1 core minutes of user and system time, and exited with 0. The tests passed (109 of 109), signoff/slice.toml ended SIGNOFF PASS, and signoff/vasram.toml SIGNOFF OPEN, open only on read_energy, the one row of signoff/pending under which a figure fails. All three planted faults of signoff/vasram.toml were caught (the sense-enable domino foot tied on by sae_release, TRIM1 and TRIM0 swapped by model_window_step at -48.0 ps, the sequencer's strobe-ending flops on the rising edge by sequencer_bench), and the slice's layout fault by its LVS. The commits after it change the documents (this README, doc/datasheet.md and its plots, doc/design_review.rst, doc/failures.md), the reasons in signoff/pending, two comments of the pattern benches, the read window of benches/datasheet_plots.py, benches/model/model.tcl and benches/gen_pattern.tcl (one procedure reads the pattern bench's sequencer model line for both, and model.tcl's file helpers are gen_pattern.tcl's), a dead bound in benches/measure_pattern.tcl (the measurement of the CI run's waves was repeated and is unchanged), and the wiring crossings, which run outside CI (benches/crossings.py and its test); after them the tests (116 of 116 with the crossings' own) and the model bench at tt (0.2236%, 16.81 ps, as in CI) were run again, not the whole of CI. The tolerance windows, row_end_ps with its row and the step check came later still; after them the tests (127 of 127), the full patterns at tt and `make step-check` (Tolerance windows, above) were run, and neither CI, the model bench nor the crossings.
 
 ## 5. Open items
 
