@@ -270,7 +270,7 @@ The windows have been checked on the cut at these three corners only. The full p
 
 ### CI
 
-`.ci/run` on a clean clone of commit eeebc45 with HOME empty took 47 min 6 s of wall time on 8 cores and 271.1 core minutes of user and system time, and exited with 0. The tests passed (109 of 109), signoff/slice.toml ended SIGNOFF PASS, and signoff/vasram.toml SIGNOFF OPEN, open only on read_energy, the one row of signoff/pending under which a figure fails. All three planted faults of signoff/vasram.toml were caught (the sense-enable domino foot tied on by sae_release, TRIM1 and TRIM0 swapped by model_window_step at -48.0 ps, the sequencer's strobe-ending flops on the rising edge by sequencer_bench), and the slice's layout fault by its LVS. The commits after it change the documents (this README, doc/datasheet.md and its plots, doc/design_review.rst, doc/failures.md), the reasons in signoff/pending, two comments of the pattern benches, the read window of benches/datasheet_plots.py, benches/model/model.tcl and benches/gen_pattern.tcl (one procedure reads the pattern bench's sequencer model line for both, and model.tcl's file helpers are gen_pattern.tcl's), a dead bound in benches/measure_pattern.tcl (the measurement of the CI run's waves was repeated and is unchanged), and the wiring crossings, which run outside CI (benches/crossings.py and its test); after them the tests (116 of 116 with the crossings' own) and the model bench at tt (0.2236%, 16.81 ps, as in CI) were run again, not the whole of CI. The tolerance windows, row_end_ps with its row and the step check came later still; after them the tests (127 of 127), the full patterns at tt and `make step-check` (Tolerance windows, above) were run, and neither CI, the model bench nor the crossings.
+`.ci/run` on a clean clone of commit eeebc45 with HOME empty took 47 min 6 s of wall time on 8 cores and 271.1 core minutes of user and system time, and exited with 0. The tests passed (109 of 109), signoff/slice.toml ended SIGNOFF PASS, and signoff/vasram.toml SIGNOFF OPEN, open only on read_energy, the one row of signoff/pending under which a figure fails. All three planted faults of signoff/vasram.toml were caught (the sense-enable domino foot tied on by sae_release, TRIM1 and TRIM0 swapped by model_window_step at -48.0 ps, the sequencer's strobe-ending flops on the rising edge by sequencer_bench), and the slice's layout fault by its LVS. The commits after it change the documents (this README, doc/datasheet.md and its plots, doc/design_review.rst, doc/failures.md), the reasons in signoff/pending, two comments of the pattern benches, the read window of benches/datasheet_plots.py, benches/model/model.tcl and benches/gen_pattern.tcl (one procedure reads the pattern bench's sequencer model line for both, and model.tcl's file helpers are gen_pattern.tcl's), a dead bound in benches/measure_pattern.tcl (the measurement of the CI run's waves was repeated and is unchanged), and the wiring crossings, which run outside CI (benches/crossings.py and its test); after them the tests (116 of 116 with the crossings' own) and the model bench at tt (0.2236%, 16.81 ps, as in CI) were run again, not the whole of CI. The tolerance windows, row_end_ps with its row and the step check came later still; after them the tests (127 of 127), the full patterns at tt, `make step-check` (Tolerance windows, above) and the model bench at tt were run, not CI or the crossings. The model bench's transistor read now runs the windowed cut, which reads 4.0046 ns, and gives 0.1593% and 16.81 ps.
 
 ## 5. Open items
 
