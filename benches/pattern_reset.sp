@@ -53,5 +53,7 @@ cdout0 dout0 0 20f
 .tran 10p 85n 0 2n
 
 .include "$ROOT/benches/pattern_probe.inc"
+.include "$ROOT/benches/pattern_reset.win"
+.include "$ROOT/benches/pattern_wave.inc"
 
 .end
