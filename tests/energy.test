@@ -155,11 +155,11 @@ test slice-2.2 {a netlist without the slice fails} -body {
 # ----------------------------------------------------------------------
 
 test probe-1.1 {idd keeps every group's current} -body {
-    lineOf [energy::rewriteProbe [energy::readText [file join $root benches pattern_probe.inc]]] {let idd =}
+    lineOf [energy::rewriteWave [energy::readText [file join $root benches pattern_wave.inc]]] {let idd =}
 } -match glob -result {let idd = -i(vsupply) - i(vseqio) - i(v_timing) * - i(v_array)}
 
-test probe-2.1 {a probe without its idd line fails} -body {
-    energy::rewriteProbe [energy::readText [file join $cases energy_probe_no_idd.inc]]
+test probe-2.1 {a waveform include without its idd line fails} -body {
+    energy::rewriteWave [energy::readText [file join $cases energy_probe_no_idd.inc]]
 } -returnCodes error -match glob -result {probe, idd: 0 lines match*}
 
 test deck-1.1 {a source for every group but seq_io} -body {
@@ -173,8 +173,8 @@ test deck-1.2 {the hierarchy and probe come from the copies} -body {
                   /gen {header /h.spice cells /c.spice}]
     set includes [regexp -all -line -inline {^\.include .*$} $deck]
     list [lrange $includes 0 1] [lsearch -all -inline $includes {*/gen/*}] \
-        [lsearch -all -inline -regexp $includes {\$ROOT/(spice/(bit|array|vasram)\.sp|benches/pattern_probe)}]
-} -result {{{.include "/h.spice"} {.include "/c.spice"}} {{.include "/gen/energy_bit.sp"} {.include "/gen/energy_array.sp"} {.include "/gen/energy_vasram.sp"} {.include "/gen/energy_pattern_probe.inc"}} {}}
+        [lsearch -all -inline -regexp $includes {\$ROOT/(spice/(bit|array|vasram)\.sp|benches/pattern_(probe|wave))}]
+} -result {{{.include "/h.spice"} {.include "/c.spice"}} {{.include "/gen/energy_bit.sp"} {.include "/gen/energy_array.sp"} {.include "/gen/energy_vasram.sp"} {.include "/gen/energy_pattern_probe.inc"} {.include "/gen/energy_pattern_wave.inc"}} {}}
 
 test environment-1.1 {a run away from tt, 1.8 V, 27 C fails} -setup {
     array set saved [array get ::env SIGNOFF_*]

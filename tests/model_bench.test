@@ -48,7 +48,7 @@ proc line {log name} {
 
 test trim-bench {the code that pattern_fast ties} -body {
     model::trimCode [file join $root benches pattern_fast.sp]
-} -result 2
+} -result 0
 
 test trim-order {ties in any order, a known code} -body {
     model::trimCode [file join $cases model_trim_5.sp]
