@@ -151,9 +151,12 @@ def access(signoff_run, bench, corner):
 
 def plot_access(signoff_run, out):
     figure, axis = plt.subplots(figsize=SIZE)
-    for bench, label in (("pattern_fast", "fast mode"), ("pattern_lv", "low-voltage mode")):
-        values = [access(signoff_run, bench, corner) for corner in CORNERS]
-        axis.plot(range(len(CORNERS)), values, "o-", label=label)
+    # no row runs the low-voltage mode at ss, 85 C
+    for bench, label, skipped in (("pattern_fast", "fast mode", ()),
+                                  ("pattern_lv", "low-voltage mode", ("ss_temp_85",))):
+        places = [place for place, corner in enumerate(CORNERS) if corner not in skipped]
+        values = [access(signoff_run, bench, CORNERS[place]) for place in places]
+        axis.plot(places, values, "o-", label=label)
     axis.axhline(5.0, color="red", linewidth=1, label="fast-mode limit")
     axis.set_xticks(range(len(CORNERS)))
     axis.set_xticklabels(CORNER_LABELS, fontsize=8)

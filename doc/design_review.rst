@@ -27,8 +27,8 @@ The plan of the macro was reviewed against the specification before any circuit 
      - Reading 0, 1, 2, ... moves DOUT only on leg-1 reads, so a fault that blocks SAE for A[0] = 0 scores no error and leg 0 is never timed.
      - high
      - Reads in complementing order (fast 1, 0, 2, 3, 5, 4, ...; low-voltage 0, 1, 3, 2, ...), so every read moves all eight outputs.
-     - tests/patches/r2_sae_leg0.patch on pattern_fast at tt, 27 C, run once with tests/run_patch.sh after the read-path repair
-     - caught: 76 bit errors and no split or access figure. The 128 of a leg-0 read that fails in every bit is not reached, because the row now closes on SAE_N: with SAE blocked the wordline stays open for the whole phase (wl_open_ns 5.10), the data line falls to ground (bl_min_mv -119) and, with ISO low, pulls its latch node far enough to set the output latch, so 52 of the 128 leg-0 bits still read right.
+     - tests/patches/r2_sae_leg0.patch on pattern_fast at tt, 27 C, run once with tests/run_patch.sh after the read-path repair, and again after the column select moved to A_Q[0] alone and the row end to ROW_END (commit b15d57f, trim code 1)
+     - caught both times: 76 bit errors and no split or access figure. The 128 of a leg-0 read that fails in every bit is not reached, because the patch blocks the read strobe at the chain, which also holds back the row end: the wordline stays open for the whole phase (wl_open_ns 5.10, and 5.03 on commit b15d57f), the data line falls to ground (bl_min_mv -119) and, with ISO low, pulls its latch node far enough to set the output latch, so 52 of the 128 leg-0 bits still read right.
    * - R3
      - A chain and a wordline that both start at WL_EN leave a window that is their difference, which collapses at fs.
      - high
@@ -38,9 +38,9 @@ The plan of the macro was reviewed against the specification before any circuit 
    * - R4
      - A wordline open for the whole phase discharges every bitline of the row, and the switching nets were left out of the energy budget.
      - high
-     - Every wordline driver is a NAND3 whose third input is SAE_N, so the row closes two gates after the sense enable. pattern_fast prints energy_pj, bl_min_mv and wl_open_ns.
+     - The read row closes on ROW_END, from a domino merge on the sense enable's own tap, through the B predecoder (R29, R37). pattern_fast prints energy_pj, bl_min_mv, wl_open_ns and row_end_ps.
      - pattern_fast at tt
-     - partly met: the wordline is open 0.580 ns and the lowest bitline of a read is 396 mV at tt, but the read costs 5.45 pJ against 4 (R10, R16)
+     - partly met: the read costs more than 4 pJ (R28)
    * - R5
      - A small uncapped step makes the low-voltage pattern very long, and the CPU table left out several checks.
      - high
@@ -191,19 +191,19 @@ The plan of the macro was reviewed against the specification before any circuit 
      - high
      - Every block group has a budget computed from its loads (R36). The read row ends from the sense-enable chain (R29, R37), the column select follows A_Q[0] (R30), the replica wordline is scaled down, the seq_io receivers are at minimum size, and one long-channel inverter replaces the three of the address settle delay, since WL_EN leaves the sequencer through an XOR and a gate after its flops and so follows A_Q (access at tt 3.939 ns on the cut, 4.071 ns before). The slice at the column pair's pitch (R31) is to bring down the rest.
      - make energy: the energy of each block group beside the run's energy_pj; read_energy on the redrawn, extracted slice
-     - open until the slice is redrawn: 4.881 pJ a read (make energy, cut, tt, commit b15d57f). read_energy stays on signoff/pending.
+     - open until the slice is redrawn: 4.80 pJ a read (pattern_fast, tt, extracted, CI run of cbf22bf), 4.806 pJ on the cut (make energy, commit 426356a). read_energy stays on signoff/pending.
    * - R29
      - A read row stays open well after the sense enable: the selected row falls below 0.4 V 225 ps after SAE crosses half the supply (cut, tt, trim code 2, commit 152056d), and the bitlines keep falling after the split has been sensed.
      - high
      - The row ends on ROW_END from the sense-enable chain (R37). SAE_N drives no row gate. It drops the row enable (WLE) in the timing block and holds it low until the replica wordline falls, so the row cannot reopen when END_N is precharged at the end of the read.
-     - delay from SAE at half the supply to the selected row below 0.4 V, at most 60 ps at tt, on the cut
-     - met on the cut: 41 ps at tt and 45 ps at ss, -40 C, 1.62 V (trim code 1, commit b15d57f). No pattern bench prints this delay yet.
+     - row_end_ps of both pattern benches, the largest delay over the timed reads from SAE at half the supply to the selected row below 0.4 V; row row_end_fast, at most 60 ps at tt
+     - met: 31.7 ps at tt, 23.3 to 36.9 ps over the other corners in fast mode and 0.3 to 53.2 ps in the low-voltage mode (pattern benches, extracted, trim code 0, CI run of cbf22bf)
    * - R30
      - The column select pulses on every access, although it only has to follow A[0], and costs 0.417 pJ a read (make energy, cut, tt, commit 152056d).
      - medium
      - SEL0/SEL0_N and SEL1/SEL1_N are decoded from A_Q[0] alone, so they move only when A[0] changes, while the data lines are still precharged. The timing block's SELEN and the select NANDs are removed, and the drivers are sized to their loads (1.0/2.0 for 16 um of NMOS gate, 1.5/3.0 for 32 um of PMOS gate).
      - column select group of make energy; tests/patches/r2_sae_leg0.patch
-     - met: 0.148 pJ a read against the budget of 0.21 pJ (make energy, cut, tt, commit b15d57f). The R2 patch follows the new ports and has not been run again.
+     - met: 0.148 pJ a read against the budget of 0.21 pJ (make energy, cut, tt, commit 426356a). The R2 patch still gives 76 bit errors (R2).
    * - R31
      - The slice is 17.46 x 83.02 um for a column pair of 8.44 um, so 45% of its area is empty and eight slices cannot abut. The channel router gives Q 41 um of m1 and a 10 um m2 bus.
      - high
@@ -233,13 +233,13 @@ The plan of the macro was reviewed against the specification before any circuit 
      - high
      - Budgets computed from the loads of the revised circuit, 3.76 pJ in all, and every line rechecked on the drawn slice.
      - make energy on the cut at tt, each group against its budget
-     - open until the slice is redrawn. Of the lines that this revision's circuits set, only the column select meets its budget (R30). The sense-enable chain takes 0.908 pJ against 0.55 pJ, because the row end's second merge and ROW_END's load on the B predecoder count here and the chain toggles every stage in every read. The replica wordline takes 0.179 against 0.10 pJ, because a quarter-scale predecoder copy lost tracking at ss (vasram design failures, section 23). seq_io takes 0.207 against 0.20 and the wordline drivers 0.303 against 0.28. The predecoders take 0.254 against 0.20, because the B line carries the wider PB pull-ups and the ROW_END pull-downs. The lines that the redrawn slice must bring down stand at 1.104 pJ for the timing block (budget 0.75), 0.679 for the sense amplifier with its latch-node precharge (0.47), 0.517 for the output latch (0.45), 0.409 for the column precharge (0.40) and 0.173 for the data-line precharge (0.15). These figures come from make energy on the cut at tt, commit b15d57f.
+     - open until the slice is redrawn. Of the lines that this revision's circuits set, the column select (0.148 pJ, R30) and seq_io (0.194 against 0.20 pJ, with PRE_N and WR_EN from light drivers) meet their budgets. The sense-enable chain takes 0.893 pJ against 0.55 pJ, because the row end's second merge and ROW_END's load on the B predecoder count here and the chain toggles every stage in every read. The replica wordline takes 0.180 against 0.10 pJ, because a quarter-scale predecoder copy lost tracking at ss (vasram design failures, section 23). The wordline drivers take 0.302 against 0.28. The predecoders take 0.254 against 0.20, because the B line carries the wider PB pull-ups and the ROW_END pull-downs. The lines that the redrawn slice must bring down stand at 1.103 pJ for the timing block (budget 0.75), 0.690 for the sense amplifier with its latch-node precharge (0.47), 0.517 for the output latch (0.45), 0.365 for the column precharge (0.40, met) and 0.161 for the data-line precharge (0.15). These figures come from make energy on the cut at tt, commit 426356a, and stand on signoff/pending (budget_energy_groups).
    * - R37
      - From the SAE tap, a row end through the B predecoder, its line, the row NAND2 and the row inverter has four stages, while the three-stage NAND3 row end took 225 ps (R29) and the row inverter alone needed about 100 ps to pull 35 fF to 0.4 V.
      - high
      - END_N, a second footed domino merge on FIRE_N's tap and selects, with legs of 2.0 um (twice FIRE_N's) and only its inverter as load, falls well ahead of FIRE_N, whose ISO gate and SAE driver hold SAE back. Its inverter drives ROW_END into predecoder_end, where each B line is a NOR of its NAND3 and ROW_END and the four NORs share the PMOS that ROW_END gates. The row driver is a NAND2 of PA and PB (PB pull-up 3.0 um) with a 5.0 um pull-down.
      - as R29; the versions that missed are in vasram design failures, sections 20 to 22
-     - met on the cut (R29)
+     - met (R29)
    * - R39
      - Without a clear on A_Q and D_Q, RST_N held low from power-up with the clock stopped leaves 13 outputs unknown in the Icarus reset run.
      - medium
@@ -258,4 +258,4 @@ The plan of the macro was reviewed against the specification before any circuit 
 
 The run-once patches are kept in tests/patches/, each beginning with lines that say it is a deliberate test bug. tests/run_patch.sh copies the committed tree to a temporary folder, applies the patch there, redraws the slice and runs one bench with ``signoff sim``; the product itself is never patched. The R2 and R6 runs were made after the read-path repair, on the extracted slice, with ``--corner tt`` and ``--corner sf``; their second run at 85 C was stopped unfinished and is not counted. The corner figures come from one ``signoff run signoff/vasram.toml`` of this revision, and slice_split from one ``signoff run signoff/slice.toml``. The R33 patch, tests/patches/reset_ungated.patch, ran once with ``tests/run_patch.sh tests/patches/reset_ungated.patch reset ss`` (1.62 V, -40 C, extracted slice); the figures of R33, R34 and R39 come from ``signoff sim`` of the reset bench at each corner, of the flow and of the sequencer bench on the gated sequencer.
 
-The cut in R28 to R30, R36 and R37 is the 11-cycle cut of pattern_fast (``gen_pattern.tcl fast -short``, five timed reads) in fast mode, with the column slice from its extraction and every other block from its schematic. It ran on commit 152056d before the read-path revision and on commit b15d57f after it, and ``make energy`` gives the energy of each block group on the same cut at tt, 1.80 V, 27 C. The sign-off run of the revised read path, with trim code 1 in the pattern benches, is not yet recorded here.
+The cut in R28 to R30, R36 and R37 is the 11-cycle cut of pattern_fast (``gen_pattern.tcl fast -short``, five timed reads) in fast mode, with the column slice from its extraction and every other block from its schematic. It ran on commit 152056d before the read-path revision, and ``make energy`` gives the energy of each block group on the same cut at tt, 1.80 V, 27 C (commit 426356a after the revision, trim code 0). The other figures of these rows come from the CI run of cbf22bf.

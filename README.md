@@ -42,23 +42,23 @@ The column select decodes SEL0/SEL0_N and SEL1/SEL1_N from A_Q[0] alone, with no
 
 ## 2. Results
 
-The table gives, for each row of the specification and each of the project's own rows, the worst figure over the corners that the row names. doc/datasheet.md holds the same results as a datasheet. Every figure comes from one run of `.ci/run` (section 4), in which the column slice of all eight bits is simulated from its extraction (build/layout/slice.gds, capacitance only) and every other block from its schematic, with trim code 2 in both modes and the sequencer co-simulated with an output delay of 2.2 ns in fast mode and 3.8 ns in the low-voltage mode. signoff's own table calls the transistor rows met or missed "on the schematic", because every block but the slice is one; the slice subcircuit in each run's cells.spice is the extraction. By bench: pattern_fast, pattern_lv and standby hold the whole macro, trim_search the slice with its periphery, and model both (its read-path deck and the 11-cycle cut of pattern_fast), so all of them simulate the extracted slice; offset (the sense amplifier alone), snm (the bitcell alone), trim_step (the timing chain and sae_delay) and bridges (the co-simulation bridges) hold no slice and run on the schematic; sequencer runs in Icarus around the timed model, and flow on the routed sequencer; slice_split runs slice_read on the extracted slice in signoff/slice.toml. The pending list (section 5) holds every limit not met yet. The flow rows and reset_bit_errors come instead from the runs on the gated sequencer described under Reset below; the gate changes no strobe outside a reset, and the pattern benches reset only before their first access, when every toggle pair stands at 0.
+The table gives, for each row of the specification and each of the project's own rows, the worst figure over the corners that the row names. doc/datasheet.md holds the same results as a datasheet. Every figure comes from one run of `.ci/run` on a clean clone of commit cbf22bf (section 4), in which the column slice of all eight bits is simulated from its extraction (build/layout/slice.gds, capacitance only) and every other block from its schematic, with trim code 0 in both modes and the sequencer co-simulated with an output delay of 2.2 ns in fast mode and 3.8 ns in the low-voltage mode. signoff's own table calls the transistor rows met or missed "on the schematic", because every block but the slice is one; the slice subcircuit in each run's cells.spice is the extraction. By bench: pattern_fast, pattern_lv, reset and standby hold the whole macro, trim_search the slice with its periphery, and model both (its read-path deck and the 11-cycle cut of pattern_fast), so all of them simulate the extracted slice; offset (the sense amplifier alone), snm (the bitcell alone), trim_step (the timing chain and sae_delay) and bridges (the co-simulation bridges) hold no slice and run on the schematic; sequencer runs in Icarus around the timed model, and flow on the routed sequencer; slice_split runs slice_read on the extracted slice in signoff/slice.toml. The pending list (section 5) holds every limit not met yet.
 
 | Row | Limit | Figure | Bench | Corner of the worst figure |
 |---|---|---|---|---|
 | function_fast_tt, bit_errors_fast | 0 | 0 at every corner | pattern_fast | all five |
 | function_lv_tt, bit_errors_lv | 0 | 0 at every corner | pattern_lv | all five |
-| split_fast | at least 100 mV | 142.3 mV | pattern_fast | fs (1.62 V, 85 C) |
-| split_lv | at least 100 mV | 146.7 mV | pattern_lv | fs (1.40 V, 85 C) |
-| access_fast, access_fast_hot | at most 5 ns | 4.893 ns | pattern_fast | ss (1.62 V, -40 C); 4.859 ns at 85 C |
-| access_lv_stretch, access_lv_stretch_hot | at most 15 ns | 8.220 ns | pattern_lv | ss (1.40 V, -40 C); 7.502 ns at 85 C |
-| read_energy | at most 4 pJ | 5.45 pJ (missed) | pattern_fast | tt (1.80 V, 27 C) |
+| split_fast | at least 100 mV | 123.0 mV | pattern_fast | ff (1.98 V, 85 C) |
+| split_lv | at least 100 mV | 127.5 mV | pattern_lv | ff (1.98 V, 85 C) |
+| access_fast, access_fast_hot | at most 5 ns | 4.798 ns | pattern_fast | ss (1.62 V, -40 C); 4.731 ns at 85 C |
+| access_lv_stretch | at most 15 ns | 8.122 ns | pattern_lv | ss (1.40 V, -40 C) |
+| read_energy | at most 4 pJ | 4.80 pJ (missed) | pattern_fast | tt (1.80 V, 27 C) |
 | offset_sigma | at most 15 mV | 9.20 mV, sigma of 30 samples (8.42 to 9.20 mV over the corners) | offset, driven through gates, output latch on Q and Q_N | ss, 1.40 V |
 | snm_fast | at least 100 mV | 428.6 mV, worst of 30 samples | snm | sf, 1.62 V |
 | snm_lv | at least 100 mV | 354.7 mV, worst of 30 samples | snm | sf, 1.40 V |
-| standby_leakage, standby_leakage_stretch | at most 5 uA, 1 uA | 0.146 uA, with 0.051 uA in seq_io apart | standby | ff (1.98 V, 85 C) |
-| model_agreement | at most 15% | 0.22% (model 4.011 ns, transistors 4.002 ns) | model | tt |
-| sequencer_bench | 0 | 0 failures in 7,397 checks | sequencer | none (Icarus) |
+| standby_leakage, standby_leakage_stretch | at most 5 uA, 1 uA | 0.133 uA | standby | ff (1.98 V, 85 C) |
+| model_agreement | at most 15% | 0.56% | model | tt |
+| sequencer_bench | 0 | 0 failures | sequencer | none (Icarus) |
 | sequencer_reset | 0 | 0 unknown outputs | sequencer | none (Icarus) |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.078 ns and 0.327 ns | flow | ss_n40C_1v60 and ff_n40C_1v95, 5% derate |
 | flow_route | 0 | 0 violations | flow | after detailed routing |
@@ -66,42 +66,42 @@ The table gives, for each row of the specification and each of the project's own
 | sequencer_hold_lv | at least 0 ns | 0.254 ns | flow | ss_n40C_1v40 |
 | flow_setup_lv, flow_recovery_lv | at least 0 ns | 0.143 ns and 1.204 ns | flow | ss_n40C_1v40, 5% derate |
 | reset_bit_errors | 0 | 0 at every corner | reset | all five |
-| trim_code_fast, trim_code_lv | code 2, the pattern benches' | 2 and 2 | trim_search | ss, -40 C and 85 C |
-| model_window_step | at least 10 ps | 16.8 ps | model | tt |
-| trim_step_sae | at most 10% | 0.055% | trim_step | ss (1.40 V, -40 C), TRIM 2 to 7 at CLK fall plus 2.2 to 4.6 ns |
-| sae_release | at least 0 ns | 0.521 ns | trim_step | ss (1.40 V, -40 C) |
-| latch_min_fast, latch_min_lv | at least 80% | 90.4% and 90.5% | pattern_fast, pattern_lv | ff (1.98 V, 85 C) |
-| row_end_fast | at most 60 ps | 226.0 ps (missed) | pattern_fast | tt only, from the run of section 4 (Tolerance windows), not from `.ci/run` |
+| trim_code_fast, trim_code_lv | code 0, the pattern benches' | 0 and 0 | trim_search | ss, -40 C and 85 C |
+| model_window_step | at least 10 ps | 26.8 ps | model | tt |
+| trim_step_sae | at most 10% | 0.048% | trim_step | ss (1.40 V, -40 C), TRIM 2 to 7 at CLK fall plus 2.2 to 4.6 ns |
+| sae_release | at least 0 ns | 0.109 ns | trim_step | ss (1.40 V, -40 C) |
+| latch_min_fast, latch_min_lv | at least 80% | 91.6% and 91.5% | pattern_fast, pattern_lv | ff (1.98 V, 85 C) |
+| row_end_fast | at most 60 ps | 31.7 ps | pattern_fast | tt |
 | bridge thresholds, bridge_high_level | 58 to 62%, 38 to 42%, at most 10 mV | 60.26%, 39.75%, 0 mV | bridges | all five, 1.40 and 1.98 V |
-| slice_split (signoff/slice.toml) | at least 100 mV | 155.7 mV | slice_read | ff (1.98 V, 85 C), both modes |
+| slice_split (signoff/slice.toml) | at least 100 mV | 109.3 mV | slice_read | ff (1.98 V, 85 C), fast mode |
 
-The pattern benches give these figures at each corner (fast mode from vdd, low-voltage mode from vdd_lv), all on the extracted slice. Each access carries the sequencer's delay of the slow Liberty corner (2.2 or 3.8 ns), so at tt and ff it is longer than the macro would read with its own sequencer there.
+The pattern benches give these figures at each corner (fast mode from vdd, low-voltage mode from vdd_lv), all on the extracted slice. The low-voltage mode has no run at ss, 85 C, since no row names it. Each access carries the sequencer's delay of the slow Liberty corner (2.2 or 3.8 ns), so at tt and ff it is longer than the macro would read with its own sequencer there.
 
-| Corner | fast split (mV) | access (ns) | energy (pJ) | low-voltage split (mV) | access (ns) | energy (pJ) |
-|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 175.4 | 4.006 | 5.45 | 184.2 | 5.595 | 5.46 |
-| ss, 1.62 / 1.40 V, -40 C | 225.4 | 4.893 | 4.43 | 199.1 | 8.220 | 3.31 |
-| ss, 1.62 / 1.40 V, 85 C | 149.4 | 4.859 | 4.37 | 158.9 | 7.502 | 3.25 |
-| ff, 1.98 V, 85 C | 149.9 | 3.565 | 6.71 | 156.5 | 5.160 | 6.74 |
-| sf, 1.62 / 1.40 V, -40 C | 210.0 | 4.603 | 4.41 | 179.0 | 7.886 | 3.31 |
-| fs, 1.62 / 1.40 V, 85 C | 142.3 | 4.472 | 4.40 | 146.7 | 6.941 | 3.26 |
+| Corner | fast split (mV) | access (ns) | energy (pJ) | row_end (ps) | low-voltage split (mV) | access (ns) | energy (pJ) | row_end (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 163.6 | 3.910 | 4.80 | 31.7 | 169.5 | 5.501 | 4.82 | 31.4 |
+| ss, 1.62 / 1.40 V, -40 C | 242.3 | 4.798 | 3.93 | 34.8 | 211.2 | 8.122 | 2.96 | 41.3 |
+| ss, 1.62 V, 85 C | 151.9 | 4.731 | 3.89 | 23.7 | - | - | - | - |
+| ff, 1.98 V, 85 C | 123.0 | 3.495 | 5.93 | 32.5 | 127.5 | 5.089 | 5.96 | 32.2 |
+| sf, 1.62 / 1.40 V, -40 C | 214.9 | 4.514 | 3.87 | 36.9 | 181.0 | 7.781 | 2.94 | 53.2 |
+| fs, 1.62 / 1.40 V, 85 C | 135.8 | 4.346 | 3.91 | 23.3 | 139.7 | 6.796 | 2.90 | 0.3 |
 
 Both pattern benches also print, without a locked row: bl_min_mv, the lowest bitline voltage in any read; wl_open_ns, the longest time the selected wordline stays above half the supply in a timed read; rwl_lead_ps, how far the replica wordline's far end crosses half the supply before the selected wordline, the largest over the timed reads; row_end_ps, judged by row_end_fast at tt, the largest delay over the timed reads from SAE crossing half the running supply to the selected wordline (the row of A[4:1]) falling below 0.4 V, negative where the row is below 0.4 V before SAE crosses; and latch_min_pct, judged by latch_min_fast and latch_min_lv, the lowest of Q and Q_N of the eight sense amplifiers through the write cycles as a share of the running supply, each write taken from its own strobe to the next cycle's (the strobes follow the clock by the sequencer's delay).
 
 | Corner | fast bl_min (mV) | wl_open (ns) | rwl_lead (ps) | latch_min (%) | low-voltage bl_min (mV) | wl_open (ns) | rwl_lead (ps) | latch_min (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 395.6 | 0.579 | 42.1 | 93.39 | 393.7 | 0.579 | 42.5 | 93.39 |
-| ss, -40 C | 76.8 | 0.874 | 45.2 | 92.85 | -38.9 | 1.455 | 61.3 | 93.10 |
-| ss, 85 C | 470.5 | 0.850 | 70.5 | 94.11 | 330.4 | 1.203 | 103.3 | 94.74 |
-| ff | 641.6 | 0.434 | 37.4 | 90.41 | 647.4 | 0.433 | 37.7 | 90.50 |
-| sf | -6.7 | 0.745 | 38.1 | 91.98 | -90.8 | 1.269 | 53.7 | 92.31 |
-| fs | 560.3 | 0.743 | 65.7 | 93.76 | 441.6 | 1.032 | 98.1 | 95.71 |
+| tt | 937.3 | 0.373 | 44.1 | 93.14 | 921.3 | 0.373 | 44.1 | 93.19 |
+| ss, -40 C | 427.2 | 0.622 | 18.8 | 92.29 | 188.7 | 1.063 | 34.0 | 92.71 |
+| ss, 85 C | 885.5 | 0.569 | 49.5 | 93.64 | - | - | - | - |
+| ff | 1266.7 | 0.261 | 47.2 | 91.57 | 1258.9 | 0.261 | 47.1 | 91.47 |
+| sf | 381.8 | 0.506 | 38.8 | 91.65 | 112.7 | 0.894 | 82.5 | 92.06 |
+| fs | 980.2 | 0.483 | 62.4 | 94.26 | 804.9 | 0.679 | 91.2 | 95.38 |
 
-Where the sense window is long (sf at -40 C in both modes, ss at -40 C in the low-voltage mode), the unselected column of each pair, which no data line loads, discharges to ground before the row closes. The read energy is broken down in the design failures (section 15), and by block group in doc/datasheet.md (section 6, from `make energy`).
+The read row now closes on ROW_END about as SAE rises, so the bitlines of the open row stay above 0.1 V at every corner (bl_min_mv); before the revision of the read path they reached ground at sf and at ss, -40 C. The read energy is broken down in the design failures (section 15), and by block group in doc/datasheet.md (section 6, from `make energy`).
 
 ### Model, sequencer and flow
 
-The timed model (model/vasram_model.sv) computes a read's access as the sum of the sequencer's clock to output, the address settle, the wordline, the trimmed sense window, the sense resolve and the output delay, and its split as the cell current over the window against the bitline and data-line capacitance. The model bench (benches/model/model.tcl) takes these from a read-path deck of one bit with the other seven bits' wiring and from the extracted slice, at the corner it runs at, runs the model in Icarus on the 11-cycle cut of pattern_fast and the same cut on transistors, and compares the worst access (doc/datasheet.md, section 8, gives the parameters at tt). Its split (447 mV at tt) is 2.4 times the transistors' (185 mV), and no row judges it. The sequencer's testbench (benches/sequencer_tb.sv) runs 824 cycles around the model with 7,397 checks, and the reset run (benches/sequencer_reset.sv) counts unknown outputs after reset in eight situations. The flow (flow/run.sh) runs the stock ORFS flow on one thread in about 70 s and times the routed sequencer with one corner's Liberty at a time; the inputs are held to the pin window of doc/datasheet.md (section 2).
+The timed model (model/vasram_model.sv) computes a read's access as the sum of the sequencer's clock to output, the address settle, the wordline, the trimmed sense window, the sense resolve and the output delay, and its split as the cell current over the window against the bitline and data-line capacitance. The model bench (benches/model/model.tcl) takes these from a read-path deck of one bit with the other seven bits' wiring and from the extracted slice, at the corner it runs at, runs the model in Icarus on the 11-cycle cut of pattern_fast and the same cut on transistors, and compares the worst access (doc/datasheet.md, section 8, gives the parameters at tt). Its access agrees within 0.56% at tt (model 3.929 ns, transistors 3.907 ns on the cut), but its split (428 mV at tt) is 2.5 times the transistors' (170 mV), and no row judges it. The sequencer's testbench (benches/sequencer_tb.sv) runs 824 cycles around the model, and the reset run (benches/sequencer_reset.sv) counts unknown outputs after reset in eight situations. The flow (flow/run.sh) runs the stock ORFS flow on one thread in about 70 s and times the routed sequencer with one corner's Liberty at a time; the inputs are held to the pin window of doc/datasheet.md (section 2).
 
 ### Reset
 
@@ -130,17 +130,20 @@ The deliberate test bug tests/patches/reset_ungated.patch removes the gate. Run 
 
 ### Trim code
 
-The TRIM code of each mode is the lowest for which slice_read gives at least 130 mV on both mux legs at ss, at -40 C and at 85 C. The trim search (benches/trim_search.py, the bench trim_search of the sign-off) runs slice_read on the extracted slice over the eight codes at ss, 1.62 V with a 10 ns period and 1.40 V with 40 ns, each at -40 C and 85 C, picks the code from the table of splits, and prints both codes, which rows hold equal to the code that both pattern benches tie through 10 kohm: code 2 in both modes. Its splits are those of `make trim-sweep` below to within 0.1 mV (doc/datasheet.md, section 7, gives the search's table), and tests/trim_search.test runs the pick on tables with known answers. The sweep also ran at tt, 1.80 V; the whole table is doc/trim_sweep.md, whose SAE and DOUT times predate the sequencer's delay of 2.2 and 3.8 ns and are 1.4 and 3.0 ns shorter than slice_read gives now.
+The TRIM code of each mode is the lowest for which slice_read gives at least 130 mV on both mux legs at ss, at -40 C and at 85 C. The trim search (benches/trim_search.py, the bench trim_search of the sign-off) runs slice_read on the extracted slice over the eight codes at ss, 1.62 V with a 10 ns period and 1.40 V with 40 ns, each at -40 C and 85 C, picks the code from the table of splits, and prints both codes, which rows hold equal to the code that both pattern benches tie through 10 kohm: code 0 in both modes. tests/trim_search.test runs the pick on tables with known answers. The table gives the smallest split of the four reads at each code, from the search in the CI run of cbf22bf.
 
-| Mode, supply | Code 0 at -40 C / 85 C (mV) | Code 2 at -40 C / 85 C (mV) | Code 7 at -40 C / 85 C (mV) | Slope at -40 C / 85 C (mV/ns) | Step of SAE (ps a code) |
-|---|---|---|---|---|---|
-| fast, ss, 1.62 V | 159.1 / 95.0 | 217.8 / 142.8 | 300.5 / 250.8 | 399 / 428 | 51 |
-| low-voltage, ss, 1.40 V | 159.5 / 101.9 | 189.1 / 146.2 | 275.8 / 236.8 | 175 / 267 | 72 to 84 |
-| tt, 1.80 V, 27 C | 117.3 | 172.3 | 302.9 | 743 | 36 |
+| Mode, supply, temperature | Code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 (mV) |
+|---|---|---|---|---|---|---|---|---|
+| fast, ss, 1.62 V, -40 C | 227.6 | 252.8 | 283.3 | 300.7 | 328.2 | 358.9 | 396.8 | 466.8 |
+| fast, ss, 1.62 V, 85 C | 141.0 | 163.9 | 202.1 | 220.9 | 260.0 | 280.2 | 307.8 | 331.6 |
+| low-voltage, ss, 1.40 V, -40 C | 194.3 | 208.0 | 233.5 | 268.5 | 358.5 | 427.7 | 502.9 | 580.5 |
+| low-voltage, ss, 1.40 V, 85 C | 147.5 | 171.1 | 206.6 | 224.5 | 259.8 | 275.5 | 299.1 | 312.3 |
 
-The slope is a straight line fitted to the smallest split against the SAE time of the same reads over the eight codes, and t_zero (doc/trim_sweep.md), where that line crosses zero, marks the effective start of the bitline's discharge. The hot end sets the code in both modes. From -40 to 85 C the cell's current falls by about a third (49.9 to 32.9 uA at ss, 1.62 V), while SAE at code 2 comes 41 ps earlier at 1.62 V and 0.53 ns earlier at 1.40 V, where the chain's gates run faster hot. The plan had the low-voltage mode reach 130 mV only by about code 5. At 1.40 V the split grows less than half as fast as at 1.62 V (175 against 399 mV/ns at -40 C), but the window from t_zero to SAE at code 0 is longer by about the same factor (0.89 against 0.42 ns), because the chain's stacked NMOS stages slow with the supply as the cell does, so code 2 suffices in both modes and five codes of range stay above it.
+The hot end sets the code in both modes. The code was 2 before the revision of the read path. The second domino merge of the row end puts 2.0 um of gate on every tap, the replica wordline among them, which lengthens every sense window, and the row now closes about as SAE rises, so code 0 gives 141.0 mV where it gave 95.0 mV. doc/trim_sweep.md and the slope and t_zero figures of `make trim-sweep` were taken on the read path before its revision (code 2), and the sweep has not been run again since.
 
 ### Crossings
+
+The crossings of this section were run on the read path before its revision (trim code 2, the row closed by SAE_N in every wordline driver) and have not been run again on the present design.
 
 `make crossings JOBS=6` ran each block's shortest bench (snm and offset with 30 samples, trim_step, slice_read, standby, and the 11-cycle cut of each pattern bench) once at each crossing: ss, -40 C at 1.62 and 1.40 V, ff and fs at 85 C and 1.40 V, sf at -40 C and 1.98 V, ss devices with res and cap low, and ff devices with res and cap high. doc/crossings.md holds every figure with its command. Every bench ran and no bit error, read error or row outside its limit was found, with one kind of exception that is not a case of the specification: read_energy, a row of tt alone, is printed as missed wherever a short fast-mode pattern ran. The smallest splits were 127.1 mV (slice_read) and 135.2 mV (pattern_lv cut) at ff, 85 C, 1.40 V, the longest access 5.217 ns (pattern_lv cut, ss, -40 C, 1.40 V), the lowest latch node 90.8% (ff devices with res and cap high), and the worst offset sigma 9.20 mV (ss, -40 C, 1.40 V). The two standby runs at ss, -40 C were printed as not measured, because their leakage (3 to 4 nA) is so far below the limit that signoff took the unit for wrong; the standby bench now declares its unit as printed (as_printed), and the figure stands. At sf, -40 C, 1.98 V the standby operating point needed about 4 min of gmin stepping, against about 30 s elsewhere. The devices-against-passives crossings gave exactly the figures of the plain ss and ff corners: no bench holds a kit resistor or capacitor, and the extracted wiring is written as fixed capacitors, which a corner's res and cap do not scale. Those runs predate the sequencer's delay of 2.2 and 3.8 ns, so their access figures are 1.4 and 3.0 ns shorter than the benches give now.
 
@@ -148,7 +151,7 @@ The wiring crossings (doc/crossings.md, section 2) therefore set the slice's ext
 
 ### Budgets
 
-The budgets of the plan are missed in these places, and each stands on signoff/pending as measured: read energy 5.45 pJ against 2.7 pJ (and the limit of 4 pJ), access 4.893 ns at ss, 1.62 V, -40 C against 2.9 ns (the plan's budget gave the sequencer 1.0 ns, the routed one takes 2.1 ns), offset sigma 8.42 to 9.20 mV against about 7 mV, and the run times of section 4. The split budget of 115 mV is met at every corner (142.3 mV worst, pattern_fast, fs), and so are the read SNM budget (170 mV nominal at fs, 85 C, 1.40 V; 440.7 mV worst of 30 samples there) and the standby budget.
+The budgets of the plan and of its revision (architecture, section 12) are missed in these places, and each stands on signoff/pending as measured: read energy 4.80 pJ against 3.76 pJ (and the limit of 4 pJ), the energy of four block groups (doc/datasheet.md, section 6), the split of 130 mV at ff, 85 C (123.0 mV in pattern_fast, 127.5 mV in pattern_lv, 109.3 mV in slice_read), offset sigma 8.42 to 9.20 mV against about 7 mV, and the run times of section 4. The access budget of 4.8 ns at ss, 1.62 V is met (4.798 ns at -40 C), and so are the read SNM budget (170 mV nominal at fs, 85 C, 1.40 V; 440.7 mV worst of 30 samples there) and the standby budget.
 
 ## 3. Use
 
@@ -184,42 +187,33 @@ The deliberate test bugs of the design review run one at a time, outside CI, wit
 
 ## 4. Run times
 
-A whole-macro bench holds about 2,500 SKY130 transistors, 1,536 of them in the array, and ngspice solves 13,557 equations for it, since every transistor model carries its own body-resistor network. Every simulation runs with `bypass=1 chgtol=3e-15` besides KLU (signoff/vasram.toml, [spice]), and both pattern benches with a maximum step of 2 ns. The pattern benches now hold these tolerances only around their timed reads (Tolerance windows, below), and the table below predates that. The times below are those of the sign-off inside `.ci/run` on a clean clone of commit eeebc45 with HOME empty (`signoff run signoff/vasram.toml` with signoff's default number of cores, eight ngspice runs at once while the pattern benches ran, and no other simulation on the 8 cores when looked at), each a single-thread run, timed from its deck or command to the last write of its run folder. That run gave every figure of section 2 to the digits shown. With the sequencer's delay of 2.2 and 3.8 ns the pattern runs take about as many time points as before (22,243 to 29,197, against 22,466 to 29,141 with 0.8 ns) but ran longer, eight at once beside the new benches.
+A whole-macro bench holds about 2,500 SKY130 transistors, 1,536 of them in the array, and ngspice solves about 13,600 equations for it, since every transistor model carries its own body-resistor network. Every simulation runs with `bypass=1 chgtol=3e-15` besides KLU (signoff/vasram.toml, [spice]), and both pattern benches with a maximum step of 2 ns and those tolerances only in a window around each timed read (Tolerance windows, below). The times below are those of the sign-off inside `.ci/run` on a clean clone of commit cbf22bf with HOME empty (`signoff run signoff/vasram.toml` with signoff's default number of cores, eight ngspice runs at once while the pattern benches ran, and no other simulation on the 8 cores), each a single-thread run, timed from its deck or command to the last write of its run folder. Time points are the rows of the saved waveform. That run gave every figure of section 2.
 
 | Bench | Corner | Time points | Time of one run |
 |---|---|---|---|
-| pattern_fast, 73 cycles of 10 ns | tt | 24,213 | 17 min 1 s |
-| pattern_fast | ss, -40 C | 25,832 | 18 min 55 s |
-| pattern_fast | ss, 85 C | 22,386 | 19 min 54 s |
-| pattern_fast | ff | 23,153 | 16 min 44 s |
-| pattern_fast | sf | 26,672 | 20 min 42 s |
-| pattern_fast | fs | 22,243 | 16 min 2 s |
-| pattern_lv, 73 cycles of 40 ns | tt | 25,603 | 16 min 56 s |
-| pattern_lv | ss, -40 C | 27,918 | 19 min 51 s |
-| pattern_lv | ss, 85 C | 24,164 | 19 min 34 s |
-| pattern_lv | ff | 24,500 | 17 min 5 s |
-| pattern_lv | sf | 29,197 | 25 min 15 s |
-| pattern_lv | fs | 23,253 | 20 min 24 s |
-| trim_search, 32 reads of slice_read in four ngspice runs | ss | | 11 min 22 s |
-| model, read-path and slice decks, Icarus, 11-cycle cut of pattern_fast | tt | | 5 min 12 s |
-| flow, synthesis to detailed route and timing at three corners | none | | 1 min 27 s |
-| sequencer, testbench and reset run in Icarus | none | | a few seconds |
+| pattern_fast, 73 cycles of 10 ns | tt | 14,589 | 12 min 11 s |
+| pattern_fast | ss, -40 C | 14,716 | 11 min 45 s |
+| pattern_fast | ss, 85 C | 13,579 | 11 min 22 s |
+| pattern_fast | ff | 13,977 | 12 min 34 s |
+| pattern_fast | sf | 15,134 | 17 min 17 s |
+| pattern_fast | fs | 13,710 | 11 min 3 s |
+| pattern_lv, 73 cycles of 40 ns | tt | 17,285 | 14 min 35 s |
+| pattern_lv | ss, -40 C | 17,504 | 13 min 27 s |
+| pattern_lv | ff | 16,770 | 13 min 35 s |
+| pattern_lv | sf | 18,325 | 15 min 1 s |
+| pattern_lv | fs | 16,111 | 12 min 29 s |
+| reset, 8 cycles of 10 ns | tt, ss, ff, fs | 1,894 to 2,129 | 1 min 56 s to 2 min 20 s |
+| reset | sf | 2,275 | 7 min 17 s |
+| trim_search, 32 reads of slice_read in four ngspice runs | ss | | 8 min 38 s |
+| model, read-path and slice decks, Icarus, 11-cycle cut of pattern_fast | tt | | 3 min 13 s |
 
-The whole of `.ci/run`, with the sequencer library's build, the tests, both sign-off configurations and the print of signoff/pending, used 271.1 core minutes (16,154.0 s of user and 113.3 s of system time, /usr/bin/time) and took 47 min 6 s of wall time. The twelve pattern runs took 228.4 of those minutes, trim_search 11.4, model 5.2 and its rerun under the planted fault about as much, offset 12.0, snm 4.1, flow 1.5, standby 1.2 and the rest less than a minute each. The budgets were 10 min for one pattern_fast run, 12 min for one pattern_lv run and 180 core minutes for the whole sign-off, and all three are missed. On a machine with 2 cores, with the runs shared evenly, the sign-off would take about 136 min, past CI's 120 min. The earlier sign-off of commit cd13f04, before the model, trim search and flow, used 225.0 core minutes and 38 min 9 s. An earlier sign-off run with `-j 6` beside up to four other ngspice runs on the same 8 cores used 291.5 core minutes: the runs slow down by about a quarter when the machine is full. The slice's own configuration (signoff/slice.toml) takes about 2 min on 2 cores.
+The whole of `.ci/run`, with the sequencer library's build, the tests, both sign-off configurations and the print of signoff/pending, used 195.7 core minutes (11,615.5 s of user and 124.7 s of system time, /usr/bin/time) and took 32 min 39 s of wall time on 8 cores. The eleven pattern runs took about 145 of those minutes. That is within the 35 min of wall time but over the 180 core minutes of the budget, and on 2 cores, shared evenly, it would take about 98 min of CI's 120. The pattern runs ran eight at once, and the sf runs, which took longest, ran in the second wave beside the other benches.
 
 The time goes into the transistors, not into the extraction. ngspice's own account of the first 115 ns of pattern_fast at fs (`rusage all`, run outside signoff) gave 179 s with the extracted slice and 178 s with the slice's schematic, the same iterations within 2%, and in both 75% of the transient's time in loading the device models and 14% in factoring the matrix. About a quarter of the time points are rejected and retried (1,102 of 4,107).
 
 ### Step check
 
-`tclsh benches/gen_pattern.tcl fast -short [-maxstep T] [-dir build/NAME]` writes an 11-cycle cut of the pattern into build/ (reset, five writes, and the five timed reads that open the full pattern, each word the complement of the one before), with a deck made from the bench and a configuration `build/NAME/NAME.toml` that is signoff/vasram.toml with the pattern benches on that deck; run it with `signoff sim build/short/short.toml pattern_fast --corner tt --at temp=27`. Nothing of it is committed. The cut carries the bench's tolerance windows, and `-reference` writes it at the tight tolerances throughout with bypass off instead. On the circuit of the table below, before the windows, the kept settings read the fast cut within 1% of a 10 ps maximum step.
-
-| Run (11 cycles, tt, extracted slice) | Time points | CPU s | split_mv | access_ns | energy_pj |
-|---|---|---|---|---|---|
-| 10 ps maximum step | 11,862 | 460 | 184.03 | 2.6059 | 5.4805 |
-| bypass=1, chgtol 3e-15, 2 ns (kept) | 3,397 | 204 | 185.20 (+0.64%) | 2.6017 (-0.16%) | 5.4794 (-0.02%) |
-| the same with itl4 25 | 3,397 | 199 | 185.20 | 2.6017 | 5.4794 |
-
-The iteration limit of a time point (itl4 25, besides itl3 6 in a second run) changed neither a figure nor a time point, so the rejected points come from the truncation-error check rather than from failed Newton iterations, and the cost a point stays what the transistor count makes it.
+`tclsh benches/gen_pattern.tcl fast -short [-maxstep T] [-dir build/NAME]` writes an 11-cycle cut of the pattern into build/ (reset, five writes, and the five timed reads that open the full pattern, each word the complement of the one before), with a deck made from the bench and a configuration `build/NAME/NAME.toml` that is signoff/vasram.toml with the pattern benches on that deck; run it with `signoff sim build/short/short.toml pattern_fast --corner tt --at temp=27`. Nothing of it is committed. The cut carries the bench's tolerance windows, and `-reference` writes it at the tight tolerances throughout with bypass off instead. The step check of the pattern benches, on that cut with the tolerance windows against a 10 ps maximum step, is the table of Tolerance windows below.
 
 ### Choice of the simulator settings
 
@@ -304,7 +298,7 @@ The windows have been checked on the cut at these three corners only. The full p
 
 ### CI
 
-`.ci/run` on a clean clone of commit eeebc45 with HOME empty took 47 min 6 s of wall time on 8 cores and 271.1 core minutes of user and system time, and exited with 0. The tests passed (109 of 109), signoff/slice.toml ended SIGNOFF PASS, and signoff/vasram.toml SIGNOFF OPEN, open only on read_energy, the one row of signoff/pending under which a figure fails. All three planted faults of signoff/vasram.toml were caught (the sense-enable domino foot tied on by sae_release, TRIM1 and TRIM0 swapped by model_window_step at -48.0 ps, the sequencer's strobe-ending flops on the rising edge by sequencer_bench), and the slice's layout fault by its LVS. The commits after it change the documents (this README, doc/datasheet.md and its plots, doc/design_review.rst, doc/failures.md), the reasons in signoff/pending, two comments of the pattern benches, the read window of benches/datasheet_plots.py, benches/model/model.tcl and benches/gen_pattern.tcl (one procedure reads the pattern bench's sequencer model line for both, and model.tcl's file helpers are gen_pattern.tcl's), a dead bound in benches/measure_pattern.tcl (the measurement of the CI run's waves was repeated and is unchanged), and the wiring crossings, which run outside CI (benches/crossings.py and its test); after them the tests (116 of 116 with the crossings' own) and the model bench at tt (0.2236%, 16.81 ps, as in CI) were run again, not the whole of CI. The tolerance windows, row_end_ps with its row and the step check came later still; after them the tests (127 of 127), the full patterns at tt, `make step-check` (Tolerance windows, above) and the model bench at tt were run, not CI or the crossings. The model bench's transistor read now runs the windowed cut, which reads 4.0046 ns, and gives 0.1593% and 16.81 ps.
+`.ci/run` on a clean clone of commit cbf22bf with HOME empty took 32 min 39 s of wall time on 8 cores and 195.7 core minutes of user and system time, and exited with 0. The tests passed (168 of 168), signoff/slice.toml ended SIGNOFF PASS, and signoff/vasram.toml SIGNOFF OPEN, open only on read_energy, the one row of signoff/pending under which a figure fails (35 of 36 rows passed). All three planted faults of signoff/vasram.toml were caught: the sense-enable domino foot tied on by sae_release (-0.429 ns at ss), TRIM1 and TRIM0 swapped by model_window_step (-63.5 ps at tt), and the sequencer's strobe-ending flops on the rising edge by sequencer_bench (2,314 failures). The slice's layout fault was caught by its LVS. The commits after cbf22bf change sae_delay.tcl into a form that types the same netlist (checked by diff of spice/sae_delay.sp), and the documents and signoff/pending; the step check of section 4 ran on them, and the whole of CI was not run again.
 
 ## 5. Open items
 

@@ -85,18 +85,18 @@ WR_EN        ____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
 WL           ________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________
 ```
 
-In a read the row opens after the address settle delay, the sense enable fires one trimmed window after the replica wordline's far end, and the row closes two gates later. SAE stays high until RD_EN falls, and the precharge then restores the bitlines, data lines and latch nodes before the next access reaches the array. In a write the row stays open for the whole strobe, and the isolation devices keep the sense amplifier and DOUT off the data lines until the precharge has started. The inputs change at the falling edge in every testbench.
+In a read the row opens after the address settle delay, the sense enable fires one trimmed window after the replica wordline's far end, and the row falls below 0.4 V about as SAE rises (31.7 ps after it at tt), because ROW_END comes from a second domino merge on the same tap. SAE stays high until RD_EN falls, and the precharge then restores the bitlines, data lines and latch nodes before the next access reaches the array. In a write the row stays open for the whole strobe, and the isolation devices keep the sense amplifier and DOUT off the data lines until the precharge has started. The inputs change at the falling edge in every testbench.
 
-The table gives the read's stages at tt, 1.80 V, 27 C, trim code 2, from the model bench's block simulations (model, tt, extracted slice), which are the timed model's parameters.
+The table gives the read's stages at tt, 1.80 V, 27 C, trim code 0, from the model bench's block simulations (model, tt, extracted slice, in the run of section 6), which are the timed model's parameters.
 
 | Stage | From | To | Delay (ns) | Time from CLK (ns) |
 |---|---|---|---|---|
-| clock to strobe | CLK at the pin | WL_EN at the timing block | 2.411 | 2.411 |
-| settle | WL_EN | row enable | 0.384 | 2.795 |
-| wordline | row enable | replica wordline, far end | 0.359 | 3.155 |
-| sense window, code 2 | replica wordline | SAE | 0.421 | 3.576 |
-| resolve | SAE | latch node | 0.120 | 3.696 |
-| output | latch node | DOUT, 20 fF | 0.315 | 4.011 |
+| clock to strobe | CLK at the pin | WL_EN at the timing block | 2.405 | 2.405 |
+| settle | WL_EN | row enable | 0.234 | 2.638 |
+| wordline | row enable | replica wordline, far end | 0.443 | 3.082 |
+| sense window, code 0 | replica wordline | SAE | 0.403 | 3.484 |
+| resolve | SAE | latch node | 0.125 | 3.609 |
+| output | latch node | DOUT, 20 fF | 0.320 | 3.929 |
 
 ## 5. Operating conditions
 
@@ -104,8 +104,8 @@ The macro is specified in the two modes below, with 20 fF on each output. The fi
 
 | Mode | Supply | Clock | TRIM code | Temperature |
 |---|---|---|---|---|
-| fast | 1.62 to 1.98 V | 100 MHz, 50% duty cycle | 2 | -40 to 85 C |
-| low-voltage | 1.40 to 1.98 V | 25 MHz, 50% duty cycle | 2 | -40 to 85 C |
+| fast | 1.62 to 1.98 V | 100 MHz, 50% duty cycle | 0 | -40 to 85 C |
+| low-voltage | 1.40 to 1.98 V | 25 MHz, 50% duty cycle | 0 | -40 to 85 C |
 
 | Corner | Devices | Fast-mode supply | Low-voltage supply | Temperature | PDK res and cap |
 |---|---|---|---|---|---|
@@ -119,24 +119,24 @@ The res and cap settings of a corner reach the PDK's passive models, which no bl
 
 ## 6. Characteristics
 
-The table gives every row of the specification and the project's own rows, each with the worst figure over the corners that the row names, from one run of `.ci/run` on a clean clone of commit eeebc45 (`signoff run` on signoff/vasram.toml and signoff/slice.toml). The flow rows and reset_bit_errors come from later runs on the sequencer whose strobes RST_N gates (section 9), one `signoff sim` of the flow and one of the reset bench at each corner. The view names how the macro was simulated. Extracted means that the column slice of all eight bits is its capacitance extraction and every other block its schematic, and schematic means that the bench holds no slice.
+The table gives every row of the specification and the project's own rows, each with the worst figure over the corners that the row names, from one run of `.ci/run` on a clean clone of commit cbf22bf (`signoff run` on signoff/vasram.toml and signoff/slice.toml). The view names how the macro was simulated. Extracted means that the column slice of all eight bits is its capacitance extraction and every other block its schematic, and schematic means that the bench holds no slice.
 
 | Row | Condition | Limit | Figure | Bench, corner, view |
 |---|---|---|---|---|
 | function_fast_tt, bit_errors_fast | fast-mode checkerboard, 32 words written and read | 0 bit errors | 0 at every corner | pattern_fast, all five corners, extracted |
 | function_lv_tt, bit_errors_lv | low-voltage inverse checkerboard | 0 bit errors | 0 at every corner | pattern_lv, all five corners, extracted |
-| access_fast | CLK to DOUT, 20 fF, 1.62 V, -40 C | at most 5.0 ns | 4.893 ns | pattern_fast, ss, extracted |
-| access_fast_hot | the same at 85 C | at most 5.0 ns | 4.859 ns | pattern_fast, ss at 85 C, extracted |
-| access_lv_stretch, access_lv_stretch_hot | CLK to DOUT, 1.40 V, -40 C and 85 C | at most 15 ns (stretch) | 8.220 ns and 7.502 ns | pattern_lv, ss, extracted |
-| split_fast | split at SAE, every corner | at least 100 mV | 142.3 mV | pattern_fast, fs, extracted |
-| split_lv | split at SAE, every corner | at least 100 mV | 146.7 mV | pattern_lv, fs, extracted |
+| access_fast | CLK to DOUT, 20 fF, 1.62 V, -40 C | at most 5.0 ns | 4.798 ns | pattern_fast, ss, extracted |
+| access_fast_hot | the same at 85 C | at most 5.0 ns | 4.731 ns | pattern_fast, ss at 85 C, extracted |
+| access_lv_stretch | CLK to DOUT, 1.40 V, -40 C | at most 15 ns (stretch) | 8.122 ns | pattern_lv, ss, extracted |
+| split_fast | split at SAE, every corner | at least 100 mV | 123.0 mV | pattern_fast, ff, extracted |
+| split_lv | split at SAE, every corner | at least 100 mV | 127.5 mV | pattern_lv, ff, extracted |
 | offset_sigma | untrimmed, 30 samples, 1.40 and 1.98 V, every corner | at most 15 mV | 9.20 mV sigma (8.42 to 9.20 mV) | offset, ss at 1.40 V, schematic |
 | snm_fast | worst of 30 samples, 1.62 V, every corner | at least 100 mV | 428.6 mV | snm, sf, schematic |
 | snm_lv | worst of 30 samples, 1.40 V, every corner | at least 100 mV | 354.7 mV | snm, sf, schematic |
-| read_energy | per read, 1.80 V, 27 C | at most 4 pJ | 5.45 pJ, missed | pattern_fast, tt, extracted |
-| standby_leakage, standby_leakage_stretch | clock stopped, 1.98 V, 85 C | at most 5 uA (1 uA stretch) | 0.146 uA | standby, ff, extracted |
-| model_agreement | fast-mode access, model against transistors | at most 15% | 0.22% (4.011 against 4.002 ns) | model, tt, model and extracted |
-| sequencer_bench | self-checking testbench around the model | 0 failures | 0 of 7,397 checks | sequencer, Icarus, model |
+| read_energy | per read, 1.80 V, 27 C | at most 4 pJ | 4.80 pJ, missed | pattern_fast, tt, extracted |
+| standby_leakage, standby_leakage_stretch | clock stopped, 1.98 V, 85 C | at most 5 uA (1 uA stretch) | 0.133 uA | standby, ff, extracted |
+| model_agreement | fast-mode access, model against transistors | at most 15% | 0.56% (3.929 against 3.907 ns) | model, tt, model and extracted |
+| sequencer_bench | self-checking testbench around the model | 0 failures | 0 | sequencer, Icarus, model |
 | sequencer_reset | outputs unknown after reset | 0 | 0 | sequencer, Icarus, model |
 | flow_slack_slow | 100 MHz, ss_n40C_1v60, 5% derate | at least 0 ns | 0.078 ns | flow, routed |
 | flow_slack_fast | 100 MHz, ff_n40C_1v95, 5% derate | at least 0 ns | 0.327 ns | flow, routed |
@@ -147,48 +147,51 @@ The table gives every row of the specification and the project's own rows, each 
 | flow_setup_lv | setup to any register at ss_n40C_1v40 | at least 0 ns | 0.143 ns | flow, routed |
 | flow_recovery_lv | recovery at ss_n40C_1v40 | at least 0 ns | 1.204 ns | flow, routed |
 | reset_bit_errors | three words written, reset for one period with the falling-edge clears 1.26 ns late, words read back | 0 bit errors | 0 at every corner | reset, all five corners, extracted |
-| trim_code_fast, trim_code_lv | lowest code with 130 mV, both temperatures | code 2, the pattern benches' | 2 and 2 | trim_search, ss, extracted |
-| model_window_step | smallest step of the sense window | at least 10 ps | 16.8 ps | model, tt, extracted |
-| latch_min_fast, latch_min_lv | lowest latch node through the writes | at least 80% | 90.41% and 90.50% | pattern_fast and pattern_lv, ff, extracted |
-| trim_step_sae | highest SAE after a read, TRIM stepped | at most 10% | 0.055% | trim_step, ss at 1.40 V, schematic |
-| sae_release | SAE falls before the replica wordline | at least 0 ns | 0.521 ns | trim_step, ss at 1.40 V, schematic |
+| trim_code_fast, trim_code_lv | lowest code with 130 mV, both temperatures | code 0, the pattern benches' | 0 and 0 | trim_search, ss, extracted |
+| model_window_step | smallest step of the sense window | at least 10 ps | 26.8 ps | model, tt, extracted |
+| latch_min_fast, latch_min_lv | lowest latch node through the writes | at least 80% | 91.57% and 91.47% | pattern_fast and pattern_lv, ff, extracted |
+| row_end_fast | SAE at half the supply to the selected row below 0.4 V | at most 60 ps | 31.7 ps | pattern_fast, tt, extracted |
+| trim_step_sae | highest SAE after a read, TRIM stepped | at most 10% | 0.048% | trim_step, ss at 1.40 V, schematic |
+| sae_release | SAE falls before the replica wordline | at least 0 ns | 0.109 ns | trim_step, ss at 1.40 V, schematic |
 | bridge_rise_threshold, bridge_fall_threshold, bridge_high_level | co-simulation bridges | 58 to 62%, 38 to 42%, at most 10 mV | 60.26%, 39.75%, 0 mV | bridges, all corners, schematic |
-| slice_split (signoff/slice.toml) | slice_read, tt, ss and ff, both modes | at least 100 mV | 155.7 mV | slice_read, ff at 1.98 V, extracted |
+| slice_split (signoff/slice.toml) | slice_read, tt, ss and ff, both modes | at least 100 mV | 109.3 mV | slice_read, ff at 1.98 V, fast mode, extracted |
 | DRC and LVS of the slice (signoff/slice.toml) | KLayout and Magic DRC, netgen LVS | no error, match | no error, match | slice layout |
 
-The pattern benches give the following figures at each corner, fast mode from the fast-mode supply and low-voltage mode from its own, on the extracted slice.
+The pattern benches give the following figures at each corner, fast mode from the fast-mode supply and low-voltage mode from its own, on the extracted slice (same run). No row runs the low-voltage mode at ss, 85 C. row_end is the largest delay over the timed reads from SAE at half the supply to the selected row below 0.4 V.
 
-| Corner | Fast split (mV) | Fast access (ns) | Fast energy (pJ) | Low-voltage split (mV) | Low-voltage access (ns) | Low-voltage energy (pJ) |
-|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 175.4 | 4.006 | 5.45 | 184.2 | 5.595 | 5.46 |
-| ss, 1.62 / 1.40 V, -40 C | 225.4 | 4.893 | 4.43 | 199.1 | 8.220 | 3.31 |
-| ss, 1.62 / 1.40 V, 85 C | 149.4 | 4.859 | 4.37 | 158.9 | 7.502 | 3.25 |
-| ff, 1.98 V, 85 C | 149.9 | 3.565 | 6.71 | 156.5 | 5.160 | 6.74 |
-| sf, 1.62 / 1.40 V, -40 C | 210.0 | 4.603 | 4.41 | 179.0 | 7.886 | 3.31 |
-| fs, 1.62 / 1.40 V, 85 C | 142.3 | 4.472 | 4.40 | 146.7 | 6.941 | 3.26 |
+| Corner | fast split (mV) | access (ns) | energy (pJ) | row_end (ps) | low-voltage split (mV) | access (ns) | energy (pJ) | row_end (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 163.6 | 3.910 | 4.80 | 31.7 | 169.5 | 5.501 | 4.82 | 31.4 |
+| ss, 1.62 / 1.40 V, -40 C | 242.3 | 4.798 | 3.93 | 34.8 | 211.2 | 8.122 | 2.96 | 41.3 |
+| ss, 1.62 V, 85 C | 151.9 | 4.731 | 3.89 | 23.7 | - | - | - | - |
+| ff, 1.98 V, 85 C | 123.0 | 3.495 | 5.93 | 32.5 | 127.5 | 5.089 | 5.96 | 32.2 |
+| sf, 1.62 / 1.40 V, -40 C | 214.9 | 4.514 | 3.87 | 36.9 | 181.0 | 7.781 | 2.94 | 53.2 |
+| fs, 1.62 / 1.40 V, 85 C | 135.8 | 4.346 | 3.91 | 23.3 | 139.7 | 6.796 | 2.90 | 0.3 |
 
-The read energy divides among the blocks as the next table gives. In a generated copy of the netlist each block group has its own supply source at 1.80 V, and the 11-cycle cut of pattern_fast (five timed reads) ran at tt, 27 C, on the extracted slice (`make energy`, commit f1a2eba). Each figure is the group's supply energy over the timed reads' cycles, from one rising clock edge to the next, divided by the number of timed reads, which is how energy_pj is taken. The groups inside the slice are told apart by the terminals of its extracted devices.
+The read energy divides among the blocks as the next table gives. In a generated copy of the netlist each block group has its own supply source at 1.80 V, and the 11-cycle cut of pattern_fast (five timed reads, trim code 0, with its tolerance windows) ran at tt, 27 C, on the extracted slice (`make energy`, commit 426356a). Each figure is the group's supply energy over the timed reads' cycles, from one rising clock edge to the next, divided by the number of timed reads, which is how energy_pj is taken. The groups inside the slice are told apart by the terminals of its extracted devices. The budget of each group adds up to 3.76 pJ, 7% under the limit, and the groups inside the slice and the timing block, whose loads are mostly the slice's PRE_N and ISO wiring, are to meet theirs with the slice drawn at the column pitch.
 
-| Block group | Instances or devices | Energy (pJ a read) |
-|---|---|---|
-| timing (PRE_N, row enable, ISO) | XTIM | 1.168 |
-| sense enable chain | XSAE | 0.870 |
-| sense amplifier with its latch-node precharge | slice | 0.704 |
-| column precharge, both columns of each bit | slice, XNEXT.XPRE | 0.532 |
-| output latch and driver, with the 20 fF DOUT load | XOUT | 0.517 |
-| column select | XCOL | 0.417 |
-| wordline drivers | XWL0 to XWL15 | 0.304 |
-| replica wordline | XRWL | 0.259 |
-| data-line precharge | slice | 0.257 |
-| seq_io (VDDS) | XIO | 0.249 |
-| predecoders | XPDA, XPDB | 0.191 |
-| write driver | slice | 0.000 |
-| bitcells and mux legs | slice, XNEXT.XC0 to XC15 | 0.000 |
-| sum of the groups | | 5.468 |
-| left on VDD | | 0.000 |
-| energy_pj of the same run | | 5.469 |
+| Block group | Instances or devices | Energy (pJ a read) | Budget (pJ) |
+|---|---|---|---|
+| timing (PRE_N, row enable, ISO) | XTIM | 1.103 | 0.75 |
+| sense enable chain, with the row end (END_N, ROW_END) | XSAE | 0.893 | 0.55 |
+| sense amplifier with its latch-node precharge | slice | 0.690 | 0.47 |
+| output latch and driver, with the 20 fF DOUT load | XOUT | 0.517 | 0.45 |
+| column precharge, both columns of each bit | slice, XNEXT.XPRE | 0.365 | 0.40 |
+| wordline drivers | XWL0 to XWL15 | 0.302 | 0.28 |
+| predecoders | XPDA, XPDB | 0.254 | 0.20 |
+| seq_io (VDDS) | XIO | 0.194 | 0.20 |
+| replica wordline | XRWL | 0.180 | 0.10 |
+| data-line precharge | slice | 0.161 | 0.15 |
+| column select | XCOL | 0.148 | 0.21 |
+| write driver | slice | 0.000 | |
+| bitcells and mux legs | slice, XNEXT.XC0 to XC15 | 0.000 | |
+| sum of the groups | | 4.806 | 3.76 |
+| left on VDD | | 0.000 | |
+| energy_pj of the same run | | 4.806 | |
 
-What stays on the macro's VDD is the body terminal of the nine slice devices whose drain, gate and source are all off VDD (mux legs, isolation devices and equalizers), the 70 extracted capacitors of the slice to VDD and the bench's TRIM ties, 0.2 fJ a read in all. The same cut on the unchanged netlist (`signoff sim` of pattern_fast on the cut, tt, extracted) gives 5.468 pJ, and the whole pattern 5.45 pJ.
+What stays on the macro's VDD is the body terminal of the nine slice devices whose drain, gate and source are all off VDD (mux legs, isolation devices and equalizers), the 70 extracted capacitors of the slice to VDD and the bench's TRIM ties, 0.1 fJ a read in all. The same command on the read path before its revision (commit f1a2eba, trim code 2, no tolerance windows) gave 5.468 pJ: timing 1.168, sense enable chain 0.870, sense amplifier 0.704, column precharge 0.532, output latch 0.517, column select 0.417, wordline drivers 0.304, replica wordline 0.259, data-line precharge 0.257, seq_io 0.249 and predecoders 0.191 pJ.
+
+Among the groups that the read path outside the slice sets, the column select and seq_io are within their budgets. The sense enable chain is over, because it now holds the row end's second domino merge and its inverter, whose load is the B predecoder's four NOR outputs, and because every stage of both chains switches in every read. The predecoders are over because the B line carries the wider PB pull-ups of the row drivers (3.0 um, which the row end needs) and the ROW_END pull-downs. The replica wordline is over because its predecoder copy stays at half scale: at a quarter it fell 26 ps behind the selected row at ss, -40 C (vasram design failures, section 23). The wordline drivers are over by 0.02 pJ, the wordline itself.
 
 ![Read access against corner](access_corners.png)
 
@@ -200,12 +203,12 @@ TRIM[2:0] selects the tap of the sense-enable chain and so the sense window. The
 
 | Mode, supply | Temperature | Code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|---|
-| fast, 1.62 V | -40 C | 159.1 | 179.0 | 217.8 | 237.7 | 265.8 | 277.5 | 295.0 | 300.5 |
-| fast, 1.62 V | 85 C | 95.0 | 112.9 | 142.8 | 162.6 | 193.6 | 212.0 | 232.2 | 250.8 |
-| low-voltage, 1.40 V | -40 C | 159.5 | 169.4 | 189.1 | 197.8 | 212.7 | 223.8 | 243.6 | 275.8 |
-| low-voltage, 1.40 V | 85 C | 101.9 | 117.9 | 146.2 | 162.7 | 190.5 | 206.2 | 222.4 | 236.8 |
+| fast, 1.62 V | -40 C | 227.6 | 252.8 | 283.3 | 300.7 | 328.2 | 358.9 | 396.8 | 466.8 |
+| fast, 1.62 V | 85 C | 141.0 | 163.9 | 202.1 | 220.9 | 260.0 | 280.2 | 307.8 | 331.6 |
+| low-voltage, 1.40 V | -40 C | 194.3 | 208.0 | 233.5 | 268.5 | 358.5 | 427.7 | 502.9 | 580.5 |
+| low-voltage, 1.40 V | 85 C | 147.5 | 171.1 | 206.6 | 224.5 | 259.8 | 275.5 | 299.1 | 312.3 |
 
-Both modes take code 2, and the pattern benches tie their TRIM pins to it through 10 kohm. The hot end sets the code in both modes. At code 2 the fast mode keeps 12.8 mV and the low-voltage mode 16.2 mV above the target at 85 C.
+Both modes take code 0, and the pattern benches tie their TRIM pins to it through 10 kohm. The hot end sets the code in both modes. At code 0 the fast mode keeps 11.0 mV and the low-voltage mode 17.5 mV above the target at 85 C. The split at ff, 85 C, where the code is not searched, is the smallest of the macro (123.0 mV in pattern_fast, 109.3 mV in slice_read).
 
 ![Split against trim code at ss](split_trim.png)
 
@@ -216,22 +219,22 @@ model/vasram_model.sv is a timed real-number SystemVerilog model of the macro ar
     access = t_clk_q + t_settle + t_wordline + t_window[TRIM] + t_resolve + t_output
     split  = i_cell * t_window[TRIM] / (c_bitline + c_dataline)
 
-and the model drives DOUT at the access time of each read. A read strobe that ends before the sense window closes leaves DOUT unknown, and a write cut short by reset leaves its word unknown. The model bench (benches/model/model.tcl) simulates the read path and the slice at the corner it runs at, writes these parameters, runs the model in Icarus on the 11-cycle cut of the fast pattern, runs the same cut on transistors, and compares the worst access. The parameters at tt are given below (model bench, tt, extracted slice).
+and the model drives DOUT at the access time of each read. A read strobe that ends before the sense window closes leaves DOUT unknown, and a write cut short by reset leaves its word unknown. The model bench (benches/model/model.tcl) simulates the read path and the slice at the corner it runs at, writes these parameters, runs the model in Icarus on the 11-cycle cut of the fast pattern, runs the same cut on transistors, and compares the worst access. The parameters at tt are given below (model bench, tt, extracted slice, in the run of section 6).
 
 | Parameter | Value at tt | From |
 |---|---|---|
-| t_clk_q | 2.411 ns | CLK to WL_EN at the timing block, co-simulated sequencer and seq_io |
-| t_settle | 0.384 ns | WL_EN to the row enable |
-| t_wordline | 0.359 ns | row enable to the far end of the replica wordline |
-| t_window, codes 0 to 7 | 0.348, 0.365, 0.421, 0.439, 0.489, 0.512, 0.542, 0.566 ns | replica wordline to SAE |
-| t_resolve | 0.120 ns | SAE to the latch node |
-| t_output | 0.315 ns | latch node to DOUT with 20 fF |
+| t_clk_q | 2.405 ns | CLK to WL_EN at the timing block, co-simulated sequencer and seq_io |
+| t_settle | 0.234 ns | WL_EN to the row enable |
+| t_wordline | 0.443 ns | row enable to the far end of the replica wordline |
+| t_window, codes 0 to 7 | 0.403, 0.430, 0.493, 0.523, 0.587, 0.617, 0.664, 0.694 ns | replica wordline to SAE |
+| t_resolve | 0.125 ns | SAE to the latch node |
+| t_output | 0.320 ns | latch node to DOUT with 20 fF |
 | i_cell | 58.9 uA | read current of a cell, operating point |
 | c_bitline, c_dataline | 18.3 fF, 37.2 fF | small-signal capacitance of the extracted slice |
 
-With these the model gives an access of 4.011 ns on the 11-cycle cut against 4.002 ns from the transistors, an error of 0.22% (limit 15%). The stage delays come from one deck that holds the read path of one bit with the other seven bits' wiring, so the agreement shows that this reduced read path stands for the whole macro, and the model's sum of stages reproduces it.
+With these the model gives an access of 3.929 ns on the 11-cycle cut against 3.907 ns from the transistors, an error of 0.56% (limit 15%). The stage delays come from one deck that holds the read path of one bit with the other seven bits' wiring, so the agreement shows that this reduced read path stands for the whole macro, and the model's sum of stages reproduces it.
 
-The model's split is about 2.4 times the transistors' at tt, because the equation counts the full cell current over the whole window, while the wordline is still rising at the start of the window and the split is shared between bitline and data line. No row judges the model's split, and the access is the figure that the model is held to.
+The model's split is about 2.5 times the transistors' at tt (428 against 170 mV), because the equation counts the full cell current over the whole window, while the wordline is still rising at the start of the window and the split is shared between bitline and data line. No row judges the model's split, and the access is the figure that the model is held to.
 
 ## 9. Sequencer
 
@@ -254,11 +257,12 @@ The transistor benches co-simulate the sequencer through Verilator with an outpu
 
 ## 10. Known limits
 
-- The read energy misses the specification's limit of 4 pJ with 5.45 pJ at tt on the extracted slice. By block (section 6), 3.21 pJ of it goes to the periphery's control blocks (timing, sense enable, column select, replica wordline, wordline drivers and predecoders) and 0.53 pJ to the precharge of the bitlines of both columns of each pair.
-- The access at ss, -40 C (4.893 ns) carries the sequencer's 2.2 ns, and leaves 0.107 ns to the limit of 5 ns.
-- The sign-off simulates the slice's extraction as fixed capacitors at every corner, which the corners' res and cap settings do not scale. The crossing runs outside CI replace it by the PDK's maximum and minimum extractions: the smallest split was then 115.6 mV (slice_read, ff, 85 C, 1.40 V, wiring high), and the fast-mode access at ss, -40 C 4.930 ns (11-cycle cut of pattern_fast, wiring high), 70 ps under the limit.
-- The sense offset is 8.4 to 9.2 mV sigma, untrimmed, against the limit of 15 mV, while the split at sense enable is at least 142.3 mV.
+- The read energy misses the specification's limit of 4 pJ with 4.80 pJ at tt on the extracted slice. By block (section 6), 1.10 pJ of it goes to the timing block, mostly PRE_N and ISO into the slice, 0.89 pJ to the sense enable chain with the row end, and 0.69 pJ to the sense amplifiers with their latch-node precharge.
+- The split at ff, 85 C is 123.0 mV in fast mode and 127.5 mV in the low-voltage mode (pattern benches), and 109.3 mV in slice_read, above the limit of 100 mV and below the 130 mV that the trim code holds at ss.
+- The access at ss, -40 C (4.798 ns) carries the sequencer's 2.2 ns, and leaves 0.202 ns to the limit of 5 ns.
+- The sign-off simulates the slice's extraction as fixed capacitors at every corner, which the corners' res and cap settings do not scale. The crossing runs outside CI, with the PDK's maximum and minimum extractions, were run on the read path before its revision (trim code 2) and have not been run again.
+- The sense offset is 8.4 to 9.2 mV sigma, untrimmed, against the limit of 15 mV, while the split at sense enable is at least 123.0 mV.
 - The sequencer's delay is taken at the slow corner for every corner, so the access at ff is pessimistic by about 1.5 ns (0.679 ns at ff_n40C_1v95 against the 2.2 ns simulated).
-- A reset asserted in the middle of a write clears A_Q and D_Q and ends the strobes through their gate at about the same time. No timing figure compares the two, no transistor bench asserts reset during an access, and the timing block does not yet take RST_N, so reset is to be asserted between accesses.
-- The model's split is about 2.4 times the transistors' (section 8), and its agreement on access rests on a read-path deck rather than on separately characterised blocks.
-- The whole sign-off takes 271.1 core minutes against a budget of 180, and on a machine with 2 cores it would take about 136 min, past CI's 120 min.
+- A reset asserted in the middle of a write clears A_Q and D_Q and ends the strobes through their gate at about the same time. No timing figure compares the two, and no transistor bench asserts reset during an access, so reset is to be asserted between accesses.
+- The model's split is about 2.5 times the transistors' (section 8), and its agreement on access rests on a read-path deck rather than on separately characterised blocks.
+- The whole sign-off takes 195.7 core minutes against a budget of 180, and on a machine with 2 cores it would take about 98 min of CI's 120 min.

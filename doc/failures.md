@@ -96,8 +96,12 @@ Each B line then became a NOR of its NAND3 and ROW_END, with a series PMOS of 3.
 
 ## 22. No tap ahead of SAE at trim code 1
 
-The trim search on the design of section 21 returned code 1 in both modes (fast mode, ss, 85 C: 130.5 mV at code 1). Below code 2 there is no tap two codes ahead of SAE's, so codes 0 to 2 all took END_N from the replica wordline's own slow edge, and at code 1 the row fell about 120 ps after SAE (tt). END_N was then moved to SAE's own tap, selected by the same one-hot selects as FIRE_N. With legs of 1.0 um, as FIRE_N's, the row still fell 121 ps after SAE (tt, code 1), because END_N discharged slowly through its stack of three devices (select, tap and foot). With legs of 2.0 um and a 2.0/4.0 inverter it falls well ahead of FIRE_N, whose load (the ISO gate and the SAE driver) holds SAE back, and the row is below 0.4 V 41 ps after SAE at tt and 45 ps after it at ss, -40 C, 1.62 V (code 1, commit b15d57f). The pattern benches now tie TRIM to code 1, and the trim search on this design runs with the sign-off.
+The trim search on the design of section 21 returned code 1 in both modes (fast mode, ss, 85 C: 130.5 mV at code 1). Below code 2 there is no tap two codes ahead of SAE's, so codes 0 to 2 all took END_N from the replica wordline's own slow edge, and at code 1 the row fell about 120 ps after SAE (tt). END_N was then moved to SAE's own tap, selected by the same one-hot selects as FIRE_N. With legs of 1.0 um, as FIRE_N's, the row still fell 121 ps after SAE (tt, code 1), because END_N discharged slowly through its stack of three devices (select, tap and foot). With legs of 2.0 um and a 2.0/4.0 inverter it falls well ahead of FIRE_N, whose load (the ISO gate and the SAE driver) holds SAE back, and the row is below 0.4 V 41 ps after SAE at tt and 45 ps after it at ss, -40 C, 1.62 V (code 1, commit b15d57f). The 2.0 um legs also load every tap, the replica wordline among them, so every sense window grew: the trim search on this design returned code 0 in both modes (fast mode, ss, 85 C: 141.0 mV at code 0), and the pattern benches tie TRIM to code 0. There the row falls below 0.4 V 31.7 ps after SAE at tt (pattern_fast, CI run of cbf22bf).
 
 ## 23. Replica wordline at a quarter scale fell behind the row
 
 The replica wordline switches in every read and write, so the revision scaled it down. With its predecoder copy, row driver and dummy wordline all at a quarter of the real ones, the replica's far end crossed half the supply 26 ps after the selected row at ss, -40 C, 1.62 V (11-cycle cut of pattern_fast, extracted slice). At a quarter the predecoder copy's NMOS sits at the minimum width, and the chain's input gates on RWL, which do not scale, weigh more against a quarter of the load. The predecoder copy is now at half scale, and only the row driver and the dummy wordline are at a quarter (8 of the 32 access gates and 5 fF of wire). The replica then leads the selected row by 42 ps at tt and 15 ps at ss, -40 C (same cut), and its energy is 0.179 pJ a read against 0.259 pJ before (make energy, same cut, tt, commits b15d57f and 152056d).
+
+## 24. Light driver on WL_EN
+
+PRE_N, WL_EN and WR_EN each reach one inverter of the timing block, so seq_io first drove all three through a light buffer (0.42/0.84). seq_io then took 0.181 pJ a read against 0.206 pJ (make energy, cut, tt), but the access at ss, -40 C, 1.62 V rose from 4.804 to 4.826 ns (11-cycle cut of pattern_fast), because WL_EN starts the access path and its settle inverter is long-channel. WL_EN keeps the full driver, and only PRE_N and WR_EN, which are off the access path, take the light one: 0.194 pJ and 4.790 ns on the same cut.
