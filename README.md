@@ -116,17 +116,17 @@ The flow also times the flops' preset and clear arcs and prints, at each Liberty
 | skew between the clears | 1.255 | 0.430 | 2.375 |
 | CLK to output | 2.122 | 0.679 | 3.695 |
 
-The reset bench (benches/pattern_reset.sp, vectors and stimulus from `tclsh benches/gen_pattern.tcl reset`) writes FF, 5A and A5 into words 0, 13 and 22, asserts RST_N a quarter period after the falling edge that ends the third write, holds it for one period, and reads the three words back, in fast mode (10 ns period, 2.2 ns output delay, trim code 2) on the extracted slice. Its co-simulation top (benches/sequencer_skew_cosim.sv, built into build/rtl_skew) clears the three falling-edge flops 1.26 ns after the others, the skew at ss_n40C_1v60 rounded up, at every corner. measure_pattern.tcl judges it as it judges the pattern benches. The table gives one run at each corner with `signoff sim signoff/vasram.toml reset --corner X`, two at a time beside other simulations on the machine. The CPU time is the user and system time of the whole command (/usr/bin/time).
+The reset bench (benches/pattern_reset.sp, vectors and stimulus from `tclsh benches/gen_pattern.tcl reset`) writes FF, 5A and A5 into words 0, 13 and 22, asserts RST_N a quarter period after the falling edge that ends the third write, holds it for one period, and reads the three words back, in fast mode (10 ns period, 2.2 ns output delay, trim code 0) on the extracted slice. Its co-simulation top (benches/sequencer_skew_cosim.sv, built into build/rtl_skew) clears the three falling-edge flops 1.26 ns after the others, the skew at ss_n40C_1v60 rounded up, at every corner. measure_pattern.tcl judges it as it judges the pattern benches. The table gives its run at each corner in the CI run of cbf22bf (trim code 0, the read path of this revision), timed from its deck to the last write of its run folder.
 
-| Corner | bit_errors | bl_min_mv | latch_min_pct | Time points | CPU time |
+| Corner | bit_errors | bl_min_mv | latch_min_pct | Time points | Time of one run |
 |---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 0 | 376.0 | 93.77 | 2,227 | 147 s |
-| ss, 1.62 V, -40 C | 0 | 65.9 | 92.39 | 2,361 | 124 s |
-| ff, 1.98 V, 85 C | 0 | 632.4 | 91.05 | 2,147 | 126 s |
-| sf, 1.62 V, -40 C | 0 | -20.1 | 92.41 | 2,431 | 149 s |
-| fs, 1.62 V, 85 C | 0 | 544.1 | 94.66 | 2,067 | 141 s |
+| tt, 1.80 V, 27 C | 0 | 958.0 | 93.30 | 1,997 | 2 min 17 s |
+| ss, 1.62 V, -40 C | 0 | 431.1 | 92.83 | 2,129 | 1 min 56 s |
+| ff, 1.98 V, 85 C | 0 | 1288.2 | 92.02 | 1,940 | 2 min 20 s |
+| sf, 1.62 V, -40 C | 0 | 387.7 | 92.06 | 2,275 | 7 min 17 s |
+| fs, 1.62 V, 85 C | 0 | 995.1 | 94.80 | 1,894 | 2 min 17 s |
 
-The deliberate test bug tests/patches/reset_ungated.patch removes the gate. Run once at ss (`tests/run_patch.sh tests/patches/reset_ungated.patch reset ss`), the bench read 00 from word 0 in place of FF, 8 bit errors, while words 13 and 22 read back unchanged.
+The deliberate test bug tests/patches/reset_ungated.patch removes the gate. Run once at ss (`tests/run_patch.sh tests/patches/reset_ungated.patch reset ss`, on the read path before its revision, trim code 2), the bench read 00 from word 0 in place of FF, 8 bit errors, while words 13 and 22 read back unchanged.
 
 ### Trim code
 
@@ -176,7 +176,7 @@ Outside CI, with `JOBS` ngspice runs at once (default 2):
 
 | Command | What it does |
 |---|---|
-| `signoff sim signoff/vasram.toml slice_read --corner tt [--at trim=3] [--at lv=1]` | the slice read bench on the extracted slice: a 0 and a 1 through each mux leg, with the macro's periphery, trim code 2 unless given, fast mode unless lv=1; prints split_mv and each read's split, sae_ns, access_ns, read_errors (about 20 s at tt) |
+| `signoff sim signoff/vasram.toml slice_read --corner tt [--at trim=3] [--at lv=1]` | the slice read bench on the extracted slice: a 0 and a 1 through each mux leg, with the macro's periphery, trim code 0 unless given, fast mode unless lv=1; prints split_mv and each read's split, sae_ns, access_ns, read_errors (about 20 s at tt) |
 | `make step-check` | the 11-cycle cut of each pattern bench at tt, ss (-40 C) and ff with its tolerance windows, against the same cut at the tight tolerances throughout with bypass off and a 10 ps maximum step (benches/step_check.py); every printed figure must lie within 1% of its base, table in build/step_check.md (about an hour with JOBS=2) |
 | `make trim-sweep` | slice_read over the eight TRIM codes at ss, -40 C and 85 C, at 1.62 V (10 ns period) and 1.40 V (40 ns period), and at tt, 1.80 V; table and fit in build/trim_sweep.md, of which doc/trim_sweep.md is the committed run (10 min on 2 cores) |
 | `make crossings` | each block's shortest bench (snm, offset, trim_step, slice_read, standby, and the 11-cycle cut of each pattern bench) once at each corner crossing, and the slice's benches at the wiring crossings, by benches/crossings.py; figures in build/crossings.md, of which doc/crossings.md is the committed run (about 17 min with JOBS=6 for the corner crossings, 22 min with JOBS=2 for the wiring crossings). `CROSSING_BENCHES`, `SHORT_PATTERNS` and `CROSSINGS` narrow the run |
