@@ -126,7 +126,7 @@ The reset bench (benches/pattern_reset.sp, vectors and stimulus from `tclsh benc
 | sf, 1.62 V, -40 C | 0 | 387.7 | 92.06 | 2,275 | 7 min 17 s |
 | fs, 1.62 V, 85 C | 0 | 995.1 | 94.80 | 1,894 | 2 min 17 s |
 
-The deliberate test bug tests/patches/reset_ungated.patch removes the gate. Run once at ss (`tests/run_patch.sh tests/patches/reset_ungated.patch reset ss`, on the read path before its revision, trim code 2), the bench read 00 from word 0 in place of FF, 8 bit errors, while words 13 and 22 read back unchanged.
+The deliberate test bug tests/patches/reset_ungated.patch removes the gate. Run at ss (`tests/run_patch.sh tests/patches/reset_ungated.patch reset ss`), once on the read path before its revision (trim code 2) and once on commit 426faff (trim code 0), the bench read, both times, 00 from word 0 in place of FF, 8 bit errors, while words 13 and 22 read back unchanged.
 
 ### Trim code
 
@@ -255,7 +255,7 @@ The windows are placed as follows, in ns after the rising clock edge of each tim
 
 The low-voltage window was first closed 6 ns after the strobe. The precharge at the end of each read then ran at the relaxed tolerances, and on the 11-cycle cut at tt the next read's split came out 1.00% above the reference of the step check (184.54 against 182.72 mV); through the precharge it is +0.61%. The longer window costs 15% more time points on the cut (2,807 against 2,445), since a quiet span takes the 2 ns maximum step at either tolerance.
 
-The full pattern of each bench ran once at tt before and once after the windows (`signoff sim ... --corner tt --at temp=27`, extracted slice). Each ran beside one other whole-macro run of this work and beside other users' runs, so the times carry a few percent of spread from the load. CPU time is the user and system time of the signoff sim command (/usr/bin/time), of which all but a few seconds is the ngspice run.
+The full pattern of each bench ran once at tt before and once after the windows (`signoff sim ... --corner tt --at temp=27`, extracted slice), on the read path before its revision (trim code 2). Each ran beside one other whole-macro run of this work and beside other users' runs, so the times carry a few percent of spread from the load. CPU time is the user and system time of the signoff sim command (/usr/bin/time), of which all but a few seconds is the ngspice run.
 
 | Bench at tt | Time points before | CPU before | Time points after | CPU after | Change of CPU |
 |---|---|---|---|---|---|
@@ -278,23 +278,25 @@ The figures of the same runs moved as follows.
 
 `make step-check` checks the windows. It runs the 11-cycle cut of each bench (gen_pattern.tcl -short, the reads that open the full pattern) at tt, at ss at -40 C (1.62 V, and 1.40 V in the low-voltage mode) and at ff, once with the windows and the bench's 2 ns maximum step and once at the tight tolerances throughout with bypass off and a 10 ps maximum step, and compares every printed figure. The cut is run for cost: its references take 7 to 8 min of CPU in fast mode and 22 to 24 min in the low-voltage mode, against 2 to 3 min with the windows. A figure must lie within 1% of its base. For split_mv, access_ns, energy_pj, wl_open_ns and latch_min_pct the base is the reference's own value, and bit_errors must be equal. bl_min_mv lies near zero or below it at the slow corners, so its base is the run's supply, the swing of a bitline. rwl_lead_ps and row_end_ps are differences of two edges and may lie near zero, so their base is the reference's wl_open_ns, the wordline pulse in which both of their edges fall (0.43 to 1.45 ns, so 4 to 15 ps).
 
-On the present circuit (extracted slice, trim code 2) every figure of the six cuts held, as the table below gives (windowed less reference); build/step_check.md holds each value and run time.
+On the present circuit (extracted slice, trim code 0, commit 426faff, whose netlists are those of the CI run of cbf22bf) every figure of the six cuts held, as the table below gives (windowed less reference); `make step-check` ran with JOBS=6 after CI, and build/step_check.md holds each value and run time. A windowed cut took 131 to 187 s of CPU, a reference 442 to 534 s in fast mode and 1,437 to 1,514 s in the low-voltage mode.
 
 | Figure | Base of the 1% | fast tt | fast ss | fast ff | lv tt | lv ss | lv ff |
 |---|---|---|---|---|---|---|---|
-| split_mv | the reference value | +0.74% | +0.46% | +0.45% | +0.61% | -0.05% | +0.62% |
-| access_ns | the reference value | -0.03% | +0.23% | -0.08% | -0.02% | +0.37% | -0.06% |
-| energy_pj | the reference value | +0.09% | +0.14% | +0.19% | +0.03% | -0.01% | +0.09% |
+| split_mv | the reference value | +0.01% | -0.09% | +0.68% | +0.29% | +0.02% | +0.51% |
+| access_ns | the reference value | -0.07% | +0.17% | +0.13% | -0.06% | +0.30% | +0.06% |
+| energy_pj | the reference value | +0.03% | +0.12% | +0.16% | +0.01% | +0.02% | +0.06% |
 | bit_errors | equal counts | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| bl_min_mv | the run's supply | +0.9 of 18.0 mV | +0.4 of 16.2 mV | +0.1 of 19.8 mV | -1.9 of 18.0 mV | +0.1 of 14.0 mV | -3.6 of 19.8 mV |
-| wl_open_ns | the reference value | +0.14% | +0.24% | +0.03% | +0.06% | +0.13% | +0.08% |
-| rwl_lead_ps | the reference's wl_open_ns | -0.7 of 5.8 ps | -1.1 of 8.7 ps | -0.2 of 4.3 ps | -0.3 of 5.8 ps | +0.6 of 14.5 ps | -0.1 of 4.3 ps |
-| latch_min_pct | the reference value | +0.47% | +0.05% | +0.05% | +0.41% | +0.02% | +0.15% |
-| row_end_ps | the reference's wl_open_ns | 0.0 of 5.8 ps | -0.1 of 8.7 ps | +0.2 of 4.3 ps | +0.0 of 5.8 ps | +0.2 of 14.5 ps | -0.1 of 4.3 ps |
+| bl_min_mv | the run's supply | +2.3 of 18.0 mV | -2.9 of 16.2 mV | +2.3 of 19.8 mV | +0.6 of 18.0 mV | -0.7 of 14.0 mV | -2.6 of 19.8 mV |
+| wl_open_ns | the reference value | +0.11% | +0.04% | +0.18% | +0.08% | -0.03% | +0.18% |
+| rwl_lead_ps | the reference's wl_open_ns | -0.2 of 3.7 ps | -0.7 of 6.2 ps | -0.4 of 2.6 ps | -0.1 of 3.7 ps | -0.6 of 10.6 ps | -0.5 of 2.6 ps |
+| latch_min_pct | the reference value | +0.45% | +0.02% | +0.03% | +0.42% | +0.03% | +0.02% |
+| row_end_ps | the reference's wl_open_ns | +0.2 of 3.7 ps | +0.4 of 6.2 ps | +0.1 of 2.6 ps | 0.0 of 3.7 ps | +0.6 of 10.6 ps | +0.0 of 2.6 ps |
+
+The first step check, on the read path before its revision (trim code 2), held as well, with the largest relative difference +0.74% (split at tt, fast mode).
 
 The reference runs with bypass off. With bypass on and a 10 ps step, the low-voltage cut at tt read bl_min 380.6 mV, while bypass off at 10 ps gave 403.2 mV, and the bench's tight settings with a 2 ns or a 0.2 ns maximum step, with bypass on or off, 401.8 to 402.6 mV. The discharged bitline of the unselected column, floating from the row's end to the precharge, drifted about 37 mV lower only with bypass and the 10 ps step together, and no window brings that back. With bypass off the reference's other figures moved by at most 0.13% (energy).
 
-The windows have been checked on the cut at these three corners only. The full patterns have run with them at tt alone, and sf, fs and ss at 85 C have not been run with them.
+The windows have been checked against the 10 ps reference on the cut at these three corners only. The full patterns ran with them at every corner of the sign-off in the CI run of cbf22bf (section 2), and sf, fs and ss at 85 C have no reference run.
 
 ### CI
 
