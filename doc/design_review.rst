@@ -5,7 +5,7 @@ vasram design review
 1. Findings
 ===========
 
-The plan of the macro was reviewed against the specification before any circuit existed, and the findings R1 to R9 were folded into it. A second reading added the case C1, and a second round on the first cut's netlists and waveforms gave R10 to R18. R19 is the routed sequencer's delay, which changed the plan, and a review of that revision (with the model, trim search and flow) gave R20 to R27. The review of the revision after the drawn slice gave R28 to R40, of which the table holds the read-path, energy and slice findings R28 to R32, R36, R37 and R40 and the reset findings R33, R34 and R39. The table below gives, for each finding, the case that fails, its severity, the fix that the design carries, the run or test that covers it, and its state. Unless a row names another run, its figures come from the sign-off run of section 2, in which the column slice is simulated from its extraction in all eight bits and every other block from its schematic.
+The plan of the macro was reviewed against the specification before any circuit existed, and the findings R1 to R9 were folded into it. A second reading added the case C1, and a second round on the first cut's netlists and waveforms gave R10 to R18. R19 is the routed sequencer's delay, which changed the plan, and a review of that revision (with the model, trim search and flow) gave R20 to R27. The review of the revision after the drawn slice gave R28 to R40, all of which the table holds. The table below gives, for each finding, the case that fails, its severity, the fix that the design carries, the run or test that covers it, and its state. Unless a row names another run, its figures come from the sign-off run of section 2, in which the column slice is simulated from its extraction in all eight bits and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -228,6 +228,12 @@ The plan of the macro was reviewed against the specification before any circuit 
      - The flow times the preset and clear arcs, with the assertion of RST_N a false path, and prints the worst setup slack to a register and the worst recovery slack at each Liberty corner.
      - flow (rows flow_setup_lv and flow_recovery_lv)
      - met: 0.143 ns and 1.204 ns at ss_n40C_1v40
+   * - R35
+     - One pattern run costs 16 to 25 min of CPU, because the whole run holds the tolerances (chgtol 3e-15, reltol 1e-3) that only the timed reads need; the full pattern_fast at tt took 874 s with 24,213 time points.
+     - medium
+     - gen_pattern.tcl writes tolerance windows from each vector file (benches/pattern_fast.win, pattern_lv.win): the tight tolerances from 0.7 ns before each timed read's strobe to 3.4 ns after it in fast mode and to 22.5 ns after it in the low-voltage mode, through the precharge that ends the read, and chgtol 1e-14, reltol 2e-3 elsewhere. The PDK's model cards are unchanged.
+     - the pattern runs' time in the CI run; the step check of R38
+     - partly met: pattern_fast at tt took 625 against 874 s of CPU on the read path before its revision (README, section 4), and one pattern run took 11 to 17 min (fast) and 12.5 to 15 min (low-voltage) in the CI run of cbf22bf, against 10 and 13 min; the whole of .ci/run took 195.7 core minutes against 180 and 32 min 39 s against 35. The budgets stand on signoff/pending.
    * - R36
      - The revision's first budget counted 0.10 pJ for the column select and 0.20 pJ for the latch nodes, but the pattern changes A[0] on every second read (0.21 pJ), and each read pulls one latch node of about 13 fF a bit to ground (about 0.34 pJ).
      - high
@@ -240,6 +246,12 @@ The plan of the macro was reviewed against the specification before any circuit 
      - END_N, a second footed domino merge on FIRE_N's tap and selects, with legs of 2.0 um (twice FIRE_N's) and only its inverter as load, falls well ahead of FIRE_N, whose ISO gate and SAE driver hold SAE back. Its inverter drives ROW_END into predecoder_end, where each B line is a NOR of its NAND3 and ROW_END and the four NORs share the PMOS that ROW_END gates. The row driver is a NAND2 of PA and PB (PB pull-up 3.0 um) with a 5.0 um pull-down.
      - as R29; the versions that missed are in vasram design failures, sections 20 to 22
      - met (R29)
+   * - R38
+     - Windows around the timed reads leave the write cycles, and with them latch_min_pct, the DOUT hold through a write and the write itself, at the relaxed tolerances.
+     - medium
+     - Every printed figure of both pattern benches is checked against a 10 ps maximum step at the tight tolerances with bypass off, and a window is widened until the figure holds within 1% (the low-voltage window runs through the precharge for that reason).
+     - make step-check: the 11-cycle cut of each pattern bench at tt, ss at -40 C and ff, 54 comparisons (split, access, energy, bit errors, bl_min, wl_open, rwl_lead, latch_min and row_end), bases as in README, section 4
+     - met: all 54 within 1% on the present circuit (commit 426faff, trim code 0); the largest relative difference +0.68% (split, fast mode, ff). sf, fs and ss at 85 C have no reference run.
    * - R39
      - Without a clear on A_Q and D_Q, RST_N held low from power-up with the clock stopped leaves 13 outputs unknown in the Icarus reset run.
      - medium
