@@ -300,7 +300,7 @@ The windows have been checked against the 10 ps reference on the cut at these th
 
 ### CI
 
-`.ci/run` on a clean clone of commit cbf22bf with HOME empty took 32 min 39 s of wall time on 8 cores and 195.7 core minutes of user and system time, and exited with 0. The tests passed (168 of 168), signoff/slice.toml ended SIGNOFF PASS, and signoff/vasram.toml SIGNOFF OPEN, open only on read_energy, the one row of signoff/pending under which a figure fails (35 of 36 rows passed). All three planted faults of signoff/vasram.toml were caught: the sense-enable domino foot tied on by sae_release (-0.429 ns at ss), TRIM1 and TRIM0 swapped by model_window_step (-63.5 ps at tt), and the sequencer's strobe-ending flops on the rising edge by sequencer_bench (2,314 failures). The slice's layout fault was caught by its LVS. The commits after cbf22bf change sae_delay.tcl into a form that types the same netlist (checked by diff of spice/sae_delay.sp), and the documents and signoff/pending; the step check of section 4 ran on them, and the whole of CI was not run again.
+`.ci/run` on a clean clone of commit cbf22bf with HOME empty took 32 min 39 s of wall time on 8 cores and 195.7 core minutes of user and system time, and exited with 0. The tests passed (168 of 168), signoff/slice.toml ended SIGNOFF PASS, and signoff/vasram.toml SIGNOFF OPEN, open only on read_energy, the one row of signoff/pending under which a figure fails (35 of 36 rows passed). All three planted faults of signoff/vasram.toml were caught: the sense-enable domino foot tied on by sae_release (-0.429 ns at ss), TRIM1 and TRIM0 swapped by model_window_step (-63.5 ps at tt), and the sequencer's strobe-ending flops on the rising edge by sequencer_bench (2,314 failures). The slice's layout fault was caught by its LVS. The commits after cbf22bf change sae_delay.tcl into a form that types the same netlist (checked by diff of spice/sae_delay.sp), the datasheet's plot script, the documents and signoff/pending. `.ci/run` on a clean clone of 3fce094, the last of them but the records of this run, exited with 0 with every figure of section 2 unchanged, in 29 min 39 s and 176.9 core minutes (10,501.0 s of user and 110.0 s of system time), so the whole sign-off costs 177 to 196 core minutes on this machine against the budget of 180.
 
 ## 5. Open items
 
