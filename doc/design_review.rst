@@ -233,7 +233,7 @@ The plan of the macro was reviewed against the specification before any circuit 
      - medium
      - gen_pattern.tcl writes tolerance windows from each vector file (benches/pattern_fast.win, pattern_lv.win): the tight tolerances from 0.7 ns before each timed read's strobe to 3.4 ns after it in fast mode and to 22.5 ns after it in the low-voltage mode, through the precharge that ends the read, and chgtol 1e-14, reltol 2e-3 elsewhere. The PDK's model cards are unchanged.
      - the pattern runs' time in the CI run; the step check of R38
-     - partly met: pattern_fast at tt took 625 against 874 s of CPU on the read path before its revision (README, section 4), and one pattern run took 11 to 17 min (fast) and 12.5 to 15 min (low-voltage) in the CI run of cbf22bf, against 10 and 13 min; the whole of .ci/run took 195.7 core minutes against 180 and 32 min 39 s against 35. The budgets stand on signoff/pending.
+     - partly met: pattern_fast at tt took 625 against 874 s of CPU on the read path before its revision (README, section 4), and one pattern run took 11 to 17 min (fast) and 12.5 to 15 min (low-voltage) in the CI run of cbf22bf, against 10 and 13 min; the whole of .ci/run took 195.7 core minutes and 32 min 39 s, and 176.9 core minutes and 29 min 39 s in a second run on 3fce094, against 180 core minutes and 35 min. The budgets stand on signoff/pending.
    * - R36
      - The revision's first budget counted 0.10 pJ for the column select and 0.20 pJ for the latch nodes, but the pattern changes A[0] on every second read (0.21 pJ), and each read pulls one latch node of about 13 fF a bit to ground (about 0.34 pJ).
      - high

@@ -265,4 +265,4 @@ The transistor benches co-simulate the sequencer through Verilator with an outpu
 - The sequencer's delay is taken at the slow corner for every corner, so the access at ff is pessimistic by about 1.5 ns (0.679 ns at ff_n40C_1v95 against the 2.2 ns simulated).
 - A reset asserted in the middle of a write clears A_Q and D_Q and ends the strobes through their gate at about the same time. No timing figure compares the two, and no transistor bench asserts reset during an access, so reset is to be asserted between accesses.
 - The model's split is about 2.5 times the transistors' (section 8), and its agreement on access rests on a read-path deck rather than on separately characterised blocks.
-- The whole sign-off takes 195.7 core minutes against a budget of 180, and on a machine with 2 cores it would take about 98 min of CI's 120 min.
+- The whole sign-off takes 177 to 196 core minutes (two runs of `.ci/run`) against a budget of 180, and on a machine with 2 cores it would take about 90 to 98 min of CI's 120 min.
