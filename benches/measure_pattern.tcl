@@ -11,6 +11,9 @@ namespace eval pattern {
     # wordline level in V below which a row counts as closed
     variable closed 0.4
 
+    # SAE level in V at which the latch tail starts to conduct
+    variable tail 0.5
+
     variable required {time clk sae idd vdd rwl}
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend required dout$bit dl$bit dlb$bit q$bit qn$bit
@@ -243,9 +246,9 @@ proc pattern::crossings {name from to direction {level ""}} {
 }
 
 # First crossing inside a cycle, or an empty string.
-proc pattern::firstCrossing {name cycle direction} {
+proc pattern::firstCrossing {name cycle direction {level ""}} {
     dict with cycle {}
-    foreach {tc index} [crossings $name $first [expr {$last + 1}] $direction] {
+    foreach {tc index} [crossings $name $first [expr {$last + 1}] $direction $level] {
         if {$tc >= $start && ($tc < $end || $final)} {
             return $tc
         }
@@ -384,6 +387,7 @@ proc pattern::measure {vectors} {
     variable bits
     variable rows
     variable closed
+    variable tail
 
     set supply [lindex $column(vdd) end]
     if {$supply <= 0} {
@@ -396,6 +400,12 @@ proc pattern::measure {vectors} {
     set splitKnown 1
     set accessKnown 1
     set splits   {}
+    set splitsOf    {0 {} 1 {}}
+    set tails       {}
+    set latchSplits {}
+    set ratios      {}
+    set tailKnown   1
+    set ratioKnown  1
     set accesses {}
     set energies {}
     set lowest   {}
@@ -509,11 +519,35 @@ proc pattern::measure {vectors} {
             set splitKnown 0
         } else {
             for {set bit 0} {$bit < $bits} {incr bit} {
+                set value [expr {($word >> $bit) & 1}]
                 set split [expr {[valueAt dl$bit $sense] - [valueAt dlb$bit $sense]}]
-                if {!(($word >> $bit) & 1)} {
+                if {!$value} {
                     set split [expr {-$split}]
                 }
                 lappend splits $split
+                dict lappend splitsOf $value $split
+            }
+        }
+
+        # data lines and latch nodes as the tail starts
+        set onset [firstCrossing sae $cycle rise $tail]
+        if {$onset eq ""} {
+            set tailKnown 0
+            set ratioKnown 0
+        } else {
+            for {set bit 0} {$bit < $bits} {incr bit} {
+                set sign [expr {($word >> $bit) & 1 ? 1 : -1}]
+                set split [expr {$sign * ([valueAt dl$bit $onset] - [valueAt dlb$bit $onset])}]
+                set latch [expr {$sign * ([valueAt q$bit $onset] - [valueAt qn$bit $onset])}]
+                lappend tails $split
+                lappend latchSplits $latch
+
+                # data lines that lean the wrong way give no ratio
+                if {$split > 0} {
+                    lappend ratios [expr {$latch / $split}]
+                } else {
+                    set ratioKnown 0
+                }
             }
         }
 
@@ -538,6 +572,23 @@ proc pattern::measure {vectors} {
         if {$splitKnown} {
             lappend figures [format "split_mv = %.6g" \
                                  [expr {1e3 * [tcl::mathfunc::min {*}$splits]}]]
+            foreach value {0 1} {
+                set some [dict get $splitsOf $value]
+                if {[llength $some] > 0} {
+                    lappend figures [format "split_%d_mv = %.6g" $value \
+                                         [expr {1e3 * [tcl::mathfunc::min {*}$some]}]]
+                }
+            }
+        }
+        if {$tailKnown} {
+            lappend figures [format "tail_split_mv = %.6g" \
+                                 [expr {1e3 * [tcl::mathfunc::min {*}$tails]}]]
+            lappend figures [format "latch_split_mv = %.6g" \
+                                 [expr {1e3 * [tcl::mathfunc::min {*}$latchSplits]}]]
+        }
+        if {$ratioKnown} {
+            lappend figures [format "latch_ratio_pct = %.6g" \
+                                 [expr {100 * [tcl::mathfunc::min {*}$ratios]}]]
         }
         if {$accessKnown} {
             lappend figures [format "access_ns = %.6g" \

@@ -10,6 +10,9 @@ namespace eval cases {
     variable rows      16
     variable columns   16
 
+    # SAE level in V at which the latch tail starts to conduct
+    variable tailLevel 0.5
+
     # Delays are in ns after the CLK edge, levels in V and current in A.
     # Every key can be overridden for a whole case or for one cycle.
     variable defaults {
@@ -35,6 +38,11 @@ namespace eval cases {
         glitchAt   3.0
         wlRamp     0.1
         wlLow      0.0
+        saeRamp    0.1
+        saeLow     0.0
+        tailSplit  0.1
+        latchSplit 0.04
+        swapQ      {}
     }
 
     variable names {time clk sae idd vdd rwl}
@@ -145,7 +153,11 @@ proc cases::sample {end} {
 # negative lead is a lag) and falls with it; the word line's edges take
 # wlRamp ns, and it falls to wlLow V. One sense-amplifier latch
 # node a bit falls to 0 after SAE and both are back at VDD by the end of
-# the cycle. latchDip {bit node level at ...} pulls latch nodes (q or qn)
+# the cycle. In a read SAE rises over saeRamp ns from saeLow, and as it
+# passes 0.5 V the data lines stand tailSplit V apart and the latch nodes
+# latchSplit V, twice that when SAE reaches VDD/2; swapQ lists the bits
+# whose latch nodes lean the wrong way.
+# latchDip {bit node level at ...} pulls latch nodes (q or qn)
 # of a write cycle down to the level in V for 0.5 ns from at ns after the
 # edge. Every event but the clock comes strobe ns later, as the strobes
 # of a sequencer with that output delay would place it.
@@ -153,6 +165,7 @@ proc cases::sample {end} {
 proc cases::cycle {clockEdge op addr data setting} {
     variable bits
     variable level
+    variable tailLevel
 
     dict with setting {}
     set clockHalf [expr {$clockEdge + $period / 2.0}]
@@ -185,8 +198,19 @@ proc cases::cycle {clockEdge op addr data setting} {
 
     switch -- $op {
         R {
-            pulse sae [expr {$edge + $sense}] [expr {$half + 0.2}] $vdd 0.1
+            move sae [expr {$edge + $sense}] $vdd $saeRamp
+            move sae [expr {$half + 0.2}] $saeLow 0.1
             set shown [expr {$dout eq "" ? $data : $dout}]
+
+            # SAE at the tail level, if it starts below it
+            set onset ""
+            if {$saeLow < $tailLevel} {
+                set onset [expr {$edge + $sense - $saeRamp / 2.0
+                                 + $saeRamp * ($tailLevel - $saeLow) / ($vdd - $saeLow)}]
+                if {$onset <= $edge + 0.5} {
+                    error "SAE reaches $tailLevel V before the data lines part"
+                }
+            }
             for {set bit 0} {$bit < $bits} {incr bit} {
                 set value [expr {($data >> $bit) & 1}]
 
@@ -196,6 +220,9 @@ proc cases::cycle {clockEdge op addr data setting} {
                     set low [expr {$value ? "dl$bit" : "dlb$bit"}]
                 }
                 point $low [expr {$edge + 0.5}]          $vdd
+                if {$onset ne ""} {
+                    point $low $onset [expr {$vdd - [perBit $tailSplit $bit]}]
+                }
                 point $low [expr {$edge + $sense}]       [expr {$vdd - [perBit $split $bit]}]
                 point $low [expr {$edge + $sense + 0.2}] 0
                 point $low [expr {$half + 0.3}]          0
@@ -203,7 +230,15 @@ proc cases::cycle {clockEdge op addr data setting} {
 
                 # latch nodes, resolved after SAE
                 set low [expr {$value ? "qn$bit" : "q$bit"}]
-                point $low [expr {$edge + $sense}]       $vdd
+                if {$bit in $swapQ} {
+                    set low [expr {$value ? "q$bit" : "qn$bit"}]
+                }
+                set latch [perBit $latchSplit $bit]
+                point $low [expr {$edge + 0.5}]          $vdd
+                if {$onset ne ""} {
+                    point $low $onset [expr {$vdd - $latch}]
+                }
+                point $low [expr {$edge + $sense}]       [expr {$vdd - 2 * $latch}]
                 point $low [expr {$edge + $sense + 0.2}] 0
                 point $low [expr {$half + 0.3}]          0
                 point $low [expr {$half + 0.5}]          $vdd
@@ -298,6 +333,7 @@ proc cases::build {name settings vectors} {
     foreach signal [lrange $names 1 end] {
         switch -glob -- $signal {
             idd     {set initial [dict get $setting idd]}
+            sae     {set initial [dict get $setting saeLow]}
             vdd     -
             dl*     -
             q*      -
@@ -538,6 +574,44 @@ cases::build row_end_open {} {
     {R  5 0xAA timed {wlLow 0.6}}
 }
 
+# reads of 0 and of 1 apart, and the splits as the latch tail starts:
+# SAE rises over 1 ns, so it passes 0.5 V 191.4 ps before VDD/2. The
+# untimed read's small splits do not count.
+cases::build read_known {vdd 1.62 saeRamp 1.0} {
+    {R  0 0xF0 -     {split 0.05 tailSplit 0.02 latchSplit 0.005}}
+    {R  2 0x0F timed {split      {0.16 0.13 0.17 0.15 0.21 0.19 0.24 0.20}
+                      tailSplit  {0.11 0.09 0.12 0.10 0.14 0.13 0.15 0.12}
+                      latchSplit {0.05 0.03 0.06 0.04 0.07 0.026 0.08 0.05}}}
+}
+
+# latch nodes of bit 3 lean the wrong way
+cases::build latch_swapped {} {
+    {R  0 0x55 -     {}}
+    {R  2 0xAA timed {swapQ 3}}
+}
+
+# unequal reads in both orders: the smallest reads of 1 and the smallest
+# latch split in one read, the smallest reads of 0 and ratio in the other
+foreach {name order} {read_worst_first {0 1} read_worst_last {1 0}} {
+    set reads {
+        {R  2 0x0F timed {split      {0.16 0.13 0.17 0.15 0.21 0.19 0.24 0.20}
+                          tailSplit  0.09
+                          latchSplit {0.04 0.035 0.05 0.045 0.03 0.027 0.06 0.04}}}
+        {R  4 0xF0 timed {split      {0.14 0.22 0.18 0.25 0.17 0.23 0.16 0.20}
+                          tailSplit  0.12
+                          latchSplit 0.03}}
+    }
+    set reads [lmap index $order {lindex $reads $index}]
+    set first [expr {[lindex $reads 0 2] ^ 0xFF}]
+    cases::build $name {} [concat [list [list R 0 $first - {}]] $reads]
+}
+
+# SAE idles at 0.6 V, so it never rises through 0.5 V
+cases::build tail_unreached {saeLow 0.6} {
+    {R  0 0x55 -     {}}
+    {R  2 0xAA timed {}}
+}
+
 # constant supply power
 cases::build energy {period 12.0 idd 3e-3} {
     {R  0 0x55 -     {}}
@@ -550,7 +624,8 @@ set drop [lsearch -exact $cases::names sae]
 cases::writeWaveform missing_column.data [lreplace $cases::names $drop $drop] \
     [lmap row $clean {lreplace $row $drop $drop}]
 
-foreach {file drop} {missing_rwl.data rwl missing_latch.data qn5} {
+foreach {file drop} {missing_rwl.data rwl missing_latch.data qn5
+                     missing_q.data q2 missing_dlb.data dlb7} {
     set drop [lsearch -exact $cases::names $drop]
     cases::writeWaveform $file [lreplace $cases::names $drop $drop] \
         [lmap row $clean {lreplace $row $drop $drop}]
@@ -559,6 +634,10 @@ foreach {file drop} {missing_rwl.data rwl missing_latch.data qn5} {
 set damaged $clean
 lset damaged 20 [lsearch -exact $cases::names q4] 1..2
 cases::writeWaveform garbled_latch.data $cases::names $damaged
+
+set damaged $clean
+lset damaged 20 [lsearch -exact $cases::names qn1] --
+cases::writeWaveform garbled_qn.data $cases::names $damaged
 
 set damaged $clean
 lset damaged 20 [lsearch -exact $cases::names dout3] nan

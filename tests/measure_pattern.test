@@ -74,6 +74,11 @@ test errors-1.1 {clean pattern} -body {
     figures clean.vec clean.data
 } -result {bit_errors = 0
 split_mv = 150
+split_0_mv = 150
+split_1_mv = 150
+tail_split_mv = 100
+latch_split_mv = 40
+latch_ratio_pct = 40
 access_ns = 2.5
 energy_pj = 36
 bl_min_mv = 1500
@@ -129,6 +134,10 @@ test access-2.2 {known delay at 1.62 V, all figures} -body {
     figures delay.vec delay.data
 } -result {bit_errors = 0
 split_mv = 150
+split_0_mv = 150
+tail_split_mv = 100
+latch_split_mv = 40
+latch_ratio_pct = 40
 access_ns = 3.1
 energy_pj = 32.4
 bl_min_mv = 1320
@@ -147,6 +156,11 @@ test swap-3.1 {output bit moving the wrong way} -body {
     figures inverted_dout.vec inverted_dout.data
 } -result {bit_errors = 2
 split_mv = 150
+split_0_mv = 150
+split_1_mv = 150
+tail_split_mv = 100
+latch_split_mv = 40
+latch_ratio_pct = 40
 energy_pj = 36
 bl_min_mv = 1500
 wl_open_ns = 4.8
@@ -154,10 +168,16 @@ rwl_lead_ps = 150
 row_end_ps = 3727.78
 reads_timed = 1}
 
+# The split of bit 6, a read of 0, leans the wrong way at both SAE
+# levels, so no latch ratio can be formed and none is printed.
 test swap-3.2 {data lines of bit 6 swapped} -body {
     figures swapped_split.vec swapped_split.data
 } -result {bit_errors = 0
 split_mv = -150
+split_0_mv = -150
+split_1_mv = 150
+tail_split_mv = -100
+latch_split_mv = 40
 access_ns = 2.5
 energy_pj = 36
 bl_min_mv = 1500
@@ -184,6 +204,11 @@ test worst-4.1 {slow read first} -body {
     figures slow_first.vec slow_first.data
 } -result {bit_errors = 0
 split_mv = 120
+split_0_mv = 120
+split_1_mv = 120
+tail_split_mv = 100
+latch_split_mv = 40
+latch_ratio_pct = 40
 access_ns = 2.9
 energy_pj = 36
 bl_min_mv = 1500
@@ -196,6 +221,11 @@ test worst-4.2 {slow read last} -body {
     figures slow_last.vec slow_last.data
 } -result {bit_errors = 0
 split_mv = 120
+split_0_mv = 120
+split_1_mv = 120
+tail_split_mv = 100
+latch_split_mv = 40
+latch_ratio_pct = 40
 access_ns = 2.9
 energy_pj = 36
 bl_min_mv = 1500
@@ -232,6 +262,22 @@ test damaged-5.8 {latch node value that is not a number} -body {
     run clean.vec garbled_latch.data
 } -result {1 {} {measure_pattern: waveform:23: a value is not a number}}
 
+test damaged-5.9 {missing latch node column} -body {
+    run clean.vec missing_q.data
+} -result {1 {} {measure_pattern: waveform: column 'q2' is missing}}
+
+test damaged-5.10 {missing data line column} -body {
+    run clean.vec missing_dlb.data
+} -result {1 {} {measure_pattern: waveform: column 'dlb7' is missing}}
+
+test damaged-5.11 {garbled Q_N value} -body {
+    run clean.vec garbled_qn.data
+} -result {1 {} {measure_pattern: waveform:23: a value is not a number}}
+
+test damaged-5.12 {no waveform file} -body {
+    run clean.vec no_such.data
+} -result {1 {} {measure_pattern: couldn't open "waveform": no such file or directory}}
+
 test damaged-5.4 {no header and no rows} -body {
     run clean.vec empty.data
 } -result {1 {} {measure_pattern: waveform: empty waveform}}
@@ -259,6 +305,11 @@ test energy-6.2 {constant supply power, all figures} -body {
     figures energy.vec energy.data
 } -result {bit_errors = 0
 split_mv = 150
+split_0_mv = 150
+split_1_mv = 150
+tail_split_mv = 100
+latch_split_mv = 40
+latch_ratio_pct = 40
 access_ns = 2.5
 energy_pj = 64.8
 bl_min_mv = 1500
@@ -336,6 +387,11 @@ test latch-9.5 {windows that follow the strobes} -body {
     figures latch_strobed.vec latch_strobed.data
 } -result {bit_errors = 0
 split_mv = 150
+split_0_mv = 150
+split_1_mv = 150
+tail_split_mv = 100
+latch_split_mv = 40
+latch_ratio_pct = 40
 access_ns = 5.5
 energy_pj = 32.4
 bl_min_mv = 1320
@@ -402,11 +458,108 @@ test rowend-11.5 {row that never falls below 0.4 V gives no figure} -body {
     figures row_end_open.vec row_end_open.data
 } -result {bit_errors = 0
 split_mv = 150
+split_0_mv = 150
+split_1_mv = 150
+tail_split_mv = 100
+latch_split_mv = 40
+latch_ratio_pct = 40
 access_ns = 2.5
 energy_pj = 36
 bl_min_mv = 1500
 wl_open_ns = 4.825
 rwl_lead_ps = 150
 reads_timed = 1}
+
+# ----------------------------------------------------------------------
+# Read splits and latch nodes
+# ----------------------------------------------------------------------
+
+# At 1.62 V SAE rises over 1 ns and passes 0.5 V 191.4 ps before VDD/2.
+# The timed read of 0x0F gives the reads of 1 their smallest split on bit
+# 1 and the reads of 0 theirs on bit 5. As the tail starts, bit 1 has the
+# smallest data-line split (90 mV) and bit 5 the smallest latch split
+# (26 mV, 20 % of its 130 mV). Taken at VDD/2 the latch split would read
+# 52 mV and the tail split 130 mV; taken on SAE's fall every split would
+# read 1620 mV. The untimed read's 50 mV splits do not count.
+test read-12.1 {known splits of each kind} -body {
+    figures read_known.vec read_known.data
+} -result {bit_errors = 0
+split_mv = 130
+split_0_mv = 190
+split_1_mv = 130
+tail_split_mv = 90
+latch_split_mv = 26
+latch_ratio_pct = 20
+access_ns = 2.5
+energy_pj = 32.4
+bl_min_mv = 1320
+wl_open_ns = 4.8
+rwl_lead_ps = 150
+row_end_ps = 3725.31
+reads_timed = 1}
+
+test read-12.2 {latch nodes of one bit swapped} -body {
+    set output [figures latch_swapped.vec latch_swapped.data]
+    list [figure $output tail_split_mv] [figure $output latch_split_mv] \
+        [figure $output latch_ratio_pct]
+} -result {100 -40 -40}
+
+# Read of 0x0F: reads of 1 down to 130 mV, 90 mV as the tail starts, the
+# latch split down to 27 mV (30 %). Read of 0xF0: reads of 0 down to
+# 140 mV, 120 mV as the tail starts and 30 mV on the latch (25 %).
+test read-12.3 {smallest splits, read of 0x0F first} -body {
+    figures read_worst_first.vec read_worst_first.data
+} -result {bit_errors = 0
+split_mv = 130
+split_0_mv = 140
+split_1_mv = 130
+tail_split_mv = 90
+latch_split_mv = 27
+latch_ratio_pct = 25
+access_ns = 2.5
+energy_pj = 36
+bl_min_mv = 1500
+wl_open_ns = 4.8
+rwl_lead_ps = 150
+row_end_ps = 3727.78
+reads_timed = 2}
+
+test read-12.4 {smallest splits, read of 0x0F last} -body {
+    figures read_worst_last.vec read_worst_last.data
+} -result {bit_errors = 0
+split_mv = 130
+split_0_mv = 140
+split_1_mv = 130
+tail_split_mv = 90
+latch_split_mv = 27
+latch_ratio_pct = 25
+access_ns = 2.5
+energy_pj = 36
+bl_min_mv = 1500
+wl_open_ns = 4.8
+rwl_lead_ps = 150
+row_end_ps = 3727.78
+reads_timed = 2}
+
+# SAE idles at 0.6 V and rises from there, so it crosses VDD/2 25 ps
+# early and never rises through 0.5 V: the tail figures are left out.
+test read-12.5 {SAE never rising through 0.5 V} -body {
+    figures tail_unreached.vec tail_unreached.data
+} -result {bit_errors = 0
+split_mv = 146.25
+split_0_mv = 146.25
+split_1_mv = 146.25
+access_ns = 2.5
+energy_pj = 36
+bl_min_mv = 1500
+wl_open_ns = 4.8
+rwl_lead_ps = 150
+row_end_ps = 3752.78
+reads_timed = 1}
+
+# A timed read of 0x00 has no read of 1 to judge.
+test read-12.6 {no read of 1, no split of 1} -body {
+    regexp {split_1_mv} [figures delay.vec delay.data]
+} -result 0
 
 cleanupTests
