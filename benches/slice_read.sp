@@ -367,73 +367,6 @@ if split_leg0_1_mv lt split_mv
   let split_mv = split_leg0_1_mv
 end
 
-* reads of 0 and reads of 1 apart
-let split_0_mv = split_leg0_0_mv
-if split_leg1_0_mv lt split_0_mv
-  let split_0_mv = split_leg1_0_mv
-end
-let split_1_mv = split_leg1_1_mv
-if split_leg0_1_mv lt split_1_mv
-  let split_1_mv = split_leg0_1_mv
-end
-
-* data lines and latch nodes as the tail starts, SAE at 0.5 V
-meas tran l0 find v(line_split) when v(sae)=0.5 rise=1
-meas tran l1 find v(line_split) when v(sae)=0.5 rise=2
-meas tran l2 find v(line_split) when v(sae)=0.5 rise=3
-meas tran l3 find v(line_split) when v(sae)=0.5 rise=4
-meas tran q0 find v(q) when v(sae)=0.5 rise=1
-meas tran q1 find v(q) when v(sae)=0.5 rise=2
-meas tran q2 find v(q) when v(sae)=0.5 rise=3
-meas tran q3 find v(q) when v(sae)=0.5 rise=4
-meas tran n0 find v(q_n) when v(sae)=0.5 rise=1
-meas tran n1 find v(q_n) when v(sae)=0.5 rise=2
-meas tran n2 find v(q_n) when v(sae)=0.5 rise=3
-meas tran n3 find v(q_n) when v(sae)=0.5 rise=4
-let tail_leg0_0_mv  = -1000 * l0
-let tail_leg1_1_mv  =  1000 * l1
-let tail_leg1_0_mv  = -1000 * l2
-let tail_leg0_1_mv  =  1000 * l3
-let latch_leg0_0_mv = -1000 * (q0 - n0)
-let latch_leg1_1_mv =  1000 * (q1 - n1)
-let latch_leg1_0_mv = -1000 * (q2 - n2)
-let latch_leg0_1_mv =  1000 * (q3 - n3)
-let tail_split_mv = tail_leg0_0_mv
-if tail_leg1_1_mv lt tail_split_mv
-  let tail_split_mv = tail_leg1_1_mv
-end
-if tail_leg1_0_mv lt tail_split_mv
-  let tail_split_mv = tail_leg1_0_mv
-end
-if tail_leg0_1_mv lt tail_split_mv
-  let tail_split_mv = tail_leg0_1_mv
-end
-let latch_split_mv = latch_leg0_0_mv
-if latch_leg1_1_mv lt latch_split_mv
-  let latch_split_mv = latch_leg1_1_mv
-end
-if latch_leg1_0_mv lt latch_split_mv
-  let latch_split_mv = latch_leg1_0_mv
-end
-if latch_leg0_1_mv lt latch_split_mv
-  let latch_split_mv = latch_leg0_1_mv
-end
-
-* The ratio has no meaning where the data lines lean the wrong way, so it
-* is left out, and the run fails, unless every read's split is positive.
-if tail_split_mv gt 0
-  let latch_ratio_pct = 100 * latch_leg0_0_mv / tail_leg0_0_mv
-  if 100 * latch_leg1_1_mv / tail_leg1_1_mv lt latch_ratio_pct
-    let latch_ratio_pct = 100 * latch_leg1_1_mv / tail_leg1_1_mv
-  end
-  if 100 * latch_leg1_0_mv / tail_leg1_0_mv lt latch_ratio_pct
-    let latch_ratio_pct = 100 * latch_leg1_0_mv / tail_leg1_0_mv
-  end
-  if 100 * latch_leg0_1_mv / tail_leg0_1_mv lt latch_ratio_pct
-    let latch_ratio_pct = 100 * latch_leg0_1_mv / tail_leg0_1_mv
-  end
-end
-
 * DOUT at the end of each high phase: 0, 1, 0, 1
 let t_end0 = start + 0.5 * cyc
 let t_end1 = start + 1.5 * cyc
@@ -484,20 +417,89 @@ print split_leg0_0_mv
 print split_leg0_1_mv
 print split_leg1_0_mv
 print split_leg1_1_mv
+print read_errors
+print sae_ns
+print access_ns
+
+* ----------------------------------------------------------------------
+* Reads of 0 and of 1, and the latch nodes as the tail starts
+* ----------------------------------------------------------------------
+* These come after the figures above so that signoff's one-line summary,
+* which shows only its first thirty values, still holds read_errors and
+* access_ns.
+
+let split_0_mv = split_leg0_0_mv
+if split_leg1_0_mv lt split_0_mv
+  let split_0_mv = split_leg1_0_mv
+end
+let split_1_mv = split_leg1_1_mv
+if split_leg0_1_mv lt split_1_mv
+  let split_1_mv = split_leg0_1_mv
+end
 print split_0_mv
 print split_1_mv
+
+* data-line and latch-node splits when SAE passes 0.5 V, signed like split_mv
+let latch_node_split = v(q) - v(q_n)
+meas tran l0 find v(line_split) when v(sae)=0.5 rise=1
+meas tran l1 find v(line_split) when v(sae)=0.5 rise=2
+meas tran l2 find v(line_split) when v(sae)=0.5 rise=3
+meas tran l3 find v(line_split) when v(sae)=0.5 rise=4
+meas tran n0 find latch_node_split when v(sae)=0.5 rise=1
+meas tran n1 find latch_node_split when v(sae)=0.5 rise=2
+meas tran n2 find latch_node_split when v(sae)=0.5 rise=3
+meas tran n3 find latch_node_split when v(sae)=0.5 rise=4
+let tail_leg0_0_mv  = -1000 * l0
+let tail_leg1_1_mv  =  1000 * l1
+let tail_leg1_0_mv  = -1000 * l2
+let tail_leg0_1_mv  =  1000 * l3
+let latch_leg0_0_mv = -1000 * n0
+let latch_leg1_1_mv =  1000 * n1
+let latch_leg1_0_mv = -1000 * n2
+let latch_leg0_1_mv =  1000 * n3
+
+let tail_split_mv = tail_leg0_0_mv
+if tail_leg1_1_mv lt tail_split_mv
+  let tail_split_mv = tail_leg1_1_mv
+end
+if tail_leg1_0_mv lt tail_split_mv
+  let tail_split_mv = tail_leg1_0_mv
+end
+if tail_leg0_1_mv lt tail_split_mv
+  let tail_split_mv = tail_leg0_1_mv
+end
+let latch_split_mv = latch_leg0_0_mv
+if latch_leg1_1_mv lt latch_split_mv
+  let latch_split_mv = latch_leg1_1_mv
+end
+if latch_leg1_0_mv lt latch_split_mv
+  let latch_split_mv = latch_leg1_0_mv
+end
+if latch_leg0_1_mv lt latch_split_mv
+  let latch_split_mv = latch_leg0_1_mv
+end
 print tail_split_mv
 print latch_split_mv
-if tail_split_mv gt 0
-  print latch_ratio_pct
-end
 print latch_leg0_0_mv
 print latch_leg0_1_mv
 print latch_leg1_0_mv
 print latch_leg1_1_mv
-print read_errors
-print sae_ns
-print access_ns
+
+* A ratio means nothing while the data lines lean the wrong way, so it is
+* printed only when every read's data-line split is positive.
+if tail_split_mv gt 0
+  let latch_ratio_pct = 100 * latch_leg0_0_mv / tail_leg0_0_mv
+  if 100 * latch_leg1_1_mv / tail_leg1_1_mv lt latch_ratio_pct
+    let latch_ratio_pct = 100 * latch_leg1_1_mv / tail_leg1_1_mv
+  end
+  if 100 * latch_leg1_0_mv / tail_leg1_0_mv lt latch_ratio_pct
+    let latch_ratio_pct = 100 * latch_leg1_0_mv / tail_leg1_0_mv
+  end
+  if 100 * latch_leg0_1_mv / tail_leg0_1_mv lt latch_ratio_pct
+    let latch_ratio_pct = 100 * latch_leg0_1_mv / tail_leg0_1_mv
+  end
+  print latch_ratio_pct
+end
 .endc
 
 .end
