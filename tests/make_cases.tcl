@@ -156,10 +156,9 @@ proc cases::sample {end} {
 # the cycle. In a read SAE rises over saeRamp ns from saeLow, and as it
 # passes 0.5 V the data lines stand tailSplit V apart and the latch nodes
 # latchSplit V, twice that when SAE reaches VDD/2; swapQ lists the bits
-# whose latch nodes lean the wrong way.
-# latchDip {bit node level at ...} pulls latch nodes (q or qn)
-# of a write cycle down to the level in V for 0.5 ns from at ns after the
-# edge. Every event but the clock comes strobe ns later, as the strobes
+# whose latch nodes lean the wrong way. latchDip {bit node level at ...}
+# pulls latch nodes (q or qn) of a write cycle down to the level in V for
+# 0.5 ns from at ns after the edge. Every event but the clock comes strobe ns later, as the strobes
 # of a sequencer with that output delay would place it.
 
 proc cases::cycle {clockEdge op addr data setting} {
