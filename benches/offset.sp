@@ -98,10 +98,11 @@ cdlb       dlb 0 12f
 xprecharge dl dlb pre_n vdd precharge
 xsense     dl dlb sae iso pre_n q q_n vdd 0 sense_amp
 
-* The output latch holds DOUT from the last read: low with dout_held = 0,
-* high with 1. Its feedback loads Q and Q_N unequally, and the nominal offset
-* moves with the held value (first cut, tt, 1.80 V: +6.3 mV with DOUT low,
-* -21.4 mV with DOUT high; each leans toward keeping the held value).
+* The output latch holds DOUT from the last read, set through its nodes X
+* and Y: low with dout_held = 0, high with 1. Its matched buffers load Q and
+* Q_N alike whatever it holds, and the nominal offset stays within one
+* bisection step of zero either way (offset, tt, 1.80 V, schematic: -0.07 mV
+* with DOUT low, +0.07 mV with DOUT high).
 .param dout_held = 0
 .param held      = {dout_held}
 xout       q q_n vdd dout vdd 0 dout_latch
