@@ -340,7 +340,7 @@ vstart  start_ns 0 {t0 * 1e9}
 
 .control
 set num_threads=1
-save v(line_split) v(half) v(sae) v(dout) v(vdd) v(cycle_ns) v(start_ns) v(q) v(q_n)
+save v(line_split) v(half) v(sae) v(dout) v(vdd) v(cycle_ns) v(start_ns) v(q) v(q_n) v(iso)
 run
 
 let cyc   = 1e-9 * v(cycle_ns)[0]
@@ -500,6 +500,26 @@ if tail_split_mv gt 0
   end
   print latch_ratio_pct
 end
+
+* Overlap of ISO and SAE: from SAE at half the supply to ISO at the
+* supply less 0.45 V, where the isolation devices are off, the latest of
+* the four reads. The data lines feed the latch through that time.
+let iso_off = v(vdd)[0] - 0.45
+meas tran g0 when v(iso)=iso_off rise=1
+meas tran g1 when v(iso)=iso_off rise=2
+meas tran g2 when v(iso)=iso_off rise=3
+meas tran g3 when v(iso)=iso_off rise=4
+let iso_lag_ps = 1e12 * (g0 - e0)
+if 1e12 * (g1 - e1) gt iso_lag_ps
+  let iso_lag_ps = 1e12 * (g1 - e1)
+end
+if 1e12 * (g2 - e2) gt iso_lag_ps
+  let iso_lag_ps = 1e12 * (g2 - e2)
+end
+if 1e12 * (g3 - e3) gt iso_lag_ps
+  let iso_lag_ps = 1e12 * (g3 - e3)
+end
+print iso_lag_ps
 .endc
 
 .end

@@ -5,9 +5,10 @@
 # As the trim_search bench (no arguments, run by signoff at ss) it reads
 # the slice through both mux legs with benches/slice_read.sp at -40 C and
 # 85 C, in fast mode from SIGNOFF_VDD and in the low-voltage mode from
-# SIGNOFF_VDD_LV, over the eight codes, writes the table of splits to
-# splits.table in SIGNOFF_DIR and prints the code picked for each mode.
-# With --table FILE it picks from a table written earlier.
+# SIGNOFF_VDD_LV, code by code from code 0 until a code meets the target
+# at both temperatures, writes the table of splits to splits.table in
+# SIGNOFF_DIR (codes above the pick as none) and prints the code picked
+# for each mode. With --table FILE it picks from a table written earlier.
 #
 #   split table: one line a mode and temperature, then the split (mV) of
 #   codes 0 to 7; '#' starts a comment
@@ -146,7 +147,7 @@ def split_deck(root):
     return lines[0], body, lines[start + 1:run], lines[run + 1:end]
 
 
-def write_deck(path, root, lv, temp):
+def write_deck(path, root, lv, temp, codes):
     title, body, setup, measure = split_deck(root)
     deck = [title,
             ".include %s" % os.environ["SIGNOFF_HEADER"],
@@ -155,7 +156,7 @@ def write_deck(path, root, lv, temp):
     deck += body
     deck += [".control"] + setup
     deck += ["alterparam lv = %d" % lv,
-             "foreach code %s" % " ".join(str(c) for c in range(CODES)),
+             "foreach code %s" % " ".join(str(c) for c in codes),
              "alterparam trim = $code",
              "reset",
              "echo trim_search code $code",
@@ -191,21 +192,30 @@ def read_splits(log):
 
 
 def simulate(root, folder):
+    """Splits of each mode, code by code, up to the first code that meets
+    the target at both temperatures; the codes above it stay None."""
     table = {}
     for mode, (lv, supply) in MODES.items():
-        table[mode] = {}
+        table[mode] = {temp: [None] * CODES for temp in TEMPS}
+        for code in range(CODES):
+            for temp in TEMPS:
+                name = "%s_%s_code%d" % (mode, "cold" if temp < 0 else "hot", code)
+                deck = os.path.join(folder, name + ".sp")
+                write_deck(deck, root, lv, temp, [code])
+                result = subprocess.run(["ngspice", "-b", deck], cwd=folder,
+                                        capture_output=True, text=True)
+                with open(os.path.join(folder, name + ".log"), "w") as f:
+                    f.write(result.stdout + result.stderr)
+                if result.returncode != 0:
+                    raise SearchError("ngspice ended with %d on %s (%s.log)"
+                                      % (result.returncode, deck, name))
+                split = read_splits(result.stdout)[code]
+                if split is None:
+                    raise SearchError("no split for code %d in %s.log" % (code, name))
+                table[mode][temp][code] = split
+            if min(table[mode][temp][code] for temp in TEMPS) >= TARGET_MV:
+                break
         for temp in TEMPS:
-            name = "%s_%s" % (mode, "cold" if temp < 0 else "hot")
-            deck = os.path.join(folder, name + ".sp")
-            write_deck(deck, root, lv, temp)
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder,
-                                    capture_output=True, text=True)
-            with open(os.path.join(folder, name + ".log"), "w") as f:
-                f.write(result.stdout + result.stderr)
-            if result.returncode != 0:
-                raise SearchError("ngspice ended with %d on %s (%s.log)"
-                                  % (result.returncode, deck, name))
-            table[mode][temp] = read_splits(result.stdout)
             print("# %s mode at %s V, %d C: %s" % (
                 mode, os.environ[supply], temp, " ".join(
                     "none" if v is None else "%.1f" % v for v in table[mode][temp])))
