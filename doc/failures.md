@@ -105,3 +105,23 @@ The replica wordline switches in every read and write, so the revision scaled it
 ## 24. Light driver on WL_EN
 
 PRE_N, WL_EN and WR_EN each reach one inverter of the timing block, so seq_io first drove all three through a light buffer (0.42/0.84). seq_io then took 0.181 pJ a read against 0.206 pJ (make energy, cut, tt), but the access at ss, -40 C, 1.62 V rose from 4.804 to 4.826 ns (11-cycle cut of pattern_fast), because WL_EN starts the access path and its settle inverter is long-channel. WL_EN keeps the full driver, and only PRE_N and WR_EN, which are off the access path, take the light one: 0.194 pJ and 4.790 ns on the same cut.
+
+## 25. Isolation devices turned off ahead of SAE cost the access
+
+The latch decides while the isolation devices are still on, so the first choice was to turn them off before the tail starts: SAE became NOR(FIRE_N, ISO_N), with ISO_N an inverter on ISO at the far end of its track, so that SAE could rise only once ISO had turned the isolation devices off, and fell on FIRE_N alone. The candidates below ran slice_read on the extracted slice (fast mode unless named), and the latch-node figures also on a generated copy in which each latch node carries 4 fF of wire to ground in place of its extracted 12.2 and 12.4 fF. None was kept.
+
+| Candidate | Access at ss, -40 C, 1.62 V (ns) | Access at ss, 1.40 V (ns) | ISO off ahead of SAE at tt (ps) | Q - Q_N over DL - DLB at the tail's start, tt, 4 fF | Forced offset held at ff, 4 fF |
+|---|---|---|---|---|---|
+| present circuit, ISO and SAE in parallel from FIRE_N | 4.700 | 7.930 | -81 (ISO 81 ps after SAE) | 0.59 to 0.72 | 80 mV (fails at 100) |
+| SAE gated by ISO, ISO pull-up 4 um | 5.034, 4 reads late | 8.517 | 104 | 0.43 to 0.62 | 100 mV (fails at 130) |
+| ISO from the row end's merge END_N | 5.000 | | 120 | 0.14 to 0.30, wrong reads at tt and ff | |
+| SAE gated by ISO, ISO pull-up 6 um | 4.954 | 8.390 | 80 | 0.46 to 0.67 | |
+| the same with a skewed FIRE inverter and a sharp copy of FIRE_N for ISO | 4.956 | | 82 | 0.49 to 0.63 | |
+| the same with FIRE_N's legs at 2.0 um | 4.895 | | 80 | 0.28 to 0.45, a wrong read at ff | |
+| the same with latch tails of 1.0 um | 4.983 | 8.441 | 77 | 0.46 to 0.59 | |
+
+Every ISO-first candidate added 200 to 330 ps to the access at ss, 1.62 V, against the 100 ps that the pattern bench's 4.798 ns leaves under the limit of 5 ns (slice_read reads about 0.1 ns faster than pattern_fast there). The time goes into the chain of PMOS-input gates behind the domino node. FIRE_N falls slowly, because its code-0 leg follows the replica wordline's ramp, and a PMOS gated by it conducts only late in that fall at ss, -40 C, so ISO crossed the supply less 0.45 V 345 to 395 ps after FIRE_N crossed half the supply, and the gating inverter and the series PMOS of SAE added another 140 ps. Faster legs or an earlier ISO turned the isolation devices off before the row had closed, and the latch then froze a fraction of the split (ratio 0.14 to 0.45). Gating SAE also froze Q and Q_N while the data lines kept following the bitlines through the mux legs, so the ratio at the tail's start stayed below the 0.8 that the decision needs. The macro keeps ISO and SAE in parallel from FIRE_N, and the data lines feed the latch through a defined overlap (doc/datasheet.md, section 6.2).
+
+## 26. Output latch leaned with the value it held
+
+The NAND SR latch loaded Q with 1.05 um of gate and Q_N with 0.84 um, and only the NAND that could still switch added Miller load, so the sense amplifier's nominal offset moved with DOUT: +6.73 mV with DOUT held low and -22.06 mV with DOUT held high (offset bench, tt, 1.80 V, schematic). Every read of the pattern benches and of slice_read complements DOUT, so the lean worked against every read. Each latch node now drives one identical inverter (NMOS 0.42, PMOS 1.26 um), whose outputs sit low between reads whatever DOUT holds, into a NOR SR latch. The two offsets are within one bisection step of each other (-0.07 and +0.07 mV at tt, and within 0.14 mV at tt at 1.40 and 1.98 V, at ss and at ff). The wide PMOS raises the buffers' trip point, so they answer early in the latch node's slow fall, and the latch node to DOUT delay fell from 454 to 483 ps to 350 to 418 ps at ss, -40 C, 1.62 V (slice_read, extracted slice). The buffers' own swing costs about 0.17 pJ a read at tt.
