@@ -10,8 +10,10 @@ namespace eval energy {
 
     # group, supply source, label
     variable groups {
-        timing             v_timing    "timing (XTIM)"
-        sense_enable       v_sense     "sense enable chain (XSAE)"
+        timing             v_timing    "timing (rest of XTIM)"
+        iso                v_iso       "ISO driver (XTIM: XI1, XH1)"
+        sense_enable       v_sense     "sense enable chain (rest of XSAE)"
+        fire_sae           v_fire_sae  "FIRE_N merge and SAE driver (XSAE)"
         replica_wl         v_replica   "replica wordline (XRWL)"
         predecoders        v_predecode "predecoders (XPDA, XPDB)"
         wl_drivers         v_wordline  "wordline drivers (XWL0 to XWL15)"
@@ -65,6 +67,23 @@ namespace eval energy {
         {^(DL|DLB)$}  {^(DL|DLB)$}   write_driver
         {.}           {^xwd_}        write_driver
         {^xcol_}      {^xcol_}       array
+    }
+
+    # Devices of leaf cells on a group of their own, by name; the rest of
+    # each cell stays with its instance's group. A cell that is missing, a
+    # pattern that matches no device, or a device that two match stops
+    # the rewrite.
+    variable cellDevices {
+        timing {
+            {^XI1[A-F]$}          iso
+            {^XH1[A-D]$}          iso
+        }
+        sae_delay {
+            {^X(PRE|KEEP|FOOT)$}  fire_sae
+            {^XL[0-7][ST]$}       fire_sae
+            {^XD[NP]$}            fire_sae
+            {^XF[NP]$}            fire_sae
+        }
     }
 
     # hierarchy files that the generated copy replaces
@@ -332,27 +351,101 @@ proc energy::sliceGroup {drain gate source} {
     return [lindex $found 0]
 }
 
-# The cells netlist with the slice's devices on their groups' nets. A
-# device goes with all its VDD terminals, body included; one with VDD on
-# its body alone, and every capacitor to VDD, stays on VDD.
+# Group of a device of a cell with listed devices, or "" when no
+# pattern names it; counts holds the devices that each pattern matched.
+proc energy::deviceGroup {cell name countsName} {
+    variable cellDevices
+    upvar 1 $countsName counts
+
+    set found {}
+    set patterns {}
+    foreach {pattern group} [dict get $cellDevices $cell] {
+        if {[regexp -nocase $pattern $name]} {
+            lappend found $group
+            lappend patterns $pattern
+            dict set counts $cell $pattern [expr {[dict get $counts $cell $pattern] + 1}]
+        }
+    }
+    if {[llength $found] > 1} {
+        error "$cell: device $name fits more than one pattern ([join $patterns {, }])"
+    }
+    return [lindex $found 0]
+}
+
+# One element line of a cell with listed devices. A listed device moves
+# to its group's net with all its VDD terminals, body included.
+proc energy::rewriteListed {cell line countsName stateName} {
+    upvar 1 $countsName counts $stateName state
+
+    set tokens [regexp -all -inline {\S+} $line]
+    set name [lindex $tokens 0]
+    set group [deviceGroup $cell $name counts]
+    if {$group eq ""} {
+        return $line
+    }
+    if {[string tolower [string index $name 0]] ne "x"
+            || ![regexp {^sky130_fd_pr__[np]fet_01v8$} [lindex $tokens 5]]} {
+        error "$cell: $name of group $group is not a MOSFET"
+    }
+    dict lappend state placed "$cell.$name $group"
+    return [join [replaceNet $tokens {1 2 3 4} VDD [net $group]]]
+}
+
+# The cells netlist with the slice's devices and the listed devices of
+# other leaf cells on their groups' nets. A slice device goes with all
+# its VDD terminals, body included; one with VDD on its body alone, and
+# every capacitor to VDD, stays on VDD.
 proc energy::rewriteCells {text stateName} {
+    variable groups
+    variable sliceRules
+    variable cellDevices
     upvar 1 $stateName state
+
+    set known {}
+    foreach {group source label} $groups {
+        lappend known $group
+    }
+    set named {}
+    foreach {gatePattern channelPattern group} $sliceRules {
+        lappend named $group
+    }
+    set counts {}
+    set seen {slice 0}
+    dict for {cell rules} $cellDevices {
+        dict set seen $cell 0
+        foreach {pattern group} $rules {
+            dict set counts $cell $pattern 0
+            lappend named $group
+        }
+    }
+    foreach group $named {
+        if {$group ni $known} {
+            error "group $group of the rewrite has no supply source"
+        }
+    }
 
     set out {}
     set cell ""
-    set seen 0
     foreach line [logicalLines $text] {
         set tokens [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $tokens 0]]
         if {$first eq ".subckt"} {
             set cell [string tolower [lindex $tokens 1]]
-            if {$cell eq "slice"} {
-                incr seen
+            if {[dict exists $seen $cell]} {
+                dict incr seen $cell
             }
         } elseif {$first eq ".ends"} {
             set cell ""
         }
-        if {$cell ne "slice" || $first eq "" || [string index $first 0] in {* .}} {
+        if {$first eq "" || [string index $first 0] in {* .}} {
+            lappend out $line
+            continue
+        }
+        if {[dict exists $cellDevices $cell]} {
+            lappend out [rewriteListed $cell $line counts state]
+            continue
+        }
+        if {$cell ne "slice"} {
             lappend out $line
             continue
         }
@@ -385,8 +478,18 @@ proc energy::rewriteCells {text stateName} {
         }
         lappend out $line
     }
-    if {$seen != 1} {
-        error "cells netlist: $seen slice cells, not one"
+
+    dict for {cell count} $seen {
+        if {$count != 1} {
+            error "cells netlist: $count $cell cells, not one"
+        }
+    }
+    dict for {cell patterns} $counts {
+        foreach {pattern count} $patterns {
+            if {$count == 0} {
+                error "$cell: pattern $pattern matches no device"
+            }
+        }
     }
     return [join $out \n]
 }
@@ -656,7 +759,10 @@ proc energy::markdown {rows result command revision} {
         source in a generated copy of the netlist. Each figure is the group's\
         supply energy over the timed reads' cycles, from one rising clock edge\
         to the next, divided by the number of timed reads, as energy_pj is\
-        computed."
+        computed. The ISO driver (XI1, XH1) and the FIRE_N merge with the SAE\
+        driver and the FIRE inverter are taken out of the timing and\
+        sense-enable blocks by device name, and those blocks' rows hold the\
+        rest of them."
     lappend lines "" "| Group | Energy (pJ a read) |" "|---|---|"
     foreach row $rows {
         lassign $row label value
