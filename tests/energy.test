@@ -124,7 +124,7 @@ test hierarchy-2.4 {the product's macro rewrites} -body {
 # ----------------------------------------------------------------------
 
 test slice-1.1 {each extracted device on VDD in its group} -body {
-    dict get [lindex [rewriteCells energy_cells.spice] 1] placed
+    lsearch -all -inline [dict get [lindex [rewriteCells energy_cells.spice] 1] placed] slice.*
 } -result {{slice.X1 column_precharge} {slice.X2 dataline_precharge}\
     {slice.X3 sense_amp} {slice.X5 write_driver} {slice.X6 write_driver}\
     {slice.X7 array}}
@@ -151,6 +151,92 @@ test slice-2.2 {a netlist without the slice fails} -body {
 } -returnCodes error -result {cells netlist: 0 slice cells, not one}
 
 # ----------------------------------------------------------------------
+# Listed devices of leaf cells
+# ----------------------------------------------------------------------
+
+proc withRules {cell rules body} {
+    set saved $energy::cellDevices
+    dict set energy::cellDevices $cell $rules
+    try {
+        uplevel 1 $body
+    } finally {
+        set energy::cellDevices $saved
+    }
+}
+
+test cells-1.1 {an ISO driver device moves with all its VDD terminals} -body {
+    lineOf [lindex [rewriteCells energy_cells.spice] 0] XI1A
+} -result {XI1A ISO FIRE_N vdd_iso vdd_iso sky130_fd_pr__pfet_01v8 w=4.0 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58}
+
+test cells-1.2 {FIRE_N precharge and SAE driver move with all their VDD terminals} -body {
+    set text [lindex [rewriteCells energy_cells.spice] 0]
+    list [lineOf $text XPRE] [lineOf $text XDP]
+} -result {{XPRE FIRE_N RD_EN vdd_fire_sae vdd_fire_sae sky130_fd_pr__pfet_01v8 w=1.0 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58} {XDP SAE FIRE_N vdd_fire_sae vdd_fire_sae sky130_fd_pr__pfet_01v8 w=5.0 l=0.18 ad=1.45 as=1.45 pd=10.6 ps=10.6}}
+
+test cells-1.3 {unlisted devices of the same cells stay on VDD} -body {
+    set text [lindex [rewriteCells energy_cells.spice] 0]
+    list [lineOf $text XQ4P] [lineOf $text XEPRE]
+} -result {{XQ4P PRE_N PR2 VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58} {XEPRE END_N RD_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26}}
+
+test cells-1.4 {listed devices placed, NMOS included} -body {
+    lsearch -all -inline -not [dict get [lindex [rewriteCells energy_cells.spice] 1] placed] slice.*
+} -result {{timing.XI1A iso} {timing.XI1D iso} {timing.XH1A iso}\
+    {sae_delay.XPRE fire_sae} {sae_delay.XKEEP fire_sae} {sae_delay.XFOOT fire_sae}\
+    {sae_delay.XL0S fire_sae} {sae_delay.XL0T fire_sae} {sae_delay.XDN fire_sae}\
+    {sae_delay.XDP fire_sae} {sae_delay.XFN fire_sae} {sae_delay.XFP fire_sae}}
+
+test cells-2.1 {a pattern that matches no device fails} -body {
+    rewriteCells energy_cells_unmatched.spice
+} -returnCodes error -result {timing: pattern ^XH1[A-D]$ matches no device}
+
+test cells-2.2 {a netlist without the timing cell fails} -body {
+    rewriteCells energy_cells_no_timing.spice
+} -returnCodes error -result {cells netlist: 0 timing cells, not one}
+
+test cells-2.3 {a netlist without the sae_delay cell fails} -body {
+    rewriteCells energy_cells_no_sae_delay.spice
+} -returnCodes error -result {cells netlist: 0 sae_delay cells, not one}
+
+test cells-2.4 {a netlist with two timing cells fails} -body {
+    rewriteCells energy_cells_twice.spice
+} -returnCodes error -result {cells netlist: 2 timing cells, not one}
+
+test cells-2.5 {a device that two patterns match fails} -body {
+    withRules timing {{^XI1[A-F]$} iso {^XI1A$} iso {^XH1[A-D]$} iso} {
+        rewriteCells energy_cells.spice
+    }
+} -returnCodes error -result {timing: device XI1A fits more than one pattern (^XI1[A-F]$, ^XI1A$)}
+
+test cells-2.6 {a listed element that is not a MOSFET fails} -body {
+    withRules timing {{^XI1[A-F]$} iso {^XH1[A-D]$} iso {^CWISO$} iso} {
+        rewriteCells energy_cells.spice
+    }
+} -returnCodes error -result {timing: CWISO of group iso is not a MOSFET}
+
+test cells-2.7 {a listed group without a supply source fails} -body {
+    withRules timing {{^XI1[A-F]$} isolation} {
+        rewriteCells energy_cells.spice
+    }
+} -returnCodes error -result {group isolation of the rewrite has no supply source}
+
+test cells-3.1 {the product's cells as signoff inlines them} -body {
+    set text {}
+    foreach file {timing.sp sae_delay.sp} {
+        append text [energy::readText [file join $root spice $file]] \n
+    }
+    regexp {\.subckt slice .*?\.ends slice} \
+        [energy::readText [file join $cases energy_cells.spice]] slice
+    append text $slice \n
+    set state {placed {} kept {} bodies {}}
+    energy::rewriteCells $text state
+    set count {}
+    foreach entry [dict get $state placed] {
+        dict incr count [lindex $entry 1]
+    }
+    list [dict get $count iso] [dict get $count fire_sae]
+} -result {10 23}
+
+# ----------------------------------------------------------------------
 # Deck and probe
 # ----------------------------------------------------------------------
 
@@ -166,7 +252,7 @@ test deck-1.1 {a source for every group but seq_io} -body {
     set deck [energy::rewriteDeck [energy::readText [file join $root benches pattern_fast.sp]] \
                   /gen {header /h.spice cells /c.spice}]
     llength [regexp -all -line -inline {^v_\S+ +vdd_\S+ +0 \{supply\}$} $deck]
-} -result 12
+} -result 14
 
 test deck-1.2 {the hierarchy and probe come from the copies} -body {
     set deck [energy::rewriteDeck [energy::readText [file join $root benches pattern_fast.sp]] \

@@ -15,3 +15,24 @@ C2 BL VSS 9.1e-15
 .subckt bitcell BL BLB WL VDD VSS
 XP1 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1 as=0.1 pd=1 ps=1
 .ends bitcell
+.subckt timing SAE_N FIRE_N ISO PRE_N WRE_N VDD VSS
+XI1A ISO FIRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XI1D ISO FIRE_N I1 VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XH1A HOLD_N ISO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XQ4P PRE_N PR2 VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
+CWISO ISO VSS 10f
+.ends timing
+.subckt sae_delay RWL RD_EN SAE SAE_N FIRE_N ROW_END VDD VSS
+XPRE FIRE_N RD_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKEEP FIRE_N FIRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFOOT FOOT RD_EN VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL0S FIRE_N SEL0 L0 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL0T L0 RWL FOOT VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDN SAE FIRE_N VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDP SAE FIRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=0.18 ad=1.45 as=1.45 pd=10.6 ps=10.6
+CW     SAE   VSS   12f
+XFN FIRE FIRE_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFP FIRE FIRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XEPRE END_N RD_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XENP ROW_END END_N VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends sae_delay
