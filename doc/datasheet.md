@@ -193,6 +193,18 @@ What stays on the macro's VDD is the body terminal of the nine slice devices who
 
 Among the groups that the read path outside the slice sets, the column select and seq_io are within their budgets. The sense enable chain is over, because it now holds the row end's second domino merge and its inverter, whose load is the B predecoder's four NOR outputs, and because every stage of both chains switches in every read. The predecoders are over because the B line carries the wider PB pull-ups of the row drivers (3.0 um, which the row end needs) and the ROW_END pull-downs. The replica wordline is over because its predecoder copy stays at half scale: at a quarter it fell 26 ps behind the selected row at ss, -40 C (vasram design failures, section 23). The wordline drivers are over by 0.02 pJ, the wordline itself.
 
+The sense amplifier decides with its isolation devices still on. ISO and SAE both start from the domino node FIRE_N, SAE through one inverter and ISO through a NAND3 with a larger load, so the latch's tail starts while the data lines still feed the latch nodes through the isolation devices, and ISO turns them off a little later. Through that overlap the latch also pulls its low data line down, and the decision falls between the split of the latch nodes and that of the data lines. Turning the isolation devices off ahead of SAE was tried and set aside, because every form of it added 200 to 330 ps to the access at ss, -40 C, 1.62 V, against the 100 ps left under the limit (vasram design failures, section 25). The next table gives the decision point from slice_read (four reads through both mux legs, trim code 0), on the extracted slice and on a generated copy of it in which each latch node carries 4 fF of wire to ground, the latch-node wire that the slice drawn at the column pitch is to have, in place of its extracted 12.2 and 12.4 fF (commit 42a553a). The tail split and the latch split are the data-line split and Q - Q_N when SAE passes 0.5 V, the smallest over the four reads and signed in the direction of the value read, the ratio is the smallest of Q - Q_N over the data-line split of the same read, and the overlap runs from SAE at half the supply to ISO at the supply less 0.45 V, the latest over the reads.
+
+| Corner, mode | Tail split (mV) | Latch split (mV) | Ratio (%) | Overlap (ps) | Access (ns) | Same, 4 fF latch wire: tail, latch split (mV), ratio (%), access (ns) |
+|---|---|---|---|---|---|---|
+| tt, 1.80 V, fast | 112.3 | 33.5 | 29.8 | 81.8 | 3.825 | 127.8, 73.2, 57.2, 3.776 |
+| ss, -40 C, 1.62 V, fast | 192.6 | 90.5 | 47.0 | 103.4 | 4.629 | 212.3, 139.6, 65.8, 4.534 |
+| ss, -40 C, 1.40 V, low-voltage | 177.7 | 88.6 | 49.8 | 145.4 | 7.791 | 192.0, 130.8, 68.1, 7.638 |
+| ff, 85 C, 1.98 V, fast | 69.8 | 3.8 | 5.5 | 72.1 | 3.443 | 83.1, 36.4, 43.8, 3.403 |
+| ff, 85 C, 1.98 V, low-voltage | 68.1 | 2.9 | 4.3 | 72.3 | 5.047 | 82.8, 36.9, 44.6, 5.003 |
+
+The smallest latch split is always a read of 1 through mux leg 1, whose data lines the channel-routed slice unbalances before the row opens (its PRE_N and SAE couple more to DLB and Q_N than to DL and Q), and at ff it leaves 3 to 4 mV on the latch nodes. With the latch nodes' wire at 4 fF and balanced, the same read keeps 36 mV at ff. The read margin (section 6.1 below) measures what each read tolerates. sae_release, the time by which SAE falls before the replica wordline at the end of a read, is unchanged by the choice, because SAE still falls on FIRE_N alone.
+
 ![Read access against corner](access_corners.png)
 
 ![Read of the slice at tt](read_tt.png)
