@@ -2,11 +2,9 @@ Sense amplifier input offset
 * ----------------------------------------------------------------------
 * offset.sp  sense-amplifier input offset by bisection
 * ----------------------------------------------------------------------
-* Design review R15: SAE, ISO and PRE_N come through gates of kit devices
-* sized like their drivers in the macro (spice/sae_delay.sp, spice/timing.sp),
-* each loaded with its wire and with the gates of the other seven bits, and
-* the latch nodes Q and Q_N carry the output latch with 20 fF on DOUT. Only
-* the first gate of each path takes an ideal edge, of 100 ps like the
+* SAE, ISO and PRE_N come through kit devices sized and loaded like the
+* macro's drivers, and Q and Q_N carry the output latch with 20 fF on
+* DOUT. Each path starts from one ideal edge of 100 ps, like the
 * sequencer's bridges.
 
 .param t_release = 0.05n
@@ -46,44 +44,75 @@ cwpre  pre_n 0 20f
 xlpre  vdd pre_n vdd vdd sky130_fd_pr__pfet_01v8 W=66 L=0.18 ad=19.1 as=19.1 pd=132.6 ps=132.6
 
 * ----------------------------------------------------------------------
-* Sense enable, like sae_delay's merge, NOR and driver, and timing's ISO
+* Sense enable, like sae_delay's FIRE_N merge and SAE driver, and ISO
 * ----------------------------------------------------------------------
-* The tap gate's output Y falls, the NAND4 raises Z0, the NOR lowers SAE_N,
-* which drives both the SAE driver and the ISO NAND (WRE_N high in a read).
 
-vfire  y 0 pwl(0 {vdd} {t_fire} {vdd} {t_fire + t_edge} 0)
-xz0p   z0  y   vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* the NAND4's other three PMOS, off
-xz1p   z0  vdd vdd vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.18 ad=0.731 as=0.731 pd=5.78 ps=5.78
-xz0n0  z0  y   zs1 0   sky130_fd_pr__nfet_01v8 W=1.0  L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xz0n1  zs1 vdd zs2 0   sky130_fd_pr__nfet_01v8 W=1.0  L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xz0n2  zs2 vdd zs3 0   sky130_fd_pr__nfet_01v8 W=1.0  L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xz0n3  zs3 vdd 0   0   sky130_fd_pr__nfet_01v8 W=1.0  L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RD_EN, from the precharge release's edge
+xrdn   rd_en pre_in 0   0   sky130_fd_pr__nfet_01v8 W=1.0  L=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrdp   rd_en pre_in vdd vdd sky130_fd_pr__pfet_01v8 W=2.0  L=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
-* SAE_N = NOR(Z0, Z1) with Z1 low
-xep1   se    z0 vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xep2   sae_n 0  se  vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xen1   sae_n z0 0   0   sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xen2   sae_n 0  0   0   sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Replica wordline: replica_wl's row driver and its loads, fed by an
+* ideal edge on its B line, so the tap rises with the replica's slow ramp
+vfire  rb 0 pwl(0 0 {t_fire} 0 {t_fire + t_edge} {vdd})
+xra    rn  rb  vdd vdd sky130_fd_pr__pfet_01v8 W=0.75 L=0.18 ad=0.218 as=0.218 pd=2.08  ps=2.08
+xrna   rn  vdd rs  0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xrnb   rs  rb  0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xwdn   rwl rn  0   0   sky130_fd_pr__nfet_01v8 W=1.25 L=0.15 ad=0.363 as=0.363 pd=3.08  ps=3.08
+xwdp   rwl rn  vdd vdd sky130_fd_pr__pfet_01v8 W=1.5  L=0.18 ad=0.435 as=0.435 pd=3.58  ps=3.58
+xgl    0   rwl 0   0   sky130_fd_pr__nfet_01v8 W=1.68 L=0.85 ad=0.487 as=0.487 pd=3.94  ps=3.94
+xgh    vdd rwl vdd 0   sky130_fd_pr__nfet_01v8 W=1.68 L=0.85 ad=0.487 as=0.487 pd=3.94  ps=3.94
+cwrwl  rwl 0 5f
 
-* SAE_N also drives the row-enable NAND of the timing block
-xlsnn  0   sae_n 0   0   sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlsnp  vdd sae_n vdd vdd sky130_fd_pr__pfet_01v8 W=1.0 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the rest of RWL's gates: the two chains' first stages, END_N's leg and
+* the SAE_N and precharge interlock inputs
+xlrwn  0   rwl 0   0   sky130_fd_pr__nfet_01v8 W=7.36 L=0.15 ad=2.13  as=2.13  pd=15.3  ps=15.3
+xlrwp  vdd rwl vdd vdd sky130_fd_pr__pfet_01v8 W=1.84 L=0.18 ad=0.534 as=0.534 pd=4.42  ps=4.42
+xlrwl  vdd rwl vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.30 ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* FIRE_N domino node, precharged while RD_EN is low, fired by leg 0
+xpre   fire_n rd_en vdd  vdd sky130_fd_pr__pfet_01v8 W=1.0  L=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xkeep  fire_n fire  vdd  vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xfoot  foot   rd_en 0    0   sky130_fd_pr__nfet_01v8 W=4.0  L=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xl0s   fire_n vdd   l0   0   sky130_fd_pr__nfet_01v8 W=1.0  L=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xl0t   l0     rwl   foot 0   sky130_fd_pr__nfet_01v8 W=1.0  L=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* the seven other legs, select off
+xlxs   fire_n 0     lx   0   sky130_fd_pr__nfet_01v8 W=7.0  L=0.15 ad=2.03  as=2.03  pd=14.58 ps=14.58
+xlxt   lx     0     foot 0   sky130_fd_pr__nfet_01v8 W=7.0  L=0.15 ad=2.03  as=2.03  pd=14.58 ps=14.58
+
+* FIRE, for the keeper; its other load is the SAE_N gate's input pair
+xfn    fire   fire_n 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xfp    fire   fire_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.244 as=0.244 pd=2.26  ps=2.26
+xlfn   0      fire   0   0   sky130_fd_pr__nfet_01v8 W=1.0  L=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xlfp   vdd    fire   vdd vdd sky130_fd_pr__pfet_01v8 W=1.0  L=0.18 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * SAE driver, its wire, and the seven other latch tails (14 um)
-xdn    sae sae_n 0   0   sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdp    sae sae_n vdd vdd sky130_fd_pr__pfet_01v8 W=4.0 L=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwsae  sae 0 12f
-xltail 0 sae 0 0 sky130_fd_pr__nfet_01v8 W=14 L=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xdn    sae    fire_n 0   0   sky130_fd_pr__nfet_01v8 W=2.0  L=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xdp    sae    fire_n vdd vdd sky130_fd_pr__pfet_01v8 W=5.0  L=0.18 ad=1.45  as=1.45  pd=10.6  ps=10.6
+cwsae  sae    0 12f
+xltail 0      sae    0   0   sky130_fd_pr__nfet_01v8 W=14   L=0.15 ad=4.06  as=4.06  pd=28.58 ps=28.58
 
-* ISO = NAND(SAE_N, WRE_N), its wire, and the other seven bits' isolation
-* pairs (14 um)
-xi1a   iso sae_n vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi1b   iso vdd   vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi1c   iso sae_n i1  0   sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi1d   i1  vdd   0   0   sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwiso  iso 0 10f
-xliso  vdd iso vdd vdd sky130_fd_pr__pfet_01v8 W=14 L=0.18 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* ISO = NAND3(FIRE_N, WRE_N, HOLD_N), WRE_N high in a read. ISO rises
+* from FIRE_N beside SAE, so the data lines feed the latch until ISO is at
+* the supply less 0.45 V: 76 ps after SAE's half-supply crossing at tt,
+* 96 ps at ss, -40 C, 1.62 V and 137 ps at 1.40 V (offset, schematic),
+* against 81, 101 and 142 ps in the macro (slice_read, extracted slice).
+xi1a   iso    fire_n vdd vdd sky130_fd_pr__pfet_01v8 W=4.0  L=0.18 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xi1b   iso    vdd    vdd vdd sky130_fd_pr__pfet_01v8 W=2.0  L=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xi1c   iso    hold_n vdd vdd sky130_fd_pr__pfet_01v8 W=2.0  L=0.18 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xi1d   iso    fire_n i1  0   sky130_fd_pr__nfet_01v8 W=3.0  L=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
+xi1e   i1     vdd    i2  0   sky130_fd_pr__nfet_01v8 W=3.0  L=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
+xi1f   i2     hold_n 0   0   sky130_fd_pr__nfet_01v8 W=3.0  L=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
+
+* HOLD_N = NAND(ISO, PRE_N)
+xh1a   hold_n iso    vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xh1b   hold_n pre_n  vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.18 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xh1c   hold_n iso    h1  0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xh1d   h1     pre_n  0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* ISO wire, and the other seven bits' isolation pairs (14 um)
+cwiso  iso    0 10f
+xliso  vdd    iso    vdd vdd sky130_fd_pr__pfet_01v8 W=14   L=0.18 ad=4.06  as=4.06  pd=28.58 ps=28.58
 
 * ----------------------------------------------------------------------
 * Bitlines, data lines, sense amplifier and output latch
@@ -102,7 +131,7 @@ xsense     dl dlb sae iso pre_n q q_n vdd 0 sense_amp
 * and Y: low with dout_held = 0, high with 1. Its matched buffers load Q and
 * Q_N alike whatever it holds, and the nominal offset stays within one
 * bisection step of zero either way (offset, tt, 1.80 V, schematic: -0.07 mV
-* with DOUT low, +0.07 mV with DOUT high).
+* with DOUT low and with DOUT high).
 .param dout_held = 0
 .param held      = {dout_held}
 xout       q q_n vdd dout vdd 0 dout_latch
