@@ -12,7 +12,7 @@ LIMITS   := $(wildcard signoff/*.limits.toml)
 
 .PHONY: all cosim layout slice-png plots patterns reset test signoff pending \
         clean trim-sweep crossings sequencer flow model wiring-scale energy \
-        step-check
+        step-check margin
 
 all: cosim
 
@@ -154,12 +154,20 @@ sequencer:
 # copy of the netlist (benches/energy.tcl); the read energy of each group
 # beside the run's energy_pj, printed and in build/energy/energy.md. One
 # ngspice run, about 2 min 20 s of CPU.
+#
+# margin: the offset forced against a read at the gate of one latch pair
+# (benches/read_margin.tcl) bisected, at each corner in both modes, until
+# a read of 0 and, on its own, a read of 1 fails, on the extracted slice;
+# flip points and the drawn systematic offset (half their difference) in
+# build/margin/margin.md. MARGIN_CORNERS narrows the run, e.g.
+#   make margin MARGIN_CORNERS=tt,ff
 
 JOBS             ?= 2
 SHORT_PATTERNS   ?= pattern_fast pattern_lv
 CROSSING_BENCHES ?= snm,offset,trim_step,slice_read,standby
 CROSSINGS        ?= ss_cold_1v62,ss_cold_1v40,ff_hot_1v40,fs_hot_1v40,sf_cold_1v98,ss_rclow,ff_rchigh,ss_wire_high,ss_wire_low,ff_wire_high,ff_wire_low,fs_wire_high,ff_1v40_wire_high
 TRIM_CODES       := 0,1,2,3,4,5,6,7
+MARGIN_CORNERS   ?= tt,ss,ff,sf,fs
 
 trim-sweep:
 	mkdir -p $(BUILD)/trim_sweep
@@ -187,6 +195,9 @@ crossings: $(COSIM) wiring-scale
 	tclsh benches/gen_pattern.tcl lv -short
 	python3 benches/crossings.py --jobs $(JOBS) --benches $(CROSSING_BENCHES) \
 	    --crossings $(CROSSINGS) --styles $(BUILD)/wiring_scale --extra-benches "$(subst $(eval) ,$(comma),$(strip $(SHORT_PATTERNS)))"
+
+margin: layout
+	tclsh benches/read_margin.tcl -sweep $(JOBS) $(MARGIN_CORNERS)
 
 step-check: $(COSIM) layout
 	python3 benches/step_check.py --jobs $(JOBS) --table $(BUILD)/step_check.md
