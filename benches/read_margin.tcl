@@ -721,12 +721,15 @@ proc margin::markdown {rows order revision jobs} {
     lappend lines "# Read margin of the extracted slice" ""
     lappend lines "Each read of benches/slice_read.sp ran on the extracted slice with an\
         offset forced against the value read at the gate of the latch pair that\
-        pulls Q_N down, and the offset was bisected until a read of that value\
-        failed (DOUT wrong or not settled at the end of the high phase), reads of\
-        the other value unforced. A flip point is the lowest forced offset that\
+        pulls Q_N down, and the offset was bisected until the weaker of the two\
+        reads of that value (one through each mux leg) failed, with DOUT wrong or\
+        not settled at the end of the high phase, and the reads of the other\
+        value unforced. A flip point is the lowest forced offset that\
         failed, found within $bisect_width mV. The drawn systematic offset is half\
         the difference between the flip points of reads of 0 and of 1, positive\
-        where reads of 0 hold more. The bench's rows force $forced_mv mV." ""
+        where reads of 0 hold more. It includes the data lines' own imbalance,\
+        because the splits at SAE of the reads of 0 and of 1 differ. The bench's\
+        rows force $forced_mv mV." ""
     lappend lines "The flip points at each corner are listed below."
     lappend lines "" "| Corner | Mode | Supply (V) | Reads of 0 flip (mV) | Reads of 1 flip (mV) | Systematic offset (mV) |"
     lappend lines "|---|---|---|---|---|---|"
