@@ -203,14 +203,15 @@ proc margin::deckParts {text root} {
 
 # The source opposes each read: plus force0 at the gate of the pair that
 # pulls Q_N down favours a 1, so it stands against reads of 0, and minus
-# force1 against reads of 1. It changes sign between reads, half way
-# through the overlap of the clock's low phase and the precharge.
+# force1 against reads of 1. It changes sign between reads, just before
+# the clock rises: PRE_N falls only once the replica wordline has, which
+# at ss, 1.62 V, -40 C is 1 ns before the clock's rise.
 proc margin::forcing {force0 force1} {
     set lines {}
     lappend lines "" "* [string repeat - 70]" "* Forced offset" "* [string repeat - 70]"
     lappend lines [format ".param force0   = %.6g" [expr {$force0 * 1e-3}]]
     lappend lines [format ".param force1   = %.6g" [expr {$force1 * 1e-3}]]
-    lappend lines ".param t_switch = {t0 + 0.75 * cycle + t_seq / 2}"
+    lappend lines ".param t_switch = {t0 + cycle - 2 * t_edge}"
     lappend lines "" "vmargin margin 0 pwl(0 {force0}"
     set level force0
     foreach read {0 1 2} {
