@@ -36,9 +36,9 @@ namespace eval margin {
 
     # bisection of make margin: first upper bound, highest upper bound and
     # the width at which it stops, mV
-    variable bisect_start 320
+    variable bisect_start   320
     variable bisect_ceiling 1280
-    variable bisect_width 2.5
+    variable bisect_width   2.5
 
     variable corners {tt ss ff sf fs}
     variable folder build/margin
@@ -295,13 +295,24 @@ proc margin::names {} {
 }
 
 # Values printed by one run; any error line, a missing or repeated value
-# or one that is no number stops the reading.
+# or one that is no number stops the reading. A failed step of the
+# operating point is an error unless a later method completes it, as true
+# gmin stepping does at sf after dynamic gmin stepping has failed.
 proc margin::readRun {text} {
     variable number
     set values {}
+    set stepping ""
     set lineNumber 0
     foreach line [split $text \n] {
         incr lineNumber
+        if {[regexp -nocase {stepping failed} $line]} {
+            set stepping "line $lineNumber: [string trim $line]"
+            continue
+        }
+        if {[regexp -nocase {stepping completed} $line]} {
+            set stepping ""
+            continue
+        }
         if {[regexp -nocase {^\s*error\y|failed|no such vector|^\s*fatal\y|checkvalid} $line]} {
             error "line $lineNumber: [string trim $line]"
         }
@@ -318,6 +329,9 @@ proc margin::readRun {text} {
             error "line $lineNumber: $name printed twice"
         }
         dict set values $name $value
+    }
+    if {$stepping ne ""} {
+        error "$stepping, and no later stepping completed"
     }
     foreach name [names] {
         if {![dict exists $values $name]} {

@@ -164,6 +164,14 @@ test supply {bands follow the supply of the run, unequal forcing of 0 and 1} -bo
     judged read_margin_lv.log 50 70
 } -result {{right right late wrong} wrong 1 late 1 wrong0 0 late0 1 wrong1 1 late1 0 split 149.1 splits {255.2 149.1 230.9 215.9}}
 
+test gmin {dynamic gmin stepping failed, true gmin stepping completed} -body {
+    lindex [judged read_margin_gmin.log 60 60] 0
+} -result {right right right right}
+
+test no-operating-point {every stepping of the operating point failed} -body {
+    failure {judged read_margin_no_op.log 60 60}
+} -result {line 6: Warning: source stepping failed, and no later stepping completed}
+
 test swapped {the source with its sign swapped} -body {
     failure {judged read_margin_swapped.log 60 60}
 } -result {read 0: the forced gate sits -60.00 mV from Q at SAE, not 60.00 mV}
