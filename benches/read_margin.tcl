@@ -8,7 +8,7 @@ namespace eval margin {
     variable root [file dirname $here]
 
     # offset forced against every read, mV
-    variable forced_mv 60
+    variable forced_mv 70
 
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 
