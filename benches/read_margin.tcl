@@ -831,10 +831,8 @@ proc margin::main {arguments} {
             if {![string is integer -strict $jobs] || $jobs < 1} {
                 error "usage: read_margin.tcl -sweep JOBS ?CORNERS?"
             }
-            if {$chosen eq ""} {
-                set chosen $corners
-            }
-            sweep [split $chosen ,] $jobs
+            set chosen [expr {$chosen eq "" ? $corners : [split $chosen ,]}]
+            sweep $chosen $jobs
         }
         -forced {
             set forced [lindex $arguments 1]
