@@ -4,7 +4,7 @@
 
 vasram is a 32-word by 8-bit single-port SRAM macro in SKY130 for the scratchpad of a microcontroller. It runs in a fast mode at 100 MHz from 1.62 to 1.98 V and in a low-voltage mode at 25 MHz from 1.40 to 1.98 V, over -40 to 85 C. Both modes use the same netlist and differ only in supply, clock period and the static TRIM code.
 
-The array holds 16 rows of 16 six-transistor cells. A[4:1] selects the row and A[0] one column of each pair through a transmission-gate 2:1 mux, so bit b of every word lives in columns 2b and 2b+1, which share one sense amplifier and one write driver. The mux selects follow the registered A[0] alone and change only when it does. A read develops a small split on the bitlines and data lines, and a clocked latch sense amplifier with PMOS isolation devices resolves it. The sense enable (SAE) comes through an inverter delay chain that starts at the far end of a replica wordline, so the wordline delay is common to the cell and the chain, and the sense window is the chain's tap delay alone. A 3-bit code on TRIM[2:0] selects one of eight taps. A second merge on the same tap ends the read row through the row predecoder shortly after SAE fires, which keeps the bitline swing and the read energy low. A NAND SR latch holds DOUT until the next read.
+The array holds 16 rows of 16 six-transistor cells. A[4:1] selects the row and A[0] one column of each pair through a transmission-gate 2:1 mux, so bit b of every word lives in columns 2b and 2b+1, which share one sense amplifier and one write driver. The mux selects follow the registered A[0] alone and change only when it does. A read develops a small split on the bitlines and data lines, and a clocked latch sense amplifier with PMOS isolation devices resolves it. The sense enable (SAE) comes through an inverter delay chain that starts at the far end of a replica wordline, so the wordline delay is common to the cell and the chain, and the sense window is the chain's tap delay alone. A 3-bit code on TRIM[2:0] selects one of eight taps. A second merge on the same tap ends the read row through the row predecoder shortly after SAE fires, which keeps the bitline swing and the read energy low. Each latch node drives one of a matched pair of inverters, so both carry the same load whatever DOUT holds, and a NOR SR latch behind them holds DOUT until the next read.
 
 The sequencer is synthesisable SystemVerilog. It registers the address, the data and the access type at the rising edge of CLK and times the precharge, wordline, read and write strobes from the two clock edges. Every other block is a hand-written transistor netlist on sky130_fd_pr__nfet_01v8 and pfet_01v8. The column slice (one column, both mux legs, the data-line precharge, the sense amplifier and the write driver) is drawn in Magic from the PDK's device generators and simulated from its capacitance extraction in all eight bits.
 
@@ -193,7 +193,7 @@ What stays on the macro's VDD is the body terminal of the nine slice devices who
 
 Among the groups that the read path outside the slice sets, the column select and seq_io are within their budgets. The sense enable chain is over, because it now holds the row end's second domino merge and its inverter, whose load is the B predecoder's four NOR outputs, and because every stage of both chains switches in every read. The predecoders are over because the B line carries the wider PB pull-ups of the row drivers (3.0 um, which the row end needs) and the ROW_END pull-downs. The replica wordline is over because its predecoder copy stays at half scale: at a quarter it fell 26 ps behind the selected row at ss, -40 C (vasram design failures, section 23). The wordline drivers are over by 0.02 pJ, the wordline itself.
 
-The sense amplifier decides with its isolation devices still on. ISO and SAE both start from the domino node FIRE_N, SAE through one inverter and ISO through a NAND3 with a larger load, so the latch's tail starts while the data lines still feed the latch nodes through the isolation devices, and ISO turns them off a little later. Through that overlap the latch also pulls its low data line down, and the decision falls between the split of the latch nodes and that of the data lines. Turning the isolation devices off ahead of SAE was tried and set aside, because every form of it added 200 to 330 ps to the access at ss, -40 C, 1.62 V, against the 100 ps left under the limit (vasram design failures, section 25). The next table gives the decision point from slice_read (four reads through both mux legs, trim code 0), on the extracted slice and on a generated copy of it in which each latch node carries 4 fF of wire to ground, the latch-node wire that the slice drawn at the column pitch is to have, in place of its extracted 12.2 and 12.4 fF (commit 42a553a). The tail split and the latch split are the data-line split and Q - Q_N when SAE passes 0.5 V, the smallest over the four reads and signed in the direction of the value read, the ratio is the smallest of Q - Q_N over the data-line split of the same read, and the overlap runs from SAE at half the supply to ISO at the supply less 0.45 V, the latest over the reads.
+The sense amplifier decides with its isolation devices still on. ISO and SAE both start from the domino node FIRE_N, SAE through one inverter and ISO through a NAND3 with a larger load, so the latch's tail starts while the data lines still feed the latch nodes through the isolation devices, and ISO turns them off a little later. Through that overlap the latch also pulls its low data line down, and the decision falls between the split of the latch nodes and that of the data lines. Turning the isolation devices off ahead of SAE was tried and set aside, because every form of it added 200 to 330 ps to the access at ss, -40 C, 1.62 V, against the 100 ps left under the limit (vasram design failures, section 25). The next table gives the decision point from slice_read (four reads through both mux legs, trim code 0), on the extracted slice and on a copy of its run folder, edited by a script outside the repository, in which each latch node carries 4 fF of wire to ground, the latch-node wire that the slice drawn at the column pitch is to have, in place of its extracted 12.2 and 12.4 fF (commit 42a553a). The tail split and the latch split are the data-line split and Q - Q_N when SAE passes 0.5 V, the smallest over the four reads and signed in the direction of the value read, the ratio is the smallest of Q - Q_N over the data-line split of the same read, and the overlap runs from SAE at half the supply to ISO at the supply less 0.45 V, the latest over the reads.
 
 | Corner, mode | Tail split (mV) | Latch split (mV) | Ratio (%) | Overlap (ps) | Access (ns) | Same, 4 fF latch wire: tail, latch split (mV), ratio (%), access (ns) |
 |---|---|---|---|---|---|---|

@@ -108,7 +108,7 @@ PRE_N, WL_EN and WR_EN each reach one inverter of the timing block, so seq_io fi
 
 ## 25. Isolation devices turned off ahead of SAE cost the access
 
-The latch decides while the isolation devices are still on, so the first choice was to turn them off before the tail starts: SAE became NOR(FIRE_N, ISO_N), with ISO_N an inverter on ISO at the far end of its track, so that SAE could rise only once ISO had turned the isolation devices off, and fell on FIRE_N alone. The candidates below ran slice_read on the extracted slice (fast mode unless named), and the latch-node figures also on a generated copy in which each latch node carries 4 fF of wire to ground in place of its extracted 12.2 and 12.4 fF. None was kept.
+The latch decides while the isolation devices are still on, so the first choice was to turn them off before the tail starts: SAE became NOR(FIRE_N, ISO_N), with ISO_N an inverter on ISO at the far end of its track, so that SAE could rise only once ISO had turned the isolation devices off, and fell on FIRE_N alone. The candidates below ran slice_read on the extracted slice (fast mode unless named), and the latch-node figures also on copies of their run folders, edited by a script outside the repository, in which each latch node carries 4 fF of wire to ground in place of its extracted 12.2 and 12.4 fF, and the forced offset in the same copies with a series source at the gate of the latch pair that pulls Q_N down. None was kept.
 
 | Candidate | Access at ss, -40 C, 1.62 V (ns) | Access at ss, 1.40 V (ns) | ISO off ahead of SAE at tt (ps) | Q - Q_N over DL - DLB at the tail's start, tt, 4 fF | Forced offset held at ff, 4 fF |
 |---|---|---|---|---|---|
