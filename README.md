@@ -176,11 +176,12 @@ Outside CI, with `JOBS` ngspice runs at once (default 2):
 
 | Command | What it does |
 |---|---|
-| `signoff sim signoff/vasram.toml slice_read --corner tt [--at trim=3] [--at lv=1]` | the slice read bench on the extracted slice: a 0 and a 1 through each mux leg, with the macro's periphery, trim code 0 unless given, fast mode unless lv=1; prints split_mv and each read's split, sae_ns, access_ns, read_errors (about 20 s at tt) |
+| `signoff sim signoff/vasram.toml slice_read --corner tt [--at trim=3] [--at lv=1]` | the slice read bench on the extracted slice: a 0 and a 1 through each mux leg, with the macro's periphery, trim code 0 unless given, fast mode unless lv=1; prints split_mv and each read's split, sae_ns, access_ns, read_errors, the splits of the reads of 0 and of 1, the data-line and latch-node splits when SAE passes 0.5 V with their ratio, and iso_lag_ps (about 20 s at tt) |
 | `make step-check` | the 11-cycle cut of each pattern bench at tt, ss (-40 C) and ff with its tolerance windows, against the same cut at the tight tolerances throughout with bypass off and a 10 ps maximum step (benches/step_check.py); every printed figure must lie within 1% of its base, table in build/step_check.md (about an hour with JOBS=2) |
 | `make trim-sweep` | slice_read over the eight TRIM codes at ss, -40 C and 85 C, at 1.62 V (10 ns period) and 1.40 V (40 ns period), and at tt, 1.80 V; table and fit in build/trim_sweep.md, of which doc/trim_sweep.md is the committed run (10 min on 2 cores) |
 | `make crossings` | each block's shortest bench (snm, offset, trim_step, slice_read, standby, and the 11-cycle cut of each pattern bench) once at each corner crossing, and the slice's benches at the wiring crossings, by benches/crossings.py; figures in build/crossings.md, of which doc/crossings.md is the committed run (about 17 min with JOBS=6 for the corner crossings, 22 min with JOBS=2 for the wiring crossings). `CROSSING_BENCHES`, `SHORT_PATTERNS` and `CROSSINGS` narrow the run |
 | `make energy` | the 11-cycle cut of pattern_fast at tt, 1.80 V, 27 C, on the extracted slice, with each block group on its own supply source in a generated copy of the netlist (benches/energy.tcl, run by signoff as a command bench of a generated configuration); prints the read energy of each group beside the run's energy_pj and writes the table to build/energy/energy.md (about 2 min 20 s of CPU, one ngspice run) |
+| `make margin` | the read-margin bench's bisection (benches/read_margin.tcl): slice_read on the extracted slice with an offset forced at the gate of the latch pair that pulls Q_N down, raised until a read of 0 and, on its own, a read of 1 fails, at tt, ss, ff, sf and fs in both modes; flip points and the drawn systematic offset (half their difference) in build/margin/margin.md (about 20 min with JOBS=8). `MARGIN_CORNERS` narrows the run |
 | `make wiring-scale` | the slice extracted by Magic in the PDK's nominal, maximum and minimum capacitance styles and with its wires widened and narrowed by the PDK's width tolerance, each net against the nominal extraction (layout/wiring_scale.py, $PYTHON_EXE), in build/wiring_scale |
 
 The deliberate test bugs of the design review run one at a time, outside CI, with `tests/run_patch.sh PATCH BENCH CORNER`.
@@ -315,7 +316,7 @@ signoff/pending lists every row not yet met with its figure, and under keys with
 | rtl/ | sequencer and its co-simulation wrapper |
 | model/ | the timed real-number model of the macro |
 | flow/ | the sequencer's stock OpenROAD flow: script, settings, constraints and timing |
-| benches/ | ngspice decks, the pattern generator and the pattern measurement, the reset bench's co-simulation top and its bridges, the trim search, the model bench (benches/model/), the sequencer's testbenches and the datasheet plots |
+| benches/ | ngspice decks, the pattern generator and the pattern measurement, the reset bench's co-simulation top and its bridges, the trim search, the read-margin bench, the model bench (benches/model/), the sequencer's testbenches and the datasheet plots |
 | signoff/ | configuration, the copy of the locked limits, and the pending list |
 | tests/ | tests of the pattern measurement, the energy by block group, the reset bench's generator, the trim search, the model's parameter reader and the model bench's parsing, their cases, and the deliberate test bugs: tests/patches holds the run-once patches of the design review with their runner, tests/faults the planted faults that the sign-off applies (an open bitline in the layout, signoff/slice.toml; the sense-enable domino foot tied on, TRIM1 and TRIM0 swapped in the sense-enable chain, and the sequencer's strobe-ending flops on the rising edge, signoff/vasram.toml) |
 | doc/ | the datasheet with its plots, design review table, design failures, the committed runs of the trim sweep and the crossings, and the picture of the slice's layout |
