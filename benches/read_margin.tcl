@@ -47,38 +47,11 @@ namespace eval margin {
            "wl_driver"}
 }
 
-proc margin::readText {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc margin::writeText {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# Lines with their continuations joined; comments and blank lines kept.
-proc margin::logicalLines {text} {
-    set lines {}
-    set last -1
-    foreach line [split $text \n] {
-        if {[regexp {^\+(.*)$} $line -> rest]} {
-            if {$last < 0} {
-                error "continuation line '$line' with nothing to continue"
-            }
-            lset lines $last "[lindex $lines $last] [string trim $rest]"
-            continue
-        }
-        lappend lines $line
-        if {![regexp {^\s*(\*|$)} $line]} {
-            set last [expr {[llength $lines] - 1}]
-        }
-    }
-    return $lines
-}
+# the file and netlist-line helpers of energy.tcl and gen_pattern.tcl
+source [file join $margin::here energy.tcl]
+interp alias {} margin::readText     {} gen::readText
+interp alias {} margin::writeText    {} gen::writeText
+interp alias {} margin::logicalLines {} energy::logicalLines
 
 proc margin::tokens {line} {
     return [regexp -all -inline {\S+} $line]
