@@ -5,7 +5,7 @@ vasram design review
 1. Findings
 ===========
 
-The plan of the macro was reviewed against the specification before any circuit existed, and the findings R1 to R9 were folded into it. A second reading added the case C1, and a second round on the first cut's netlists and waveforms gave R10 to R18. R19 is the routed sequencer's delay, which changed the plan, and a review of that revision (with the model, trim search and flow) gave R20 to R27. The review of the revision after the drawn slice gave R28 to R40, all of which the table holds. The table below gives, for each finding, the case that fails, its severity, the fix that the design carries, the run or test that covers it, and its state. Unless a row names another run, its figures come from the sign-off run of section 2, in which the column slice is simulated from its extraction in all eight bits and every other block from its schematic.
+The plan of the macro was reviewed against the specification before any circuit existed, and the findings R1 to R9 were folded into it. A second reading added the case C1, and a second round on the first cut's netlists and waveforms gave R10 to R18. R19 is the routed sequencer's delay, which changed the plan, and a review of that revision (with the model, trim search and flow) gave R20 to R27. The review of the revision after the drawn slice gave R28 to R40, and the review of the rebuilt read path gave R41 to R49, all of which the table holds. R42 and R44 are met only by the slice drawn at the column pitch, and R43 by a chain that holds its stages past the selected tap, neither of which is built yet. The table below gives, for each finding, the case that fails, its severity, the fix that the design carries, the run or test that covers it, and its state. Unless a row names another run, its figures come from the sign-off run of section 2, in which the column slice is simulated from its extraction in all eight bits and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -264,6 +264,60 @@ The plan of the macro was reviewed against the specification before any circuit 
      - The 30-sample mismatch run stays on the schematic sense amplifier with the output latch as its load, and a nominal bench judges the drawn one (R32).
      - the whole sign-off's core minutes on a clean clone
      - open until the slice is redrawn: the nominal bench is not built, and the core minutes of this revision are not measured (R14 holds the last figure)
+   * - R41
+     - The latch decides while its isolation devices are still on, on 14 to 43 mV of latch-node split at ff against 81 to 126 mV on the data lines, and no row measures what a read tolerates; a forced 60 mV flips a read of 1 at ff.
+     - high
+     - The decision point is a defined overlap: ISO and SAE both start from FIRE_N, and the data lines feed the latch for @@LAG@@ after SAE crosses half the supply. Isolation off ahead of SAE added 200 to 330 ps to the access at ss, 1.62 V (vasram design failures, section 25). The pattern benches and slice_read print the data-line and latch-node splits when SAE passes 0.5 V, with their ratio, and the read-margin bench forces 70 mV against every read.
+     - read_margin (rows read_margin_wrong_fast, read_margin_late_fast, read_margin_wrong_lv, read_margin_late_lv) at every corner in both modes; ``make margin``
+     - open: @@R41STATE@@
+   * - R42
+     - PRE_N's release leaves the complement side 13 to 28 mV above the true side before the row opens.
+     - high
+     - Couplings to the two sides of each pair within 5% on the slice drawn at the column pitch.
+     - split_0_mv and split_1_mv of the pattern benches and slice_read; ``make margin``'s systematic offset
+     - open: the channel-routed slice gives @@SPLIT01@@, and ``make margin`` puts the drawn systematic offset at @@SYS@@ against 5 mV
+   * - R43
+     - The sense-enable chain switches every stage in every read.
+     - medium
+     - Stages past the selected tap held still.
+     - ``make energy``'s sense-enable lines; trim_step's rows and model_window_step
+     - open: not built; the chain takes @@CHAIN@@ pJ a read at tt
+   * - R44
+     - Q and Q_N couple 2.09 fF to each other and DL and DLB 1.58 fF.
+     - low
+     - The mirrored slice at the column pitch keeps the pairs apart.
+     - ``make layout``'s couplings
+     - open: the slice is not redrawn
+   * - R45
+     - The output latch loads Q and Q_N unequally and with the value it holds (+6.1 and -20.8 mV on the schematic).
+     - high
+     - Each latch node drives one of two identical inverters into a NOR SR latch, so both carry 1.68 um of gate whatever DOUT holds (vasram design failures, section 26).
+     - offset with DOUT held low and held high (``signoff sim ... offset --samples 0 --at dout_held=0`` and ``=1``) at tt (1.40, 1.80 and 1.98 V), ss and ff
+     - met: -0.07 mV with DOUT held low and with DOUT held high at tt, ss and ff (offset bench, commit 26a5ca5, whose drivers follow the macro's FIRE_N, SAE and ISO); the bench before that change gave -0.07 and +0.07 mV at tt at 1.40, 1.80 and 1.98 V, at ss and at ff
+   * - R46
+     - Making ISO lead SAE costs about 0.22 pJ a read, nearly the whole margin under the limit.
+     - high
+     - ISO keeps its 4 um pull-up, since the isolation devices turn off after SAE. ``make energy`` gives the ISO driver and the FIRE_N merge with the SAE driver lines of their own, with budgets of 0.20 and 0.25 pJ inside the 3.76 pJ total.
+     - ``make energy`` (commit 1b8e0fc, the netlists of the CI run)
+     - open: the ISO driver takes 0.233 pJ and the FIRE_N merge with the SAE driver 0.379 pJ at tt (budget_energy_groups)
+   * - R47
+     - Holding SAE back until ISO is off costs about 155 ps of the 202 ps left at ss, and a delay in SAE's path turns sae_release negative.
+     - medium
+     - SAE is not held back. Gating its rise on ISO at the far end of its track, with its fall on FIRE_N, cost 200 to 330 ps at ss, 1.62 V, -40 C on slice_read (vasram design failures, section 25).
+     - access_fast and sae_release
+     - met: access @@ACC@@ ns at ss, -40 C, sae_release @@REL@@ ns at ss, 1.40 V
+   * - R48
+     - A read-margin row that counts errors passes with a swapped sign or a half-size source, and counts a late read as right.
+     - medium
+     - The bench's netlist edit fails unless it moves exactly the two unit devices whose gate is Q and whose other channel terminal is Q_N. Every run checks that the gate sits the forced value from Q at every SAE and that PRE_N is low at each change of sign. At tt a control run in each mode forces twice its own split and must read wrong. Late reads (DOUT within neither rail's 10% at the end of the high phase) are counted apart. The forced value is six times the offset run's worst sigma (10.19 mV) rounded up to 10 mV, 70 mV.
+     - read_margin_control_fast, read_margin_control_lv and read_margin_forced; tests/read_margin.test
+     - met: @@CONTROL@@
+   * - R49
+     - Twenty more slice_read runs take the sign-off over 180 core minutes in both of the developers' runs.
+     - high
+     - One run a corner and mode with the source changing sign before each read, two control runs at tt, about 4.3 core minutes in all. The trim search simulates code by code and stops at the first code that meets 130 mV at both temperatures (56 s against 8 min 38 s at ss).
+     - the whole sign-off's core minutes on a clean clone
+     - @@CISTATE@@
 
 2. Runs
 =======

@@ -168,30 +168,32 @@ The pattern benches give the following figures at each corner, fast mode from th
 | sf, 1.62 / 1.40 V, -40 C | 214.9 | 4.514 | 3.87 | 36.9 | 181.0 | 7.781 | 2.94 | 53.2 |
 | fs, 1.62 / 1.40 V, 85 C | 135.8 | 4.346 | 3.91 | 23.3 | 139.7 | 6.796 | 2.90 | 0.3 |
 
-The read energy divides among the blocks as the next table gives. In a generated copy of the netlist each block group has its own supply source at 1.80 V, and the 11-cycle cut of pattern_fast (five timed reads, trim code 0, with its tolerance windows) ran at tt, 27 C, on the extracted slice (`make energy`, commit 426356a). Each figure is the group's supply energy over the timed reads' cycles, from one rising clock edge to the next, divided by the number of timed reads, which is how energy_pj is taken. The groups inside the slice are told apart by the terminals of its extracted devices. The budget of each group adds up to 3.76 pJ, 7% under the limit, and the groups inside the slice and the timing block, whose loads are mostly the slice's PRE_N and ISO wiring, are to meet theirs with the slice drawn at the column pitch.
+The read energy divides among the blocks as the next table gives. In a generated copy of the netlist each block group has its own supply source at 1.80 V, and the 11-cycle cut of pattern_fast (five timed reads, trim code 0, with its tolerance windows) ran at tt, 27 C, on the extracted slice (`make energy`, commit 1b8e0fc, whose netlists are those of the CI run of section 6). Each figure is the group's supply energy over the timed reads' cycles, from one rising clock edge to the next, divided by the number of timed reads, which is how energy_pj is taken. The groups inside the slice are told apart by the terminals of its extracted devices, and the ISO driver and the FIRE_N merge with the SAE driver by their device names inside the timing block and the sense-enable chain. The budgets add up to 3.76 pJ, 7% under the limit. The ISO driver's budget and the FIRE_N merge's with the SAE driver are taken out of the timing block's 0.75 pJ and the sense enable chain's 0.55 pJ, and the groups inside the slice and the timing block, whose loads are mostly the slice's PRE_N and ISO wiring, are to meet theirs with the slice drawn at the column pitch.
 
 | Block group | Instances or devices | Energy (pJ a read) | Budget (pJ) |
 |---|---|---|---|
-| timing (PRE_N, row enable, ISO) | XTIM | 1.103 | 0.75 |
-| sense enable chain, with the row end (END_N, ROW_END) | XSAE | 0.893 | 0.55 |
-| sense amplifier with its latch-node precharge | slice | 0.690 | 0.47 |
-| output latch and driver, with the 20 fF DOUT load | XOUT | 0.517 | 0.45 |
-| column precharge, both columns of each bit | slice, XNEXT.XPRE | 0.365 | 0.40 |
+| timing: PRE_N, row enable, write enable, precharge interlock | XTIM but the ISO driver | 0.870 | 0.55 |
+| ISO driver | XTIM: XI1A to XI1F, XH1A to XH1D | 0.233 | 0.20 |
+| sense enable chain, with the row end (END_N, ROW_END) and SAE_N | XSAE but the FIRE_N merge and SAE driver | 0.515 | 0.30 |
+| FIRE_N merge, its keeper and FIRE inverter, and the SAE driver | XSAE: XPRE, XKEEP, XFOOT, XL0S to XL7T, XDN, XDP, XFN, XFP | 0.379 | 0.25 |
+| sense amplifier with its latch-node precharge | slice | 0.700 | 0.47 |
+| output latch and driver, with the 20 fF DOUT load | XOUT | 0.658 | 0.45 |
+| column precharge, both columns of each bit | slice, XNEXT.XPRE | 0.372 | 0.40 |
 | wordline drivers | XWL0 to XWL15 | 0.302 | 0.28 |
 | predecoders | XPDA, XPDB | 0.254 | 0.20 |
-| seq_io (VDDS) | XIO | 0.194 | 0.20 |
+| seq_io (VDDS) | XIO | 0.193 | 0.20 |
 | replica wordline | XRWL | 0.180 | 0.10 |
-| data-line precharge | slice | 0.161 | 0.15 |
+| data-line precharge | slice | 0.171 | 0.15 |
 | column select | XCOL | 0.148 | 0.21 |
 | write driver | slice | 0.000 | |
 | bitcells and mux legs | slice, XNEXT.XC0 to XC15 | 0.000 | |
-| sum of the groups | | 4.806 | 3.76 |
+| sum of the groups | | 4.974 | 3.76 |
 | left on VDD | | 0.000 | |
-| energy_pj of the same run | | 4.806 | |
+| energy_pj of the same run | | 4.974 | |
 
-What stays on the macro's VDD is the body terminal of the nine slice devices whose drain, gate and source are all off VDD (mux legs, isolation devices and equalizers), the 70 extracted capacitors of the slice to VDD and the bench's TRIM ties, 0.1 fJ a read in all. The same command on the read path before its revision (commit f1a2eba, trim code 2, no tolerance windows) gave 5.468 pJ: timing 1.168, sense enable chain 0.870, sense amplifier 0.704, column precharge 0.532, output latch 0.517, column select 0.417, wordline drivers 0.304, replica wordline 0.259, data-line precharge 0.257, seq_io 0.249 and predecoders 0.191 pJ.
+What stays on the macro's VDD is the body terminal of the nine slice devices whose drain, gate and source are all off VDD (mux legs, isolation devices and equalizers), the 70 extracted capacitors of the slice to VDD and the bench's TRIM ties, 0.1 fJ a read in all. The same command on the read path before the output latch's matched buffers (commit 426356a) gave 4.806 pJ, with the output latch at 0.517 pJ and the timing block and the sense enable chain, then one line each, at 1.103 and 0.893 pJ. The matched buffers cost 0.14 pJ a read, because each inverter's output swings in every read, and the rest of the rise is the latch nodes' larger gate load (1.68 um each against 1.05 and 0.84 um).
 
-Among the groups that the read path outside the slice sets, the column select and seq_io are within their budgets. The sense enable chain is over, because it now holds the row end's second domino merge and its inverter, whose load is the B predecoder's four NOR outputs, and because every stage of both chains switches in every read. The predecoders are over because the B line carries the wider PB pull-ups of the row drivers (3.0 um, which the row end needs) and the ROW_END pull-downs. The replica wordline is over because its predecoder copy stays at half scale: at a quarter it fell 26 ps behind the selected row at ss, -40 C (vasram design failures, section 23). The wordline drivers are over by 0.02 pJ, the wordline itself.
+Among the groups that the read path outside the slice sets, the column select and seq_io are within their budgets. The sense enable chain is over, because it now holds the row end's second domino merge and its inverter, whose load is the B predecoder's four NOR outputs, and because every stage of both chains switches in every read. The predecoders are over because the B line carries the wider PB pull-ups of the row drivers (3.0 um, which the row end needs) and the ROW_END pull-downs. The replica wordline is over because its predecoder copy stays at half scale: at a quarter it fell 26 ps behind the selected row at ss, -40 C (vasram design failures, section 23). The wordline drivers are over by 0.02 pJ, the wordline itself. The ISO driver and the FIRE_N merge with the SAE driver are over too: ISO carries the sixteen isolation gates and the slice's ISO track across 17.46 um of each bit, and SAE the eight 2 um latch tails and its own track, and both tracks shrink with the slice drawn at the column pitch. The output latch is over by the matched buffers' swing.
 
 The sense amplifier decides with its isolation devices still on. ISO and SAE both start from the domino node FIRE_N, SAE through one inverter and ISO through a NAND3 with a larger load, so the latch's tail starts while the data lines still feed the latch nodes through the isolation devices, and ISO turns them off a little later. Through that overlap the latch also pulls its low data line down, and the decision falls between the split of the latch nodes and that of the data lines. Turning the isolation devices off ahead of SAE was tried and set aside, because every form of it added 200 to 330 ps to the access at ss, -40 C, 1.62 V, against the 100 ps left under the limit (vasram design failures, section 25). The next table gives the decision point from slice_read (four reads through both mux legs, trim code 0), on the extracted slice and on a copy of its run folder, edited by a script outside the repository, in which each latch node carries 4 fF of wire to ground, the latch-node wire that the slice drawn at the column pitch is to have, in place of its extracted 12.2 and 12.4 fF (commit 42a553a). The tail split and the latch split are the data-line split and Q - Q_N when SAE passes 0.5 V, the smallest over the four reads and signed in the direction of the value read, the ratio is the smallest of Q - Q_N over the data-line split of the same read, and the overlap runs from SAE at half the supply to ISO at the supply less 0.45 V, the latest over the reads.
 
@@ -203,7 +205,30 @@ The sense amplifier decides with its isolation devices still on. ISO and SAE bot
 | ff, 85 C, 1.98 V, fast | 69.8 | 3.8 | 5.5 | 72.1 | 3.443 | 83.1, 36.4, 43.8, 3.403 |
 | ff, 85 C, 1.98 V, low-voltage | 68.1 | 2.9 | 4.3 | 72.3 | 5.047 | 82.8, 36.9, 44.6, 5.003 |
 
-The smallest latch split is always a read of 1 through mux leg 1, whose data lines the channel-routed slice unbalances before the row opens (its PRE_N and SAE couple more to DLB and Q_N than to DL and Q), and at ff it leaves 3 to 4 mV on the latch nodes. With the latch nodes' wire at 4 fF and balanced, the same read keeps 36 mV at ff. The read margin (section 6.1 below) measures what each read tolerates. sae_release, the time by which SAE falls before the replica wordline at the end of a read, is unchanged by the choice, because SAE still falls on FIRE_N alone.
+The smallest latch split is always a read of 1 through mux leg 1, whose data lines the channel-routed slice unbalances before the row opens (its PRE_N and SAE couple more to DLB and Q_N than to DL and Q), and at ff it leaves 3 to 4 mV on the latch nodes. With the latch nodes' wire at 4 fF and balanced, the same read keeps 36 mV at ff. The read margin, below, measures what each read tolerates. sae_release, the time by which SAE falls before the replica wordline at the end of a read, is unchanged by the choice, because SAE still falls on FIRE_N alone.
+
+The read margin is the offset that a read tolerates. The read-margin bench (read_margin, benches/read_margin.tcl) runs slice_read on the extracted slice with a source in series with the gate of the latch pair that pulls Q_N down, in a copy of the netlist that the bench makes for the run, and forces 70 mV against the value read in each of the four reads (six times the offset run's worst sigma of 10.19 mV, rounded up to 10 mV). The source changes sign in the precharge before each read. A read whose DOUT ends the high phase within 10% of the wrong rail is wrong, and one within neither rail's 10% is late. At tt, a control run in each mode forces twice its own split and must read wrong, which shows that the source acts, opposes the read and has its full size. The sign-off gave these figures (@@RMRUN@@).
+
+| Corner | Fast mode: wrong, late reads | Low-voltage mode: wrong, late reads |
+|---|---|---|
+@@RMTABLE@@
+
+The read that fails is the read of 1 through mux leg 1 at every corner. `make margin` raises the forced offset against the reads of 0 and, on its own, against the reads of 1, until the weaker read of that value fails, within 2.5 mV, at every corner in both modes (commit db9552c, the netlists of the CI run of section 6). Half the difference of the two flip points is the drawn systematic offset, which also holds the data lines' own imbalance between reads of 0 and of 1.
+
+| Corner | Mode, supply | Reads of 0 fail at (mV) | Reads of 1 fail at (mV) | Systematic offset (mV) |
+|---|---|---|---|---|
+| tt | fast, 1.80 V | 170.0 | 47.5 | +61.2 |
+| tt | low-voltage, 1.80 V | 175.0 | 50.0 | +62.5 |
+| ss, -40 C | fast, 1.62 V | 197.5 | 67.5 | +65.0 |
+| ss, -40 C | low-voltage, 1.40 V | 177.5 | 75.0 | +51.2 |
+| ff, 85 C | fast, 1.98 V | 152.5 | 27.5 | +62.5 |
+| ff, 85 C | low-voltage, 1.98 V | 155.0 | 27.5 | +63.8 |
+| sf, -40 C | fast, 1.62 V | 162.5 | 47.5 | +57.5 |
+| sf, -40 C | low-voltage, 1.40 V | 142.5 | 42.5 | +50.0 |
+| fs, 85 C | fast, 1.62 V | 162.5 | 52.5 | +55.0 |
+| fs, 85 C | low-voltage, 1.40 V | 155.0 | 60.0 | +47.5 |
+
+The channel-routed slice leans 47.5 to 65.0 mV toward reads of 0, against the 5 mV that the drawn offset is allowed, so a read of 1 through mux leg 1 tolerates only 27.5 to 75.0 mV. The lean comes from the slice's routing: before the row opens, the release of PRE_N leaves DLB and Q_N above DL and Q, and SAE couples 0.88 fF to Q_N against 0.25 fF to Q (vasram architecture, section 13.2). The read-margin rows stand open on the present slice, and the slice drawn at the column pitch, mirrored about the pair's centre line, is to meet them.
 
 ![Read access against corner](access_corners.png)
 
@@ -211,16 +236,16 @@ The smallest latch split is always a read of 1 through mux leg 1, whose data lin
 
 ## 7. Trim codes
 
-TRIM[2:0] selects the tap of the sense-enable chain and so the sense window. The code of each mode is the lowest that gives at least 130 mV of split on both mux legs of the extracted slice at ss, at -40 C and at 85 C, so that every corner keeps at least 100 mV. The trim search (benches/trim_search.py) runs slice_read over the eight codes at ss in both modes and picks the code from the table of splits. The table below is that search's output in the run of section 6, in mV, the smallest of the four reads of each code.
+TRIM[2:0] selects the tap of the sense-enable chain and so the sense window. The code of each mode is the lowest that gives at least 130 mV of split on both mux legs of the extracted slice at ss, at -40 C and at 85 C, so that every corner keeps at least 100 mV. The trim search (benches/trim_search.py) runs slice_read at ss in both modes, code by code from code 0, and stops at the first code that meets the target at both temperatures, since the sense window grows with every code (model_window_step). The table below is that search's output in the run of section 6, in mV, the smallest of the four reads of the code.
 
-| Mode, supply | Temperature | Code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
-|---|---|---|---|---|---|---|---|---|---|
-| fast, 1.62 V | -40 C | 227.6 | 252.8 | 283.3 | 300.7 | 328.2 | 358.9 | 396.8 | 466.8 |
-| fast, 1.62 V | 85 C | 141.0 | 163.9 | 202.1 | 220.9 | 260.0 | 280.2 | 307.8 | 331.6 |
-| low-voltage, 1.40 V | -40 C | 194.3 | 208.0 | 233.5 | 268.5 | 358.5 | 427.7 | 502.9 | 580.5 |
-| low-voltage, 1.40 V | 85 C | 147.5 | 171.1 | 206.6 | 224.5 | 259.8 | 275.5 | 299.1 | 312.3 |
+| Mode, supply | Temperature | Code 0 |
+|---|---|---|
+| fast, 1.62 V | -40 C | @@TS_FC@@ |
+| fast, 1.62 V | 85 C | @@TS_FH@@ |
+| low-voltage, 1.40 V | -40 C | @@TS_LC@@ |
+| low-voltage, 1.40 V | 85 C | @@TS_LH@@ |
 
-Both modes take code 0, and the pattern benches tie their TRIM pins to it through 10 kohm. The hot end sets the code in both modes. At code 0 the fast mode keeps 11.0 mV and the low-voltage mode 17.5 mV above the target at 85 C. The split at ff, 85 C, where the code is not searched, is the smallest of the macro (123.0 mV in pattern_fast, 109.3 mV in slice_read).
+Both modes take code 0, and the pattern benches tie their TRIM pins to it through 10 kohm. The hot end sets the code in both modes. The split at ff, 85 C, where the code is not searched, is the smallest of the macro (@@FFSPLIT@@). The split over all eight codes comes from `make trim-sweep` outside CI (TRIM sweep of slice_read), and the plot below from the trim search of the CI run of commit cbf22bf, on the same read path with the output latch before its matched buffers, when the search still simulated every code.
 
 ![Split against trim code at ss](split_trim.png)
 
