@@ -24,7 +24,13 @@ Slice read through both mux legs
 * wrong at the end of each cycle's high phase. sae_ns and access_ns are the
 * latest SAE (half supply) and DOUT (half supply, 20 fF) of the four reads,
 * from the clock's rise; the clock itself is not simulated, so both leave
-* out the clock receiver's own delay, which t_seq stands in for.
+* out the clock receiver's own delay, which t_seq stands in for. The
+* latch nodes are judged as the tail starts, when SAE passes 0.5 V:
+* tail_split_mv and latch_split_mv are the data-line split and Q - Q_N
+* then, signed like split_mv, and latch_ratio_pct the smallest ratio of
+* the two. iso_lag_ps runs from SAE at half the supply to ISO at the
+* supply less 0.45 V, the time through which the data lines still feed
+* the latch.
 *
 * The sequencer is not simulated: its registered outputs are ideal edges
 * of 100 ps (the bridges' edge) at each clock edge plus t_seq (the d_cosim

@@ -267,21 +267,21 @@ The plan of the macro was reviewed against the specification before any circuit 
    * - R41
      - The latch decides while its isolation devices are still on, on 14 to 43 mV of latch-node split at ff against 81 to 126 mV on the data lines, and no row measures what a read tolerates; a forced 60 mV flips a read of 1 at ff.
      - high
-     - The decision point is a defined overlap: ISO and SAE both start from FIRE_N, and the data lines feed the latch for @@LAG@@ after SAE crosses half the supply. Isolation off ahead of SAE added 200 to 330 ps to the access at ss, 1.62 V (vasram design failures, section 25). The pattern benches and slice_read print the data-line and latch-node splits when SAE passes 0.5 V, with their ratio, and the read-margin bench forces 70 mV against every read.
+     - The decision point is a defined overlap: ISO and SAE both start from FIRE_N, and the data lines feed the latch for 72 to 145 ps (slice_read's iso_lag_ps, from ff to ss at 1.40 V) after SAE crosses half the supply. Isolation off ahead of SAE added 200 to 330 ps to the access at ss, 1.62 V (vasram design failures, section 25). The pattern benches and slice_read print the data-line and latch-node splits when SAE passes 0.5 V, with their ratio, and the read-margin bench forces 70 mV against every read.
      - read_margin (rows read_margin_wrong_fast, read_margin_late_fast, read_margin_wrong_lv, read_margin_late_lv) at every corner in both modes; ``make margin``
-     - open: @@R41STATE@@
+     - open: with 70 mV forced, the read of 1 through mux leg 1 reads wrong at tt, ff, sf and fs in both modes and late at ss in fast mode on the channel-routed slice, which leans 47.5 to 65.0 mV toward reads of 0 (``make margin``); the slice drawn at the column pitch is to meet the rows
    * - R42
      - PRE_N's release leaves the complement side 13 to 28 mV above the true side before the row opens.
      - high
      - Couplings to the two sides of each pair within 5% on the slice drawn at the column pitch.
      - split_0_mv and split_1_mv of the pattern benches and slice_read; ``make margin``'s systematic offset
-     - open: the channel-routed slice gives @@SPLIT01@@, and ``make margin`` puts the drawn systematic offset at @@SYS@@ against 5 mV
+     - open: the channel-routed slice gives split_0 195.4 mV against split_1 122.4 mV at ff (pattern_fast), and ``make margin`` puts the drawn systematic offset at +47.5 to +65.0 mV against 5 mV
    * - R43
      - The sense-enable chain switches every stage in every read.
      - medium
      - Stages past the selected tap held still.
      - ``make energy``'s sense-enable lines; trim_step's rows and model_window_step
-     - open: not built; the chain takes @@CHAIN@@ pJ a read at tt
+     - open: not built; the chain takes 0.894 (0.515 in the chains, tap select, row end and SAE_N, 0.379 in the FIRE_N merge and SAE driver, ``make energy`` at commit 1b8e0fc) pJ a read at tt
    * - R44
      - Q and Q_N couple 2.09 fF to each other and DL and DLB 1.58 fF.
      - low
@@ -305,13 +305,13 @@ The plan of the macro was reviewed against the specification before any circuit 
      - medium
      - SAE is not held back. Gating its rise on ISO at the far end of its track, with its fall on FIRE_N, cost 200 to 330 ps at ss, 1.62 V, -40 C on slice_read (vasram design failures, section 25).
      - access_fast and sae_release
-     - met: access @@ACC@@ ns at ss, -40 C, sae_release @@REL@@ ns at ss, 1.40 V
+     - met: access 4.702 ns at ss, -40 C, sae_release 0.109 ns at ss, 1.40 V
    * - R48
      - A read-margin row that counts errors passes with a swapped sign or a half-size source, and counts a late read as right.
      - medium
      - The bench's netlist edit fails unless it moves exactly the two unit devices whose gate is Q and whose other channel terminal is Q_N. Every run checks that the gate sits the forced value from Q at every SAE and that PRE_N is low at each change of sign. At tt a control run in each mode forces twice its own split and must read wrong. Late reads (DOUT within neither rail's 10% at the end of the high phase) are counted apart. The forced value is six times the offset run's worst sigma (10.19 mV) rounded up to 10 mV, 70 mV.
      - read_margin_control_fast, read_margin_control_lv and read_margin_forced; tests/read_margin.test
-     - met: @@CONTROL@@
+     - met: each control run at tt read all four reads wrong, and the forced value stands at 70 mV at every corner
    * - R49
      - Twenty more slice_read runs take the sign-off over 180 core minutes in both of the developers' runs.
      - high
@@ -323,5 +323,7 @@ The plan of the macro was reviewed against the specification before any circuit 
 =======
 
 The run-once patches are kept in tests/patches/, each beginning with lines that say it is a deliberate test bug. tests/run_patch.sh copies the committed tree to a temporary folder, applies the patch there, redraws the slice and runs one bench with ``signoff sim``; the product itself is never patched. The R2 and R6 runs were made after the read-path repair, on the extracted slice, with ``--corner tt`` and ``--corner sf``; their second run at 85 C was stopped unfinished and is not counted. The corner figures come from one ``signoff run signoff/vasram.toml`` of this revision, and slice_split from one ``signoff run signoff/slice.toml``. The R33 patch, tests/patches/reset_ungated.patch, ran once with ``tests/run_patch.sh tests/patches/reset_ungated.patch reset ss`` (1.62 V, -40 C, extracted slice); the figures of R33, R34 and R39 come from ``signoff sim`` of the reset bench at each corner, of the flow and of the sequencer bench on the gated sequencer.
+
+The figures of R41 to R49 come from the CI run of @@CICOMMIT@@, unless a row names ``make energy`` (commit 1b8e0fc) or ``make margin`` (commit db9552c), both on the netlists of that run. The candidates that turned the isolation devices off ahead of SAE ran slice_read on copies of run folders and are not in the repository (vasram design failures, section 25).
 
 The cut in R28 to R30, R36 and R37 is the 11-cycle cut of pattern_fast (``gen_pattern.tcl fast -short``, five timed reads) in fast mode, with the column slice from its extraction and every other block from its schematic. It ran on commit 152056d before the read-path revision, and ``make energy`` gives the energy of each block group on the same cut at tt, 1.80 V, 27 C (commit 426356a after the revision, trim code 0). The other figures of these rows come from the CI run of cbf22bf.

@@ -42,22 +42,22 @@ The column select decodes SEL0/SEL0_N and SEL1/SEL1_N from A_Q[0] alone, with no
 
 ## 2. Results
 
-The table gives, for each row of the specification and each of the project's own rows, the worst figure over the corners that the row names. doc/datasheet.md holds the same results as a datasheet. Every figure comes from one run of `.ci/run` on a clean clone of commit cbf22bf (section 4), in which the column slice of all eight bits is simulated from its extraction (build/layout/slice.gds, capacitance only) and every other block from its schematic, with trim code 0 in both modes and the sequencer co-simulated with an output delay of 2.2 ns in fast mode and 3.8 ns in the low-voltage mode. signoff's own table calls the transistor rows met or missed "on the schematic", because every block but the slice is one; the slice subcircuit in each run's cells.spice is the extraction. By bench: pattern_fast, pattern_lv, reset and standby hold the whole macro, trim_search the slice with its periphery, and model both (its read-path deck and the 11-cycle cut of pattern_fast), so all of them simulate the extracted slice; offset (the sense amplifier alone), snm (the bitcell alone), trim_step (the timing chain and sae_delay) and bridges (the co-simulation bridges) hold no slice and run on the schematic; sequencer runs in Icarus around the timed model, and flow on the routed sequencer; slice_split runs slice_read on the extracted slice in signoff/slice.toml. The pending list (section 5) holds every limit not met yet.
+The table gives, for each row of the specification and each of the project's own rows, the worst figure over the corners that the row names. doc/datasheet.md holds the same results as a datasheet. Every figure comes from one run of `.ci/run` on a clean clone of commit @@CICOMMIT@@ (section 4), in which the column slice of all eight bits is simulated from its extraction (build/layout/slice.gds, capacitance only) and every other block from its schematic, with trim code 0 in both modes and the sequencer co-simulated with an output delay of 2.2 ns in fast mode and 3.8 ns in the low-voltage mode. signoff's own table calls the transistor rows met or missed "on the schematic", because every block but the slice is one; the slice subcircuit in each run's cells.spice is the extraction. By bench: pattern_fast, pattern_lv, reset and standby hold the whole macro, trim_search and read_margin the slice with its periphery, and model both (its read-path deck and the 11-cycle cut of pattern_fast), so all of them simulate the extracted slice; offset (the sense amplifier alone), snm (the bitcell alone), trim_step (the timing chain and sae_delay) and bridges (the co-simulation bridges) hold no slice and run on the schematic; sequencer runs in Icarus around the timed model, and flow on the routed sequencer; slice_split runs slice_read on the extracted slice in signoff/slice.toml. The pending list (section 5) holds every limit not met yet.
 
 | Row | Limit | Figure | Bench | Corner of the worst figure |
 |---|---|---|---|---|
 | function_fast_tt, bit_errors_fast | 0 | 0 at every corner | pattern_fast | all five |
 | function_lv_tt, bit_errors_lv | 0 | 0 at every corner | pattern_lv | all five |
-| split_fast | at least 100 mV | 123.0 mV | pattern_fast | ff (1.98 V, 85 C) |
-| split_lv | at least 100 mV | 127.5 mV | pattern_lv | ff (1.98 V, 85 C) |
-| access_fast, access_fast_hot | at most 5 ns | 4.798 ns | pattern_fast | ss (1.62 V, -40 C); 4.731 ns at 85 C |
-| access_lv_stretch | at most 15 ns | 8.122 ns | pattern_lv | ss (1.40 V, -40 C) |
-| read_energy | at most 4 pJ | 4.80 pJ (missed) | pattern_fast | tt (1.80 V, 27 C) |
-| offset_sigma | at most 15 mV | 9.20 mV, sigma of 30 samples (8.42 to 9.20 mV over the corners) | offset, driven through gates, output latch on Q and Q_N | ss, 1.40 V |
+| split_fast | at least 100 mV | 122.4 mV | pattern_fast | ff (1.98 V, 85 C) |
+| split_lv | at least 100 mV | 127.0 mV | pattern_lv | ff (1.98 V, 85 C) |
+| access_fast, access_fast_hot | at most 5 ns | 4.702 ns | pattern_fast | ss (1.62 V, -40 C); 4.634 ns at 85 C |
+| access_lv_stretch | at most 15 ns | 7.981 ns | pattern_lv | ss (1.40 V, -40 C) |
+| read_energy | at most 4 pJ | 4.96 pJ (missed) | pattern_fast | tt (1.80 V, 27 C) |
+| offset_sigma | at most 15 mV | 10.19 mV, sigma of 30 samples (9.32 to 10.19 mV over the corners) | offset, driven through the macro's FIRE_N, SAE and ISO gates, output latch on Q and Q_N | ss, 1.40 V |
 | snm_fast | at least 100 mV | 428.6 mV, worst of 30 samples | snm | sf, 1.62 V |
 | snm_lv | at least 100 mV | 354.7 mV, worst of 30 samples | snm | sf, 1.40 V |
-| standby_leakage, standby_leakage_stretch | at most 5 uA, 1 uA | 0.133 uA | standby | ff (1.98 V, 85 C) |
-| model_agreement | at most 15% | 0.56% | model | tt |
+| standby_leakage, standby_leakage_stretch | at most 5 uA, 1 uA | 0.165 uA | standby | ff (1.98 V, 85 C) |
+| model_agreement | at most 15% | 0.53% | model | tt |
 | sequencer_bench | 0 | 0 failures | sequencer | none (Icarus) |
 | sequencer_reset | 0 | 0 unknown outputs | sequencer | none (Icarus) |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.078 ns and 0.327 ns | flow | ss_n40C_1v60 and ff_n40C_1v95, 5% derate |
@@ -70,38 +70,42 @@ The table gives, for each row of the specification and each of the project's own
 | model_window_step | at least 10 ps | 26.8 ps | model | tt |
 | trim_step_sae | at most 10% | 0.048% | trim_step | ss (1.40 V, -40 C), TRIM 2 to 7 at CLK fall plus 2.2 to 4.6 ns |
 | sae_release | at least 0 ns | 0.109 ns | trim_step | ss (1.40 V, -40 C) |
-| latch_min_fast, latch_min_lv | at least 80% | 91.6% and 91.5% | pattern_fast, pattern_lv | ff (1.98 V, 85 C) |
+| latch_min_fast, latch_min_lv | at least 80% | 91.76% and 91.73% | pattern_fast, pattern_lv | ff (1.98 V, 85 C) |
 | row_end_fast | at most 60 ps | 31.7 ps | pattern_fast | tt |
 | bridge thresholds, bridge_high_level | 58 to 62%, 38 to 42%, at most 10 mV | 60.26%, 39.75%, 0 mV | bridges | all five, 1.40 and 1.98 V |
-| slice_split (signoff/slice.toml) | at least 100 mV | 109.3 mV | slice_read | ff (1.98 V, 85 C), fast mode |
+| read_margin_wrong_fast, read_margin_wrong_lv | 0 | 2 (fast) and 1 (low-voltage) wrong reads with 70 mV forced (missed) | read_margin | ff (fast); tt, ff, sf and fs (low-voltage) |
+| read_margin_late_fast, read_margin_late_lv | 0 | 1 (fast, missed) and 0 late reads | read_margin | ss (fast) |
+| read_margin_forced | at least 70 mV | 70 mV | read_margin | every corner |
+| read_margin_control_fast, read_margin_control_lv | at least 1 | 4 and 4 wrong reads | read_margin | tt |
+| slice_split (signoff/slice.toml) | at least 100 mV | 109.2 mV | slice_read | ff (1.98 V, 85 C), low-voltage mode |
 
 The pattern benches give these figures at each corner (fast mode from vdd, low-voltage mode from vdd_lv), all on the extracted slice. The low-voltage mode has no run at ss, 85 C, since no row names it. Each access carries the sequencer's delay of the slow Liberty corner (2.2 or 3.8 ns), so at tt and ff it is longer than the macro would read with its own sequencer there.
 
 | Corner | fast split (mV) | access (ns) | energy (pJ) | row_end (ps) | low-voltage split (mV) | access (ns) | energy (pJ) | row_end (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 163.6 | 3.910 | 4.80 | 31.7 | 169.5 | 5.501 | 4.82 | 31.4 |
-| ss, 1.62 / 1.40 V, -40 C | 242.3 | 4.798 | 3.93 | 34.8 | 211.2 | 8.122 | 2.96 | 41.3 |
-| ss, 1.62 V, 85 C | 151.9 | 4.731 | 3.89 | 23.7 | - | - | - | - |
-| ff, 1.98 V, 85 C | 123.0 | 3.495 | 5.93 | 32.5 | 127.5 | 5.089 | 5.96 | 32.2 |
-| sf, 1.62 / 1.40 V, -40 C | 214.9 | 4.514 | 3.87 | 36.9 | 181.0 | 7.781 | 2.94 | 53.2 |
-| fs, 1.62 / 1.40 V, 85 C | 135.8 | 4.346 | 3.91 | 23.3 | 139.7 | 6.796 | 2.90 | 0.3 |
+| tt, 1.80 V, 27 C | 163.3 | 3.852 | 4.96 | 31.7 | 168.8 | 5.445 | 4.98 | 31.4 |
+| ss, 1.62 / 1.40 V, -40 C | 241.2 | 4.702 | 4.05 | 34.6 | 210.9 | 7.981 | 3.04 | 41.4 |
+| ss, 1.62 V, 85 C | 151.5 | 4.634 | 4.03 | 23.7 | - | - | - | - |
+| ff, 1.98 V, 85 C | 122.4 | 3.453 | 6.19 | 32.5 | 127.0 | 5.049 | 6.21 | 32.1 |
+| sf, 1.62 / 1.40 V, -40 C | 214.0 | 4.402 | 3.99 | 36.9 | 180.3 | 7.568 | 3.02 | 53.3 |
+| fs, 1.62 / 1.40 V, 85 C | 135.0 | 4.277 | 4.06 | 23.3 | 139.1 | 6.699 | 3.00 | 0.4 |
 
 Both pattern benches also print, without a locked row: bl_min_mv, the lowest bitline voltage in any read; wl_open_ns, the longest time the selected wordline stays above half the supply in a timed read; rwl_lead_ps, how far the replica wordline's far end crosses half the supply before the selected wordline, the largest over the timed reads; row_end_ps, judged by row_end_fast at tt, the largest delay over the timed reads from SAE crossing half the running supply to the selected wordline (the row of A[4:1]) falling below 0.4 V, negative where the row is below 0.4 V before SAE crosses; and latch_min_pct, judged by latch_min_fast and latch_min_lv, the lowest of Q and Q_N of the eight sense amplifiers through the write cycles as a share of the running supply, each write taken from its own strobe to the next cycle's (the strobes follow the clock by the sequencer's delay).
 
 | Corner | fast bl_min (mV) | wl_open (ns) | rwl_lead (ps) | latch_min (%) | low-voltage bl_min (mV) | wl_open (ns) | rwl_lead (ps) | latch_min (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 937.3 | 0.373 | 44.1 | 93.14 | 921.3 | 0.373 | 44.1 | 93.19 |
-| ss, -40 C | 427.2 | 0.622 | 18.8 | 92.29 | 188.7 | 1.063 | 34.0 | 92.71 |
-| ss, 85 C | 885.5 | 0.569 | 49.5 | 93.64 | - | - | - | - |
-| ff | 1266.7 | 0.261 | 47.2 | 91.57 | 1258.9 | 0.261 | 47.1 | 91.47 |
-| sf | 381.8 | 0.506 | 38.8 | 91.65 | 112.7 | 0.894 | 82.5 | 92.06 |
-| fs | 980.2 | 0.483 | 62.4 | 94.26 | 804.9 | 0.679 | 91.2 | 95.38 |
+| tt | 938.3 | 0.373 | 44.1 | 93.25 | 921.5 | 0.373 | 44.2 | 93.24 |
+| ss, -40 C | 416.6 | 0.622 | 18.5 | 92.39 | 188.9 | 1.063 | 33.2 | 92.81 |
+| ss, 85 C | 885.8 | 0.569 | 49.3 | 93.74 | - | - | - | - |
+| ff | 1266.0 | 0.261 | 47.2 | 91.76 | 1258.9 | 0.261 | 47.0 | 91.73 |
+| sf | 383.4 | 0.506 | 39.1 | 91.79 | 112.5 | 0.894 | 83.0 | 92.16 |
+| fs | 980.4 | 0.483 | 62.4 | 94.42 | 804.8 | 0.679 | 91.3 | 95.45 |
 
 The read row now closes on ROW_END about as SAE rises, so the bitlines of the open row stay above 0.1 V at every corner (bl_min_mv); before the revision of the read path they reached ground at sf and at ss, -40 C. The read energy is broken down in the design failures (section 15), and by block group in doc/datasheet.md (section 6, from `make energy`).
 
 ### Model, sequencer and flow
 
-The timed model (model/vasram_model.sv) computes a read's access as the sum of the sequencer's clock to output, the address settle, the wordline, the trimmed sense window, the sense resolve and the output delay, and its split as the cell current over the window against the bitline and data-line capacitance. The model bench (benches/model/model.tcl) takes these from a read-path deck of one bit with the other seven bits' wiring and from the extracted slice, at the corner it runs at, runs the model in Icarus on the 11-cycle cut of pattern_fast and the same cut on transistors, and compares the worst access (doc/datasheet.md, section 8, gives the parameters at tt). Its access agrees within 0.56% at tt (model 3.929 ns, transistors 3.907 ns on the cut), but its split (428 mV at tt) is 2.5 times the transistors' (170 mV), and no row judges it. The sequencer's testbench (benches/sequencer_tb.sv) runs 824 cycles around the model, and the reset run (benches/sequencer_reset.sv) counts unknown outputs after reset in eight situations. The flow (flow/run.sh) runs the stock ORFS flow on one thread in about 70 s and times the routed sequencer with one corner's Liberty at a time; the inputs are held to the pin window of doc/datasheet.md (section 2).
+The timed model (model/vasram_model.sv) computes a read's access as the sum of the sequencer's clock to output, the address settle, the wordline, the trimmed sense window, the sense resolve and the output delay, and its split as the cell current over the window against the bitline and data-line capacitance. The model bench (benches/model/model.tcl) takes these from a read-path deck of one bit with the other seven bits' wiring and from the extracted slice, at the corner it runs at, runs the model in Icarus on the 11-cycle cut of pattern_fast and the same cut on transistors, and compares the worst access (doc/datasheet.md, section 8, gives the parameters at tt). Its access agrees within 0.53% at tt (model 3.869 ns, transistors 3.849 ns on the cut), but its split (426 mV at tt) is 2.5 times the transistors' (170 mV), and no row judges it. The sequencer's testbench (benches/sequencer_tb.sv) runs 824 cycles around the model, and the reset run (benches/sequencer_reset.sv) counts unknown outputs after reset in eight situations. The flow (flow/run.sh) runs the stock ORFS flow on one thread in about 70 s and times the routed sequencer with one corner's Liberty at a time; the inputs are held to the pin window of doc/datasheet.md (section 2).
 
 ### Reset
 
@@ -130,16 +134,7 @@ The deliberate test bug tests/patches/reset_ungated.patch removes the gate. Run 
 
 ### Trim code
 
-The TRIM code of each mode is the lowest for which slice_read gives at least 130 mV on both mux legs at ss, at -40 C and at 85 C. The trim search (benches/trim_search.py, the bench trim_search of the sign-off) runs slice_read on the extracted slice over the eight codes at ss, 1.62 V with a 10 ns period and 1.40 V with 40 ns, each at -40 C and 85 C, picks the code from the table of splits, and prints both codes, which rows hold equal to the code that both pattern benches tie through 10 kohm: code 0 in both modes. tests/trim_search.test runs the pick on tables with known answers. The table gives the smallest split of the four reads at each code, from the search in the CI run of cbf22bf.
-
-| Mode, supply, temperature | Code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 (mV) |
-|---|---|---|---|---|---|---|---|---|
-| fast, ss, 1.62 V, -40 C | 227.6 | 252.8 | 283.3 | 300.7 | 328.2 | 358.9 | 396.8 | 466.8 |
-| fast, ss, 1.62 V, 85 C | 141.0 | 163.9 | 202.1 | 220.9 | 260.0 | 280.2 | 307.8 | 331.6 |
-| low-voltage, ss, 1.40 V, -40 C | 194.3 | 208.0 | 233.5 | 268.5 | 358.5 | 427.7 | 502.9 | 580.5 |
-| low-voltage, ss, 1.40 V, 85 C | 147.5 | 171.1 | 206.6 | 224.5 | 259.8 | 275.5 | 299.1 | 312.3 |
-
-The hot end sets the code in both modes. The code was 2 before the revision of the read path. The second domino merge of the row end puts 2.0 um of gate on every tap, the replica wordline among them, which lengthens every sense window, and the row now closes about as SAE rises, so code 0 gives 141.0 mV where it gave 95.0 mV. doc/trim_sweep.md and the slope and t_zero figures of `make trim-sweep` were taken on the read path before its revision (code 2), and the sweep has not been run again since.
+The TRIM code of each mode is the lowest for which slice_read gives at least 130 mV on both mux legs at ss, at -40 C and at 85 C. The trim search (benches/trim_search.py, the bench trim_search of the sign-off) runs slice_read on the extracted slice at ss, 1.62 V with a 10 ns period and 1.40 V with 40 ns, each at -40 C and 85 C, code by code from code 0, and stops at the first code that meets the target at both temperatures, because the sense window grows with every code (model_window_step). It prints both codes, which rows hold equal to the code that both pattern benches tie through 10 kohm: code 0 in both modes. tests/trim_search.test runs the pick on tables with known answers, among them one whose codes above the pick are missing. The search took 8 min 38 s over all eight codes and takes about 1 min now. The splits of code 0, the smallest of the four reads, from the search in the CI run of @@CICOMMIT@@, are 226.9 mV (fast, -40 C), 140.4 mV (fast, 85 C), 193.7 mV (low-voltage, -40 C) and 147.0 mV (low-voltage, 85 C). The hot end sets the code in both modes. doc/trim_sweep.md and the slope and t_zero figures of `make trim-sweep` give the split over all eight codes, on the read path before its revision.
 
 ### Crossings
 
@@ -151,7 +146,11 @@ The wiring crossings (doc/crossings.md, section 2) therefore set the slice's ext
 
 ### Budgets
 
-The budgets of the plan and of its revision (architecture, section 12) are missed in these places, and each stands on signoff/pending as measured: read energy 4.80 pJ against 3.76 pJ (and the limit of 4 pJ), the energy of four block groups (doc/datasheet.md, section 6), the split of 130 mV at ff, 85 C (123.0 mV in pattern_fast, 127.5 mV in pattern_lv, 109.3 mV in slice_read), offset sigma 8.42 to 9.20 mV against about 7 mV, and the run times of section 4. The access budget of 4.8 ns at ss, 1.62 V is met (4.798 ns at -40 C), and so are the read SNM budget (170 mV nominal at fs, 85 C, 1.40 V; 440.7 mV worst of 30 samples there) and the standby budget.
+The budgets of the plan and of its revisions (architecture, sections 12 and 13) are missed in these places, and each stands on signoff/pending as measured: read energy 4.96 pJ against 3.76 pJ (and the limit of 4 pJ), the energy of ten block groups (doc/datasheet.md, section 6), the split of 130 mV at ff, 85 C (122.4 mV in pattern_fast, 127.0 mV in pattern_lv, 109.2 mV in slice_read), the drawn systematic offset of 5 mV (+47.5 to +65.0 mV from `make margin`), offset sigma 9.32 to 10.19 mV against about 7 mV, and the run times of section 4. The access budget of 4.8 ns at ss, 1.62 V is met (4.702 ns at -40 C), and so are the read SNM budget, the standby budget and the output latch's lean (the nominal offset with DOUT held low and held high within 5 mV of each other: -0.07 mV both, offset bench at tt, ss and ff).
+
+### Sense amplifier decision and read margin
+
+The latch decides with its isolation devices still on: ISO and SAE both start from FIRE_N, and ISO turns the isolation devices off 72 to 145 ps after SAE crosses half the supply (slice_read's iso_lag_ps at ff and at ss, 1.40 V), so the data lines feed the latch through that overlap. Turning them off ahead of SAE, with SAE's rise gated by ISO, added 200 to 330 ps to the access at ss, 1.62 V (doc/failures.md, section 25), and was set aside. The output latch takes the latch nodes through a matched pair of inverters into a NOR SR latch, so both nodes carry the same load whatever DOUT holds. The read-margin bench (read_margin) forces 70 mV, six times the offset run's worst sigma rounded up to 10 mV, against every read of slice_read at the gate of one latch pair, in its own copy of the extracted netlist, at every corner in both modes, and its control runs at tt read all four reads wrong with twice the split forced. The channel-routed slice misses its rows: a read of 1 through mux leg 1 reads wrong at tt, ff, sf and fs and late at ss in fast mode, because the slice leans 47.5 to 65.0 mV toward reads of 0 (`make margin`). doc/datasheet.md, section 6, gives the decision point at each corner, the read-margin figures and `make margin`'s table.
 
 ## 3. Use
 

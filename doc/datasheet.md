@@ -119,23 +119,23 @@ The res and cap settings of a corner reach the PDK's passive models, which no bl
 
 ## 6. Characteristics
 
-The table gives every row of the specification and the project's own rows, each with the worst figure over the corners that the row names, from one run of `.ci/run` on a clean clone of commit cbf22bf (`signoff run` on signoff/vasram.toml and signoff/slice.toml). The view names how the macro was simulated. Extracted means that the column slice of all eight bits is its capacitance extraction and every other block its schematic, and schematic means that the bench holds no slice.
+The table gives every row of the specification and the project's own rows, each with the worst figure over the corners that the row names, from one run of `.ci/run` on a clean clone of commit @@CICOMMIT@@ (`signoff run` on signoff/vasram.toml and signoff/slice.toml). The view names how the macro was simulated. Extracted means that the column slice of all eight bits is its capacitance extraction and every other block its schematic, and schematic means that the bench holds no slice.
 
 | Row | Condition | Limit | Figure | Bench, corner, view |
 |---|---|---|---|---|
 | function_fast_tt, bit_errors_fast | fast-mode checkerboard, 32 words written and read | 0 bit errors | 0 at every corner | pattern_fast, all five corners, extracted |
 | function_lv_tt, bit_errors_lv | low-voltage inverse checkerboard | 0 bit errors | 0 at every corner | pattern_lv, all five corners, extracted |
-| access_fast | CLK to DOUT, 20 fF, 1.62 V, -40 C | at most 5.0 ns | 4.798 ns | pattern_fast, ss, extracted |
-| access_fast_hot | the same at 85 C | at most 5.0 ns | 4.731 ns | pattern_fast, ss at 85 C, extracted |
-| access_lv_stretch | CLK to DOUT, 1.40 V, -40 C | at most 15 ns (stretch) | 8.122 ns | pattern_lv, ss, extracted |
-| split_fast | split at SAE, every corner | at least 100 mV | 123.0 mV | pattern_fast, ff, extracted |
-| split_lv | split at SAE, every corner | at least 100 mV | 127.5 mV | pattern_lv, ff, extracted |
-| offset_sigma | untrimmed, 30 samples, 1.40 and 1.98 V, every corner | at most 15 mV | 9.20 mV sigma (8.42 to 9.20 mV) | offset, ss at 1.40 V, schematic |
+| access_fast | CLK to DOUT, 20 fF, 1.62 V, -40 C | at most 5.0 ns | 4.702 ns | pattern_fast, ss, extracted |
+| access_fast_hot | the same at 85 C | at most 5.0 ns | 4.634 ns | pattern_fast, ss at 85 C, extracted |
+| access_lv_stretch | CLK to DOUT, 1.40 V, -40 C | at most 15 ns (stretch) | 7.981 ns | pattern_lv, ss, extracted |
+| split_fast | split at SAE, every corner | at least 100 mV | 122.4 mV | pattern_fast, ff, extracted |
+| split_lv | split at SAE, every corner | at least 100 mV | 127.0 mV | pattern_lv, ff, extracted |
+| offset_sigma | untrimmed, 30 samples, 1.40 and 1.98 V, every corner | at most 15 mV | 10.19 mV sigma (9.32 to 10.19 mV) | offset, ss at 1.40 V, schematic |
 | snm_fast | worst of 30 samples, 1.62 V, every corner | at least 100 mV | 428.6 mV | snm, sf, schematic |
 | snm_lv | worst of 30 samples, 1.40 V, every corner | at least 100 mV | 354.7 mV | snm, sf, schematic |
-| read_energy | per read, 1.80 V, 27 C | at most 4 pJ | 4.80 pJ, missed | pattern_fast, tt, extracted |
-| standby_leakage, standby_leakage_stretch | clock stopped, 1.98 V, 85 C | at most 5 uA (1 uA stretch) | 0.133 uA | standby, ff, extracted |
-| model_agreement | fast-mode access, model against transistors | at most 15% | 0.56% (3.929 against 3.907 ns) | model, tt, model and extracted |
+| read_energy | per read, 1.80 V, 27 C | at most 4 pJ | 4.96 pJ, missed | pattern_fast, tt, extracted |
+| standby_leakage, standby_leakage_stretch | clock stopped, 1.98 V, 85 C | at most 5 uA (1 uA stretch) | 0.165 uA | standby, ff, extracted |
+| model_agreement | fast-mode access, model against transistors | at most 15% | 0.53% (3.869 against 3.849 ns) | model, tt, model and extracted |
 | sequencer_bench | self-checking testbench around the model | 0 failures | 0 | sequencer, Icarus, model |
 | sequencer_reset | outputs unknown after reset | 0 | 0 | sequencer, Icarus, model |
 | flow_slack_slow | 100 MHz, ss_n40C_1v60, 5% derate | at least 0 ns | 0.078 ns | flow, routed |
@@ -149,24 +149,28 @@ The table gives every row of the specification and the project's own rows, each 
 | reset_bit_errors | three words written, reset for one period with the falling-edge clears 1.26 ns late, words read back | 0 bit errors | 0 at every corner | reset, all five corners, extracted |
 | trim_code_fast, trim_code_lv | lowest code with 130 mV, both temperatures | code 0, the pattern benches' | 0 and 0 | trim_search, ss, extracted |
 | model_window_step | smallest step of the sense window | at least 10 ps | 26.8 ps | model, tt, extracted |
-| latch_min_fast, latch_min_lv | lowest latch node through the writes | at least 80% | 91.57% and 91.47% | pattern_fast and pattern_lv, ff, extracted |
+| latch_min_fast, latch_min_lv | lowest latch node through the writes | at least 80% | 91.76% and 91.73% | pattern_fast and pattern_lv, ff, extracted |
 | row_end_fast | SAE at half the supply to the selected row below 0.4 V | at most 60 ps | 31.7 ps | pattern_fast, tt, extracted |
 | trim_step_sae | highest SAE after a read, TRIM stepped | at most 10% | 0.048% | trim_step, ss at 1.40 V, schematic |
 | sae_release | SAE falls before the replica wordline | at least 0 ns | 0.109 ns | trim_step, ss at 1.40 V, schematic |
+| read_margin_wrong_fast, read_margin_wrong_lv | reads wrong with 70 mV forced against every read | 0 | 2 in fast mode (ff), 1 in the low-voltage mode, missed | read_margin, every corner, extracted |
+| read_margin_late_fast, read_margin_late_lv | reads not settled at the end of the high phase, same runs | 0 | 1 in fast mode (ss), missed; 0 in the low-voltage mode | read_margin, every corner, extracted |
+| read_margin_forced | offset forced by the read-margin bench | at least 70 mV | 70 mV | read_margin, every corner |
+| read_margin_control_fast, read_margin_control_lv | wrong reads with twice the run's own split forced | at least 1 | 4 and 4 | read_margin, tt, extracted |
 | bridge_rise_threshold, bridge_fall_threshold, bridge_high_level | co-simulation bridges | 58 to 62%, 38 to 42%, at most 10 mV | 60.26%, 39.75%, 0 mV | bridges, all corners, schematic |
-| slice_split (signoff/slice.toml) | slice_read, tt, ss and ff, both modes | at least 100 mV | 109.3 mV | slice_read, ff at 1.98 V, fast mode, extracted |
+| slice_split (signoff/slice.toml) | slice_read, tt, ss and ff, both modes | at least 100 mV | 109.2 mV | slice_read, ff at 1.98 V, low-voltage mode, extracted |
 | DRC and LVS of the slice (signoff/slice.toml) | KLayout and Magic DRC, netgen LVS | no error, match | no error, match | slice layout |
 
 The pattern benches give the following figures at each corner, fast mode from the fast-mode supply and low-voltage mode from its own, on the extracted slice (same run). No row runs the low-voltage mode at ss, 85 C. row_end is the largest delay over the timed reads from SAE at half the supply to the selected row below 0.4 V.
 
 | Corner | fast split (mV) | access (ns) | energy (pJ) | row_end (ps) | low-voltage split (mV) | access (ns) | energy (pJ) | row_end (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 163.6 | 3.910 | 4.80 | 31.7 | 169.5 | 5.501 | 4.82 | 31.4 |
-| ss, 1.62 / 1.40 V, -40 C | 242.3 | 4.798 | 3.93 | 34.8 | 211.2 | 8.122 | 2.96 | 41.3 |
-| ss, 1.62 V, 85 C | 151.9 | 4.731 | 3.89 | 23.7 | - | - | - | - |
-| ff, 1.98 V, 85 C | 123.0 | 3.495 | 5.93 | 32.5 | 127.5 | 5.089 | 5.96 | 32.2 |
-| sf, 1.62 / 1.40 V, -40 C | 214.9 | 4.514 | 3.87 | 36.9 | 181.0 | 7.781 | 2.94 | 53.2 |
-| fs, 1.62 / 1.40 V, 85 C | 135.8 | 4.346 | 3.91 | 23.3 | 139.7 | 6.796 | 2.90 | 0.3 |
+| tt, 1.80 V, 27 C | 163.3 | 3.852 | 4.96 | 31.7 | 168.8 | 5.445 | 4.98 | 31.4 |
+| ss, 1.62 / 1.40 V, -40 C | 241.2 | 4.702 | 4.05 | 34.6 | 210.9 | 7.981 | 3.04 | 41.4 |
+| ss, 1.62 V, 85 C | 151.5 | 4.634 | 4.03 | 23.7 | - | - | - | - |
+| ff, 1.98 V, 85 C | 122.4 | 3.453 | 6.19 | 32.5 | 127.0 | 5.049 | 6.21 | 32.1 |
+| sf, 1.62 / 1.40 V, -40 C | 214.0 | 4.402 | 3.99 | 36.9 | 180.3 | 7.568 | 3.02 | 53.3 |
+| fs, 1.62 / 1.40 V, 85 C | 135.0 | 4.277 | 4.06 | 23.3 | 139.1 | 6.699 | 3.00 | 0.4 |
 
 The read energy divides among the blocks as the next table gives. In a generated copy of the netlist each block group has its own supply source at 1.80 V, and the 11-cycle cut of pattern_fast (five timed reads, trim code 0, with its tolerance windows) ran at tt, 27 C, on the extracted slice (`make energy`, commit 1b8e0fc, whose netlists are those of the CI run of section 6). Each figure is the group's supply energy over the timed reads' cycles, from one rising clock edge to the next, divided by the number of timed reads, which is how energy_pj is taken. The groups inside the slice are told apart by the terminals of its extracted devices, and the ISO driver and the FIRE_N merge with the SAE driver by their device names inside the timing block and the sense-enable chain. The budgets add up to 3.76 pJ, 7% under the limit. The ISO driver's budget and the FIRE_N merge's with the SAE driver are taken out of the timing block's 0.75 pJ and the sense enable chain's 0.55 pJ, and the groups inside the slice and the timing block, whose loads are mostly the slice's PRE_N and ISO wiring, are to meet theirs with the slice drawn at the column pitch.
 
@@ -205,13 +209,35 @@ The sense amplifier decides with its isolation devices still on. ISO and SAE bot
 | ff, 85 C, 1.98 V, fast | 69.8 | 3.8 | 5.5 | 72.1 | 3.443 | 83.1, 36.4, 43.8, 3.403 |
 | ff, 85 C, 1.98 V, low-voltage | 68.1 | 2.9 | 4.3 | 72.3 | 5.047 | 82.8, 36.9, 44.6, 5.003 |
 
+The pattern benches give the same figures over their timed reads and all eight bits (CI run of @@CICOMMIT@@, extracted slice). split_0 and split_1 are the smallest data-line splits at SAE's half-supply crossing over the reads of 0 and of 1.
+
+| Corner | Mode | split_0 (mV) | split_1 (mV) | Tail split (mV) | Latch split (mV) | Ratio (%) |
+|---|---|---|---|---|---|---|
+| tt | fast | 238.2 | 163.3 | 120.2 | 41.2 | 34.3 |
+| tt | low-voltage | 238.5 | 168.8 | 125.6 | 45.8 | 36.5 |
+| ss, -40 C | fast, 1.62 V | 302.8 | 241.2 | 197.4 | 94.4 | 47.8 |
+| ss, -40 C | low-voltage, 1.40 V | 245.3 | 210.9 | 191.3 | 95.6 | 50.0 |
+| ss, 85 C | fast, 1.62 V | 218.4 | 151.5 | 122.9 | 54.1 | 44.1 |
+| ff | fast | 195.4 | 122.4 | 76.3 | 10.2 | 13.3 |
+| ff | low-voltage | 195.5 | 127.0 | 80.6 | 13.4 | 16.7 |
+| sf, -40 C | fast, 1.62 V | 273.7 | 214.0 | 164.3 | 57.6 | 35.1 |
+| sf, -40 C | low-voltage, 1.40 V | 234.3 | 180.3 | 155.8 | 57.3 | 36.7 |
+| fs, 85 C | fast, 1.62 V | 196.9 | 135.0 | 110.3 | 49.7 | 45.0 |
+| fs, 85 C | low-voltage, 1.40 V | 190.8 | 139.1 | 124.6 | 65.8 | 52.8 |
+
+The access of this choice is that of section 6's table (4.702 ns at ss, -40 C, 1.62 V), and sae_release is 0.109 ns at ss, 1.40 V (trim_step, same run).
+
 The smallest latch split is always a read of 1 through mux leg 1, whose data lines the channel-routed slice unbalances before the row opens (its PRE_N and SAE couple more to DLB and Q_N than to DL and Q), and at ff it leaves 3 to 4 mV on the latch nodes. With the latch nodes' wire at 4 fF and balanced, the same read keeps 36 mV at ff. The read margin, below, measures what each read tolerates. sae_release, the time by which SAE falls before the replica wordline at the end of a read, is unchanged by the choice, because SAE still falls on FIRE_N alone.
 
-The read margin is the offset that a read tolerates. The read-margin bench (read_margin, benches/read_margin.tcl) runs slice_read on the extracted slice with a source in series with the gate of the latch pair that pulls Q_N down, in a copy of the netlist that the bench makes for the run, and forces 70 mV against the value read in each of the four reads (six times the offset run's worst sigma of 10.19 mV, rounded up to 10 mV). The source changes sign in the precharge before each read. A read whose DOUT ends the high phase within 10% of the wrong rail is wrong, and one within neither rail's 10% is late. At tt, a control run in each mode forces twice its own split and must read wrong, which shows that the source acts, opposes the read and has its full size. The sign-off gave these figures (@@RMRUN@@).
+The read margin is the offset that a read tolerates. The read-margin bench (read_margin, benches/read_margin.tcl) runs slice_read on the extracted slice with a source in series with the gate of the latch pair that pulls Q_N down, in a copy of the netlist that the bench makes for the run, and forces 70 mV against the value read in each of the four reads (six times the offset run's worst sigma of 10.19 mV, rounded up to 10 mV). The source changes sign in the precharge before each read. A read whose DOUT ends the high phase within 10% of the wrong rail is wrong, and one within neither rail's 10% is late. At tt, a control run in each mode forces twice its own split and must read wrong, which shows that the source acts, opposes the read and has its full size. The sign-off gave these figures (CI run of @@CICOMMIT@@; each control run at tt read all four reads wrong).
 
-| Corner | Fast mode: wrong, late reads | Low-voltage mode: wrong, late reads |
+| Corner | Fast mode: wrong / late reads | Low-voltage mode: wrong / late reads |
 |---|---|---|
-@@RMTABLE@@
+| tt | 1 / 0 | 1 / 0 |
+| ss, -40 C | 0 / 1 | 0 / 0 |
+| ff, 85 C | 2 / 0 | 1 / 0 |
+| sf, -40 C | 1 / 0 | 1 / 0 |
+| fs, 85 C | 1 / 0 | 1 / 0 |
 
 The read that fails is the read of 1 through mux leg 1 at every corner. `make margin` raises the forced offset against the reads of 0 and, on its own, against the reads of 1, until the weaker read of that value fails, within 2.5 mV, at every corner in both modes (commit db9552c, the netlists of the CI run of section 6). Half the difference of the two flip points is the drawn systematic offset, which also holds the data lines' own imbalance between reads of 0 and of 1.
 
@@ -240,12 +266,12 @@ TRIM[2:0] selects the tap of the sense-enable chain and so the sense window. The
 
 | Mode, supply | Temperature | Code 0 |
 |---|---|---|
-| fast, 1.62 V | -40 C | @@TS_FC@@ |
-| fast, 1.62 V | 85 C | @@TS_FH@@ |
-| low-voltage, 1.40 V | -40 C | @@TS_LC@@ |
-| low-voltage, 1.40 V | 85 C | @@TS_LH@@ |
+| fast, 1.62 V | -40 C | 226.9 |
+| fast, 1.62 V | 85 C | 140.4 |
+| low-voltage, 1.40 V | -40 C | 193.7 |
+| low-voltage, 1.40 V | 85 C | 147.0 |
 
-Both modes take code 0, and the pattern benches tie their TRIM pins to it through 10 kohm. The hot end sets the code in both modes. The split at ff, 85 C, where the code is not searched, is the smallest of the macro (@@FFSPLIT@@). The split over all eight codes comes from `make trim-sweep` outside CI (TRIM sweep of slice_read), and the plot below from the trim search of the CI run of commit cbf22bf, on the same read path with the output latch before its matched buffers, when the search still simulated every code.
+Both modes take code 0, and the pattern benches tie their TRIM pins to it through 10 kohm. The hot end sets the code in both modes. The split at ff, 85 C, where the code is not searched, is the smallest of the macro (122.4 mV in pattern_fast, 109.2 mV in slice_read). The split over all eight codes comes from `make trim-sweep` outside CI (TRIM sweep of slice_read), and the plot below from the trim search of the CI run of commit cbf22bf, on the same read path with the output latch before its matched buffers, when the search still simulated every code.
 
 ![Split against trim code at ss](split_trim.png)
 
@@ -260,18 +286,18 @@ and the model drives DOUT at the access time of each read. A read strobe that en
 
 | Parameter | Value at tt | From |
 |---|---|---|
-| t_clk_q | 2.405 ns | CLK to WL_EN at the timing block, co-simulated sequencer and seq_io |
+| t_clk_q | 2.404 ns | CLK to WL_EN at the timing block, co-simulated sequencer and seq_io |
 | t_settle | 0.234 ns | WL_EN to the row enable |
 | t_wordline | 0.443 ns | row enable to the far end of the replica wordline |
 | t_window, codes 0 to 7 | 0.403, 0.430, 0.493, 0.523, 0.587, 0.617, 0.664, 0.694 ns | replica wordline to SAE |
-| t_resolve | 0.125 ns | SAE to the latch node |
-| t_output | 0.320 ns | latch node to DOUT with 20 fF |
+| t_resolve | 0.128 ns | SAE to the latch node |
+| t_output | 0.257 ns | latch node to DOUT with 20 fF, through the matched buffers and the NOR SR latch |
 | i_cell | 58.9 uA | read current of a cell, operating point |
-| c_bitline, c_dataline | 18.3 fF, 37.2 fF | small-signal capacitance of the extracted slice |
+| c_bitline, c_dataline | 18.3 fF, 37.5 fF | small-signal capacitance of the extracted slice |
 
-With these the model gives an access of 3.929 ns on the 11-cycle cut against 3.907 ns from the transistors, an error of 0.56% (limit 15%). The stage delays come from one deck that holds the read path of one bit with the other seven bits' wiring, so the agreement shows that this reduced read path stands for the whole macro, and the model's sum of stages reproduces it.
+With these the model gives an access of 3.869 ns on the 11-cycle cut against 3.849 ns from the transistors, an error of 0.53% (limit 15%). The stage delays come from one deck that holds the read path of one bit with the other seven bits' wiring, so the agreement shows that this reduced read path stands for the whole macro, and the model's sum of stages reproduces it.
 
-The model's split is about 2.5 times the transistors' at tt (428 against 170 mV), because the equation counts the full cell current over the whole window, while the wordline is still rising at the start of the window and the split is shared between bitline and data line. No row judges the model's split, and the access is the figure that the model is held to.
+The model's split is about 2.5 times the transistors' at tt (426 against 170 mV), because the equation counts the full cell current over the whole window, while the wordline is still rising at the start of the window and the split is shared between bitline and data line. No row judges the model's split, and the access is the figure that the model is held to.
 
 ## 9. Sequencer
 
@@ -294,12 +320,13 @@ The transistor benches co-simulate the sequencer through Verilator with an outpu
 
 ## 10. Known limits
 
-- The read energy misses the specification's limit of 4 pJ with 4.80 pJ at tt on the extracted slice. By block (section 6), 1.10 pJ of it goes to the timing block, mostly PRE_N and ISO into the slice, 0.89 pJ to the sense enable chain with the row end, and 0.69 pJ to the sense amplifiers with their latch-node precharge.
-- The split at ff, 85 C is 123.0 mV in fast mode and 127.5 mV in the low-voltage mode (pattern benches), and 109.3 mV in slice_read, above the limit of 100 mV and below the 130 mV that the trim code holds at ss.
-- The access at ss, -40 C (4.798 ns) carries the sequencer's 2.2 ns, and leaves 0.202 ns to the limit of 5 ns.
+- The read energy misses the specification's limit of 4 pJ with 4.96 pJ at tt on the extracted slice. By block (section 6), 1.10 pJ of it goes to the timing block with its ISO driver, mostly PRE_N and ISO into the slice, 0.89 pJ to the sense enable chain with the row end and the SAE driver, 0.70 pJ to the sense amplifiers with their latch-node precharge, and 0.66 pJ to the output latches.
+- With 70 mV forced against the read, a read of 1 through mux leg 1 reads wrong at tt, ff, sf and fs in both modes and is late at ss, -40 C, 1.62 V in fast mode. The channel-routed slice leans 47.5 to 65.0 mV toward reads of 0 (section 6), so a read of 1 tolerates 27.5 to 75.0 mV of offset against a sense offset sigma of 10.19 mV.
+- The split at ff, 85 C is 122.4 mV in fast mode and 127.0 mV in the low-voltage mode (pattern benches), and 109.2 mV in slice_read, above the limit of 100 mV and below the 130 mV that the trim code holds at ss.
+- The access at ss, -40 C (4.702 ns) carries the sequencer's 2.2 ns, and leaves 0.298 ns to the limit of 5 ns.
 - The sign-off simulates the slice's extraction as fixed capacitors at every corner, which the corners' res and cap settings do not scale. The crossing runs outside CI, with the PDK's maximum and minimum extractions, were run on the read path before its revision (trim code 2) and have not been run again.
-- The sense offset is 8.4 to 9.2 mV sigma, untrimmed, against the limit of 15 mV, while the split at sense enable is at least 123.0 mV.
+- The sense offset is 9.3 to 10.2 mV sigma, untrimmed, against the limit of 15 mV, while the split at sense enable is at least 122.4 mV.
 - The sequencer's delay is taken at the slow corner for every corner, so the access at ff is pessimistic by about 1.5 ns (0.679 ns at ff_n40C_1v95 against the 2.2 ns simulated).
 - A reset asserted in the middle of a write clears A_Q and D_Q and ends the strobes through their gate at about the same time. No timing figure compares the two, and no transistor bench asserts reset during an access, so reset is to be asserted between accesses.
 - The model's split is about 2.5 times the transistors' (section 8), and its agreement on access rests on a read-path deck rather than on separately characterised blocks.
-- The whole sign-off takes 177 to 196 core minutes (two runs of `.ci/run`) against a budget of 180, and on a machine with 2 cores it would take about 90 to 98 min of CI's 120 min.
+- The whole sign-off takes @@CICORE@@ core minutes (`.ci/run` on a clean clone of @@CICOMMIT@@) against a budget of 180, and on a machine with 2 cores it would take about @@CI2@@ min of CI's 120 min.

@@ -125,3 +125,7 @@ Every ISO-first candidate added 200 to 330 ps to the access at ss, 1.62 V, again
 ## 26. Output latch leaned with the value it held
 
 The NAND SR latch loaded Q with 1.05 um of gate and Q_N with 0.84 um, and only the NAND that could still switch added Miller load, so the sense amplifier's nominal offset moved with DOUT: +6.73 mV with DOUT held low and -22.06 mV with DOUT held high (offset bench, tt, 1.80 V, schematic). Every read of the pattern benches and of slice_read complements DOUT, so the lean worked against every read. Each latch node now drives one identical inverter (NMOS 0.42, PMOS 1.26 um), whose outputs sit low between reads whatever DOUT holds, into a NOR SR latch. The two offsets are within one bisection step of each other (-0.07 and +0.07 mV at tt, and within 0.14 mV at tt at 1.40 and 1.98 V, at ss and at ff). The wide PMOS raises the buffers' trip point, so they answer early in the latch node's slow fall, and the latch node to DOUT delay fell from 454 to 483 ps to 350 to 418 ps at ss, -40 C, 1.62 V (slice_read, extracted slice). The buffers' own swing costs about 0.17 pJ a read at tt.
+
+## 27. Read-margin source switched outside the precharge
+
+The read-margin bench changes the sign of its forcing source between reads, and checks in every run that PRE_N is low at that moment, so that the change cannot disturb a latch that is still deciding. Placed in the middle of the clock's low phase, the change fell outside the precharge at ss, -40 C, 1.62 V in fast mode, where PRE_N falls only about 1 ns before the clock rises, and the bench stopped on its own check. The source now changes sign 200 ps before the clock rises, inside the precharge at every corner. The same bench stopped at sf on ngspice's report of a failed dynamic gmin stepping in the operating point, which a later source stepping completed; such a report now counts as an error only when no later stepping completes (tests/read_margin.test holds both cases).
