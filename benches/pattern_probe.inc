@@ -9,6 +9,14 @@
 
 .control
 set num_threads=1
+
+* The operating point comes from a 2 ns transient with the Newton
+* iteration and the gmin and source stepping off. The direct iteration
+* failed after about 27 s at most corners, and at sf, -40 C, 1.62 V the
+* dynamic gmin stepping failed after about 280 s before the true gmin
+* stepping converged.
+optran 0 0 0 100p 2n 0
+
 save v(clk) v(vdd) i(vsupply) i(vseqio) v(xmacro.sae) v(xmacro.rwl)
 save v(xmacro.xarr.xbit0.q) v(xmacro.xarr.xbit1.q) v(xmacro.xarr.xbit2.q) v(xmacro.xarr.xbit3.q) v(xmacro.xarr.xbit4.q) v(xmacro.xarr.xbit5.q) v(xmacro.xarr.xbit6.q) v(xmacro.xarr.xbit7.q)
 save v(xmacro.xarr.xbit0.q_n) v(xmacro.xarr.xbit1.q_n) v(xmacro.xarr.xbit2.q_n) v(xmacro.xarr.xbit3.q_n) v(xmacro.xarr.xbit4.q_n) v(xmacro.xarr.xbit5.q_n) v(xmacro.xarr.xbit6.q_n) v(xmacro.xarr.xbit7.q_n)
