@@ -275,7 +275,7 @@ The plan of the macro was reviewed against the specification before any circuit 
      - high
      - Couplings to the two sides of each pair within 5% on the slice drawn at the column pitch.
      - split_0_mv and split_1_mv of the pattern benches and slice_read; ``make margin``'s systematic offset
-     - open: the channel-routed slice gives split_0 195.4 mV against split_1 122.4 mV at ff (pattern_fast), and ``make margin`` puts the drawn systematic offset at +47.5 to +65.0 mV against 5 mV
+     - open: the channel-routed slice gives split_0 195.2 mV against split_1 122.3 mV at ff (pattern_fast), and ``make margin`` puts the drawn systematic offset at +47.5 to +65.0 mV against 5 mV
    * - R43
      - The sense-enable chain switches every stage in every read.
      - medium
@@ -305,7 +305,7 @@ The plan of the macro was reviewed against the specification before any circuit 
      - medium
      - SAE is not held back. Gating its rise on ISO at the far end of its track, with its fall on FIRE_N, cost 200 to 330 ps at ss, 1.62 V, -40 C on slice_read (vasram design failures, section 25).
      - access_fast and sae_release
-     - met: access 4.702 ns at ss, -40 C, sae_release 0.109 ns at ss, 1.40 V
+     - met: access 4.703 ns at ss, -40 C, sae_release 0.109 ns at ss, 1.40 V
    * - R48
      - A read-margin row that counts errors passes with a swapped sign or a half-size source, and counts a late read as right.
      - medium
@@ -317,13 +317,13 @@ The plan of the macro was reviewed against the specification before any circuit 
      - high
      - One run a corner and mode with the source changing sign before each read, two control runs at tt, about 4.3 core minutes in all. The trim search simulates code by code and stops at the first code that meets 130 mV at both temperatures (56 s against 8 min 38 s at ss).
      - the whole sign-off's core minutes on a clean clone
-     - @@CISTATE@@
+     - met: the whole of ``.ci/run`` on a clean clone of a0670f5 used 158.3 core minutes and 25 min 14 s on 8 cores, after the whole-macro benches took their operating point from a transient (197.6 core minutes on 9525b84 before that)
 
 2. Runs
 =======
 
 The run-once patches are kept in tests/patches/, each beginning with lines that say it is a deliberate test bug. tests/run_patch.sh copies the committed tree to a temporary folder, applies the patch there, redraws the slice and runs one bench with ``signoff sim``; the product itself is never patched. The R2 and R6 runs were made after the read-path repair, on the extracted slice, with ``--corner tt`` and ``--corner sf``; their second run at 85 C was stopped unfinished and is not counted. The corner figures come from one ``signoff run signoff/vasram.toml`` of this revision, and slice_split from one ``signoff run signoff/slice.toml``. The R33 patch, tests/patches/reset_ungated.patch, ran once with ``tests/run_patch.sh tests/patches/reset_ungated.patch reset ss`` (1.62 V, -40 C, extracted slice); the figures of R33, R34 and R39 come from ``signoff sim`` of the reset bench at each corner, of the flow and of the sequencer bench on the gated sequencer.
 
-The figures of R41 to R49 come from the CI run of @@CICOMMIT@@, unless a row names ``make energy`` (commit 1b8e0fc) or ``make margin`` (commit db9552c), both on the netlists of that run. The candidates that turned the isolation devices off ahead of SAE ran slice_read on copies of run folders and are not in the repository (vasram design failures, section 25).
+The figures of R41 to R49 come from the CI run of a0670f5, unless a row names ``make energy`` (commit 1b8e0fc) or ``make margin`` (commit db9552c), both on the netlists of that run. The candidates that turned the isolation devices off ahead of SAE ran slice_read on copies of run folders and are not in the repository (vasram design failures, section 25).
 
 The cut in R28 to R30, R36 and R37 is the 11-cycle cut of pattern_fast (``gen_pattern.tcl fast -short``, five timed reads) in fast mode, with the column slice from its extraction and every other block from its schematic. It ran on commit 152056d before the read-path revision, and ``make energy`` gives the energy of each block group on the same cut at tt, 1.80 V, 27 C (commit 426356a after the revision, trim code 0). The other figures of these rows come from the CI run of cbf22bf.

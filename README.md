@@ -42,22 +42,22 @@ The column select decodes SEL0/SEL0_N and SEL1/SEL1_N from A_Q[0] alone, with no
 
 ## 2. Results
 
-The table gives, for each row of the specification and each of the project's own rows, the worst figure over the corners that the row names. doc/datasheet.md holds the same results as a datasheet. Every figure comes from one run of `.ci/run` on a clean clone of commit @@CICOMMIT@@ (section 4), in which the column slice of all eight bits is simulated from its extraction (build/layout/slice.gds, capacitance only) and every other block from its schematic, with trim code 0 in both modes and the sequencer co-simulated with an output delay of 2.2 ns in fast mode and 3.8 ns in the low-voltage mode. signoff's own table calls the transistor rows met or missed "on the schematic", because every block but the slice is one; the slice subcircuit in each run's cells.spice is the extraction. By bench: pattern_fast, pattern_lv, reset and standby hold the whole macro, trim_search and read_margin the slice with its periphery, and model both (its read-path deck and the 11-cycle cut of pattern_fast), so all of them simulate the extracted slice; offset (the sense amplifier alone), snm (the bitcell alone), trim_step (the timing chain and sae_delay) and bridges (the co-simulation bridges) hold no slice and run on the schematic; sequencer runs in Icarus around the timed model, and flow on the routed sequencer; slice_split runs slice_read on the extracted slice in signoff/slice.toml. The pending list (section 5) holds every limit not met yet.
+The table gives, for each row of the specification and each of the project's own rows, the worst figure over the corners that the row names. doc/datasheet.md holds the same results as a datasheet. Every figure comes from one run of `.ci/run` on a clean clone of commit a0670f5 (section 4), in which the column slice of all eight bits is simulated from its extraction (build/layout/slice.gds, capacitance only) and every other block from its schematic, with trim code 0 in both modes and the sequencer co-simulated with an output delay of 2.2 ns in fast mode and 3.8 ns in the low-voltage mode. signoff's own table calls the transistor rows met or missed "on the schematic", because every block but the slice is one; the slice subcircuit in each run's cells.spice is the extraction. By bench: pattern_fast, pattern_lv, reset and standby hold the whole macro, trim_search and read_margin the slice with its periphery, and model both (its read-path deck and the 11-cycle cut of pattern_fast), so all of them simulate the extracted slice; offset (the sense amplifier alone), snm (the bitcell alone), trim_step (the timing chain and sae_delay) and bridges (the co-simulation bridges) hold no slice and run on the schematic; sequencer runs in Icarus around the timed model, and flow on the routed sequencer; slice_split runs slice_read on the extracted slice in signoff/slice.toml. The pending list (section 5) holds every limit not met yet.
 
 | Row | Limit | Figure | Bench | Corner of the worst figure |
 |---|---|---|---|---|
 | function_fast_tt, bit_errors_fast | 0 | 0 at every corner | pattern_fast | all five |
 | function_lv_tt, bit_errors_lv | 0 | 0 at every corner | pattern_lv | all five |
-| split_fast | at least 100 mV | 122.4 mV | pattern_fast | ff (1.98 V, 85 C) |
+| split_fast | at least 100 mV | 122.3 mV | pattern_fast | ff (1.98 V, 85 C) |
 | split_lv | at least 100 mV | 127.0 mV | pattern_lv | ff (1.98 V, 85 C) |
-| access_fast, access_fast_hot | at most 5 ns | 4.702 ns | pattern_fast | ss (1.62 V, -40 C); 4.634 ns at 85 C |
-| access_lv_stretch | at most 15 ns | 7.981 ns | pattern_lv | ss (1.40 V, -40 C) |
+| access_fast, access_fast_hot | at most 5 ns | 4.703 ns | pattern_fast | ss (1.62 V, -40 C); 4.634 ns at 85 C |
+| access_lv_stretch | at most 15 ns | 7.980 ns | pattern_lv | ss (1.40 V, -40 C) |
 | read_energy | at most 4 pJ | 4.96 pJ (missed) | pattern_fast | tt (1.80 V, 27 C) |
 | offset_sigma | at most 15 mV | 10.19 mV, sigma of 30 samples (9.32 to 10.19 mV over the corners) | offset, driven through the macro's FIRE_N, SAE and ISO gates, output latch on Q and Q_N | ss, 1.40 V |
 | snm_fast | at least 100 mV | 428.6 mV, worst of 30 samples | snm | sf, 1.62 V |
 | snm_lv | at least 100 mV | 354.7 mV, worst of 30 samples | snm | sf, 1.40 V |
 | standby_leakage, standby_leakage_stretch | at most 5 uA, 1 uA | 0.165 uA | standby | ff (1.98 V, 85 C) |
-| model_agreement | at most 15% | 0.53% | model | tt |
+| model_agreement | at most 15% | 0.52% | model | tt |
 | sequencer_bench | 0 | 0 failures | sequencer | none (Icarus) |
 | sequencer_reset | 0 | 0 unknown outputs | sequencer | none (Icarus) |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.078 ns and 0.327 ns | flow | ss_n40C_1v60 and ff_n40C_1v95, 5% derate |
@@ -83,29 +83,29 @@ The pattern benches give these figures at each corner (fast mode from vdd, low-v
 
 | Corner | fast split (mV) | access (ns) | energy (pJ) | row_end (ps) | low-voltage split (mV) | access (ns) | energy (pJ) | row_end (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 163.3 | 3.852 | 4.96 | 31.7 | 168.8 | 5.445 | 4.98 | 31.4 |
-| ss, 1.62 / 1.40 V, -40 C | 241.2 | 4.702 | 4.05 | 34.6 | 210.9 | 7.981 | 3.04 | 41.4 |
-| ss, 1.62 V, 85 C | 151.5 | 4.634 | 4.03 | 23.7 | - | - | - | - |
-| ff, 1.98 V, 85 C | 122.4 | 3.453 | 6.19 | 32.5 | 127.0 | 5.049 | 6.21 | 32.1 |
-| sf, 1.62 / 1.40 V, -40 C | 214.0 | 4.402 | 3.99 | 36.9 | 180.3 | 7.568 | 3.02 | 53.3 |
-| fs, 1.62 / 1.40 V, 85 C | 135.0 | 4.277 | 4.06 | 23.3 | 139.1 | 6.699 | 3.00 | 0.4 |
+| tt, 1.80 V, 27 C | 163.3 | 3.852 | 4.96 | 31.7 | 168.9 | 5.445 | 4.98 | 31.4 |
+| ss, 1.62 / 1.40 V, -40 C | 241.4 | 4.703 | 4.05 | 34.6 | 210.6 | 7.980 | 3.04 | 41.4 |
+| ss, 1.62 V, 85 C | 151.3 | 4.634 | 4.03 | 23.7 | - | - | - | - |
+| ff, 1.98 V, 85 C | 122.3 | 3.453 | 6.19 | 32.5 | 127.0 | 5.049 | 6.21 | 32.2 |
+| sf, 1.62 / 1.40 V, -40 C | 213.9 | 4.405 | 3.99 | 37.1 | 180.6 | 7.569 | 3.01 | 53.0 |
+| fs, 1.62 / 1.40 V, 85 C | 135.1 | 4.277 | 4.06 | 23.6 | 139.1 | 6.699 | 3.00 | 0.3 |
 
 Both pattern benches also print, without a locked row: bl_min_mv, the lowest bitline voltage in any read; wl_open_ns, the longest time the selected wordline stays above half the supply in a timed read; rwl_lead_ps, how far the replica wordline's far end crosses half the supply before the selected wordline, the largest over the timed reads; row_end_ps, judged by row_end_fast at tt, the largest delay over the timed reads from SAE crossing half the running supply to the selected wordline (the row of A[4:1]) falling below 0.4 V, negative where the row is below 0.4 V before SAE crosses; and latch_min_pct, judged by latch_min_fast and latch_min_lv, the lowest of Q and Q_N of the eight sense amplifiers through the write cycles as a share of the running supply, each write taken from its own strobe to the next cycle's (the strobes follow the clock by the sequencer's delay).
 
 | Corner | fast bl_min (mV) | wl_open (ns) | rwl_lead (ps) | latch_min (%) | low-voltage bl_min (mV) | wl_open (ns) | rwl_lead (ps) | latch_min (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 938.3 | 0.373 | 44.1 | 93.25 | 921.5 | 0.373 | 44.2 | 93.24 |
-| ss, -40 C | 416.6 | 0.622 | 18.5 | 92.39 | 188.9 | 1.063 | 33.2 | 92.81 |
-| ss, 85 C | 885.8 | 0.569 | 49.3 | 93.74 | - | - | - | - |
-| ff | 1266.0 | 0.261 | 47.2 | 91.76 | 1258.9 | 0.261 | 47.0 | 91.73 |
-| sf | 383.4 | 0.506 | 39.1 | 91.79 | 112.5 | 0.894 | 83.0 | 92.16 |
+| tt | 938.1 | 0.373 | 44.1 | 93.25 | 921.5 | 0.374 | 44.2 | 93.24 |
+| ss, -40 C | 420.3 | 0.622 | 18.7 | 92.39 | 188.8 | 1.064 | 34.0 | 92.81 |
+| ss, 85 C | 885.8 | 0.569 | 49.5 | 93.74 | - | - | - | - |
+| ff | 1266.2 | 0.261 | 47.2 | 91.76 | 1258.9 | 0.261 | 47.1 | 91.73 |
+| sf | 383.4 | 0.506 | 38.9 | 91.78 | 112.4 | 0.894 | 82.6 | 92.16 |
 | fs | 980.4 | 0.483 | 62.4 | 94.42 | 804.8 | 0.679 | 91.3 | 95.45 |
 
 The read row now closes on ROW_END about as SAE rises, so the bitlines of the open row stay above 0.1 V at every corner (bl_min_mv); before the revision of the read path they reached ground at sf and at ss, -40 C. The read energy is broken down in the design failures (section 15), and by block group in doc/datasheet.md (section 6, from `make energy`).
 
 ### Model, sequencer and flow
 
-The timed model (model/vasram_model.sv) computes a read's access as the sum of the sequencer's clock to output, the address settle, the wordline, the trimmed sense window, the sense resolve and the output delay, and its split as the cell current over the window against the bitline and data-line capacitance. The model bench (benches/model/model.tcl) takes these from a read-path deck of one bit with the other seven bits' wiring and from the extracted slice, at the corner it runs at, runs the model in Icarus on the 11-cycle cut of pattern_fast and the same cut on transistors, and compares the worst access (doc/datasheet.md, section 8, gives the parameters at tt). Its access agrees within 0.53% at tt (model 3.869 ns, transistors 3.849 ns on the cut), but its split (426 mV at tt) is 2.5 times the transistors' (170 mV), and no row judges it. The sequencer's testbench (benches/sequencer_tb.sv) runs 824 cycles around the model, and the reset run (benches/sequencer_reset.sv) counts unknown outputs after reset in eight situations. The flow (flow/run.sh) runs the stock ORFS flow on one thread in about 70 s and times the routed sequencer with one corner's Liberty at a time; the inputs are held to the pin window of doc/datasheet.md (section 2).
+The timed model (model/vasram_model.sv) computes a read's access as the sum of the sequencer's clock to output, the address settle, the wordline, the trimmed sense window, the sense resolve and the output delay, and its split as the cell current over the window against the bitline and data-line capacitance. The model bench (benches/model/model.tcl) takes these from a read-path deck of one bit with the other seven bits' wiring and from the extracted slice, at the corner it runs at, runs the model in Icarus on the 11-cycle cut of pattern_fast and the same cut on transistors, and compares the worst access (doc/datasheet.md, section 8, gives the parameters at tt). Its access agrees within 0.52% at tt (model 3.869 ns, transistors 3.849 ns on the cut), but its split (426 mV at tt) is 2.5 times the transistors' (170 mV), and no row judges it. The sequencer's testbench (benches/sequencer_tb.sv) runs 824 cycles around the model, and the reset run (benches/sequencer_reset.sv) counts unknown outputs after reset in eight situations. The flow (flow/run.sh) runs the stock ORFS flow on one thread in about 70 s and times the routed sequencer with one corner's Liberty at a time; the inputs are held to the pin window of doc/datasheet.md (section 2).
 
 ### Reset
 
@@ -120,21 +120,21 @@ The flow also times the flops' preset and clear arcs and prints, at each Liberty
 | skew between the clears | 1.255 | 0.430 | 2.375 |
 | CLK to output | 2.122 | 0.679 | 3.695 |
 
-The reset bench (benches/pattern_reset.sp, vectors and stimulus from `tclsh benches/gen_pattern.tcl reset`) writes FF, 5A and A5 into words 0, 13 and 22, asserts RST_N a quarter period after the falling edge that ends the third write, holds it for one period, and reads the three words back, in fast mode (10 ns period, 2.2 ns output delay, trim code 0) on the extracted slice. Its co-simulation top (benches/sequencer_skew_cosim.sv, built into build/rtl_skew) clears the three falling-edge flops 1.26 ns after the others, the skew at ss_n40C_1v60 rounded up, at every corner. measure_pattern.tcl judges it as it judges the pattern benches. The table gives its run at each corner in the CI run of cbf22bf (trim code 0, the read path of this revision), timed from its deck to the last write of its run folder.
+The reset bench (benches/pattern_reset.sp, vectors and stimulus from `tclsh benches/gen_pattern.tcl reset`) writes FF, 5A and A5 into words 0, 13 and 22, asserts RST_N a quarter period after the falling edge that ends the third write, holds it for one period, and reads the three words back, in fast mode (10 ns period, 2.2 ns output delay, trim code 0) on the extracted slice. Its co-simulation top (benches/sequencer_skew_cosim.sv, built into build/rtl_skew) clears the three falling-edge flops 1.26 ns after the others, the skew at ss_n40C_1v60 rounded up, at every corner. measure_pattern.tcl judges it as it judges the pattern benches. The table gives its run at each corner in the CI run of a0670f5, timed from its deck to the last write of its run folder.
 
 | Corner | bit_errors | bl_min_mv | latch_min_pct | Time points | Time of one run |
 |---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 0 | 958.0 | 93.30 | 1,997 | 2 min 17 s |
-| ss, 1.62 V, -40 C | 0 | 431.1 | 92.83 | 2,129 | 1 min 56 s |
-| ff, 1.98 V, 85 C | 0 | 1288.2 | 92.02 | 1,940 | 2 min 20 s |
-| sf, 1.62 V, -40 C | 0 | 387.7 | 92.06 | 2,275 | 7 min 17 s |
-| fs, 1.62 V, 85 C | 0 | 995.1 | 94.80 | 1,894 | 2 min 17 s |
+| tt, 1.80 V, 27 C | 0 | 956.4 | 93.38 | 2,014 | 1 min 34 s |
+| ss, 1.62 V, -40 C | 0 | 431.1 | 92.93 | 2,139 | 1 min 50 s |
+| ff, 1.98 V, 85 C | 0 | 1288.0 | 92.39 | 1,954 | 1 min 34 s |
+| sf, 1.62 V, -40 C | 0 | 388.1 | 92.17 | 2,199 | 1 min 49 s |
+| fs, 1.62 V, 85 C | 0 | 995.8 | 94.86 | 1,898 | 1 min 32 s |
 
 The deliberate test bug tests/patches/reset_ungated.patch removes the gate. Run at ss (`tests/run_patch.sh tests/patches/reset_ungated.patch reset ss`), once on the read path before its revision (trim code 2) and once on commit 426faff (trim code 0), the bench read, both times, 00 from word 0 in place of FF, 8 bit errors, while words 13 and 22 read back unchanged.
 
 ### Trim code
 
-The TRIM code of each mode is the lowest for which slice_read gives at least 130 mV on both mux legs at ss, at -40 C and at 85 C. The trim search (benches/trim_search.py, the bench trim_search of the sign-off) runs slice_read on the extracted slice at ss, 1.62 V with a 10 ns period and 1.40 V with 40 ns, each at -40 C and 85 C, code by code from code 0, and stops at the first code that meets the target at both temperatures, because the sense window grows with every code (model_window_step). It prints both codes, which rows hold equal to the code that both pattern benches tie through 10 kohm: code 0 in both modes. tests/trim_search.test runs the pick on tables with known answers, among them one whose codes above the pick are missing. The search took 8 min 38 s over all eight codes and takes about 1 min now. The splits of code 0, the smallest of the four reads, from the search in the CI run of @@CICOMMIT@@, are 226.9 mV (fast, -40 C), 140.4 mV (fast, 85 C), 193.7 mV (low-voltage, -40 C) and 147.0 mV (low-voltage, 85 C). The hot end sets the code in both modes. doc/trim_sweep.md and the slope and t_zero figures of `make trim-sweep` give the split over all eight codes, on the read path before its revision.
+The TRIM code of each mode is the lowest for which slice_read gives at least 130 mV on both mux legs at ss, at -40 C and at 85 C. The trim search (benches/trim_search.py, the bench trim_search of the sign-off) runs slice_read on the extracted slice at ss, 1.62 V with a 10 ns period and 1.40 V with 40 ns, each at -40 C and 85 C, code by code from code 0, and stops at the first code that meets the target at both temperatures, because the sense window grows with every code (model_window_step). It prints both codes, which rows hold equal to the code that both pattern benches tie through 10 kohm: code 0 in both modes. tests/trim_search.test runs the pick on tables with known answers, among them one whose codes above the pick are missing. The search took 8 min 38 s over all eight codes and takes about 1 min now. The splits of code 0, the smallest of the four reads, from the search in the CI run of a0670f5, are 226.9 mV (fast, -40 C), 140.4 mV (fast, 85 C), 193.7 mV (low-voltage, -40 C) and 147.0 mV (low-voltage, 85 C). The hot end sets the code in both modes. doc/trim_sweep.md and the slope and t_zero figures of `make trim-sweep` give the split over all eight codes, on the read path before its revision.
 
 ### Crossings
 
@@ -146,7 +146,7 @@ The wiring crossings (doc/crossings.md, section 2) therefore set the slice's ext
 
 ### Budgets
 
-The budgets of the plan and of its revisions (architecture, sections 12 and 13) are missed in these places, and each stands on signoff/pending as measured: read energy 4.96 pJ against 3.76 pJ (and the limit of 4 pJ), the energy of ten block groups (doc/datasheet.md, section 6), the split of 130 mV at ff, 85 C (122.4 mV in pattern_fast, 127.0 mV in pattern_lv, 109.2 mV in slice_read), the drawn systematic offset of 5 mV (+47.5 to +65.0 mV from `make margin`), offset sigma 9.32 to 10.19 mV against about 7 mV, and the run times of section 4. The access budget of 4.8 ns at ss, 1.62 V is met (4.702 ns at -40 C), and so are the read SNM budget, the standby budget and the output latch's lean (the nominal offset with DOUT held low and held high within 5 mV of each other: -0.07 mV both, offset bench at tt, ss and ff).
+The budgets of the plan and of its revisions (architecture, sections 12 and 13) are missed in these places, and each stands on signoff/pending as measured: read energy 4.96 pJ against 3.76 pJ (and the limit of 4 pJ), the energy of ten block groups (doc/datasheet.md, section 6), the split of 130 mV at ff, 85 C (122.3 mV in pattern_fast, 127.0 mV in pattern_lv, 109.2 mV in slice_read), the drawn systematic offset of 5 mV (+47.5 to +65.0 mV from `make margin`), offset sigma 9.32 to 10.19 mV against about 7 mV, and the time of one pattern_fast run (up to 11 min 14 s at sf against 10 min, section 4). The whole sign-off takes 158.3 core minutes, within its budget of 180, and one pattern_lv run at most 12 min 26 s, within its 13 min. The access budget of 4.8 ns at ss, 1.62 V is met (4.703 ns at -40 C), and so are the read SNM budget, the standby budget and the output latch's lean (the nominal offset with DOUT held low and held high within 5 mV of each other: -0.07 mV both, offset bench at tt, ss and ff).
 
 ### Sense amplifier decision and read margin
 
@@ -187,27 +187,27 @@ The deliberate test bugs of the design review run one at a time, outside CI, wit
 
 ## 4. Run times
 
-A whole-macro bench holds about 2,500 SKY130 transistors, 1,536 of them in the array, and ngspice solves about 13,600 equations for it, since every transistor model carries its own body-resistor network. Every simulation runs with `bypass=1 chgtol=3e-15` besides KLU (signoff/vasram.toml, [spice]), and both pattern benches with a maximum step of 2 ns and those tolerances only in a window around each timed read (Tolerance windows, below). The times below are those of the sign-off inside `.ci/run` on a clean clone of commit cbf22bf with HOME empty (`signoff run signoff/vasram.toml` with signoff's default number of cores, eight ngspice runs at once while the pattern benches ran, and no other simulation on the 8 cores), each a single-thread run, timed from its deck or command to the last write of its run folder. Time points are the rows of the saved waveform. That run gave every figure of section 2.
+A whole-macro bench holds about 2,500 SKY130 transistors, 1,536 of them in the array, and ngspice solves about 13,600 equations for it, since every transistor model carries its own body-resistor network. Every simulation runs with `bypass=1 chgtol=3e-15` besides KLU (signoff/vasram.toml, [spice]), the whole-macro benches take their operating point from a 2 ns transient (`optran` in benches/pattern_probe.inc), and both pattern benches run with a maximum step of 2 ns and those tolerances only in a window around each timed read (Tolerance windows, below). The times below are those of the sign-off inside `.ci/run` on a clean clone of commit a0670f5 with HOME empty (`signoff run signoff/vasram.toml` with signoff's default number of cores, eight ngspice runs at once while the pattern benches ran, and no other simulation on the 8 cores), each a single-thread run, timed from its deck or command to the last write of its run folder. Time points are the rows of the saved waveform. That run gave every figure of section 2.
 
 | Bench | Corner | Time points | Time of one run |
 |---|---|---|---|
-| pattern_fast, 73 cycles of 10 ns | tt | 14,589 | 12 min 11 s |
-| pattern_fast | ss, -40 C | 14,716 | 11 min 45 s |
-| pattern_fast | ss, 85 C | 13,579 | 11 min 22 s |
-| pattern_fast | ff | 13,977 | 12 min 34 s |
-| pattern_fast | sf | 15,134 | 17 min 17 s |
-| pattern_fast | fs | 13,710 | 11 min 3 s |
-| pattern_lv, 73 cycles of 40 ns | tt | 17,285 | 14 min 35 s |
-| pattern_lv | ss, -40 C | 17,504 | 13 min 27 s |
-| pattern_lv | ff | 16,770 | 13 min 35 s |
-| pattern_lv | sf | 18,325 | 15 min 1 s |
-| pattern_lv | fs | 16,111 | 12 min 29 s |
-| reset, 8 cycles of 10 ns | tt, ss, ff, fs | 1,894 to 2,129 | 1 min 56 s to 2 min 20 s |
-| reset | sf | 2,275 | 7 min 17 s |
-| trim_search, 32 reads of slice_read in four ngspice runs | ss | | 8 min 38 s |
-| model, read-path and slice decks, Icarus, 11-cycle cut of pattern_fast | tt | | 3 min 13 s |
+| pattern_fast, 73 cycles of 10 ns | tt | 14,603 | 10 min 10 s |
+| pattern_fast | ss, -40 C | 14,666 | 10 min 6 s |
+| pattern_fast | ss, 85 C | 13,534 | 9 min 30 s |
+| pattern_fast | ff | 13,983 | 9 min 33 s |
+| pattern_fast | sf | 15,077 | 11 min 14 s |
+| pattern_fast | fs | 13,657 | 9 min 21 s |
+| pattern_lv, 73 cycles of 40 ns | tt | 17,371 | 12 min 10 s |
+| pattern_lv | ss, -40 C | 17,508 | 11 min 37 s |
+| pattern_lv | ff | 16,820 | 10 min 52 s |
+| pattern_lv | sf | 18,382 | 12 min 26 s |
+| pattern_lv | fs | 16,183 | 11 min 2 s |
+| reset, 8 cycles of 10 ns | tt, ss, ff, sf, fs | 1,898 to 2,199 | 1 min 32 s to 1 min 50 s |
+| trim_search, code 0 at -40 C and 85 C in both modes, four ngspice runs | ss | | 1 min 8 s |
+| read_margin, one forced run in each mode (and two control runs at tt) | tt, ss, ff, sf, fs | | 35 s to 1 min 41 s |
+| model, read-path and slice decks, Icarus, 11-cycle cut of pattern_fast | tt | | 2 min 32 s |
 
-The whole of `.ci/run`, with the sequencer library's build, the tests, both sign-off configurations and the print of signoff/pending, used 195.7 core minutes (11,615.5 s of user and 124.7 s of system time, /usr/bin/time) and took 32 min 39 s of wall time on 8 cores. The eleven pattern runs took about 145 of those minutes. That is within the 35 min of wall time but over the 180 core minutes of the budget, and on 2 cores, shared evenly, it would take about 98 min of CI's 120. The pattern runs ran eight at once, and the sf runs, which took longest, ran in the second wave beside the other benches.
+The whole of `.ci/run`, with the sequencer library's build, the tests, both sign-off configurations and the print of signoff/pending, used 158.3 core minutes (9,378.8 s of user and 118.8 s of system time, /usr/bin/time) and took 25 min 14 s of wall time on 8 cores. The eleven pattern runs took about 118 of those minutes, and the read-margin bench 4.6. Before the operating point came from a transient, the reset bench reached its initial transient solution 56 s after it started at tt and 320 s after it at sf, 1.62 V, -40 C, about 6 s of it in reading the netlist: the direct Newton iteration failed after about 27 s at every corner but ss, and at sf the dynamic gmin stepping then failed after about 280 s before the true gmin stepping converged (copies of the run folders of the CI run of 9525b84). With the transient it reaches that solution 13 to 16 s after it starts at every corner, and the reset bench's figures moved by at most 0.9 mV (bl_min_mv at sf) and 0.02 percentage points (latch_min_pct). On 2 cores, shared evenly, the whole run would take about 79 min of CI's 120.
 
 The time goes into the transistors, not into the extraction. ngspice's own account of the first 115 ns of pattern_fast at fs (`rusage all`, run outside signoff) gave 179 s with the extracted slice and 178 s with the slice's schematic, the same iterations within 2%, and in both 75% of the transient's time in loading the device models and 14% in factoring the matrix. About a quarter of the time points are rejected and retried (1,102 of 4,107).
 
@@ -296,11 +296,13 @@ The first step check, on the read path before its revision (trim code 2), held a
 
 The reference runs with bypass off. With bypass on and a 10 ps step, the low-voltage cut at tt read bl_min 380.6 mV, while bypass off at 10 ps gave 403.2 mV, and the bench's tight settings with a 2 ns or a 0.2 ns maximum step, with bypass on or off, 401.8 to 402.6 mV. The discharged bitline of the unselected column, floating from the row's end to the precharge, drifted about 37 mV lower only with bypass and the 10 ps step together, and no window brings that back. With bypass off the reference's other figures moved by at most 0.13% (energy).
 
-The windows have been checked against the 10 ps reference on the cut at these three corners only. The full patterns ran with them at every corner of the sign-off in the CI run of cbf22bf (section 2), and sf, fs and ss at 85 C have no reference run.
+The windows have been checked against the 10 ps reference on the cut at these three corners only. The full patterns ran with them at every corner of the sign-off in the CI run of a0670f5 (section 2), and sf, fs and ss at 85 C have no reference run.
 
 ### CI
 
-`.ci/run` on a clean clone of commit cbf22bf with HOME empty took 32 min 39 s of wall time on 8 cores and 195.7 core minutes of user and system time, and exited with 0. The tests passed (168 of 168), signoff/slice.toml ended SIGNOFF PASS, and signoff/vasram.toml SIGNOFF OPEN, open only on read_energy, the one row of signoff/pending under which a figure fails (35 of 36 rows passed). All three planted faults of signoff/vasram.toml were caught: the sense-enable domino foot tied on by sae_release (-0.429 ns at ss), TRIM1 and TRIM0 swapped by model_window_step (-63.5 ps at tt), and the sequencer's strobe-ending flops on the rising edge by sequencer_bench (2,314 failures). The slice's layout fault was caught by its LVS. The commits after cbf22bf change sae_delay.tcl into a form that types the same netlist (checked by diff of spice/sae_delay.sp), the datasheet's plot script, the documents and signoff/pending. `.ci/run` on a clean clone of 3fce094, the last of them but the records of this run, exited with 0 with every figure of section 2 unchanged, in 29 min 39 s and 176.9 core minutes (10,501.0 s of user and 110.0 s of system time), so the whole sign-off costs 177 to 196 core minutes on this machine against the budget of 180.
+`.ci/run` on a clean clone of commit a0670f5 with HOME empty took 25 min 14 s of wall time on 8 cores and 158.3 core minutes of user and system time, and exited with 0. The tests passed (221 of 221), signoff/slice.toml ended SIGNOFF PASS, and signoff/vasram.toml SIGNOFF OPEN with 39 of 43 rows met, open on read_energy and on read_margin_wrong_fast, read_margin_late_fast and read_margin_wrong_lv, all four on signoff/pending. All three planted faults of signoff/vasram.toml were caught: the sense-enable domino foot tied on by sae_release (-0.429 ns at ss), TRIM1 and TRIM0 swapped by model_window_step (-63.5 ps at tt), and the sequencer's strobe-ending flops on the rising edge by sequencer_bench (2,314 failures). The slice's layout fault was caught by its LVS. The commits after a0670f5 change only the README, the datasheet, the design review and signoff/pending.
+
+Two earlier runs of `.ci/run` on this revision gave the same verdicts. The run on a clean clone of 9525b84, the same netlists and benches with the operating point still found by Newton iteration and gmin stepping, took 30 min 15 s and 197.6 core minutes, and its figures differ from those of section 2 by less than 0.4 mV in every split and 3 ps in every access. A run on a0ffffc took 32 min 25 s and 190.8 core minutes, but `make margin` ran beside its first 25 minutes, so its time is not a measurement.
 
 ## 5. Open items
 

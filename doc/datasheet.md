@@ -119,23 +119,23 @@ The res and cap settings of a corner reach the PDK's passive models, which no bl
 
 ## 6. Characteristics
 
-The table gives every row of the specification and the project's own rows, each with the worst figure over the corners that the row names, from one run of `.ci/run` on a clean clone of commit @@CICOMMIT@@ (`signoff run` on signoff/vasram.toml and signoff/slice.toml). The view names how the macro was simulated. Extracted means that the column slice of all eight bits is its capacitance extraction and every other block its schematic, and schematic means that the bench holds no slice.
+The table gives every row of the specification and the project's own rows, each with the worst figure over the corners that the row names, from one run of `.ci/run` on a clean clone of commit a0670f5 (`signoff run` on signoff/vasram.toml and signoff/slice.toml). The view names how the macro was simulated. Extracted means that the column slice of all eight bits is its capacitance extraction and every other block its schematic, and schematic means that the bench holds no slice.
 
 | Row | Condition | Limit | Figure | Bench, corner, view |
 |---|---|---|---|---|
 | function_fast_tt, bit_errors_fast | fast-mode checkerboard, 32 words written and read | 0 bit errors | 0 at every corner | pattern_fast, all five corners, extracted |
 | function_lv_tt, bit_errors_lv | low-voltage inverse checkerboard | 0 bit errors | 0 at every corner | pattern_lv, all five corners, extracted |
-| access_fast | CLK to DOUT, 20 fF, 1.62 V, -40 C | at most 5.0 ns | 4.702 ns | pattern_fast, ss, extracted |
+| access_fast | CLK to DOUT, 20 fF, 1.62 V, -40 C | at most 5.0 ns | 4.703 ns | pattern_fast, ss, extracted |
 | access_fast_hot | the same at 85 C | at most 5.0 ns | 4.634 ns | pattern_fast, ss at 85 C, extracted |
-| access_lv_stretch | CLK to DOUT, 1.40 V, -40 C | at most 15 ns (stretch) | 7.981 ns | pattern_lv, ss, extracted |
-| split_fast | split at SAE, every corner | at least 100 mV | 122.4 mV | pattern_fast, ff, extracted |
+| access_lv_stretch | CLK to DOUT, 1.40 V, -40 C | at most 15 ns (stretch) | 7.980 ns | pattern_lv, ss, extracted |
+| split_fast | split at SAE, every corner | at least 100 mV | 122.3 mV | pattern_fast, ff, extracted |
 | split_lv | split at SAE, every corner | at least 100 mV | 127.0 mV | pattern_lv, ff, extracted |
 | offset_sigma | untrimmed, 30 samples, 1.40 and 1.98 V, every corner | at most 15 mV | 10.19 mV sigma (9.32 to 10.19 mV) | offset, ss at 1.40 V, schematic |
 | snm_fast | worst of 30 samples, 1.62 V, every corner | at least 100 mV | 428.6 mV | snm, sf, schematic |
 | snm_lv | worst of 30 samples, 1.40 V, every corner | at least 100 mV | 354.7 mV | snm, sf, schematic |
 | read_energy | per read, 1.80 V, 27 C | at most 4 pJ | 4.96 pJ, missed | pattern_fast, tt, extracted |
 | standby_leakage, standby_leakage_stretch | clock stopped, 1.98 V, 85 C | at most 5 uA (1 uA stretch) | 0.165 uA | standby, ff, extracted |
-| model_agreement | fast-mode access, model against transistors | at most 15% | 0.53% (3.869 against 3.849 ns) | model, tt, model and extracted |
+| model_agreement | fast-mode access, model against transistors | at most 15% | 0.52% (3.869 against 3.849 ns) | model, tt, model and extracted |
 | sequencer_bench | self-checking testbench around the model | 0 failures | 0 | sequencer, Icarus, model |
 | sequencer_reset | outputs unknown after reset | 0 | 0 | sequencer, Icarus, model |
 | flow_slack_slow | 100 MHz, ss_n40C_1v60, 5% derate | at least 0 ns | 0.078 ns | flow, routed |
@@ -165,12 +165,12 @@ The pattern benches give the following figures at each corner, fast mode from th
 
 | Corner | fast split (mV) | access (ns) | energy (pJ) | row_end (ps) | low-voltage split (mV) | access (ns) | energy (pJ) | row_end (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 163.3 | 3.852 | 4.96 | 31.7 | 168.8 | 5.445 | 4.98 | 31.4 |
-| ss, 1.62 / 1.40 V, -40 C | 241.2 | 4.702 | 4.05 | 34.6 | 210.9 | 7.981 | 3.04 | 41.4 |
-| ss, 1.62 V, 85 C | 151.5 | 4.634 | 4.03 | 23.7 | - | - | - | - |
-| ff, 1.98 V, 85 C | 122.4 | 3.453 | 6.19 | 32.5 | 127.0 | 5.049 | 6.21 | 32.1 |
-| sf, 1.62 / 1.40 V, -40 C | 214.0 | 4.402 | 3.99 | 36.9 | 180.3 | 7.568 | 3.02 | 53.3 |
-| fs, 1.62 / 1.40 V, 85 C | 135.0 | 4.277 | 4.06 | 23.3 | 139.1 | 6.699 | 3.00 | 0.4 |
+| tt, 1.80 V, 27 C | 163.3 | 3.852 | 4.96 | 31.7 | 168.9 | 5.445 | 4.98 | 31.4 |
+| ss, 1.62 / 1.40 V, -40 C | 241.4 | 4.703 | 4.05 | 34.6 | 210.6 | 7.980 | 3.04 | 41.4 |
+| ss, 1.62 V, 85 C | 151.3 | 4.634 | 4.03 | 23.7 | - | - | - | - |
+| ff, 1.98 V, 85 C | 122.3 | 3.453 | 6.19 | 32.5 | 127.0 | 5.049 | 6.21 | 32.2 |
+| sf, 1.62 / 1.40 V, -40 C | 213.9 | 4.405 | 3.99 | 37.1 | 180.6 | 7.569 | 3.01 | 53.0 |
+| fs, 1.62 / 1.40 V, 85 C | 135.1 | 4.277 | 4.06 | 23.6 | 139.1 | 6.699 | 3.00 | 0.3 |
 
 The read energy divides among the blocks as the next table gives. In a generated copy of the netlist each block group has its own supply source at 1.80 V, and the 11-cycle cut of pattern_fast (five timed reads, trim code 0, with its tolerance windows) ran at tt, 27 C, on the extracted slice (`make energy`, commit 1b8e0fc, whose netlists are those of the CI run of section 6). Each figure is the group's supply energy over the timed reads' cycles, from one rising clock edge to the next, divided by the number of timed reads, which is how energy_pj is taken. The groups inside the slice are told apart by the terminals of its extracted devices, and the ISO driver and the FIRE_N merge with the SAE driver by their device names inside the timing block and the sense-enable chain. The budgets add up to 3.76 pJ, 7% under the limit. The ISO driver's budget and the FIRE_N merge's with the SAE driver are taken out of the timing block's 0.75 pJ and the sense enable chain's 0.55 pJ, and the groups inside the slice and the timing block, whose loads are mostly the slice's PRE_N and ISO wiring, are to meet theirs with the slice drawn at the column pitch.
 
@@ -209,27 +209,27 @@ The sense amplifier decides with its isolation devices still on. ISO and SAE bot
 | ff, 85 C, 1.98 V, fast | 69.8 | 3.8 | 5.5 | 72.1 | 3.443 | 83.1, 36.4, 43.8, 3.403 |
 | ff, 85 C, 1.98 V, low-voltage | 68.1 | 2.9 | 4.3 | 72.3 | 5.047 | 82.8, 36.9, 44.6, 5.003 |
 
-The pattern benches give the same figures over their timed reads and all eight bits (CI run of @@CICOMMIT@@, extracted slice). split_0 and split_1 are the smallest data-line splits at SAE's half-supply crossing over the reads of 0 and of 1.
+The pattern benches give the same figures over their timed reads and all eight bits (CI run of a0670f5, extracted slice). split_0 and split_1 are the smallest data-line splits at SAE's half-supply crossing over the reads of 0 and of 1.
 
 | Corner | Mode | split_0 (mV) | split_1 (mV) | Tail split (mV) | Latch split (mV) | Ratio (%) |
 |---|---|---|---|---|---|---|
-| tt | fast | 238.2 | 163.3 | 120.2 | 41.2 | 34.3 |
-| tt | low-voltage | 238.5 | 168.8 | 125.6 | 45.8 | 36.5 |
-| ss, -40 C | fast, 1.62 V | 302.8 | 241.2 | 197.4 | 94.4 | 47.8 |
-| ss, -40 C | low-voltage, 1.40 V | 245.3 | 210.9 | 191.3 | 95.6 | 50.0 |
-| ss, 85 C | fast, 1.62 V | 218.4 | 151.5 | 122.9 | 54.1 | 44.1 |
-| ff | fast | 195.4 | 122.4 | 76.3 | 10.2 | 13.3 |
-| ff | low-voltage | 195.5 | 127.0 | 80.6 | 13.4 | 16.7 |
-| sf, -40 C | fast, 1.62 V | 273.7 | 214.0 | 164.3 | 57.6 | 35.1 |
-| sf, -40 C | low-voltage, 1.40 V | 234.3 | 180.3 | 155.8 | 57.3 | 36.7 |
-| fs, 85 C | fast, 1.62 V | 196.9 | 135.0 | 110.3 | 49.7 | 45.0 |
-| fs, 85 C | low-voltage, 1.40 V | 190.8 | 139.1 | 124.6 | 65.8 | 52.8 |
+| tt | fast | 238.1 | 163.3 | 120.3 | 41.2 | 34.3 |
+| tt | low-voltage | 238.5 | 168.9 | 125.7 | 45.8 | 36.5 |
+| ss, -40 C | fast, 1.62 V | 302.8 | 241.4 | 197.6 | 94.5 | 47.9 |
+| ss, -40 C | low-voltage, 1.40 V | 245.3 | 210.6 | 191.0 | 95.3 | 49.9 |
+| ss, 85 C | fast, 1.62 V | 218.3 | 151.3 | 122.7 | 54.1 | 44.0 |
+| ff | fast | 195.2 | 122.3 | 76.3 | 10.2 | 13.4 |
+| ff | low-voltage | 195.6 | 127.0 | 80.7 | 13.5 | 16.7 |
+| sf, -40 C | fast, 1.62 V | 273.4 | 213.9 | 164.2 | 57.5 | 35.0 |
+| sf, -40 C | low-voltage, 1.40 V | 234.1 | 180.6 | 155.9 | 57.3 | 36.7 |
+| fs, 85 C | fast, 1.62 V | 196.7 | 135.1 | 110.4 | 49.7 | 45.1 |
+| fs, 85 C | low-voltage, 1.40 V | 190.8 | 139.1 | 124.7 | 65.9 | 52.8 |
 
-The access of this choice is that of section 6's table (4.702 ns at ss, -40 C, 1.62 V), and sae_release is 0.109 ns at ss, 1.40 V (trim_step, same run).
+The access of this choice is that of section 6's table (4.703 ns at ss, -40 C, 1.62 V), and sae_release is 0.109 ns at ss, 1.40 V (trim_step, same run).
 
 The smallest latch split is always a read of 1 through mux leg 1, whose data lines the channel-routed slice unbalances before the row opens (its PRE_N and SAE couple more to DLB and Q_N than to DL and Q), and at ff it leaves 3 to 4 mV on the latch nodes. With the latch nodes' wire at 4 fF and balanced, the same read keeps 36 mV at ff. The read margin, below, measures what each read tolerates. sae_release, the time by which SAE falls before the replica wordline at the end of a read, is unchanged by the choice, because SAE still falls on FIRE_N alone.
 
-The read margin is the offset that a read tolerates. The read-margin bench (read_margin, benches/read_margin.tcl) runs slice_read on the extracted slice with a source in series with the gate of the latch pair that pulls Q_N down, in a copy of the netlist that the bench makes for the run, and forces 70 mV against the value read in each of the four reads (six times the offset run's worst sigma of 10.19 mV, rounded up to 10 mV). The source changes sign in the precharge before each read. A read whose DOUT ends the high phase within 10% of the wrong rail is wrong, and one within neither rail's 10% is late. At tt, a control run in each mode forces twice its own split and must read wrong, which shows that the source acts, opposes the read and has its full size. The sign-off gave these figures (CI run of @@CICOMMIT@@; each control run at tt read all four reads wrong).
+The read margin is the offset that a read tolerates. The read-margin bench (read_margin, benches/read_margin.tcl) runs slice_read on the extracted slice with a source in series with the gate of the latch pair that pulls Q_N down, in a copy of the netlist that the bench makes for the run, and forces 70 mV against the value read in each of the four reads (six times the offset run's worst sigma of 10.19 mV, rounded up to 10 mV). The source changes sign in the precharge before each read. A read whose DOUT ends the high phase within 10% of the wrong rail is wrong, and one within neither rail's 10% is late. At tt, a control run in each mode forces twice its own split and must read wrong, which shows that the source acts, opposes the read and has its full size. The sign-off gave these figures (CI run of a0670f5; each control run at tt read all four reads wrong).
 
 | Corner | Fast mode: wrong / late reads | Low-voltage mode: wrong / late reads |
 |---|---|---|
@@ -271,7 +271,7 @@ TRIM[2:0] selects the tap of the sense-enable chain and so the sense window. The
 | low-voltage, 1.40 V | -40 C | 193.7 |
 | low-voltage, 1.40 V | 85 C | 147.0 |
 
-Both modes take code 0, and the pattern benches tie their TRIM pins to it through 10 kohm. The hot end sets the code in both modes. The split at ff, 85 C, where the code is not searched, is the smallest of the macro (122.4 mV in pattern_fast, 109.2 mV in slice_read). The split over all eight codes comes from `make trim-sweep` outside CI (TRIM sweep of slice_read), and the plot below from the trim search of the CI run of commit cbf22bf, on the same read path with the output latch before its matched buffers, when the search still simulated every code.
+Both modes take code 0, and the pattern benches tie their TRIM pins to it through 10 kohm. The hot end sets the code in both modes. The split at ff, 85 C, where the code is not searched, is the smallest of the macro (122.3 mV in pattern_fast, 109.2 mV in slice_read). The split over all eight codes comes from `make trim-sweep` outside CI (TRIM sweep of slice_read), and the plot below from the trim search of the CI run of commit cbf22bf, on the same read path with the output latch before its matched buffers, when the search still simulated every code.
 
 ![Split against trim code at ss](split_trim.png)
 
@@ -295,7 +295,7 @@ and the model drives DOUT at the access time of each read. A read strobe that en
 | i_cell | 58.9 uA | read current of a cell, operating point |
 | c_bitline, c_dataline | 18.3 fF, 37.5 fF | small-signal capacitance of the extracted slice |
 
-With these the model gives an access of 3.869 ns on the 11-cycle cut against 3.849 ns from the transistors, an error of 0.53% (limit 15%). The stage delays come from one deck that holds the read path of one bit with the other seven bits' wiring, so the agreement shows that this reduced read path stands for the whole macro, and the model's sum of stages reproduces it.
+With these the model gives an access of 3.869 ns on the 11-cycle cut against 3.849 ns from the transistors, an error of 0.52% (limit 15%). The stage delays come from one deck that holds the read path of one bit with the other seven bits' wiring, so the agreement shows that this reduced read path stands for the whole macro, and the model's sum of stages reproduces it.
 
 The model's split is about 2.5 times the transistors' at tt (426 against 170 mV), because the equation counts the full cell current over the whole window, while the wordline is still rising at the start of the window and the split is shared between bitline and data line. No row judges the model's split, and the access is the figure that the model is held to.
 
@@ -322,11 +322,11 @@ The transistor benches co-simulate the sequencer through Verilator with an outpu
 
 - The read energy misses the specification's limit of 4 pJ with 4.96 pJ at tt on the extracted slice. By block (section 6), 1.10 pJ of it goes to the timing block with its ISO driver, mostly PRE_N and ISO into the slice, 0.89 pJ to the sense enable chain with the row end and the SAE driver, 0.70 pJ to the sense amplifiers with their latch-node precharge, and 0.66 pJ to the output latches.
 - With 70 mV forced against the read, a read of 1 through mux leg 1 reads wrong at tt, ff, sf and fs in both modes and is late at ss, -40 C, 1.62 V in fast mode. The channel-routed slice leans 47.5 to 65.0 mV toward reads of 0 (section 6), so a read of 1 tolerates 27.5 to 75.0 mV of offset against a sense offset sigma of 10.19 mV.
-- The split at ff, 85 C is 122.4 mV in fast mode and 127.0 mV in the low-voltage mode (pattern benches), and 109.2 mV in slice_read, above the limit of 100 mV and below the 130 mV that the trim code holds at ss.
-- The access at ss, -40 C (4.702 ns) carries the sequencer's 2.2 ns, and leaves 0.298 ns to the limit of 5 ns.
+- The split at ff, 85 C is 122.3 mV in fast mode and 127.0 mV in the low-voltage mode (pattern benches), and 109.2 mV in slice_read, above the limit of 100 mV and below the 130 mV that the trim code holds at ss.
+- The access at ss, -40 C (4.703 ns) carries the sequencer's 2.2 ns, and leaves 0.297 ns to the limit of 5 ns.
 - The sign-off simulates the slice's extraction as fixed capacitors at every corner, which the corners' res and cap settings do not scale. The crossing runs outside CI, with the PDK's maximum and minimum extractions, were run on the read path before its revision (trim code 2) and have not been run again.
-- The sense offset is 9.3 to 10.2 mV sigma, untrimmed, against the limit of 15 mV, while the split at sense enable is at least 122.4 mV.
+- The sense offset is 9.3 to 10.2 mV sigma, untrimmed, against the limit of 15 mV, while the split at sense enable is at least 122.3 mV.
 - The sequencer's delay is taken at the slow corner for every corner, so the access at ff is pessimistic by about 1.5 ns (0.679 ns at ff_n40C_1v95 against the 2.2 ns simulated).
 - A reset asserted in the middle of a write clears A_Q and D_Q and ends the strobes through their gate at about the same time. No timing figure compares the two, and no transistor bench asserts reset during an access, so reset is to be asserted between accesses.
 - The model's split is about 2.5 times the transistors' (section 8), and its agreement on access rests on a read-path deck rather than on separately characterised blocks.
-- The whole sign-off takes @@CICORE@@ core minutes (`.ci/run` on a clean clone of @@CICOMMIT@@) against a budget of 180, and on a machine with 2 cores it would take about @@CI2@@ min of CI's 120 min.
+- The whole sign-off takes 158.3 core minutes (`.ci/run` on a clean clone of a0670f5), within the budget of 180, and on a machine with 2 cores it would take about 80 min of CI's 120 min. One pattern_fast run takes up to 11 min 14 s (sf) against a budget of 10 min.
