@@ -639,19 +639,8 @@ proc energy::groupEnergies {vectorPath wavePath names} {
 # ----------------------------------------------------------------------
 
 proc energy::environment {} {
-    set settings {}
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER
-                  SIGNOFF_VDD SIGNOFF_TEMP} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            error "$name is not set"
-        }
-        dict set settings $name $::env($name)
-    }
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![file isfile [dict get $settings $name]]} {
-            error "$name: no file [dict get $settings $name]"
-        }
-    }
+    set settings [gen::signoffSettings {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST
+        SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP}]
     if {[dict get $settings SIGNOFF_CORNER] ne "tt"
             || abs([dict get $settings SIGNOFF_VDD] - 1.8) > 1e-9
             || abs([dict get $settings SIGNOFF_TEMP] - 27) > 1e-9} {

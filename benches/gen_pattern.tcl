@@ -385,6 +385,24 @@ proc gen::strobeDelay {mode} {
     return $delay
 }
 
+# The settings that signoff gives a command bench, each of names set and
+# not empty, with the header and netlist files present.
+proc gen::signoffSettings {names} {
+    set settings {}
+    foreach name $names {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set"
+        }
+        dict set settings $name $::env($name)
+    }
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![file isfile [dict get $settings $name]]} {
+            error "$name: no file [dict get $settings $name]"
+        }
+    }
+    return $settings
+}
+
 proc gen::readText {path} {
     set channel [open $path r]
     set text [read $channel]

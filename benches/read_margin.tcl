@@ -374,19 +374,8 @@ proc margin::judge {values force0 force1} {
 # ----------------------------------------------------------------------
 
 proc margin::environment {} {
-    set settings {}
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER
-                  SIGNOFF_VDD SIGNOFF_VDD_LV SIGNOFF_TEMP} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            error "$name is not set"
-        }
-        dict set settings $name $::env($name)
-    }
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![file isfile [dict get $settings $name]]} {
-            error "$name: no file [dict get $settings $name]"
-        }
-    }
+    set settings [gen::signoffSettings {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST
+        SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_VDD_LV SIGNOFF_TEMP}]
     dict set settings SIGNOFF_DIR [file normalize [dict get $settings SIGNOFF_DIR]]
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
         dict set settings $name [file normalize [dict get $settings $name]]

@@ -42,18 +42,7 @@ interp alias {} model::readText  {} gen::readText
 interp alias {} model::writeText {} gen::writeText
 
 proc model::environment {} {
-    set settings {}
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            error "$name is not set"
-        }
-        dict set settings $name $::env($name)
-    }
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![file isfile [dict get $settings $name]]} {
-            error "$name: no file [dict get $settings $name]"
-        }
-    }
+    set settings [gen::signoffSettings {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER}]
     if {![file isdirectory [dict get $settings SIGNOFF_DIR]]} {
         error "SIGNOFF_DIR: no folder [dict get $settings SIGNOFF_DIR]"
     }
