@@ -318,6 +318,12 @@ The plan of the macro was reviewed against the specification before any circuit 
      - One run a corner and mode with the source changing sign before each read, two control runs at tt, about 4.3 core minutes in all. The trim search simulates code by code and stops at the first code that meets 130 mV at both temperatures (56 s against 8 min 38 s at ss).
      - the whole sign-off's core minutes on a clean clone
      - met: the whole of ``.ci/run`` on a clean clone of a0670f5 used 158.3 core minutes and 25 min 14 s on 8 cores, after the whole-macro benches took their operating point from a transient (197.6 core minutes on 9525b84 before that)
+   * - R50
+     - The standby figure leaves out the sequencer's standard-cell leakage.
+     - low
+     - The datasheet and the README name it the transistor blocks' VDD and VDDS current.
+     - standby
+     - met in the documents; no run measures the cells' leakage
 
 2. Runs
 =======

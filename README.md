@@ -56,7 +56,7 @@ The table gives, for each row of the specification and each of the project's own
 | offset_sigma | at most 15 mV | 10.19 mV, sigma of 30 samples (9.32 to 10.19 mV over the corners) | offset, driven through the macro's FIRE_N, SAE and ISO gates, output latch on Q and Q_N | ss, 1.40 V |
 | snm_fast | at least 100 mV | 428.6 mV, worst of 30 samples | snm | sf, 1.62 V |
 | snm_lv | at least 100 mV | 354.7 mV, worst of 30 samples | snm | sf, 1.40 V |
-| standby_leakage, standby_leakage_stretch | at most 5 uA, 1 uA | 0.165 uA | standby | ff (1.98 V, 85 C) |
+| standby_leakage, standby_leakage_stretch | at most 5 uA, 1 uA | 0.165 uA, the VDD and VDDS current of the transistor blocks only (the co-simulated sequencer adds nothing: its standard cells' leakage is not counted) | standby | ff (1.98 V, 85 C), clock stopped |
 | model_agreement | at most 15% | 0.52% | model | tt |
 | sequencer_bench | 0 | 0 failures | sequencer | none (Icarus) |
 | sequencer_reset | 0 | 0 unknown outputs | sequencer | none (Icarus) |

@@ -134,7 +134,7 @@ The table gives every row of the specification and the project's own rows, each 
 | snm_fast | worst of 30 samples, 1.62 V, every corner | at least 100 mV | 428.6 mV | snm, sf, schematic |
 | snm_lv | worst of 30 samples, 1.40 V, every corner | at least 100 mV | 354.7 mV | snm, sf, schematic |
 | read_energy | per read, 1.80 V, 27 C | at most 4 pJ | 4.96 pJ, missed | pattern_fast, tt, extracted |
-| standby_leakage, standby_leakage_stretch | clock stopped, 1.98 V, 85 C | at most 5 uA (1 uA stretch) | 0.165 uA | standby, ff, extracted |
+| standby_leakage, standby_leakage_stretch | clock stopped, 1.98 V, 85 C, transistor blocks only: the VDD and VDDS current, to which the co-simulated sequencer adds nothing (its standard cells' leakage is not counted) | at most 5 uA (1 uA stretch) | 0.165 uA | standby, ff, extracted |
 | model_agreement | fast-mode access, model against transistors | at most 15% | 0.52% (3.869 against 3.849 ns) | model, tt, model and extracted |
 | sequencer_bench | self-checking testbench around the model | 0 failures | 0 | sequencer, Icarus, model |
 | sequencer_reset | outputs unknown after reset | 0 | 0 | sequencer, Icarus, model |
