@@ -146,7 +146,7 @@ The wiring crossings (doc/crossings.md, section 2) therefore set the slice's ext
 
 ### Budgets
 
-The budgets of the plan and of its revisions (architecture, sections 12 and 13) are missed in these places, and each stands on signoff/pending as measured: read energy 4.96 pJ against 3.76 pJ (and the limit of 4 pJ), the energy of ten block groups (doc/datasheet.md, section 6), the split of 130 mV at ff, 85 C (122.3 mV in pattern_fast, 127.0 mV in pattern_lv, 109.2 mV in slice_read), the drawn systematic offset of 5 mV (+47.5 to +65.0 mV from `make margin`), offset sigma 9.32 to 10.19 mV against about 7 mV, and the time of one pattern_fast run (up to 11 min 14 s at sf against 10 min, section 4). The whole sign-off takes 158.3 core minutes, within its budget of 180, and one pattern_lv run at most 12 min 26 s, within its 13 min. The access budget of 4.8 ns at ss, 1.62 V is met (4.703 ns at -40 C), and so are the read SNM budget, the standby budget and the output latch's lean (the nominal offset with DOUT held low and held high within 5 mV of each other: -0.07 mV both, offset bench at tt, ss and ff).
+The budgets of the plan and of its revisions (architecture, sections 12 and 13) are missed in these places, and each stands on signoff/pending as measured: read energy 4.96 pJ against 3.76 pJ (and the limit of 4 pJ), the energy of ten block groups (doc/datasheet.md, section 6), the split of 130 mV at ff, 85 C (122.3 mV in pattern_fast, 127.0 mV in pattern_lv, 109.2 mV in slice_read), the drawn systematic offset of 5 mV (+47.5 to +65.0 mV from `make margin`), offset sigma 9.32 to 10.19 mV against about 7 mV, the time of one pattern_fast run (up to 11 min 14 s at sf in the CI run of a0670f5 and 19 min 24 s in that of b1cbe8b, against 10 min, section 4), and, in the CI run of b1cbe8b, the time of one pattern_lv run (up to 22 min 6 s against 13 min) and of the whole sign-off (270.5 core minutes against 180). The run of a0670f5 took 158.3 core minutes, and one pattern_lv run at most 12 min 26 s. The access budget of 4.8 ns at ss, 1.62 V is met (4.703 ns at -40 C), and so are the read SNM budget, the standby budget and the output latch's lean (the nominal offset with DOUT held low and held high within 5 mV of each other: -0.07 mV both, offset bench at tt, ss and ff).
 
 ### Sense amplifier decision and read margin
 
@@ -207,7 +207,7 @@ A whole-macro bench holds about 2,500 SKY130 transistors, 1,536 of them in the a
 | read_margin, one forced run in each mode (and two control runs at tt) | tt, ss, ff, sf, fs | | 35 s to 1 min 41 s |
 | model, read-path and slice decks, Icarus, 11-cycle cut of pattern_fast | tt | | 2 min 32 s |
 
-The whole of `.ci/run`, with the sequencer library's build, the tests, both sign-off configurations and the print of signoff/pending, used 158.3 core minutes (9,378.8 s of user and 118.8 s of system time, /usr/bin/time) and took 25 min 14 s of wall time on 8 cores. The eleven pattern runs took about 118 of those minutes, and the read-margin bench 4.6. Before the operating point came from a transient, the reset bench reached its initial transient solution 56 s after it started at tt and 320 s after it at sf, 1.62 V, -40 C, about 6 s of it in reading the netlist: the direct Newton iteration failed after about 27 s at every corner but ss, and at sf the dynamic gmin stepping then failed after about 280 s before the true gmin stepping converged (copies of the run folders of the CI run of 9525b84). With the transient it reaches that solution 13 to 16 s after it starts at every corner, and the reset bench's figures moved by at most 0.9 mV (bl_min_mv at sf) and 0.02 percentage points (latch_min_pct). On 2 cores, shared evenly, the whole run would take about 79 min of CI's 120.
+The whole of `.ci/run`, with the sequencer library's build, the tests, both sign-off configurations and the print of signoff/pending, used 158.3 core minutes (9,378.8 s of user and 118.8 s of system time, /usr/bin/time) and took 25 min 14 s of wall time on 8 cores. The eleven pattern runs took about 118 of those minutes, and the read-margin bench 4.6. Before the operating point came from a transient, the reset bench reached its initial transient solution 56 s after it started at tt and 320 s after it at sf, 1.62 V, -40 C, about 6 s of it in reading the netlist: the direct Newton iteration failed after about 27 s at every corner but ss, and at sf the dynamic gmin stepping then failed after about 280 s before the true gmin stepping converged (copies of the run folders of the CI run of 9525b84). With the transient it reaches that solution 13 to 16 s after it starts at every corner, and the reset bench's figures moved by at most 0.9 mV (bl_min_mv at sf) and 0.02 percentage points (latch_min_pct). On 2 cores, shared evenly, the whole run would take about 79 min of CI's 120, and about 135 min at the pace of the run of b1cbe8b below.
 
 The time goes into the transistors, not into the extraction. ngspice's own account of the first 115 ns of pattern_fast at fs (`rusage all`, run outside signoff) gave 179 s with the extracted slice and 178 s with the slice's schematic, the same iterations within 2%, and in both 75% of the transient's time in loading the device models and 14% in factoring the matrix. About a quarter of the time points are rejected and retried (1,102 of 4,107).
 
@@ -301,6 +301,8 @@ The windows have been checked against the 10 ps reference on the cut at these th
 ### CI
 
 `.ci/run` on a clean clone of commit a0670f5 with HOME empty took 25 min 14 s of wall time on 8 cores and 158.3 core minutes of user and system time, and exited with 0. The tests passed (221 of 221), signoff/slice.toml ended SIGNOFF PASS, and signoff/vasram.toml SIGNOFF OPEN with 39 of 43 rows met, open on read_energy and on read_margin_wrong_fast, read_margin_late_fast and read_margin_wrong_lv, all four on signoff/pending. All three planted faults of signoff/vasram.toml were caught: the sense-enable domino foot tied on by sae_release (-0.429 ns at ss), TRIM1 and TRIM0 swapped by model_window_step (-63.5 ps at tt), and the sequencer's strobe-ending flops on the rising edge by sequencer_bench (2,314 failures). The slice's layout fault was caught by its LVS. The commits after a0670f5 change the README, the datasheet, the design review and signoff/pending, and one (be0a441) makes the energy, model and read-margin benches read signoff's settings through one procedure. After it the tests passed, the model bench and the read-margin bench at tt gave the figures of that run, and `make energy` ran to its end (4.975 pJ on the cut, against 4.974 pJ at commit 1b8e0fc, before the operating point came from a transient). `.ci/run` on a clean clone of 3e0d310, the last commit but this record, then exited with 0 with every figure of section 2 unchanged, in 25 min 48 s and 166.6 core minutes (9,872.8 s of user and 121.7 s of system time), so the sign-off costs 158 to 167 core minutes on this machine against the budget of 180.
+
+`.ci/run` on a clean clone of b1cbe8b, which changes only the README, the datasheet and the design review after 3e0d310, exited with 0 with HOME empty, with the tests (221 of 221), both verdicts, the caught faults and every figure of section 2 as before, but took 42 min 42 s on 8 cores and 270.5 core minutes (16,037.2 s of user and 193.6 s of system time). Every pattern run took the time points of the table above and 1.6 to 1.9 times its time (pattern_fast 16 min 21 s to 19 min 24 s, pattern_lv 17 min 19 s to 22 min 6 s), and the reset bench at tt took 2 min 22 s in the run and 2 min 26 s alone on one core (`signoff sim`), so the machine ran slower per core; the budgets of 180 core minutes and of each pattern run stand on signoff/pending with these figures.
 
 Two earlier runs of `.ci/run` on this revision gave the same verdicts. The run on a clean clone of 9525b84, the same netlists and benches with the operating point still found by Newton iteration and gmin stepping, took 30 min 15 s and 197.6 core minutes, and its figures differ from those of section 2 by less than 0.4 mV in every split and 3 ps in every access. A run on a0ffffc took 32 min 25 s and 190.8 core minutes, but `make margin` ran beside its first 25 minutes, so its time is not a measurement.
 
