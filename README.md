@@ -302,7 +302,7 @@ The windows have been checked against the 10 ps reference on the cut at these th
 
 `.ci/run` on a clean clone of commit a0670f5 with HOME empty took 25 min 14 s of wall time on 8 cores and 158.3 core minutes of user and system time, and exited with 0. The tests passed (221 of 221), signoff/slice.toml ended SIGNOFF PASS, and signoff/vasram.toml SIGNOFF OPEN with 39 of 43 rows met, open on read_energy and on read_margin_wrong_fast, read_margin_late_fast and read_margin_wrong_lv, all four on signoff/pending. All three planted faults of signoff/vasram.toml were caught: the sense-enable domino foot tied on by sae_release (-0.429 ns at ss), TRIM1 and TRIM0 swapped by model_window_step (-63.5 ps at tt), and the sequencer's strobe-ending flops on the rising edge by sequencer_bench (2,314 failures). The slice's layout fault was caught by its LVS. The commits after a0670f5 change the README, the datasheet, the design review and signoff/pending, and one (be0a441) makes the energy, model and read-margin benches read signoff's settings through one procedure. After it the tests passed, the model bench and the read-margin bench at tt gave the figures of that run, and `make energy` ran to its end (4.975 pJ on the cut, against 4.974 pJ at commit 1b8e0fc, before the operating point came from a transient). `.ci/run` on a clean clone of 3e0d310, the last commit but this record, then exited with 0 with every figure of section 2 unchanged, in 25 min 48 s and 166.6 core minutes (9,872.8 s of user and 121.7 s of system time), so the sign-off costs 158 to 167 core minutes on this machine against the budget of 180.
 
-`.ci/run` on a clean clone of b1cbe8b, which changes only the README, the datasheet and the design review after 3e0d310, exited with 0 with HOME empty, with the tests (221 of 221), both verdicts, the caught faults and every figure of section 2 as before, but took 42 min 42 s on 8 cores and 270.5 core minutes (16,037.2 s of user and 193.6 s of system time). Every pattern run took the time points of the table above and 1.6 to 1.9 times its time (pattern_fast 16 min 21 s to 19 min 24 s, pattern_lv 17 min 19 s to 22 min 6 s), and the reset bench at tt took 2 min 22 s in the run and 2 min 26 s alone on one core (`signoff sim`), so the machine ran slower per core; the budgets of 180 core minutes and of each pattern run stand on signoff/pending with these figures.
+`.ci/run` on a clean clone of b1cbe8b, which changes only the README, the datasheet and the design review after 3e0d310, exited with 0 with HOME empty. The tests passed (221 of 221), signoff/slice.toml ended SIGNOFF PASS and signoff/vasram.toml SIGNOFF OPEN on its spec check, and every planted fault was caught. The figures read from its values table (bit errors, access, splits, read energy, standby, access_lv_stretch, model_agreement, offset sigma, flow slacks, bridges, trim_step_sae, sae_release, model_window_step, reset, latch_min_fast) are those of section 2; its other figures were not read before its build folder was removed, and `signoff sim signoff/vasram.toml read_margin` on a clone of 65a862a, alone, gave the read-margin counts of section 2. The run took 42 min 42 s on 8 cores and 270.5 core minutes (16,037.2 s of user and 193.6 s of system time). Every pattern run took the time points of the table above and 1.6 to 1.9 times its time (pattern_fast 16 min 21 s to 19 min 24 s, pattern_lv 17 min 19 s to 22 min 6 s), and the reset bench at tt took 2 min 22 s in the run and 2 min 26 s alone on one core (`signoff sim`), so the machine ran slower per core; the budgets of 180 core minutes and of each pattern run stand on signoff/pending with these figures.
 
 Two earlier runs of `.ci/run` on this revision gave the same verdicts. The run on a clean clone of 9525b84, the same netlists and benches with the operating point still found by Newton iteration and gmin stepping, took 30 min 15 s and 197.6 core minutes, and its figures differ from those of section 2 by less than 0.4 mV in every split and 3 ps in every access. A run on a0ffffc took 32 min 25 s and 190.8 core minutes, but `make margin` ran beside its first 25 minutes, so its time is not a measurement.
 

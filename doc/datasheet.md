@@ -329,4 +329,4 @@ The transistor benches co-simulate the sequencer through Verilator with an outpu
 - The sequencer's delay is taken at the slow corner for every corner, so the access at ff is pessimistic by about 1.5 ns (0.679 ns at ff_n40C_1v95 against the 2.2 ns simulated).
 - A reset asserted in the middle of a write clears A_Q and D_Q and ends the strobes through their gate at about the same time. No timing figure compares the two, and no transistor bench asserts reset during an access, so reset is to be asserted between accesses.
 - The model's split is about 2.5 times the transistors' (section 8), and its agreement on access rests on a read-path deck rather than on separately characterised blocks.
-- The whole sign-off took 158.3 core minutes (`.ci/run` on a clean clone of a0670f5), within the budget of 180, and on a machine with 2 cores it would take about 80 min of CI's 120 min. The same netlists and benches took 270.5 core minutes and 42 min 42 s on a clean clone of b1cbe8b, where every pattern run took the same time points and 1.6 to 1.9 times as long, so the budget holds only on a machine as fast per core as the first, and it stands on signoff/pending. One pattern_fast run takes up to 11 min 14 s (sf, a0670f5) and 19 min 24 s (sf, b1cbe8b) against a budget of 10 min.
+- The whole sign-off took 158.3 core minutes (`.ci/run` on a clean clone of a0670f5), within the budget of 180, and on a machine with 2 cores it would take about 80 min of CI's 120 min. The same netlists took 270.5 core minutes and 42 min 42 s on a clean clone of b1cbe8b, where every pattern run took the same time points and 1.6 to 1.9 times as long, so the budget holds only on a machine as fast per core as the first, and it stands on signoff/pending. One pattern_fast run takes up to 11 min 14 s (sf, a0670f5) and 19 min 24 s (sf, b1cbe8b) against a budget of 10 min.
